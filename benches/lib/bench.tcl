@@ -1,0 +1,131 @@
+# Bench support
+package require Tcl 8.6
+
+namespace eval bench {
+    variable dir ""
+    variable header ""
+    variable netlist ""
+    variable root ""
+}
+
+# Read the corner from the environment
+proc bench::setup {} {
+    variable dir
+    variable header
+    variable netlist
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            bench::fail "$name is not set; run the bench through signoff"
+        }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set root [pwd]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            bench::fail "cannot read $path"
+        }
+    }
+    bench::write_spiceinit $dir
+    puts "bench: corner $::env(SIGNOFF_CORNER) in $dir"
+}
+
+proc bench::corner {} {
+    return $::env(SIGNOFF_CORNER)
+}
+
+proc bench::vdd {} {
+    return $::env(SIGNOFF_VDD)
+}
+
+# Write the kit's models and one thread into the run folder
+proc bench::write_spiceinit {folder} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set num_threads=1"
+    puts $out "set ngbehavior=hsa"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $out "osdi '[file join $kit osdi $model.osdi]'"
+    }
+    close $out
+}
+
+# Lines that every deck starts with
+proc bench::preamble {title} {
+    variable header
+    variable netlist
+    variable root
+    set text "$title\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    return $text
+}
+
+# Include one of the project's SPICE files
+proc bench::include {relative} {
+    variable root
+    set path [file join $root $relative]
+    if {![file readable $path]} {
+        bench::fail "cannot read $path"
+    }
+    return ".include $path\n"
+}
+
+# Run one deck in batch mode and return its log
+proc bench::run {name deck} {
+    variable dir
+    set deckfile [file join $dir $name.cir]
+    set logfile [file join $dir $name.log]
+    set out [open $deckfile w]
+    puts -nonewline $out $deck
+    close $out
+    puts "bench: ngspice $name"
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $deckfile >& $logfile} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set log [bench::slurp $logfile]
+    if {$status} {
+        puts $log
+        bench::fail "ngspice $name failed: $message"
+    }
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
+            bench::fail "ngspice $name: $line"
+        }
+    }
+    puts "bench: $name took [format %.1f $seconds] s"
+    return $log
+}
+
+# Read one measure printed as "name = value" from a log
+proc bench::measure {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]} {
+        bench::fail "measure $name is missing"
+    }
+    if {![string is double -strict $value]} {
+        bench::fail "measure $name is not a number: $value"
+    }
+    return $value
+}
+
+proc bench::slurp {path} {
+    if {![file readable $path]} {
+        bench::fail "cannot read $path"
+    }
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Print a figure for signoff
+proc bench::figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+proc bench::fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
