@@ -18,4 +18,10 @@ xbank3n n3 b0 b1 b2 vss band_bank
 xbank4p outp b0 b1 b2 vss band_bank
 xbank4n outn b0 b1 b2 vss band_bank
 
+* wire loads of the nets that run past all four stages
+xwtune tune vss cparasitic c=20f
+xwb0 b0 vss cparasitic c=10f
+xwb1 b1 vss cparasitic c=10f
+xwb2 b2 vss cparasitic c=10f
+
 .ends ring

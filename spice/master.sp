@@ -1,0 +1,32 @@
+* ABETRA master loop
+
+* The ring's Kvco is positive, so a late feedback edge (up) must raise tune and
+* the detector drives the pump straight. A ring with a negative Kvco would need
+* up and dn exchanged at the pump.
+.subckt master ref n0 n1 n2 n3 b0 b1 b2 trim0 trim1 trim2 trim3 trim4 trim5
++ preset psel0 psel1 en cp_en fb tune itune1 itune2 iref1 iref2 vdd vss
+
+* Bias and references
+xbias en psel0 psel1 vpreset icp iref0 iref1 iref2 vdd vss bias
+
+* Detector, pump and filter
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en icp tune vdd vss cp
+xlpf tune preset vpreset vss lpf
+
+* Tune broadcast and the master's own tune filter
+xtunebuf tune itune0 itune1 itune2 en vdd vss tunebuf
+xtunefilt itune0 ring_tune vss tunefilt
+
+* Master ring behind its regulator
+xreg en iref0 vreg vdd vss reg
+xring ring_tune b0 b1 b2 outp outn vreg vss ring
+xlvlsh outp outn clk vreg vdd vss lvlsh
+xdiv clk n0 n1 n2 n3 fb vdd vss div
+
+* Wire loads
+xwfb fb vss cparasitic c=10f
+xwtune tune vss cparasitic c=10f
+xwref ref vss cparasitic c=5f
+xwclk clk vss cparasitic c=5f
+.ends master
