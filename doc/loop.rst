@@ -1,0 +1,46 @@
+Closed loop on transistors
+==========================
+
+The loop bench runs the master loop with its bias, the tune broadcast and one tile (tune filter, regulator, ring, level shifter and tile buffer into 200 fF), every block a transistor circuit of the kit. It starts from the lock point that a short search of the ring alone finds at its corner and runs 110 reference cycles from a 2 ns phase error.
+
+Start-up
+--------
+
+The bench makes four runs at each corner.
+
+1. The ring alone, supplied at 0.85 V, at the middle of the tune window in each band from the fastest down, until a band falls below 70% of the target. The band whose middle lies nearest 500 MHz is kept, and secant steps on tune find 500 MHz within 0.2%. The trim is then 17 x 350 MHz/V over the measured gain, rounded and held to 1 to 63, which keeps Icp x Kvco / N at its budget.
+2. The ring behind its regulator and the bias block, at the found band and tune, for 1.5 us. The regulator's output, pass gate and amplifier node at the end are the start values of the loop's regulators, because a regulator started at the ring's DC operating point moved the ring by about 6% over the first microsecond.
+3. The whole loop with the reference low and the pump disabled, for 84 ns, which gives the time of the first feedback edge after 60 ns.
+4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by 2 ns, and the pump enabled 0.5 ns before that edge. The reference runs from the start so that the detector is in the state of a reference that leads, and the run then goes 110 reference cycles past that edge.
+
+Figures are taken over the last ten reference cycles: the largest phase error between reference and feedback edges at the detector's inputs, the master's output frequency against 500 MHz, the mean phase error, the tile clock's frequency against the master's, and the mean power from the supply.
+
+Run time
+--------
+
+Before the bench was written, 500 ns of the whole loop from its operating point were timed at typical: 253 s of CPU and 13 799 accepted time points, 55 points in each 2 ns ring cycle. The settling run of 2.26 us then takes about 20 minutes at typical (1326 s of analysis in the run recorded below, 57 points a ring cycle), and the bench as a whole about 24 minutes. That is under the 30 minutes a corner that the specification allows for the direct form, so the loop bench runs the whole transistor loop at every corner and the two-run form is not used.
+
+Result at typical
+-----------------
+
+From ``make loop`` (``signoff sim signoff/abetra.toml loop --corner typ``), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - band, tune, Kvco, trim
+     - 1, 0.5896 V, 817 MHz/V, 7
+   * - phase error, last ten cycles
+     - 150.5 ps
+   * - frequency error, last ten cycles
+     - 0.033%
+   * - mean phase error, last ten cycles
+     - 118.8 ps
+   * - tile against master
+     - -0.006%
+   * - power
+     - 3.52 mW
+
+The phase error falls from 2 ns through zero at about 320 ns and overshoots to -1.24 ns at about 600 ns, then rings with a period of about 1.6 us and an amplitude of 170 ps at the end of the run. The linear loop at this gain and trim has a phase margin near 60 degrees, which would overshoot far less, so the transistor loop has less margin than its linear model. The cause is not established yet. The comparison of the model with the transistor loop on a phase step (rows ``model_settling`` and ``model_overshoot``) is not built, and the mean phase error above is taken while the loop still rings, so it is not a static phase error in the strict sense.
