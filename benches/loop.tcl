@@ -146,7 +146,7 @@ foreach node {vreg xreg.pgate xreg.nd} {
 bench::figure vreg_v $supply(vreg) %.4f
 
 # Whole loop: master, bias, tune broadcast and one tile
-proc loop_deck {title band trim tune_lock ref_delay enable_delay stop} {
+proc loop_deck {title band trim tune_lock ref_delay enable_delay stop start} {
     global tref divide vreg supply
     set deck [bench::preamble $title]
     foreach file {spice/ring.sp spice/div.sp spice/master.sp spice/slave.sp spice/abetra.sp} {
@@ -185,8 +185,15 @@ proc loop_deck {title band trim tune_lock ref_delay enable_delay stop} {
     # without which Newton's method finds no operating point for the loop.
     set initial ".ic v(tune)=$tune_lock v(xtop.xmaster.xlpf.zero)=$tune_lock"
     append initial " v(xtop.xmaster.ring_tune)=$tune_lock v(xtop.xtile1.ring_tune)=$tune_lock"
+    set guess ""
     foreach ring {xtop.xmaster xtop.xtile1} {
-        append initial " v($ring.vreg)=$supply(vreg) v($ring.xreg.pgate)=$supply(xreg.pgate) v($ring.xreg.nd)=$supply(xreg.nd)"
+        append initial " v($ring.vreg)=$supply(vreg)"
+        set amplifier " v($ring.xreg.pgate)=$supply(xreg.pgate) v($ring.xreg.nd)=$supply(xreg.nd)"
+        if {$start eq "hold"} {
+            append initial $amplifier
+        } else {
+            append guess $amplifier
+        }
         append initial " v($ring.xring.p1)=$vreg v($ring.xring.n1)=0 v($ring.xring.p2)=0 v($ring.xring.n2)=$vreg"
         append initial " v($ring.xring.p3)=$vreg v($ring.xring.n3)=0 v($ring.outp)=0 v($ring.outn)=$vreg"
     }
@@ -198,6 +205,9 @@ proc loop_deck {title band trim tune_lock ref_delay enable_delay stop} {
     append initial " v($divider.xdetect.state)=0 v($divider.xdetect.eval)=[bench::vdd]"
     append initial " v($divider.xout.state)=[bench::vdd] v($divider.xout.eval)=[bench::vdd]"
     append deck "$initial\n"
+    if {$guess ne ""} {
+        append deck ".nodeset$guess\n"
+    }
 
     append deck ".save v(ref) v(fb) v(xtop.xmaster.clk) v(clk_tile) i(vdd) v(tune)\n"
     append deck ".control\n"
@@ -223,7 +233,15 @@ proc run_statistic {log name} {
 
 # Find the free-running feedback phase before the reference starts
 set probe_stop [expr {$start_time + 1.2 * $tref}]
-set log [bench::run loop_probe [loop_deck loop_probe $band $trim $tune_lock -1 1 $probe_stop]]
+# Hold the regulators' amplifiers at their running values for the operating
+# point; where Newton's method then fails, take those values as a guess only.
+set start hold
+lassign [bench::attempt loop_probe [loop_deck loop_probe $band $trim $tune_lock -1 1 $probe_stop $start]] status log
+if {$status ne "ok"} {
+    puts "bench: no operating point with the regulators held, so they start from a guess"
+    set start guess
+    set log [bench::run loop_probe [loop_deck loop_probe $band $trim $tune_lock -1 1 $probe_stop $start]]
+}
 set table [read_run loop_probe]
 set fb_edges [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise]
 set fb_edges [measure::window $fb_edges $start_time $probe_stop]
@@ -240,7 +258,7 @@ puts "bench: pump enabled at [format %.3f [expr {$enable_delay * 1e9}]] ns"
 
 # Run the closed loop until it has settled
 set stop [expr {$start_edge + $lock_cycles * $tref + 1e-9}]
-set log [bench::run loop [loop_deck loop $band $trim $tune_lock $ref_delay $enable_delay $stop]]
+set log [bench::run loop [loop_deck loop $band $trim $tune_lock $ref_delay $enable_delay $stop $start]]
 set table [read_run loop]
 set times [dict get $table time]
 set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]
@@ -268,6 +286,7 @@ foreach edge [lrange $ref_edges 0 end] error $all_errors {
     }
 }
 
+bench::figure regulator_start_held [expr {$start eq "hold"}] %d
 bench::figure phase_error_ps [expr {abs($phase_error) * 1e12}] %.1f
 bench::figure freq_error_pct [expr {abs([measure::freq_error_pct $master_freq $ftarget])}] %.4f
 bench::figure static_phase_ps [expr {abs($static_phase) * 1e12}] %.1f

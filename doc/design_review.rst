@@ -83,7 +83,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - Four inverting stages crossed at the wrap have a latched DC state, (0,0), (1,1), (0,0), (1,1), which the cross-coupled pairs alone must break.
      - high
      - The cross-coupled pairs are sized so that the latched state is unstable at every tune and corner.
-     - Ring bench, ``latch_start_failures``: the ring started from the latched state at both ends of tuning.
+     - Ring bench, row ``ring_latch_start`` of the project's own: the ring started from the latched state at both ends of tuning, at every corner. Run once by hand at slow and cold and at fast and hot with 1.14 V too, with no failure.
    * - R15
      - Band and tune are broadcast, so a recalibration at the fast corner clocks every running tile at about 613 MHz for 2.56 us.
      - high

@@ -108,5 +108,8 @@ Detector started in the wrong state
 Regulator start moved the ring 6%
    With the regulator's output held at 0.85 V for the operating point while the ring sat at its DC point, the pass gate started far from its running value, and the ring ran 6% fast and took over a microsecond to come back. A short run of ring, regulator and bias gives the running pass gate and amplifier node, from which the loop's regulators start.
 
+No operating point at fast with the regulators held
+   At the fast corner, Newton's method found no operating point with each regulator's output, pass gate and amplifier node all held at their running values, and the transient operating point failed with a time step too small. The bench now tries the held start first and, where it fails, holds only the outputs and gives the pass gate and amplifier node as a guess.
+
 Wave file written beside the project
    ngspice writes ``wrdata`` files relative to its working folder, which is the project's root under signoff. The bench gives the run folder's full path.

@@ -75,6 +75,15 @@ proc bench::include {relative} {
 
 # Run one deck in batch mode and return its log
 proc bench::run {name deck} {
+    lassign [bench::attempt $name $deck] status log
+    if {$status ne "ok"} {
+        bench::fail $status
+    }
+    return $log
+}
+
+# Run one deck and return its status ("ok" or the reason it failed) and log
+proc bench::attempt {name deck} {
     variable dir
     set deckfile [file join $dir $name.cir]
     set logfile [file join $dir $name.log]
@@ -87,16 +96,15 @@ proc bench::run {name deck} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set log [bench::slurp $logfile]
     if {$status} {
-        puts $log
-        bench::fail "ngspice $name failed: $message"
+        return [list "ngspice $name failed: $message" $log]
     }
     foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
-            bench::fail "ngspice $name: $line"
+            return [list "ngspice $name: $line" $log]
         }
     }
     puts "bench: $name took [format %.1f $seconds] s"
-    return $log
+    return [list ok $log]
 }
 
 # Read one measure printed as "name = value" from a log
