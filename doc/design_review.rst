@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and its limits. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before any circuit was drawn. No limit was eased. A second review of the fixed plan added the cases from R13 on.
+Before design work the plan was reviewed by reading, against only the specification, the plan and its limits. Each finding below was worked as a concrete case against the plan's own numbers, and the plan was fixed before any circuit was drawn. No limit was eased. A second review by reading, of the fixed plan, added the cases from R13 on. Nothing was simulated in either review.
 
 The last column names the bench or run that covers the finding today. Where nothing covers it yet, it says so, and the part that will cover it stands in ``signoff/pending``.
 
