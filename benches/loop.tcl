@@ -204,6 +204,10 @@ proc loop_deck {title band trim tune_lock ref_delay enable_delay stop start} {
     }
     append initial " v($divider.xdetect.state)=0 v($divider.xdetect.eval)=[bench::vdd]"
     append initial " v($divider.xout.state)=[bench::vdd] v($divider.xout.eval)=[bench::vdd]"
+
+    # Clear both detector flags, whose keepers hold either state at DC
+    set detector xtop.xmaster.xpfd
+    append initial " v($detector.yu)=[bench::vdd] v($detector.qu)=0 v($detector.yd)=[bench::vdd] v($detector.qd)=0"
     append deck "$initial\n"
     if {$guess ne ""} {
         append deck ".nodeset$guess\n"
