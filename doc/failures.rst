@@ -105,6 +105,9 @@ Pump inputs left unconnected
 Detector started in the wrong state
    With the reference held low until the start, feedback edges had already set the detector's down flag, so the first reference edge paired with the previous feedback edge and the loop saw the feedback 18 ns early instead of 2 ns late. The reference now runs from the start of the run and the pump is enabled just before the edge that starts the measurement.
 
+Detector flags set at the operating point
+   The detector's flip-flops hold either state at DC through their keepers, and at the slow corner the operating point came out with the down flag set. The first reference edge then only cleared it and the loop again saw the feedback 18 ns early, pumping down for the whole first cycles. The bench now clears both flags in its start state, as it sets the divider's.
+
 Regulator start moved the ring 6%
    With the regulator's output held at 0.85 V for the operating point while the ring sat at its DC point, the pass gate started far from its running value, and the ring ran 6% fast and took over a microsecond to come back. A short run of ring, regulator and bias gives the running pass gate and amplifier node, from which the loop's regulators start.
 

@@ -11,7 +11,9 @@ The bench makes four runs at each corner.
 1. The ring alone, supplied at 0.85 V, at the middle of the tune window in each band from the fastest down, until a band falls below 70% of the target. The band whose middle lies nearest 500 MHz is kept, and secant steps on tune find 500 MHz within 0.2%. The trim is then 17 x 350 MHz/V over the measured gain, rounded and held to 1 to 63, which keeps Icp x Kvco / N at its budget.
 2. The ring behind its regulator and the bias block, at the found band and tune, for 1.5 us. The regulator's output, pass gate and amplifier node at the end are the start values of the loop's regulators, because a regulator started at the ring's DC operating point moved the ring by about 6% over the first microsecond. Where no operating point is found with all three held (this happened at the fast corner), only the output is held and the other two are given as a guess, and the bench prints ``regulator_start_held = 0``.
 3. The whole loop with the reference low and the pump disabled, for 84 ns, which gives the time of the first feedback edge after 60 ns.
-4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by 2 ns, and the pump enabled 0.5 ns before that edge. The reference runs from the start so that the detector is in the state of a reference that leads, and the run then goes 110 reference cycles past that edge.
+4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by 2 ns, and the pump enabled 0.5 ns before that edge. Both detector flags start cleared and the reference runs from the start, so the detector is in the state of a reference that leads, and the run then goes 110 reference cycles past that edge.
+
+Every run starts from an operating point in which the divider's flip-flops and the detector's flags have set start values, since their dynamic nodes hold any state at DC.
 
 Figures are taken over the last ten reference cycles: the largest phase error between reference and feedback edges at the detector's inputs, the master's output frequency against 500 MHz, the mean phase error, the tile clock's frequency against the master's, and the mean power from the supply.
 
