@@ -28,22 +28,30 @@ if {[info exists ::env(ABETRA_LOOP_CYCLES)]} {
     set lock_cycles $::env(ABETRA_LOOP_CYCLES)
 }
 
+# Ring with its level shifter, band and tune, kicked into its running mode
+proc ring_lines {band tune} {
+    global vreg
+    set lines "vtune tune 0 $tune\n"
+    foreach bit {0 1 2} {
+        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
+        append lines "vb$bit b$bit 0 $level\n"
+    }
+    append lines "xring tune b0 b1 b2 outp outn vreg 0 ring\n"
+    append lines "xlvlsh outp outn clk vreg vdd 0 lvlsh\n"
+    append lines "xload clk 0 cparasitic c=5f\n"
+    append lines ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
+    append lines " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
+    return $lines
+}
+
 # Ring alone, as the master runs it, for the lock-point search
 proc ring_deck {band tune} {
     global vreg
     set deck [bench::preamble "ring search, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\n"
-    append deck "vdd vdd 0 {vdd}\nvreg vreg 0 $vreg\nvtune tune 0 $tune\n"
-    foreach bit {0 1 2} {
-        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
-        append deck "vb$bit b$bit 0 $level\n"
-    }
-    append deck "xring tune b0 b1 b2 outp outn vreg 0 ring\n"
-    append deck "xlvlsh outp outn clk vreg vdd 0 lvlsh\n"
-    append deck "xload clk 0 cparasitic c=5f\n"
-    append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
-    append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
+    append deck "vdd vdd 0 {vdd}\nvreg vreg 0 $vreg\n"
+    append deck [ring_lines $band $tune]
     append deck ".control\ntran 20p 90n 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=4\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=14\n"
@@ -116,21 +124,14 @@ proc supply_deck {band tune stop} {
     set deck [bench::preamble "regulated ring, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\n"
-    append deck "vdd vdd 0 {vdd}\nvtune tune 0 $tune\n"
-    foreach bit {0 1 2} {
-        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
-        append deck "vb$bit b$bit 0 $level\n"
-    }
+    append deck "vdd vdd 0 {vdd}\n"
     append deck "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
     append deck "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
     append deck "xiref1 iref1 0 0 rppd w=0.5e-6 l=163e-6 b=0\n"
     append deck "xiref2 iref2 0 0 rppd w=0.5e-6 l=163e-6 b=0\n"
     append deck "xreg vdd iref0 vreg vdd 0 reg\n"
-    append deck "xring tune b0 b1 b2 outp outn vreg 0 ring\n"
-    append deck "xlvlsh outp outn clk vreg vdd 0 lvlsh\n"
-    append deck "xload clk 0 cparasitic c=5f\n"
-    append deck ".ic v(vreg)=$vreg v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
-    append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
+    append deck ".ic v(vreg)=$vreg\n"
+    append deck [ring_lines $band $tune]
     append deck ".control\ntran 20p $stop 0 40p\n"
     foreach node {vreg xreg.pgate xreg.nd} {
         append deck "meas tran [string map {. _} $node] avg v($node) from=[expr {$stop - 20e-9}] to=$stop\n"
