@@ -198,12 +198,14 @@ proc loop_deck {title band trim tune_lock ref_delay enable_delay stop start} {
         append initial " v($ring.xring.p1)=$vreg v($ring.xring.n1)=0 v($ring.xring.p2)=0 v($ring.xring.n2)=$vreg"
         append initial " v($ring.xring.p3)=$vreg v($ring.xring.n3)=0 v($ring.outp)=0 v($ring.outn)=$vreg"
     }
+    # Start the divider at a count of 5 with its flag low, so its first edge
+    # comes some cycles in and a reference edge can lead it
     set divider xtop.xmaster.xdiv
     foreach bit {0 1 2 3} {
-        set level [expr {$bit == 0 ? [bench::vdd] : 0}]
+        set level [expr {(5 >> $bit) & 1 ? [bench::vdd] : 0}]
         append initial " v($divider.xbit$bit.state)=$level v($divider.xbit$bit.eval)=[bench::vdd]"
     }
-    append initial " v($divider.xdetect.state)=0 v($divider.xdetect.eval)=[bench::vdd]"
+    append initial " v($divider.xdetect.state)=[bench::vdd] v($divider.xdetect.eval)=[bench::vdd]"
     append initial " v($divider.xout.state)=[bench::vdd] v($divider.xout.eval)=[bench::vdd]"
 
     # Clear both detector flags, whose keepers hold either state at DC
@@ -282,12 +284,21 @@ set master_freq [measure::frequency [measure::window $master_edges $window_start
 set tile_freq [measure::frequency [measure::window $tile_edges $window_start $window_end]]
 set power [measure::power $times [dict get $table i(vdd)] $vdd $window_start $window_end]
 
-# Time from the first reference edge until the phase error stays within 100 ps
-set all_errors [measure::phase_errors [lrange $ref_edges 0 end] $fb_edges]
+# Time from the start edge until the phase error stays within 100 ps
+# A cycle slip leaves a reference edge with no feedback partner, which
+# counts as unsettled.
 set settle 0.0
-foreach edge [lrange $ref_edges 0 end] error $all_errors {
+set first_error ""
+for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
+    set pair [lrange $ref_edges $index [expr {$index + 1}]]
+    if {[catch {lindex [measure::phase_errors $pair $fb_edges] 0} error]} {
+        set error 1.0
+    }
+    if {$first_error eq ""} {
+        set first_error $error
+    }
     if {abs($error) > 100e-12} {
-        set settle [expr {$edge - $start_edge}]
+        set settle [expr {[lindex $pair 0] - $start_edge}]
     }
 }
 
@@ -298,7 +309,7 @@ bench::figure static_phase_ps [expr {abs($static_phase) * 1e12}] %.1f
 bench::figure slave_error_pct [measure::freq_error_pct $tile_freq $master_freq] %.4f
 bench::figure power_mw [expr {$power * 1e3}] %.3f
 bench::figure settle_ns [expr {$settle * 1e9}] %.0f
-bench::figure start_error_ps [expr {[lindex $all_errors 0] * 1e12}] %.0f
+bench::figure start_error_ps [expr {$first_error * 1e12}] %.0f
 set seconds [run_statistic $log {Total analysis time \(seconds\)}]
 set points [run_statistic $log {Accepted timepoints}]
 bench::figure loop_cpu_s $seconds %.0f

@@ -25,9 +25,9 @@ The specification's rows, as the sign-off configuration holds them. Each figure 
 | range_low, lowest frequency of the slowest band | at most 250 MHz | 165.4 | 126.4 | 224.7 | ring bench |
 | range_high, highest frequency of the fastest band | at least 500 MHz | 774.3 | 634.7 | 979.9 | ring bench |
 | band_overlap, smallest overlap of adjacent bands | at least 5% | 21.0 | 18.0 | 26.9 | ring bench |
-| lock_typ_phase and lock_phase, phase error over the last ten cycles | at most 400 ps | 150.5 | LOOP_SLOW_PHASE | LOOP_FAST_PHASE | loop bench |
-| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.033 | LOOP_SLOW_FREQ | LOOP_FAST_FREQ | loop bench |
-| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 118.8 | LOOP_SLOW_STATIC | LOOP_FAST_STATIC | loop bench |
+| lock_typ_phase and lock_phase, phase error over the last ten cycles | at most 400 ps | 150.5 | 108.7 | LOOP_FAST_PHASE | loop bench |
+| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.033 | 0.038 | LOOP_FAST_FREQ | loop bench |
+| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 118.8 | 78.6 | LOOP_FAST_STATIC | loop bench |
 | power, master loop with bias and one tile | at most 16 mW | 3.52 | | | loop bench |
 | bandwidth, phase margin, N-step settling, cold start | | not built | | | model bench |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
@@ -50,8 +50,8 @@ Figures of the block benches, also from the schematic:
 | tune copy error at 0.30 V, mV | 1.80 | 3.52 | 1.07 | tune bench |
 | tune filter time constant, ns | 10.06 | 12.34 | 8.13 | tune bench |
 | tile buffer rise / fall into 200 fF, ps | 51.8 / 47.0 | 76.8 / 71.2 | 35.4 / 33.3 | tune bench |
-| ring at band 1, 500 MHz: tune, Kvco, trim | 0.590 V, 817 MHz/V, 7 | LOOP_SLOW_POINT | LOOP_FAST_POINT | loop bench |
-| tile against master in lock, % | -0.006 | LOOP_SLOW_SLAVE | LOOP_FAST_SLAVE | loop bench |
+| ring at band 1, 500 MHz: tune, Kvco, trim | 0.590 V, 817 MHz/V, 7 | band 0, 0.546 V, 757 MHz/V, 8 | LOOP_FAST_POINT | loop bench |
+| tile against master in lock, % | -0.006 | -0.001 | LOOP_FAST_SLAVE | loop bench |
 
 Every figure comes from the schematic: transistors of the kit with junction areas from the kit's models and estimated wire loads, nothing extracted. Figures marked "not built" stand in `signoff/pending` with their reason.
 
