@@ -108,6 +108,9 @@ Detector started in the wrong state
 Detector flags set at the operating point
    The detector's flip-flops hold either state at DC through their keepers, and at the slow corner the operating point came out with the down flag set. The first reference edge then only cleared it and the loop again saw the feedback 18 ns early, pumping down for the whole first cycles. The bench now clears both flags in its start state, as it sets the divider's.
 
+Feedback edge before the first reference edge
+   At the fast corner the divider, started with its flag set, gave its first edge at 1 ns, before the reference grid's first edge, so the down flag was set again and the loop slipped a cycle before it locked. The bench's settling time also failed on that slip, because the phase error script rightly refuses a reference edge with no feedback partner. The divider now starts at a count of 5 with its flag low, and the settling time counts a slip as unsettled.
+
 Regulator start moved the ring 6%
    With the regulator's output held at 0.85 V for the operating point while the ring sat at its DC point, the pass gate started far from its running value, and the ring ran 6% fast and took over a microsecond to come back. A short run of ring, regulator and bias gives the running pass gate and amplifier node, from which the loop's regulators start.
 

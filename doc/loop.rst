@@ -13,7 +13,7 @@ The bench makes four runs at each corner.
 3. The whole loop with the reference low and the pump disabled, for 84 ns, which gives the time of the first feedback edge after 60 ns.
 4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by 2 ns, and the pump enabled 0.5 ns before that edge. Both detector flags start cleared and the reference runs from the start, so the detector is in the state of a reference that leads, and the run then goes 110 reference cycles past that edge.
 
-Every run starts from an operating point in which the divider's flip-flops and the detector's flags have set start values, since their dynamic nodes hold any state at DC.
+Every run starts from an operating point in which the divider's flip-flops and the detector's flags have set start values, since their dynamic nodes hold any state at DC. The divider starts at a count of 5 with its flag low, so its first edge comes about 9 ns in, after the reference's first edge. A divider that fired at once put a feedback edge before any reference edge at the fast corner, which left the detector's down flag set and cost the loop a cycle slip at its start.
 
 Figures are taken over the last ten reference cycles: the largest phase error between reference and feedback edges at the detector's inputs, the master's output frequency against 500 MHz, the mean phase error, the tile clock's frequency against the master's, and the mean power from the supply.
 
@@ -22,27 +22,45 @@ Run time
 
 Before the bench was written, 500 ns of the whole loop from its operating point were timed at typical: 253 s of CPU and 13 799 accepted time points, 55 points in each 2 ns ring cycle. The settling run of 2.26 us then takes about 20 minutes at typical (1326 s of analysis in the run recorded below, 57 points a ring cycle), and the bench as a whole about 24 minutes. That is under the 30 minutes a corner that the specification allows for the direct form, so the loop bench runs the whole transistor loop at every corner and the two-run form is not used.
 
-Result at typical
------------------
+Result at each corner
+---------------------
 
-From ``make loop`` (``signoff sim signoff/abetra.toml loop --corner typ``), schematic:
+From one ``signoff run signoff/abetra.toml`` in CI, schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - typ
+     - slow
+     - fast
    * - band, tune, Kvco, trim
-     - 1, 0.5896 V, 817 MHz/V, 7
+     - 1, 0.590 V, 817 MHz/V, 7
+     - 0, 0.546 V, 757 MHz/V, 8
+     - 2, 0.543 V, 818 MHz/V, 7
    * - phase error, last ten cycles
-     - 150.5 ps
+     - 136.1 ps
+     - 108.0 ps
+     - 197.6 ps
    * - frequency error, last ten cycles
-     - 0.033%
+     - 0.025%
+     - 0.038%
+     - 0.047%
    * - mean phase error, last ten cycles
-     - 118.8 ps
+     - 112.5 ps
+     - 80.1 ps
+     - 153.5 ps
    * - tile against master
-     - -0.006%
+     - -0.0006%
+     - -0.0012%
+     - -0.0205%
    * - power
      - 3.52 mW
+     - 2.71 mW
+     - 4.47 mW
+   * - CPU of the settling run
+     - 1500 s
+     - 1405 s
+     - 1644 s
 
-The phase error falls from 2 ns through zero at about 320 ns and overshoots to -1.24 ns at about 600 ns, then rings with a period of about 1.6 us and an amplitude of 170 ps at the end of the run. The linear loop at this gain and trim has a phase margin near 60 degrees, which would overshoot far less, so the transistor loop has less margin than its linear model. The cause is not established yet. The comparison of the model with the transistor loop on a phase step (rows ``model_settling`` and ``model_overshoot``) is not built, and the mean phase error above is taken while the loop still rings, so it is not a static phase error in the strict sense.
+At typical the phase error falls from 2 ns through zero at about 320 ns and overshoots to about -1.2 ns near 600 ns, then rings with a period of about 1.6 us and an amplitude under 200 ps at the end of the run. The slow and fast corners behave alike. The linear loop at this gain and trim has a phase margin near 60 degrees, which would overshoot far less, so the transistor loop has less margin than its linear model. The cause is not established yet. The comparison of the model with the transistor loop on a phase step (rows ``model_settling`` and ``model_overshoot``) is not built. The mean phase error is taken while the loop still rings, so it is not a static phase error in the strict sense, and at fast it misses the stretch row's 150 ps.

@@ -18,17 +18,23 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows, as the sign-off configuration holds them. Each figure names the bench that made it and comes from the schematic.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Each figure names the bench that made it and comes from the schematic. The figures of the rows are from one `signoff run signoff/abetra.toml` in CI, which ended SIGNOFF OPEN with every failing item in `signoff/pending`; the other block figures are from `signoff sim signoff/abetra.toml BENCH --corner CORNER`. The stretch row of static phase error is missed at fast and gates nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency of the slowest band | at most 250 MHz | 165.4 | 126.4 | 224.7 | ring bench |
 | range_high, highest frequency of the fastest band | at least 500 MHz | 774.3 | 634.7 | 979.9 | ring bench |
 | band_overlap, smallest overlap of adjacent bands | at least 5% | 21.0 | 18.0 | 26.9 | ring bench |
-| lock_typ_phase and lock_phase, phase error over the last ten cycles | at most 400 ps | 150.5 | 108.7 | LOOP_FAST_PHASE | loop bench |
-| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.033 | 0.038 | LOOP_FAST_FREQ | loop bench |
-| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 118.8 | 78.6 | LOOP_FAST_STATIC | loop bench |
-| power, master loop with bias and one tile | at most 16 mW | 3.52 | | | loop bench |
+| lock_typ_phase and lock_phase, phase error over the last ten cycles | at most 400 ps | 136.1 | 108.0 | 197.6 | loop bench |
+| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.025 | 0.038 | 0.047 | loop bench |
+| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 112.5 | 80.1 | 153.5 (missed) | loop bench |
+| power, master loop with bias and one tile | at most 16 mW | 3.52 | 2.71 | 4.47 | loop bench |
+| ring_latch_start (own), latched starts that fail | 0 | 0 | 0 | 0 | ring bench |
+| bias_vref (own), vref from iref x R | 0.833 to 0.867 V | 0.8504 | 0.8482 | 0.8553 | bias bench |
+| regulator_output (own), vreg with a ring-like load | 0.833 to 0.867 V | 0.8501 | 0.8441 | 0.8559 | reg bench |
+| pump_mismatch (own), up against dn at trim 17 | at most 10% | 6.69 | 7.17 | 1.92 | pump bench |
+| detector_reset (own), reset pulse | 150 to 300 ps | 207 | 292 | 152 | pump bench |
+| divider_speed (own), highest input frequency | at least 1183 MHz | 2000 | 1200 | 2500 | div bench |
 | bandwidth, phase margin, N-step settling, cold start | | not built | | | model bench |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | model against transistors, logic, flow, monitor | | not built | | | |
@@ -50,8 +56,8 @@ Figures of the block benches, also from the schematic:
 | tune copy error at 0.30 V, mV | 1.80 | 3.52 | 1.07 | tune bench |
 | tune filter time constant, ns | 10.06 | 12.34 | 8.13 | tune bench |
 | tile buffer rise / fall into 200 fF, ps | 51.8 / 47.0 | 76.8 / 71.2 | 35.4 / 33.3 | tune bench |
-| ring at band 1, 500 MHz: tune, Kvco, trim | 0.590 V, 817 MHz/V, 7 | band 0, 0.546 V, 757 MHz/V, 8 | LOOP_FAST_POINT | loop bench |
-| tile against master in lock, % | -0.006 | -0.001 | LOOP_FAST_SLAVE | loop bench |
+| lock point: band, tune, Kvco, trim | 1, 0.590 V, 817 MHz/V, 7 | 0, 0.546 V, 757 MHz/V, 8 | 2, 0.543 V, 818 MHz/V, 7 | loop bench |
+| tile against master in lock, % | -0.0006 | -0.0012 | -0.0205 | loop bench |
 
 Every figure comes from the schematic: transistors of the kit with junction areas from the kit's models and estimated wire loads, nothing extracted. Figures marked "not built" stand in `signoff/pending` with their reason.
 
@@ -116,7 +122,7 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | div | Every N at 500 MHz, highest input frequency, power |
 | bias | Bandgap, reference currents, preset taps and a regulator's vref |
 | reg | Regulator with a ring-like load: vreg, dropout, 20 MHz rejection |
-| tune | Tune broadcast accuracy, tunefilt time constant, tile buffer edges |
+| tune | Tune broadcast accuracy, tunefilt time constant, tile buffer edges (no row yet, so `signoff run` does not run it; run it with `make sim BENCH=tune`) |
 | loop | Whole transistor loop with one tile (see below) |
 | model | Behavioural loop of Verilog-A ring, pump and filter with XSPICE detector and divider, typical parameters only |
 
