@@ -65,7 +65,7 @@ Every figure comes from the schematic: transistors of the kit with junction area
 
 You need the machine image's EDA tools (ngspice, xschem, OpenVAF, Icarus Verilog), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at typical (about 22 minutes on one core):
+Run the closed loop at typical (about 25 minutes on one core):
 
 ```
 make loop
@@ -130,7 +130,7 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 
 The loop bench first searches the band and tune at which the ring alone runs at 500 MHz at its corner, and sets the trim from the ring's measured gain there (trim = 17 x 350 MHz/V / Kvco). It then runs the ring behind its regulator and bias until the regulator has settled, and starts the whole loop from that state, with the pump disabled and the reference running. The pump is enabled just before the reference edge that leads the feedback edge by 2 ns, and the loop runs 110 reference cycles (2.2 us). The figures are taken over the last ten reference cycles. No ideal element stands between the blocks: the only ideal parts are the supply, the reference source behind 50 Ohm, the pump enable behind 1 kOhm and the 200 fF tile load (a cap_cpara).
 
-500 ns of the whole loop took 253 s of CPU at typical, with 55 accepted time points in each ring cycle, so the 2.26 us run takes about 20 minutes a corner and the whole bench about 24. That is under the 30 minutes a corner that the specification allows for the direct form, so CI runs the whole transistor loop at every corner. Closed loop on transistors, in `doc/`, has the details and the loop's response.
+500 ns of the whole loop took 253 s of CPU at typical, with 55 accepted time points in each ring cycle. The 2.26 us settling run takes 23 to 27 minutes of CPU a corner, under the 30 minutes a corner that the specification allows for the direct form, so CI runs the whole transistor loop at every corner. The whole CI run took 36 minutes on 8 cores. Closed loop on transistors, in `doc/`, has the details and the loop's response.
 
 ## Measurement scripts
 
