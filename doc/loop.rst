@@ -20,7 +20,7 @@ Figures are taken over the last ten reference cycles: the largest phase error be
 Run time
 --------
 
-Before the bench was written, 500 ns of the whole loop from its operating point were timed at typical: 253 s of CPU and 13 799 accepted time points, 55 points in each 2 ns ring cycle. The settling run of 2.26 us then takes 23 to 27 minutes of CPU a corner (1405 to 1644 s of analysis in the runs recorded below, 55 to 57 points a ring cycle), and the bench as a whole up to about 32 minutes at fast while other benches share the machine. The settling run itself stays under the 30 minutes a corner that the specification allows for the direct form, so the loop bench runs the whole transistor loop at every corner and the two-run form is not used. The margin is small, and a slower loop would need the two-run form.
+Before the bench was written, 500 ns of the whole loop from its operating point were timed at typical, in a hand run of the bench's own probe deck with ngspice's ``rusage``, on the schematic: 253 s of CPU and 13 799 accepted time points, 55 points in each 2 ns ring cycle. The settling run of 2.26 us then takes 23 to 27 minutes of CPU a corner (1405 to 1644 s of analysis in the runs recorded below, 55 to 57 points a ring cycle), and the bench as a whole up to about 32 minutes at fast while other benches share the machine. The settling run itself stays under the 30 minutes a corner that the specification allows for the direct form, so the loop bench runs the whole transistor loop at every corner and the two-run form is not used. The margin is small, and a slower loop would need the two-run form.
 
 Result at each corner
 ---------------------

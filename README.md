@@ -18,7 +18,7 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Each figure names the bench that made it and comes from the schematic. The figures of the rows are from one `signoff run signoff/abetra.toml` in CI, which ended SIGNOFF OPEN with every failing item in `signoff/pending`; the other block figures are from `signoff sim signoff/abetra.toml BENCH --corner CORNER`. The stretch row of static phase error is missed at fast and gates nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Each figure names the bench that made it and comes from the schematic. The figures of the rows are from one `signoff run signoff/abetra.toml` in CI, which ended SIGNOFF OPEN with every failing item in `signoff/pending`; the other block figures are from `signoff sim signoff/abetra.toml BENCH --corner CORNER`, except the tune bench's, which come from `tclsh benches/tune.tcl` run by hand with each corner's sign-off header, before the ring cells it then listed were netlisted. The stretch row of static phase error is missed at fast and gates nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
