@@ -51,7 +51,7 @@ loop: netlists models
 	signoff sim signoff/abetra.toml loop --corner typ
 
 # Direct settling run on transistors: make loop-settle CORNER=typ
-# It takes over an hour a corner, so it runs from a copy of the configuration whose loop bench is
+# It takes close to an hour a corner, so it runs from a copy of the configuration whose loop bench is
 # allowed 150 minutes, and never in CI.
 loop-settle: netlists models
 	@mkdir -p build/loop-settle

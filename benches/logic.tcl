@@ -18,7 +18,7 @@ set band_table {
 }
 
 set fref 50e6
-set ktrim 1800
+set ktrim 2200
 
 # Drift of every band from -40 to 125 C
 # This is the 4% that the ring_drift row allows, split evenly about typical. The ring bench's measured
@@ -191,7 +191,21 @@ if {[catch {
     set vvp ""
 }
 
-set probes {ref_d fb_d up_d dn_d cp_en_d clk_en_d locked_d preset_d psel0_d psel1_d b0_d b1_d b2_d clock_d slave_d}
+set probes {ref_d fb_d up_d dn_d cp_en_d clk_en_d locked_d preset_d psel0_d psel1_d b0_d b1_d b2_d clock_d slave_d
+    trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d}
+
+# Trim code just after time t, or "" while a bit is unknown
+proc trim_at {changes t} {
+    set code 0
+    foreach bit {0 1 2 3 4 5} {
+        set level [ctrl_loop::level_at [dict get $changes trim${bit}_d] $t]
+        if {$level ni {0 1}} {
+            return ""
+        }
+        incr code [expr {$level << $bit}]
+    }
+    return $code
+}
 
 # Run one cosimulation and return its log and its digital changes
 proc run_cosim {name script stop_us} {
@@ -207,7 +221,7 @@ proc run_cosim {name script stop_us} {
 .options method=trap
 .control
 ${osdi_lines}tran 1n ${stop_us}u 0 1n
-eprvcd $probes > $vcd
+eprvcd [join $probes] > $vcd
 .endc
 .end
 "
@@ -365,6 +379,22 @@ if {$vvp ne "" && $inside ne "" && [dict exists $lock_us [lindex $inside 0]]} {
                 check cold_start.inside_settle_$ring [expr {abs($error) < 1}] \
                     "[format %.3f $error] % from $n_second x fref 2 us after the write"
             }
+            # Pump boost after the N change inside the band: twice the trim, then the calibrated trim again
+            set calibrated [trim_at $changes [expr {$t_write - 1e-9}]]
+            set codes {}
+            foreach bit {0 1 2 3 4 5} {
+                foreach {time value} [dict get $changes trim${bit}_d] {
+                    set code [trim_at $changes $time]
+                    if {$time > $t_write && $time < $t_write + 1e-6 && $code ne ""} {
+                        lappend codes $code
+                    }
+                }
+            }
+            set highest [expr {[llength $codes] ? [tcl::mathfunc::max {*}$codes] : ""}]
+            set after [trim_at $changes [expr {$t_write + 2e-6}]]
+            check cold_start.inside_boost [expr {$calibrated ne "" && $highest ne "" &&
+                $highest == min(2 * $calibrated, 63) && $after == $calibrated}] \
+                "trim $calibrated, highest $highest within 1 us of the write, $after 2 us after it"
             set status [status_after $log [expr {$t_write + 1e-6}]]
             check cold_start.inside_requalify [expr {[bit $status 0] eq "0" && [bit $status 1] eq "0"}] \
                 "STATUS $status"

@@ -10,7 +10,7 @@ set half [expr {$vdd / 2.0}]
 set vreg 0.85
 
 # Pick the form of the run
-# The direct settling run on transistors takes over an hour a corner, so by default the settling is
+# The direct settling run on transistors takes close to an hour a corner, so by default the settling is
 # judged on the model and the transistor loop runs ten reference cycles from lock.
 set form lock
 if {[info exists ::env(ABETRA_LOOP_FORM)]} {
@@ -30,8 +30,9 @@ set ports [dict merge $ports [read_ports [file join $bench::root spice/abetra.sp
 set divide 10
 set ftarget [expr {$divide * $fref}]
 set start_error 2e-9
-set start_time 40e-9
-set freq_tolerance 0.05
+set start_time 32e-9
+set probe_from 28e-9
+set freq_tolerance 0.02
 set most_corrections 2
 set window_cycles 10
 set settle_band 100e-12
@@ -199,11 +200,26 @@ proc run_statistic {log name} {
 
 # Find the free-running frequency and feedback phase before the reference starts
 # Hold the regulators' inner nodes at their running values for the operating point, and where Newton's
-# method then fails, take those values as a guess only.
+# method then fails, take those values as a guess only. At slow the master ring still starts 1% fast
+# and settles over about 40 ns, so the loop starts at the third feedback edge, near 49 ns, the probe
+# stops just after it, and its frequency is taken over its last 28 ns only.
 set probe_stop [expr {$start_time + 1.2 * $tref}]
 set start hold
-set tune_start $tune_lock
 set probes {}
+
+# Start from the gain-shape run's steady point
+# The ramp tables run about 1.5% off the steady ring at typical, while the gain-shape run holds the
+# lock band at a tune near the lock tune before its step, so one correction from there usually lands
+# inside the tolerance.
+set slope $kvco
+if {$step_gain > 0} {
+    set slope $step_gain
+    set tune_start [expr {$step_tune + ($ftarget - $f_before) / $slope}]
+} else {
+    set tune_start $tune_lock
+}
+puts [format "bench: start tune %.4f V from %.2f MHz at %.3f V in the gain-shape run" $tune_start \
+    [expr {$f_before / 1e6}] $step_tune]
 for {set probe 0} {$probe <= $most_corrections} {incr probe} {
     set title loop_probe$probe
     set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
@@ -221,18 +237,18 @@ for {set probe 0} {$probe <= $most_corrections} {incr probe} {
     set table_probe [read_run $title]
     set probe_times [dict get $table_probe time]
     set master_edges [measure::crossings $probe_times [dict get $table_probe v(xtop.xmaster.clk)] $half rise]
-    set probe_freq [measure::frequency [measure::window $master_edges 10e-9 $probe_stop]]
+    set probe_freq [measure::frequency [measure::window $master_edges $probe_from $probe_stop]]
     set offset [measure::freq_error_pct $probe_freq $ftarget]
     puts [format "bench: master ring at %.2f MHz with tune %.4f V, %+.3f%%" [expr {$probe_freq / 1e6}] $tune_start $offset]
     lappend probes $tune_start $probe_freq
 
     # Move the start tune onto the target frequency
-    # The ring behind the whole tune path runs off the fitted table by about a percent, so the tune is
-    # corrected from these short open-loop runs, by the table's slope and then by the measured one.
+    # The tolerance is tight because 0.02% of frequency error moves the feedback edge by 40 ps over the
+    # ten cycles, a fifth of the start error, which the sign check must see fall. The correction takes
+    # the gain-shape run's slope, and once two probes exist, the measured one.
     if {abs($offset) < $freq_tolerance || $probe == $most_corrections} {
         break
     }
-    set slope $kvco
     if {[llength $probes] >= 4} {
         lassign [lrange $probes end-3 end] tune_a freq_a tune_b freq_b
         if {$tune_b != $tune_a && ($freq_b - $freq_a) / ($tune_b - $tune_a) > 0} {
@@ -289,7 +305,11 @@ if {$form eq "lock"} {
     set count_error [measure::count_error $fb_edges [expr {$start_edge - $tref / 2.0}] \
         [expr {$start_edge + ($window_cycles - 0.5) * $tref}] $window_cycles]
     set tune_before [measure::sample_mean $times [dict get $run v(tune)] [expr {$enable_delay - 1e-9}] $enable_delay]
-    set tune_after [measure::sample_mean $times [dict get $run v(tune)] [expr {$cycle_end - $tref}] $cycle_end]
+    # Take the tune in the quiet nanosecond before the eleventh reference edge, where C2 has settled onto
+    # C1. A mean over the whole tenth cycle holds R1's drop during that cycle's pulse, which follows the
+    # last error against the pump's own offset, not the correction stored since the start.
+    set tune_after [measure::sample_mean $times [dict get $run v(tune)] [expr {$cycle_end - 1.5e-9}] \
+        [expr {$cycle_end - 0.5e-9}]]
     set sign_errors [measure::correction_sign_errors $errors $tune_before $tune_after $kvco]
     puts [format "bench: phase error %.0f ps at the first edge, %.0f ps at the tenth, tune moved %.2f mV" \
         [expr {[lindex $errors 0] * 1e12}] [expr {[lindex $errors end] * 1e12}] \

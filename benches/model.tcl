@@ -14,9 +14,21 @@ set nstep_lock 0.6e-6
 set nstep_run 2.4e-6
 set nstep_band 0.01
 
+# Ring steps in a cycle and at its rising edge for the N steps
+# A cycle step must stay shorter than the ring model's edge window (0.07 of a cycle), or an edge is
+# stepped over and placed up to a whole step late. At 10 steps a cycle that jitter kept the tile outside
+# 1%, and at 25 the settling times stay within a reference cycle of those at 50.
+set nstep_steps {25 150}
+
 # Fit the blocks, every band
 set fit_bands {4 5 6 7}
 source [file join $here lib fit.tcl]
+
+# Take the pump boost after an N change from the control logic's sequencer
+set sequencer [file join $bench::root rtl abetra_seq.sv]
+if {![regexp {BOOST_CYCLES\s*=\s*([0-9]+)} [bench::slurp $sequencer] -> boost_cycles]} {
+    bench::fail "no BOOST_CYCLES in $sequencer"
+}
 
 # Linear loop over every band and N that the band reaches
 set delay [expr {$tref / 2 + $detector_delay}]
@@ -99,7 +111,14 @@ foreach n [lrange $divides 0 end-1] {
         -cycles $trim_cycles] trim]
     set schedule [list 0 $n $nstep_lock $next [expr {$nstep_lock + $nstep_run}] $n]
     set stop [expr {$nstep_lock + 2 * $nstep_run}]
-    lappend decks [list nstep_$n [model_deck nstep_$n $band $tune $trim $schedule $stop 6e-9 0]]
+
+    # Double the trim after each change of N, as the sequencer does when it applies an N inside the band
+    set boosted [expr {min(2 * $trim, 63)}]
+    set boost_time [expr {$boost_cycles * $tref}]
+    set trims [list 0 $trim $nstep_lock $boosted [expr {$nstep_lock + $boost_time}] $trim \
+        [expr {$nstep_lock + $nstep_run}] $boosted [expr {$nstep_lock + $nstep_run + $boost_time}] $trim]
+    lappend decks [list nstep_$n [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 \
+        $nstep_steps]]
     lappend steps [list $n $next $band]
 }
 run_decks $decks
@@ -123,6 +142,8 @@ if {[llength $steps] == 0} {
 # Cold start from reset at every N, with the control logic in d_cosim
 # Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
 # The lock time is measured only where locked rose, because a failed measure reads as a failed run.
+# The slave takes the fewest steps that the ring model allows, because no figure reads it here and its
+# steps cost a quarter of the run.
 proc cold_deck {name n vvp osdi_lines} {
     global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
     set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
@@ -132,7 +153,7 @@ proc cold_deck {name n vvp osdi_lines} {
     set high [expr {$tref / 2.0 - 100e-12}]
     append deck "Vref refsource 0 pulse(0 {vdd} 5n 100p 100p $high $tref)\nRref refsource ref 50\n"
     append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {5 20} \
-        -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
+        -slave_steps {4 10} -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
         -taps [list $tap(0) $tap(1) $tap(2)]]
     append deck ".options method=trap\n.control\n$osdi_lines"
     append deck "stop when v(locked) > [expr {$vdd / 2}]\n"

@@ -1,5 +1,6 @@
 # Detector, pump and filter
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -12,9 +13,21 @@ set offsets {2e-9 6e-9 -2e-9 -6e-9}
 set group 2
 set levels {0.30 0.425 0.55 0.675 0.80}
 set level_nominal 0.55
+set lock_levels {0.30 0.55 0.80}
+set filter_cycle 2
+set gain_step 1n
+set edge_step 200p
+set preset_step 20n
+
+# Take the trim constant from the control logic's KTRIM register at reset
+set registers [file join $bench::root rtl abetra_regs.sv]
+if {![file readable $registers]
+        || ![regexp {KTRIM_RESET\s*=\s*12'd([0-9]+)} [bench::slurp $registers] -> ktrim]} {
+    bench::fail "no KTRIM_RESET in $registers"
+}
+set ktrim [scan $ktrim %d]
 
 # Calibration constants of the loop design
-set ktrim 1800
 set taps {0.425 0.675}
 set trim_cycles 512
 set fref 50e6
@@ -23,24 +36,13 @@ set n_range {5 10}
 set kvco_nominal 377e6
 set n_nominal 10
 
-# Count difference of the trim windows and the trim it gives
-proc count_difference {kvco n} {
-    global taps trim_cycles fref
-    set span [expr {[lindex $taps 1] - [lindex $taps 0]}]
-    return [expr {round($trim_cycles * $kvco * $span / ($n * $fref))}]
-}
-
-proc trim_code {kvco n} {
-    global ktrim
-    return [expr {min(63, max(1, round(double($ktrim) / [count_difference $kvco $n])))}]
-}
-
 # Find the trims in use
 lassign $kvco_range kvco_low kvco_high
 lassign $n_range n_low n_high
-set trim_low [trim_code $kvco_high $n_low]
-set trim_high [trim_code $kvco_low $n_high]
-set trim_nominal [trim_code $kvco_nominal $n_nominal]
+set trim_low [measure::trim_code $ktrim [measure::trim_count $kvco_high $n_low $taps $trim_cycles $fref]]
+set trim_high [measure::trim_code $ktrim [measure::trim_count $kvco_low $n_high $taps $trim_cycles $fref]]
+set trim_nominal [measure::trim_code $ktrim \
+    [measure::trim_count $kvco_nominal $n_nominal $taps $trim_cycles $fref]]
 puts "pump: KTRIM $ktrim, trims $trim_low to $trim_high in use, $trim_nominal at the nominal point"
 
 # Bias block with a regulator on each iref, trim bits and enable
@@ -112,95 +114,86 @@ proc edge_source {name edges} {
     return "v$name ${name}s 0 pwl([join $points])\nr$name ${name}s $name $source_ohms\n"
 }
 
-# Feedback edges offset from the reference, in groups of equal offset
-proc offset_source {offsets cycles} {
+# Feedback edges offset from the reference, one offset for each cycle
+proc offset_source {offsets} {
     global source_ohms period
     set points {0 0}
     set cycle 0
     foreach offset $offsets {
-        for {set k 0} {$k < $cycles} {incr k} {
-            set edge [expr {5e-9 + $cycle * $period + $offset}]
-            set high "{vdd}"
-            foreach {time level} [list $edge 0 [expr {$edge + 100e-12}] $high \
-                [expr {$edge + $period / 2}] $high [expr {$edge + $period / 2 + 100e-12}] 0] {
-                lappend points [format %.6g $time] $level
-            }
-            incr cycle
+        set edge [expr {5e-9 + $cycle * $period + $offset}]
+        set high "{vdd}"
+        foreach {time level} [list $edge 0 [expr {$edge + 100e-12}] $high \
+            [expr {$edge + $period / 2}] $high [expr {$edge + $period / 2 + 100e-12}] 0] {
+            lappend points [format %.6g $time] $level
         }
+        incr cycle
     }
     return "vfb fbs 0 pwl([join $points])\nrfb fbs fb $source_ohms\n"
 }
 
-# Charge a cycle at four phase offsets, out held by a source
+# Charge a cycle at four phase offsets after an aligned cycle, out held by a source
+# Each offset runs for a group of cycles and the last one is measured. The aligned cycle gives the
+# net charge at lock.
+# Use gear with trtol=3 here. Trap rings on the held output's current, and with 100 ps steps the
+# mismatch read from the charge slopes was up to two points away from a 20 ps run.
 proc gain_deck {trim level} {
-    global period offsets group
+    global period offsets group gain_step
     set deck [common "pump gain trim $trim out $level" $trim on]
-    append deck ".options method=trap\n"
+    append deck ".options method=gear trtol=3\n"
     append deck [clock_source ref 1]
-    append deck [offset_source [concat 0 $offsets] $group]
+    set sequence 0
+    foreach offset $offsets {
+        lappend sequence {*}[lrepeat $group $offset]
+    }
+    append deck [offset_source $sequence]
     append deck "vout out 0 $level\n"
-    set cycles [expr {$group * ([llength $offsets] + 1)}]
-    append deck ".tran 100p [expr {5e-9 + $cycles * $period}]\n"
+    append deck [clear_flags]
+    set last [expr {[llength $sequence] - 1}]
+    append deck ".tran 100p [expr {5e-9 + $last * $period + 12e-9}] 0 $gain_step\n"
+    append deck ".meas tran lock integ i(vout) from=0 to=$period\n"
     set index 1
     foreach offset $offsets {
-        set last [expr {($index + 1) * $group - 1}]
-        set from [expr {5e-9 + $last * $period - 8e-9}]
-        set to [expr {$from + $period}]
-        append deck ".meas tran q$index integ i(vout) from=$from to=$to\n"
+        set from [expr {5e-9 + $index * $group * $period - 8e-9}]
+        append deck ".meas tran q$index integ i(vout) from=$from to=[expr {$from + $period}]\n"
         incr index
     }
     append deck ".end\n"
     return $deck
 }
 
-# Up and dn currents in uA from the charge slope against offset
+# Up and dn currents and the net charge of an aligned cycle
 proc pump_gain {trim level} {
     global offsets
     set name gain_t${trim}_[string map {. p} $level]
     set log [bench::run $name [gain_deck $trim $level]]
+    set charges {}
     foreach k {1 2 3 4} {
-        set q($k) [bench::measure $log q$k]
+        lappend charges [bench::measure $log q$k]
     }
-    set span [expr {[lindex $offsets 1] - [lindex $offsets 0]}]
-    set up [expr {($q(2) - $q(1)) / $span * 1e6}]
-    set dn [expr {($q(3) - $q(4)) / $span * 1e6}]
-    return [list $up $dn]
-}
-
-# Aligned edges at lock, out held by a source
-proc lock_deck {level} {
-    global period trim_nominal
-    set deck [common "pump at lock out $level" $trim_nominal on]
-    append deck ".options method=trap\n"
-    append deck [clock_source ref 1]
-    append deck [clock_source fb 1]
-    append deck "vout out 0 $level\n"
-    append deck [clear_flags]
-    set cycle 5
-    set from [expr {$cycle * $period}]
-    set to [expr {($cycle + 1) * $period}]
-    append deck ".tran 20p [expr {$to + 1e-9}]\n"
-    append deck ".meas tran charge integ i(vout) from=$from to=$to\n"
-    append deck ".end\n"
-    return $deck
+    if {[catch {measure::pump_currents $offsets $charges} currents]} {
+        bench::fail "$name: $currents"
+    }
+    lassign $currents up dn
+    return [list [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {[bench::measure $log lock] * 1e15}]]
 }
 
 # Aligned edges at lock into the filter and the tune buffer, preset released first
+# Use trap with trtol=1 here, which places the detector's edges as 5 ps steps do. The default
+# trtol with 100 ps steps read the reset pulse 20 ps long.
 proc filter_lock_deck {} {
-    global period trim_nominal
+    global period trim_nominal filter_cycle edge_step
     set deck [common "pump at lock into the filter" $trim_nominal on]
-    append deck ".options method=trap\n"
+    append deck ".options method=trap trtol=1\n"
     append deck [clock_source ref 1]
     append deck [clock_source fb 1]
     append deck "xlpf out preset vpreset 0 lpf\n"
     append deck [tune_load]
     append deck "vpre pres 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)\nrpre pres preset 1k\n"
     append deck [clear_flags]
-    set cycle 5
-    set from [expr {$cycle * $period}]
-    set to [expr {($cycle + 1) * $period}]
+    set from [expr {$filter_cycle * $period}]
+    set to [expr {$from + $period}]
     set edge [expr {$from + 4e-9}]
-    append deck ".tran 20p [expr {$to + 1e-9}]\n"
+    append deck ".tran 20p [expr {$to + 1e-9}] 0 $edge_step\n"
     append deck ".meas tran supply avg i(vdd) from=$from to=$to\n"
     append deck ".meas tran tune_max max v(out) from=$from to=$to\n"
     append deck ".meas tran tune_min min v(out) from=$from to=$to\n"
@@ -216,36 +209,39 @@ proc filter_lock_deck {} {
 
 # Pump on from a held detector flag, then en pulled low
 proc enable_deck {trim state} {
-    global vdd source_ohms
-    set fall 60e-9
+    global vdd source_ohms edge_step
+    set edge 5e-9
+    set fall 25e-9
     set deck [common "pump turned off by en, $state" $trim \
         "pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 100e-12}]] 0)"]
-    append deck ".options method=trap\n"
+    append deck ".options method=trap trtol=1\n"
     if {$state eq "up"} {
-        append deck [edge_source ref {20e-9}]
+        append deck [edge_source ref [list $edge]]
         append deck [clock_source fb 0]
     } else {
         append deck [clock_source ref 0]
-        append deck [edge_source fb {20e-9}]
+        append deck [edge_source fb [list $edge]]
     }
     append deck "vout out 0 0.55\n"
     append deck [clear_flags]
-    append deck ".tran 20p 100n\n"
+    append deck ".tran 20p [format %.6g [expr {$fall + 40e-9}]] 0 $edge_step\n"
     append deck ".control\nrun\n"
-    append deck "meas tran on avg i(vout) from=40n to=[format %.6g [expr {$fall - 2e-9}]]\n"
+    append deck "meas tran on avg i(vout) from=[format %.6g [expr {$edge + 10e-9}]]\
+        to=[format %.6g [expr {$fall - 2e-9}]]\n"
     append deck "meas tran released when v(en)=[expr {$vdd / 2}] fall=1\n"
     append deck "let stop = released + 20e-9\n"
     append deck "meas tran charge integ i(vout) from=\$&released to=\$&stop\n"
-    append deck "meas tran after avg i(vout) from=90n to=100n\n"
+    append deck "meas tran after avg i(vout) from=[format %.6g [expr {$fall + 30e-9}]]\
+        to=[format %.6g [expr {$fall + 40e-9}]]\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
 # Preset from the bias block's middle tap, pump disabled, then released
 proc preset_deck {} {
-    global source_ohms trim_nominal
+    global source_ohms trim_nominal preset_step
     set deck [common "filter preset" $trim_nominal 0]
-    append deck ".options method=trap\n"
+    append deck ".options method=gear\n"
     append deck [clock_source ref 0]
     append deck [clock_source fb 0]
     append deck "xlpf out preset vpreset 0 lpf\n"
@@ -253,7 +249,7 @@ proc preset_deck {} {
     append deck "vpre pres 0 pwl(0 0 100n 0 100.1n {vdd} 10.1u {vdd} 10.1001u 0)\n"
     append deck "rpre pres preset $source_ohms\n"
     append deck ".ic v(out)=0.3 v(xlpf.zero)=0.3\n"
-    append deck ".tran 1n 12u\n"
+    append deck ".tran 1n 12u 0 $preset_step\n"
     append deck ".meas tran tap find v(vpreset) at=10.1u\n"
     append deck ".meas tran settled find v(out) at=10.1u\n"
     append deck ".meas tran released find v(out) at=11u\n"
@@ -262,35 +258,25 @@ proc preset_deck {} {
     return $deck
 }
 
-# Trims to run: both ends, each carry of the upper bits and the nominal trim
-set trims [list $trim_low $trim_nominal $trim_high]
-foreach carry {16 32 48} {
-    foreach trim [list [expr {$carry - 1}] $carry] {
-        if {$trim > $trim_low && $trim < $trim_high} {
-            lappend trims $trim
-        }
-    }
-}
-set trims [lsort -integer -unique $trims]
-
 # Currents at the ends of the tune window for each trim, the whole window at the nominal trim
-set worst 0
+set trims [measure::trims_to_check $trim_low $trim_nominal $trim_high]
+puts "pump: trims checked $trims"
+set rows {}
 foreach trim $trims {
     set sweep [expr {$trim == $trim_nominal ? $levels : [list [lindex $levels 0] [lindex $levels end]]}]
     foreach level $sweep {
-        lassign [pump_gain $trim $level] up dn
+        lassign [pump_gain $trim $level] up dn lock
         if {$up <= 0 || $dn <= 0} {
             bench::fail "pump current has the wrong sign at trim $trim, out $level V: up $up uA dn $dn uA"
         }
-        set mismatch [expr {200 * abs($up - $dn) / ($up + $dn)}]
+        lappend rows [list $trim $level $up $dn]
         dict set current $trim $level [list $up $dn]
+        dict set locked $trim $level $lock
         puts [format "pump: trim %2d out %.3f V up %7.3f uA dn %7.3f uA mismatch %5.2f %%" \
-            $trim $level $up $dn $mismatch]
-        if {$mismatch > $worst} {
-            lassign [list $mismatch $trim $level] worst worst_trim worst_level
-        }
+            $trim $level $up $dn [measure::mismatch_pct $up $dn]]
     }
 }
+lassign [measure::worst_mismatch $rows] worst worst_trim worst_level
 
 bench::figure trim_low $trim_low %d
 bench::figure trim_high $trim_high %d
@@ -309,12 +295,10 @@ lassign [dict get $current $trim_nominal $level_nominal] icp_up icp_dn
 bench::figure icp_up_ua $icp_up
 bench::figure icp_dn_ua $icp_dn
 
-# Net charge at lock with out held
+# Net charge at lock, from the aligned cycle that opens each gain run at the nominal trim
 set icp [expr {($icp_up + $icp_dn) / 2}]
-foreach level {0.30 0.55 0.80} {
-    puts "pump: lock at out $level V"
-    set log [bench::run lock_[string map {. p} $level] [lock_deck $level]]
-    set charge [expr {[bench::measure $log charge] * 1e15}]
+foreach level $lock_levels {
+    set charge [dict get $locked $trim_nominal $level]
     puts [format "pump: out %.2f V net charge %.3f fC a cycle" $level $charge]
     if {$level == $level_nominal} {
         bench::figure net_charge_fc $charge

@@ -1,5 +1,6 @@
 # Ring regulator bench
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib regulator.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 bench::setup
@@ -72,7 +73,7 @@ set ring_resistance [measure::supply_resistance $supply_low [ring_current $band 
 puts "bench: ring incremental supply resistance [format %.1f $ring_resistance] Ohm"
 
 # Regulator fed by the bias block, the ring and level shifter behind a current meter
-proc regulated_deck {title band tune supply_line extra} {
+proc regulated_circuit {title band tune supply_line} {
     set deck [bench::preamble $title]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\n"
@@ -84,37 +85,41 @@ proc regulated_deck {title band tune supply_line extra} {
     append deck "xreg vddb iref vreg vddr 0 reg\n"
     append deck "vmload vreg vring 0\n"
     append deck [ring_lines $band $tune vring]
-    append deck ".ic v(vreg)=0.85 v(vring)=0.85\n"
 
     # Steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow
-    append deck ".nodeset v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
-    append deck $extra
+    append deck ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
     return $deck
 }
 
-# Step 200 uA out of vreg at 450 ns and follow it for 600 ns
-# The ring's start kicks the reference filter, which recovers with about 160 ns, so the
-# step and the tones wait until it has settled.
+# Start vreg and the pass gate at their running values
+set initial [regulator::running_state reg_start \
+    [regulated_circuit "regulator start with the ring running" $band $tune "vdd vddr 0 {vdd}"] {vreg vring}]
+
+# Step 200 uA out of vreg at 60 ns and follow it for 400 ns
+# The step kicks the reference filter too. vreg recovers from that with 150
+# to 200 ns, most of which the span covers.
 set step_current 200e-6
-set step_time 450e-9
-set step_stop 1050e-9
-set extra "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 40p $step_stop 0 40p\n"
-append extra "meas tran vbefore avg v(vreg) from=350n to=450n\n"
-append extra "meas tran vafter avg v(vreg) from=[expr {$step_stop - 50e-9}] to=$step_stop\n"
-append extra "meas tran iring avg i(vmload) from=350n to=450n\n"
-append extra "meas tran isupply avg i(vdd) from=350n to=450n\n"
-append extra "meas tran ishift avg i(vmshift) from=350n to=450n\n"
-append extra "let shifted = v(vreg) - vbefore\n"
-append extra "let since = time - [expr {$step_time + 0.5e-9}]\n"
+set step_time 60e-9
+set step_stop 460e-9
+set deck [regulated_circuit "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}"]
+append deck $initial
+append deck "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 40p $step_stop 0 40p\n"
+append deck "meas tran vbefore avg v(vreg) from=20n to=60n\n"
+append deck "meas tran vafter avg v(vreg) from=[expr {$step_stop - 50e-9}] to=$step_stop\n"
+append deck "meas tran iring avg i(vmload) from=20n to=60n\n"
+append deck "meas tran isupply avg i(vdd) from=20n to=60n\n"
+append deck "meas tran ishift avg i(vmshift) from=20n to=60n\n"
+append deck "let shifted = v(vreg) - vbefore\n"
+append deck "let since = time - [expr {$step_time + 0.5e-9}]\n"
 foreach {label hertz} {01 1e5 1 1e6 10 1e7} {
     set omega [expr {2.0 * acos(-1) * $hertz}]
-    append extra "let c$label = shifted * cos($omega * since)\n"
-    append extra "let s$label = shifted * sin($omega * since)\n"
-    append extra "meas tran ic$label integ c$label from=[expr {$step_time + 0.5e-9}] to=$step_stop\n"
-    append extra "meas tran is$label integ s$label from=[expr {$step_time + 0.5e-9}] to=$step_stop\n"
+    append deck "let c$label = shifted * cos($omega * since)\n"
+    append deck "let s$label = shifted * sin($omega * since)\n"
+    append deck "meas tran ic$label integ c$label from=[expr {$step_time + 0.5e-9}] to=$step_stop\n"
+    append deck "meas tran is$label integ s$label from=[expr {$step_time + 0.5e-9}] to=$step_stop\n"
 }
-append extra ".endc\n.end\n"
-set log [bench::run reg_step [regulated_deck "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}" $extra]]
+append deck ".endc\n.end\n"
+set log [bench::run reg_step $deck]
 foreach name {vbefore vafter iring isupply ishift ic01 is01 ic1 is1 ic10 is10} {
     set value($name) [bench::measure $log $name]
 }
@@ -130,29 +135,35 @@ set quiescent [expr {-$value(isupply) - $value(iring) - $value(ishift)}]
 puts "bench: ring and level shifter draw [format %.3f [expr {$value(iring) * 1e3}]] mA"
 puts "bench: vreg moves [format %.2f [expr {$settled * 1e3}]] mV for the [format %.0f [expr {$step_current * 1e6}]] uA step"
 
-# Put 10 mV tones at 5, 20 and 50 MHz on the tile supply from 350 ns
+# Put 10 mV tones at 5, 20 and 50 MHz on the tile supply from 20 ns
+# The window holds whole periods of every tone. The window's mean comes off
+# first, so that no part of the 0.85 V level leaks into the sums.
 set ripple 10e-3
+set tone_start 20e-9
 set tones {5 5e6 20 2e7 50 5e7}
 set sources ""
 set index 0
 foreach {label hertz} $tones {
-    append sources "vripple$label vtone$index vtone[expr {$index + 1}] sin(0 $ripple $hertz 350n 0 0)\n"
+    append sources "vripple$label vtone$index vtone[expr {$index + 1}] sin(0 $ripple $hertz $tone_start 0 0)\n"
     incr index
 }
 set supply "vdd vtone0 0 {vdd}\n$sources"
 set supply [string map [list "vtone$index " "vddr "] $supply]
-set window_start 500e-9
-set window_stop 900e-9
-set extra ".control\ntran 40p $window_stop 0 40p\n"
+set window_start 80e-9
+set window_stop 280e-9
+set deck [regulated_circuit "regulator rejection with the ring running" $band $tune $supply]
+append deck $initial
+append deck ".control\ntran 40p $window_stop 0 40p\n"
+append deck "meas tran vmean avg v(vreg) from=$window_start to=$window_stop\n"
 foreach {label hertz} $tones {
     set omega [expr {2.0 * acos(-1) * $hertz}]
-    append extra "let rc$label = v(vreg) * cos($omega * (time - 350n))\n"
-    append extra "let rs$label = v(vreg) * sin($omega * (time - 350n))\n"
-    append extra "meas tran ripc$label integ rc$label from=$window_start to=$window_stop\n"
-    append extra "meas tran rips$label integ rs$label from=$window_start to=$window_stop\n"
+    append deck "let rc$label = (v(vreg) - vmean) * cos($omega * (time - $tone_start))\n"
+    append deck "let rs$label = (v(vreg) - vmean) * sin($omega * (time - $tone_start))\n"
+    append deck "meas tran ripc$label integ rc$label from=$window_start to=$window_stop\n"
+    append deck "meas tran rips$label integ rs$label from=$window_start to=$window_stop\n"
 }
-append extra ".endc\n.end\n"
-set log [bench::run reg_ripple [regulated_deck "regulator rejection with the ring running" $band $tune $supply $extra]]
+append deck ".endc\n.end\n"
+set log [bench::run reg_ripple $deck]
 set window [expr {$window_stop - $window_start}]
 foreach {label hertz} $tones {
     set amplitude [measure::tone_amplitude [bench::measure $log ripc$label] [bench::measure $log rips$label] $window]

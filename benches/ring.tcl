@@ -7,8 +7,9 @@ set vdd [bench::vdd]
 set corner [bench::corner]
 set bands {0 1 2 3 4 5 6 7}
 set tunes {0.30 0.425 0.55 0.675 0.80}
-set cycles 5
-set skip 3
+set cycles 3
+set skip 2
+set supply_periods 3
 
 # Estimate the frequency in MHz, which sizes time steps and run lengths only
 proc expected_mhz {band tune} {
@@ -63,72 +64,96 @@ proc band_levels {band} {
     return [lmap bit {0 1 2} {expr {(($band >> $bit) & 1) ? $vdd : 0.0}}]
 }
 
-# Measure frequency, supply currents and the gate halves' charge over cycles after the start
-proc point_measures {} {
+# Measure frequency, supply currents and the gate halves' charge over cycles after the start.
+# Every name carries the point's suffix, because a failed measure keeps its old value.
+proc point_measures {suffix} {
     global vdd cycles skip
     set half [expr {$vdd / 2.0}]
     set text ""
-    append text "meas tran ta when v(clk)=$half rise=$skip\n"
-    append text "meas tran tb when v(clk)=$half rise=[expr {$skip + $cycles}]\n"
-    append text "let freq = $cycles / (tb - ta) / 1e6\n"
-    append text "print freq\n"
-    append text "meas tran iring avg i(vmring) from=\$&ta to=\$&tb\n"
-    append text "meas tran vring avg v(vring) from=\$&ta to=\$&tb\n"
-    append text "meas tran tuned avg v(tune) from=\$&ta to=\$&tb\n"
-    append text "meas tran ishift avg i(vmshift) from=\$&ta to=\$&tb\n"
-    append text "meas tran ishiftdd avg i(vmshiftdd) from=\$&ta to=\$&tb\n"
-    append text "meas tran qn integ charge_n from=\$&ta to=\$&tb\n"
-    append text "meas tran qp integ charge_p from=\$&ta to=\$&tb\n"
+    append text "meas tran ta$suffix when v(clk)=$half rise=$skip\n"
+    append text "meas tran tb$suffix when v(clk)=$half rise=[expr {$skip + $cycles}]\n"
+    append text "let freq$suffix = $cycles / (tb$suffix - ta$suffix) / 1e6\n"
+    append text "print freq$suffix\n"
+    foreach {name kind signal} {
+        iring avg i(vmring)
+        vring avg v(vring)
+        tuned avg v(tune)
+        ishift avg i(vmshift)
+        ishiftdd avg i(vmshiftdd)
+        qn integ charge_n
+        qp integ charge_p
+    } {
+        append text "meas tran $name$suffix $kind $signal from=\$&ta$suffix to=\$&tb$suffix\n"
+    }
     return $text
 }
 
-# Run decks two at a time and return their logs. A deck that ended before its last edge is run
-# again from the longer deck in retries, if one is given.
-proc run_pairs {names decks {retries {}}} {
+# Run decks two at a time, each as soon as a slot is free, and return their logs in order.
+# A deck named in tolerant may exit with an error, which its caller then judges.
+proc run_decks {names decks {tolerant {}}} {
+    global jobs_running job_status
+    foreach name $names deck $decks {
+        set out [open [file join $bench::dir $name.cir] w]
+        puts -nonewline $out $deck
+        close $out
+    }
+    set queue $names
+    set jobs_running 0
+    while {[llength $queue] > 0 || $jobs_running > 0} {
+        while {$jobs_running < 2 && [llength $queue] > 0} {
+            set queue [lassign $queue name]
+            set script "cd '$bench::dir' && exec ngspice -b $name.cir > $name.log 2>&1"
+            set channel [open "|[list sh -c $script]" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list job_finished $channel $name [clock milliseconds]]
+            incr jobs_running
+        }
+        vwait jobs_running
+    }
     set logs {}
-    foreach {name_a name_b} $names {deck_a deck_b} $decks {
-        set pair {}
-        foreach name [list $name_a $name_b] deck [list $deck_a $deck_b] {
-            if {$name eq ""} {
-                continue
-            }
-            set out [open [file join $bench::dir $name.cir] w]
-            puts -nonewline $out $deck
-            close $out
-            lappend pair $name
+    foreach name $names {
+        if {$job_status($name) ne "0" && $name ni $tolerant} {
+            bench::fail "ngspice $name exited with $job_status($name)"
         }
-        set start [clock milliseconds]
-        set script ""
-        foreach name $pair {
-            append script "(ngspice -b $name.cir > $name.log 2>&1; echo \$? > $name.rc) & "
-        }
-        exec sh -c "cd [list $bench::dir] && { ${script}wait; }"
-        puts "bench: [join $pair { and }] took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
-        foreach name $pair {
-            set code [string trim [bench::slurp [file join $bench::dir $name.rc]]]
-            set log [bench::slurp [file join $bench::dir $name.log]]
-            if {$code ne "0"} {
-                bench::fail "ngspice $name exited with $code"
-            }
-            if {[dict exists $retries $name] && [regexp -line {^Error: measure\s+t[ab]\s.*out of interval} $log]} {
-                puts "bench: $name ended before its last edge, running it longer"
-                set log [lindex [run_pairs [list ${name}_long] [list [dict get $retries $name]]] 0]
-                lappend logs $log
-                continue
-            }
-            foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-                if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
-                    bench::fail "ngspice $name: $line"
-                }
-            }
-            lappend logs $log
-        }
+        lappend logs [bench::slurp [file join $bench::dir $name.log]]
     }
     return $logs
 }
 
-# Charge through each half of stage 2's p-side gate while its pull-up is on
-set probes "save all @n.xring.x2.xm2.nsg13_lv_nmos\[ids\] @n.xring.x2.xm3.nsg13_lv_pmos\[ids\]\n"
+# Record one deck's exit status once its pipe closes
+proc job_finished {channel name start} {
+    global jobs_running job_status
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set job_status($name) 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set job_status($name) [lindex $code 2]
+        } else {
+            set job_status($name) $message
+        }
+    }
+    puts "bench: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    incr jobs_running -1
+}
+
+# Fail on any error that ngspice reports in a log
+proc check_log {name log} {
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
+            bench::fail "ngspice $name: $line"
+        }
+    }
+}
+
+# Save only what the measures use. The charge is taken through each half of stage 2's p-side
+# gate while its pull-up is on.
+set probes "save clk vring tune xring.p1 vmring#branch vmshift#branch vmshiftdd#branch"
+append probes " @n.xring.x2.xm2.nsg13_lv_nmos\[ids\] @n.xring.x2.xm3.nsg13_lv_pmos\[ids\]\n"
 set charges "let pulling = v(xring.p1) lt v(vring) / 2\n"
 append charges "let charge_n = @n.xring.x2.xm2.nsg13_lv_nmos\[ids\] * pulling\n"
 append charges "let charge_p = @n.xring.x2.xm3.nsg13_lv_pmos\[ids\] * pulling\n"
@@ -137,57 +162,249 @@ append charges "let charge_p = @n.xring.x2.xm3.nsg13_lv_pmos\[ids\] * pulling\n"
 # apart so that it starts at once. There it draws about twice its running current. From the
 # all-equal state or from a running snapshot it draws too little, and vreg then recovers for
 # microseconds, because the regulator slews slowly from light load.
+set ring_nodes {xring.p1 xring.n1 xring.p2 xring.n2 xring.p3 xring.n3 outp outn}
 proc start_state {} {
+    global ring_nodes
     set text ".ic"
-    foreach node {xring.p1 xring.n1 xring.p2 xring.n2 xring.p3 xring.n3 outp outn} level {0.61 0.57 0.09 0.09 0.59 0.59 0.09 0.09} {
+    foreach node $ring_nodes level {0.61 0.57 0.09 0.09 0.59 0.59 0.09 0.09} {
         append text " v($node)=$level"
     }
     return "$text\n"
 }
 
-# Write one point's deck
-proc point_deck {title band tune temp {stretch 1.0}} {
-    global probes charges cycles skip
-    set expected [expr {1e6 * [expected_mhz $band $tune]}]
-    set tmax [expr {1.0 / (50.0 * $expected)}]
-    set tstop [expr {$stretch * (3e-9 + 1.3 * ($skip + $cycles + 1) / $expected)}]
+# Name a temperature, with the empty one at 27 C
+proc temp_name {temp} {
+    return [expr {$temp eq "" ? 27 : $temp}]
+}
+
+# Solve the starting operating point at every temperature and tune that a deck starts from, as
+# a transient of one step from the common-mode state. Its node voltages go into those decks as
+# .nodeset lines, which take each transient's operating point from about 540 Newton iterations
+# to about ten. They only guide Newton's method, so every deck still solves its own operating
+# point. A nodeset from another tune does not converge, so each tune has its own.
+proc solve_nodesets {cases} {
+    global nodesets ring_nodes
+    set names {}
+    set decks {}
+    dict for {temp levels} $cases {
+        set text [deck_body "ring operating points at [temp_name $temp] C" [band_levels 0] [lindex $levels 0] $temp]
+        append text [start_state]
+        append text ".control\nsave vring\n"
+        foreach tune $levels {
+            append text "alter vloop dc = $tune\necho operating point at tune $tune\ntran 1p 1p\n"
+        }
+        append text ".endc\n.end\n"
+        lappend names op_temp[temp_name $temp]
+        lappend decks $text
+    }
+    foreach temp [dict keys $cases] name $names log [run_decks $names $decks] {
+        check_log $name $log
+        foreach tune [dict get $cases $temp] {
+            if {![regexp "operating point at tune $tune\n.*?Initial Transient Solution\n(.*?)\nNo. of Data Rows" $log -> section]} {
+                bench::fail "no operating point at [temp_name $temp] C and tune $tune V"
+            }
+            set lines {}
+            foreach {- node value} [regexp -all -inline -line {^([a-z][a-z0-9_.]*)\s+(\S+)$} $section] {
+                if {[string is double -strict $value] && $node ni $ring_nodes} {
+                    lappend lines "+ v($node)=$value"
+                }
+            }
+            if {[llength $lines] < 50} {
+                bench::fail "the operating point at [temp_name $temp] C and tune $tune V gave only [llength $lines] node voltages"
+            }
+            set nodesets($temp,$tune) ".nodeset\n[join $lines \n]\n"
+        }
+    }
+}
+
+# Write a deck that runs its points one after another, each with a transient of its own. The
+# first point runs for the estimate with a margin. Each later point runs for the previous point's
+# measured period scaled by the estimate's ratio, which errs by at most 8% from one band to the
+# next.
+proc sweep_deck {title points temp {stretch 1.0}} {
+    global probes charges cycles skip nodesets
+    lassign [lindex $points 0] band tune
     set text [deck_body $title [band_levels $band] $tune $temp]
+    if {[info exists nodesets($temp,$tune)]} {
+        append text $nodesets($temp,$tune)
+    }
     append text [start_state]
     append text ".control\n$probes"
-    append text "tran [format %.3g [expr {$tmax / 2}]] [format %.4g $tstop] 0 [format %.3g $tmax]\n"
-    append text $charges
-    append text [point_measures]
+    set index 0
+    set periods [expr {$skip + $cycles + 0.3}]
+    foreach point $points {
+        lassign $point band tune
+        set expected [expr {1e6 * [expected_mhz $band $tune]}]
+        set tmax [expr {1.0 / (50.0 * $expected)}]
+        if {$index == 0} {
+            set tstop [format %.4g [expr {1.3 * $stretch * $periods / $expected}]]
+        } else {
+            foreach bit {0 1 2} level [band_levels $band] old [band_levels $last_band] {
+                if {$level != $old} {
+                    append text "alter vb$bit dc = $level\n"
+                }
+            }
+            if {$tune != $last_tune} {
+                append text "alter vloop dc = $tune\n"
+            }
+            set ratio [format %.4f [expr {$expected / $last_expected}]]
+            append text "let stop$index = 1.1 * $periods / (freq[expr {$index - 1}] * $ratio) / 1e6\n"
+            set tstop "\$&stop$index"
+        }
+        append text "tran [format %.3g [expr {$tmax / 2}]] $tstop 0 [format %.3g $tmax]\n"
+        append text $charges
+        append text [point_measures $index]
+        set last_band $band
+        set last_tune $tune
+        set last_expected $expected
+        incr index
+    }
     append text ".endc\n.end\n"
     return $text
 }
 
-# Sweep every band over the tune window
-set names {}
-set decks {}
-set retries {}
-foreach band $bands {
-    foreach tune $tunes {
-        set name band${band}_tune[string map {. p} $tune]
+# Read the measures of one point from a sweep's log, or return nothing if any is missing
+proc read_point {log index} {
+    set values {}
+    foreach name {freq iring vring tuned ishift ishiftdd qn qp} {
+        if {![regexp -line "^\\s*$name$index\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            return {}
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Run sweeps of points and store each point's measures in measured(band,tune,temp). When a band
+# runs slower than the estimate said, as it can with a band bit that is wired wrong, its transient
+# ends before the last edge, ngspice exits with 1, and every later point in that deck is lost.
+# Those points then run again in a deck of their own, with a first transient 1.6 times longer
+# in each round.
+# The log up to the first lost point must be free of errors.
+proc run_sweeps {sweeps extra_names extra_decks} {
+    global measured job_status
+    set names {}
+    set decks {}
+    dict for {name sweep} $sweeps {
+        lassign $sweep title points temp
         lappend names $name
-        lappend decks [point_deck "ring band $band at tune $tune V" $band $tune ""]
-        dict set retries $name [point_deck "ring band $band at tune $tune V, longer" $band $tune "" 3.0]
+        lappend decks [sweep_deck $title $points $temp]
+    }
+    set logs [run_decks [concat $names $extra_names] [concat $decks $extra_decks] $names]
+    set extra_logs [lrange $logs [llength $names] end]
+    for {set round 1} {$round <= 3} {incr round} {
+        set again {}
+        foreach name $names log [lrange $logs 0 [expr {[llength $names] - 1}]] {
+            lassign [dict get $sweeps $name] title points temp
+            set index 0
+            foreach point $points {
+                set values [read_point $log $index]
+                if {$values eq ""} {
+                    break
+                }
+                lassign $point band tune
+                set measured($band,$tune,$temp) $values
+                incr index
+            }
+            if {$index == [llength $points]} {
+                if {$job_status($name) ne "0"} {
+                    bench::fail "ngspice $name exited with $job_status($name)"
+                }
+                check_log $name $log
+                continue
+            }
+            if {$job_status($name) ni {0 1}} {
+                bench::fail "ngspice $name exited with $job_status($name)"
+            }
+            set first_error [regexp -inline -indices -line {^.*Error.*$} $log]
+            check_log $name [string range $log 0 [expr {$first_error eq "" ? "end" : [lindex $first_error 0 0] - 1}]]
+            if {![regexp -line "^Error: measure\\s+t\[ab\]$index\\s.*out of interval" $log]} {
+                bench::fail "ngspice $name: point $index has no measures"
+            }
+            puts "bench: $name ended before the last edge of point $index, running the rest again"
+            dict set again ${name}_again$round [list "$title, again" [lrange $points $index end] $temp]
+        }
+        if {[dict size $again] == 0} {
+            return $extra_logs
+        }
+        set sweeps $again
+        set names [dict keys $again]
+        set logs [run_decks $names [lmap name $names {
+            lassign [dict get $again $name] title points temp
+            sweep_deck $title $points $temp [expr {pow(1.6, $round)}]
+        }] $names]
+    }
+    bench::fail "points still missing after three runs: [join [dict keys $again] {, }]"
+}
+
+# Start from the latched state: fastest band at the strong end, slowest band at both ends.
+# Nothing seeds the differential mode on purpose: once the common-mode latch lets go, solver
+# rounding starts it within a few ns, so a ring still latched at 40 ns holds a true DC state.
+set latch_cases {0 0.80 7 0.80 7 0.30}
+proc latch_deck {band tune} {
+    global nodesets
+    set vreg_start 0.85
+    set expected [expr {1e6 * [expected_mhz $band $tune]}]
+    set tmax [expr {1.0 / (25.0 * $expected)}]
+    set text [deck_body "ring band $band at tune $tune V from the latched state" [band_levels $band] $tune]
+    append text $nodesets(,$tune)
+    append text ".ic v(xring.p1)=0 v(xring.n1)=0 v(xring.p2)=$vreg_start v(xring.n2)=$vreg_start v(xring.p3)=0 v(xring.n3)=0 v(outp)=$vreg_start v(outn)=$vreg_start\n"
+    append text ".control\nsave outp outn vring\n"
+    append text "tran [format %.3g [expr {$tmax / 2}]] 40n 0 [format %.3g $tmax]\n"
+    append text "let difference = v(outp) - v(outn)\n"
+    append text "meas tran swing pp difference from=30n to=40n\n"
+    append text "meas tran vlatch avg v(vring) from=30n to=40n\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Solve the operating points. Drift runs at typical only, at the middle of the window.
+set drift_temps {-40 125}
+set cases [dict create "" $tunes]
+if {$corner eq "typ"} {
+    foreach temp $drift_temps {
+        dict set cases $temp 0.55
     }
 }
-set logs [run_pairs $names $decks $retries]
+solve_nodesets $cases
+
+# Sweep every band at each tune, slowest band first, with the latched starts and drift points
+set sweeps {}
+set sweep_bands [lsort -integer -decreasing $bands]
+foreach tune $tunes {
+    dict set sweeps tune[string map {. p} $tune] [list "ring bands 7 to 0 at tune $tune V" [lmap band $sweep_bands {list $band $tune}] ""]
+}
+set names {}
+set decks {}
+foreach {band tune} $latch_cases {
+    lappend names latch_band${band}_tune[string map {. p} $tune]
+    lappend decks [latch_deck $band $tune]
+}
+
+# Drift grows steadily from band 0 to band 7, so the fastest and the slowest band stand for all eight
+set drift_bands {7 0}
+if {$corner eq "typ"} {
+    foreach temp $drift_temps {
+        dict set sweeps drift_temp$temp [list "ring bands [join $drift_bands { and }] at 0.55 V and $temp C" [lmap band $drift_bands {list $band 0.55}] $temp]
+    }
+}
+set logs [dict create]
+foreach name $names log [run_sweeps $sweeps $names $decks] {
+    check_log $name $log
+    dict set logs $name $log
+}
 
 # Read each point
-set index 0
 foreach band $bands {
     foreach tune $tunes {
-        set log [lindex $logs $index]
-        incr index
-        set freq($band,$tune) [bench::measure $log freq]
-        set iring($band,$tune) [bench::measure $log iring]
-        set vring($band,$tune) [bench::measure $log vring]
-        set ringtune($band,$tune) [bench::measure $log tuned]
-        set shift($band,$tune) [expr {$vring($band,$tune) * [bench::measure $log ishift] + $vdd * [bench::measure $log ishiftdd]}]
-        set qn [bench::measure $log qn]
-        set qp [bench::measure $log qp]
+        set values $measured($band,$tune,)
+        set freq($band,$tune) [dict get $values freq]
+        set iring($band,$tune) [dict get $values iring]
+        set vring($band,$tune) [dict get $values vring]
+        set ringtune($band,$tune) [dict get $values tuned]
+        set shift($band,$tune) [expr {$vring($band,$tune) * [dict get $values ishift] + $vdd * [dict get $values ishiftdd]}]
+        set qn [dict get $values qn]
+        set qp [dict get $values qp]
         if {$qn + $qp <= 0} {
             bench::fail "band $band tune $tune V: no charge through the gate"
         }
@@ -270,13 +487,14 @@ puts "bench: power taken at band $power_band tune $power_tune V"
 # resistance. The step is a measurement stimulus; the regulator still sets the operating point.
 set expected [expr {1e6 * $freq($power_band,$power_tune)}]
 set tmax [expr {1.0 / (50.0 * 1.3 * $expected)}]
-set hold [expr {5.0 / $expected}]
+set hold [expr {$supply_periods / $expected}]
 set step_at [expr {6e-9 + 2 * $hold}]
 set tstop [expr {$step_at + 3 * $hold}]
 set text [deck_body "ring supply resistance" [band_levels $power_band] $power_tune]
+append text $nodesets(,$power_tune)
 append text [start_state]
 set text [string map [list "vmring vreg vring 0\n" "vmring vreg vring pwl(0 0 [format %.4g $step_at] 0 [format %.4g [expr {$step_at + 1e-9}]] -0.01)\n"] $text]
-append text ".control\n"
+append text ".control\nsave vring vmring#branch\n"
 append text "tran [format %.3g [expr {$tmax / 2}]] [format %.4g $tstop] 0 [format %.3g $tmax]\n"
 set before_from [expr {$step_at - $hold}]
 set after_from [expr {$tstop - $hold}]
@@ -285,45 +503,10 @@ append text "meas tran v_before avg v(vring) from=[format %.4g $before_from] to=
 append text "meas tran i_after avg i(vmring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text "meas tran v_after avg v(vring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text ".endc\n.end\n"
-set names [list supply]
-set decks [list $text]
-
-# Start from the latched state: fastest band at the strong end, slowest band at both ends.
-# Nothing seeds the differential mode on purpose: once the common-mode latch lets go, solver
-# rounding starts it within a few ns, so a ring still latched at 100 ns holds a true DC state.
-set latch_cases {0 0.80 7 0.80 7 0.30}
-set vreg_start 0.85
-foreach {band tune} $latch_cases {
-    set expected [expr {1e6 * [expected_mhz $band $tune]}]
-    set tmax [expr {1.0 / (25.0 * $expected)}]
-    set text [deck_body "ring band $band at tune $tune V from the latched state" [band_levels $band] $tune]
-    append text ".ic v(xring.p1)=0 v(xring.n1)=0 v(xring.p2)=$vreg_start v(xring.n2)=$vreg_start v(xring.p3)=0 v(xring.n3)=0 v(outp)=$vreg_start v(outn)=$vreg_start\n"
-    append text ".control\n"
-    append text "tran [format %.3g [expr {$tmax / 2}]] 100n 0 [format %.3g $tmax]\n"
-    append text "let difference = v(outp) - v(outn)\n"
-    append text "meas tran swing pp difference from=90n to=100n\n"
-    append text "meas tran vlatch avg v(vring) from=90n to=100n\n"
-    append text ".endc\n.end\n"
-    lappend names latch_band${band}_tune[string map {. p} $tune]
-    lappend decks $text
-}
-
-# Run the drift points at typical only, at the middle of the window. Drift grows steadily from
-# band 0 to band 7, so the fastest, a middle and the slowest band stand for all eight.
-set drift_temps {-40 125}
-set drift_bands {0 3 7}
-if {$corner eq "typ"} {
-    foreach band $drift_bands {
-        foreach temp $drift_temps {
-            lappend names drift_band${band}_temp$temp
-            lappend decks [point_deck "ring band $band at 0.55 V and $temp C" $band 0.55 $temp]
-        }
-    }
-}
-set logs [run_pairs $names $decks]
+set log [lindex [run_decks [list supply] [list $text]] 0]
+check_log supply $log
 
 # Read the supply step
-set log [lindex $logs 0]
 set delta_v [expr {[bench::measure $log v_after] - [bench::measure $log v_before]}]
 set delta_i [expr {[bench::measure $log i_after] - [bench::measure $log i_before]}]
 if {$delta_i == 0} {
@@ -334,15 +517,13 @@ puts "bench: ring supply resistance [format %.0f $supply_resistance] Ohm from [f
 
 # Read the latched starts
 set failures 0
-set index 1
 foreach {band tune} $latch_cases {
-    set log [lindex $logs $index]
-    incr index
+    set log [dict get $logs latch_band${band}_tune[string map {. p} $tune]]
     set swing [bench::measure $log swing]
     set vlatch [bench::measure $log vlatch]
     if {$swing < $vlatch} {
         incr failures
-        puts "bench: band $band tune $tune V still latched after 100 ns, swing [format %.3f $swing] V"
+        puts "bench: band $band tune $tune V still latched after 40 ns, swing [format %.3f $swing] V"
     } else {
         puts "bench: band $band tune $tune V left the latched state, swing [format %.3f $swing] V"
     }
@@ -353,8 +534,7 @@ if {$corner eq "typ"} {
     set drift_max ""
     foreach band $drift_bands {
         foreach temp $drift_temps {
-            set drift_freq($temp) [bench::measure [lindex $logs $index] freq]
-            incr index
+            set drift_freq($temp) [dict get $measured($band,0.55,$temp) freq]
         }
         set drift [expr {100.0 * abs($drift_freq(125) - $drift_freq(-40)) / $freq($band,0.55)}]
         puts "bench: band $band at 0.55 V runs at [format %.1f $drift_freq(-40)] MHz at -40 C and [format %.1f $drift_freq(125)] MHz at 125 C, drift [format %.1f $drift]%"

@@ -119,19 +119,20 @@ set spread [expr {100.0 * ($high - $low) / $mean}]
 
 # Step tune by 30 mV and fit the filter's time constant
 # The filter is first order, so tau * dv = integral of (R * di - dv) over the step.
+# The deck starts from its operating point, so the step needs no wait.
 set deck [bench::preamble "tune broadcast, step"]
-append deck [string map {"dc 0.55 ac 1" "pwl(0 0.55 200n 0.55 200.1n 0.58)"} $broadcast]
+append deck [string map {"dc 0.55 ac 1" "pwl(0 0.55 50n 0.55 50.1n 0.58)"} $broadcast]
 append deck {
 .options method=trap
 .control
-tran 0.05n 500n
-meas tran vbefore avg v(out0) from=150n to=199n
-meas tran ibefore avg i(vsense0) from=150n to=199n
-meas tran vafter avg v(out0) from=450n to=500n
-meas tran iafter avg i(vsense0) from=450n to=500n
+tran 0.05n 200n
+meas tran vbefore avg v(out0) from=10n to=49n
+meas tran ibefore avg i(vsense0) from=10n to=49n
+meas tran vafter avg v(out0) from=150n to=200n
+meas tran iafter avg i(vsense0) from=150n to=200n
 let resistance = (vafter - vbefore) / (iafter - ibefore)
 let residue = resistance * (i(vsense0) - ibefore) - (v(out0) - vbefore)
-meas tran area integ residue from=199n to=500n
+meas tran area integ residue from=49n to=200n
 let tau = area / (vafter - vbefore)
 print resistance tau
 .endc
@@ -157,7 +158,7 @@ proc ring_frequency {band tune} {
     append deck "xload clk 0 cparasitic c=5f\n"
     append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
     append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
-    append deck ".control\ntran 20p 90n 0 20p\n"
+    append deck ".control\ntran 20p 60n 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=4\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=14\n"
     append deck "let freq = 10 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
@@ -222,10 +223,14 @@ append deck "xgate ring_clk vdd gated vdd 0 clkgate\nxwgated gated 0 cparasitic 
 append deck "vbuf vbuf 0 {vdd}\nxbuf gated clk vbuf 0 tilebuf\nxload clk 0 cparasitic c=200f\n"
 append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
 append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
-append deck ".control\ntran 2p 40n 0 2p\n"
-append deck "meas tran rise trig v(clk) val=[expr {0.1 * $vdd}] rise=10 targ v(clk) val=[expr {0.9 * $vdd}] rise=10\n"
-append deck "meas tran fall trig v(clk) val=[expr {0.9 * $vdd}] fall=10 targ v(clk) val=[expr {0.1 * $vdd}] fall=10\n"
-append deck "meas tran current avg i(vbuf) from=10n to=40n\n"
+
+# Time the sixth edges and average the power over five whole cycles before them
+append deck ".control\ntran 2p [expr {8.0 / $ftarget}] 0 2p\n"
+append deck "meas tran rise trig v(clk) val=[expr {0.1 * $vdd}] rise=6 targ v(clk) val=[expr {0.9 * $vdd}] rise=6\n"
+append deck "meas tran fall trig v(clk) val=[expr {0.9 * $vdd}] fall=6 targ v(clk) val=[expr {0.1 * $vdd}] fall=6\n"
+append deck "meas tran cycle_start when v(clk)=[expr {$vdd / 2.0}] rise=1\n"
+append deck "meas tran cycle_end when v(clk)=[expr {$vdd / 2.0}] rise=6\n"
+append deck "meas tran current avg i(vbuf) from=\$&cycle_start to=\$&cycle_end\n"
 append deck "let power = -current * [bench::vdd]\nprint rise fall power\n.endc\n.end\n"
 puts "bench: tile buffer edges into 200 fF"
 set log [bench::run tile_edges $deck]
@@ -234,10 +239,10 @@ set fall [bench::measure $log fall]
 set tilebuf_power [bench::measure $log power]
 
 # Toggle times of the gated tile's clk_en, from a fixed-seed generator
-# Gaps of 3 to 9 ns that are no multiple of the clock period land the
-# toggles at every phase of the clock.
-set gate_start 100e-9
-set stop 300e-9
+# Gaps of 2.2 to 4.2 ns, each longer than a clock period and no multiple of
+# it, land the toggles at every phase of the clock.
+set gate_start 20e-9
+set stop 130e-9
 set seed 12345
 set toggles {}
 set time $gate_start
@@ -245,7 +250,7 @@ set level 1
 set pwl "0 $vdd [format %.4g $time] $vdd"
 for {set count 0} {$count < 100 && $time < $stop - 10e-9} {incr count} {
     set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-    set time [expr {$time + 3e-9 + 6e-9 * $seed / 2147483648.0}]
+    set time [expr {$time + 2.2e-9 + 2e-9 * $seed / 2147483648.0}]
     set level [expr {1 - $level}]
     lappend toggles $time
     append pwl " [format %.6g $time] [expr {$level ? 0 : $vdd}] [format %.6g [expr {$time + 100e-12}]] [expr {$level ? $vdd : 0}]"
@@ -272,6 +277,7 @@ foreach bit {0 1 2} {
 append deck "ven1 gate_source 0 pwl($pwl)\nrgate gate_source clk_en1 1k\n"
 append deck "xwgate clk_en1 0 cparasitic c=150f\n"
 set initial ".ic"
+set guess ".nodeset"
 foreach k {0 1 2} offset $offsets {
     set enable [expr {$k == 1 ? "clk_en1" : "vdd"}]
     append deck "vground$k ground$k 0 $offset\n"
@@ -281,11 +287,16 @@ foreach k {0 1 2} offset $offsets {
     append deck "xload$k clk$k ground$k cparasitic c=200f\n"
     set high [format %.4f [expr {$vreg + $offset}]]
     set low [format %.4f $offset]
-    append initial " v(xtile$k.vreg)=$high v(xtile$k.xring.p1)=$high v(xtile$k.xring.n1)=$low"
+    append guess " v(xtile$k.vreg)=$high"
+    append initial " v(xtile$k.xring.p1)=$high v(xtile$k.xring.n1)=$low"
     append initial " v(xtile$k.xring.p2)=$low v(xtile$k.xring.n2)=$high v(xtile$k.xring.p3)=$high"
     append initial " v(xtile$k.xring.n3)=$low v(xtile$k.outp)=$low v(xtile$k.outn)=$high"
 }
-append deck "$initial\n"
+
+# Let each regulator find its own operating point
+# Forcing vreg with .ic swings the pass gate at the start, which kicks the
+# regulator's reference filter and leaves the tiles drifting for a microsecond.
+append deck "$initial\n$guess\n"
 set waves {v(xtile0.ring_clk) v(xtile1.ring_clk) v(xtile2.ring_clk) v(clk0) v(clk1) i(vtile0)}
 append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
 append deck "tran 40p $stop 0 40p\n"
@@ -302,7 +313,7 @@ if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> tiles_cpu]
 set table [measure::read_table [file join $bench::dir tiles.txt]]
 set times [dict get $table time]
 set half [expr {$vdd / 2.0}]
-set from 150e-9
+set from 50e-9
 foreach k {0 1 2} offset $offsets {
     set edges [measure::crossings $times [dict get $table v(xtile$k.ring_clk)] [expr {$half + $offset}] rise]
     set ring_freq($k) [measure::frequency [measure::window $edges $from $stop]]

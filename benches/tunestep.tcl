@@ -1,5 +1,6 @@
 # Tune step behind the regulator
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib regulator.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -9,8 +10,8 @@ set tune_middle 0.55
 set tune_low 0.30
 set tune_high 0.80
 set step 10e-3
-set step_time 300e-9
-set stop 750e-9
+set step_time 100e-9
+set stop 550e-9
 
 # Tune path of the master: tunebuf with its two broadcast outputs loaded by tunefilt copies
 # The copies standing for the tiles' filters hang on the master's vreg, which puts 7 uA more on it.
@@ -60,23 +61,32 @@ proc ring_frequency {band tune} {
 lassign [bench::lock_point ring_frequency $ftarget $tune_middle $tune_low $tune_high] band tune
 puts "bench: step from band $band at tune [format %.4f $tune] V"
 
-# Build the step deck: bias, regulator, tune path and ring, 10 mV on tune at 300 ns
-# The step waits 300 ns because the ring's start kicks the regulator's reference filter,
-# which recovers with about 160 ns (79 kOhm and 2 pF) and would read as drift.
-set deck [bench::preamble "tune step behind the regulator"]
-append deck [bench::include spice/ring.sp]
-append deck ".options method=trap\nvdd vdd 0 {vdd}\n"
-append deck "xbias vdd 0 0 vpreset icp iref iref1 iref2 vdd 0 bias\n"
-append deck "xspare1 iref1 0 0 rppd w=1u l=320.45u\n"
-append deck "xspare2 iref2 0 0 rppd w=1u l=320.45u\n"
-append deck "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
-append deck "xreg vdd iref vreg vdd 0 reg\n"
-append deck [string map [list "vtune tune 0 $tune" "vtune tune 0 pwl(0 $tune $step_time $tune [expr {$step_time + 1e-9}] [expr {$tune + $step}])"] [tune_lines $tune vreg]]
-append deck [ring_lines $band vreg]
-append deck ".ic v(vreg)=0.85\n"
+# Bias, regulator, tune path and ring, with tune given as a source line
+proc step_circuit {title band tune_source} {
+    global tune
+    set deck [bench::preamble $title]
+    append deck [bench::include spice/ring.sp]
+    append deck ".options method=trap\nvdd vdd 0 {vdd}\n"
+    append deck "xbias vdd 0 0 vpreset icp iref iref1 iref2 vdd 0 bias\n"
+    append deck "xspare1 iref1 0 0 rppd w=1u l=320.45u\n"
+    append deck "xspare2 iref2 0 0 rppd w=1u l=320.45u\n"
+    append deck "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
+    append deck "xreg vdd iref vreg vdd 0 reg\n"
+    append deck [string map [list "vtune tune 0 $tune" "vtune tune 0 $tune_source"] [tune_lines $tune vreg]]
+    append deck [ring_lines $band vreg]
 
-# Steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow
-append deck ".nodeset v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
+    # Steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow
+    append deck ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
+    return $deck
+}
+
+# Start vreg and the pass gate at their running values
+set initial [regulator::running_state tunestep_start [step_circuit "tune path start behind the regulator" $band $tune] {vreg}]
+
+# Build the step deck, 10 mV on tune at 100 ns
+set deck [step_circuit "tune step behind the regulator" $band \
+    "pwl(0 $tune $step_time $tune [expr {$step_time + 1e-9}] [expr {$tune + $step}])"]
+append deck $initial
 append deck ".control\ntran 40p $stop 0 40p\n"
 
 # Time ten or twenty cycles in each window

@@ -60,6 +60,27 @@ Parallel runs started in the wrong folder
 Drift of 23% from -40 to 125 C at fixed tune
    At fixed loop tune each band runs 16 to 23% faster at 125 C than at -40 C, because the gate's NMOS half works close to its threshold, which falls with temperature. The bias's iref slope takes about 4% off through vreg within the rows on vreg. The rest needs a tune lift that falls with temperature, which is not built.
 
+Ring bench took about 1100 s of CPU a corner
+   Each of the 40 points ran as a deck of its own for about 13 cycles, and each spent about 1.5 s of its 9 s on an operating point that needed gmin stepping. The latched starts ran for 100 ns. Each tune now runs as one deck that steps through the bands from 7 to 0, with start values for Newton's method taken from one operating point at that tune, and each point runs for about 6 cycles and measures 3 after 2. The latched starts run for 40 ns and are judged over the last 10 ns (a hand run of band 7 at 0.80 V swung fully from 10 ns on). The bench took 211 to 226 s of CPU at typ against 554 s for the old one on the same machine. Frequencies moved by less than 0.4% and gains by less than 2%. The point nearest 500 MHz, where power and the supply resistance are taken, moved from band 2 at 0.675 V (486 MHz) to band 1 at 0.425 V (514 MHz).
+
+Operating point of the free ring hung
+   The start values were first taken from an operating point of the free-running ring. At 0.80 V that point failed gmin and source stepping and hung in ngspice's transient operating point. The start values now come from the initial transient solution with the ring held in its common-mode state, which is the state every deck starts from.
+
+Start values from another tune
+   Start values taken at 0.55 V did not converge at 0.30 and 0.425 V, and ngspice fell back to gmin stepping at about 540 iterations, as without them. Each tune now has its own, which takes a point's operating point to about ten iterations.
+
+Gain of 501 MHz/V at the top of band 4 at fast
+   With the tune filter passing tune one for one, the top segment of band 4 at fast reached 500.9 MHz/V, 436 MHz/V at typ. The filter now passes 0.92 V for each volt of loop tune (RF 222 um, ROFF 575 um) with a 0.23 V lift, which holds band 0 above 700 MHz at slow. The largest bank capacitor went from weight 4 to about 5 (8.2 um) so that band 7 still reaches below 250 MHz at fast, and the two smaller ones went to 0.95 of their area so that bands 0 to 2 still overlap. The largest gain inside 250 to 500 MHz is now 430 MHz/V at fast, 395 at typ and 352 at slow. The smallest overlap is 8.3% at slow, band 0 tops at 708 MHz at slow, band 7 starts at 241 MHz at fast and the largest gain ratio is 1.86. The gain between the 0.425 and 0.675 V taps fell by 5 to 7%, so the trims that calibration chooses would rise by about as much. The lift raised the tunebuf outputs' node to 0.51 to 0.97 V against 0.45 to 0.95 V, which the tunebuf's reference branch does not follow, so tune_copy_error rose from 2.9 to 8.1 mV at typ and from 4.9 to 16.1 mV at slow, and this filter was taken out again.
+
+Gain tap that left the tunebuf outputs alone, band 0 at 698.5 MHz at slow
+   To keep the tunebuf outputs where they were, the filter's lift resistor was split into 908 um from vreg to out and 79 um from out to in, so in keeps its lift of 0.15 V and out sits 0.08 of the way from in to vreg, which gives the ring 0.92 V for each volt of tune. With the bank of the entry above, the largest gain inside 250 to 500 MHz was 425 MHz/V at fast and 354 MHz/V at slow, band 7 started at 236 MHz at fast and the smallest overlap was 8.2% at slow. The tap pulls out toward vreg at the top of the window, 7.6 mV below the old top at slow, and band 0 topped at 698.5 MHz at slow against 700.
+
+Bank switches narrowed for band 0 at slow
+   The bank's nine switches went from 1.2 to 0.9 um, which takes part of their off capacitance from band 0, with the gain tap of the entry above and its bank. Band 0 then topped at 704.1 MHz at slow, and every ring row held. The largest gain inside 250 to 500 MHz is 413 MHz/V at fast, 378 at typ and 346 at slow. The smallest overlap is 7.7% at slow, band 7 starts at 240 MHz at fast, and the largest gain ratio is 2.02. At 3 um wide and 79 um long the tap resistor made ngspice report a singular matrix at out in the tune step bench's operating point at fast, so it is 1 um wide and 26 um long, with the same number of squares. The tunebuf outputs' node stays where it was, and tune_copy_error at slow read 4.90 mV with the 3 um tap, as before. The share after a tune step is 0.967 at typ, 0.918 at slow and 0.970 at fast, because the tap's 7 kOhm with the tune gates adds a pole near 50 MHz. The narrower overlap then broke the logic bench (3 failed checks at typ): in its fine sweep of ring speed, calibration at N = 6 with the ring at 0.90 of typical, N = 7 at 1.05 and N = 8 at 1.20 kept a band whose lock tune lay at 0.350 V, the edge of the 0.35 to 0.75 V that the bench allows for drift, because with bands 3 and 4 only 9.6% apart the target sits near the end of either band. The design went back to the unity tune filter and the 1.2 um switches, and ring_kvco stays missed at fast after three attempts. A band choice in calibration that centres the lock tune would be needed before the lower gain can be kept.
+
+Tune sink that rises with temperature
+   An NMOS of 15/2 um from in to vss, with its gate at 0.35 V from a divider of vreg, draws more current when hot. RF (2074 um) and ROFF (199 um) were set so that the filter still gave 0.51 to 0.97 V at typ and 27 C, on the bank before the entries above. A DC sweep at typ showed the ring's tune falling by 1.2 mV/K at 0.55 V of loop tune, and the ring bench at typ gave a drift of 3.6% in band 7 and 2.9% in band 0, with every ring row met at typ. The sink's current follows the process corner, so at fast the tune sat about 0.1 V lower and the largest gain was 451.5 MHz/V with a gain ratio of 3.17, and at slow band 7 at 0.80 V was still latched after 40 ns. The raised in node would also move the tunebuf outputs, as in the first of the gain entries. The sink needs a gate bias that follows the process corner, so it was not kept.
+
 Divider
 -------
 
@@ -98,6 +119,33 @@ Temperature slope limited by the vreg window
 
 Preset settling read at the disable
    With the slower bandgap loop, the kick on vbg when the bench disables the bias at 31 us crossed the 1% band again, and the settling time read 11 us. The bench now looks for the last crossing before 30.5 us only.
+
+Iref outputs lost their output resistance at slow
+   At slow an iref output sat 0.30 V below vdd against a saturation voltage of 0.25 V, so its output resistance was 1.0 MOhm. A tile whose ground sat 10 mV off the master's then got a vreg 0.8 mV off, and its ring moved by 0.31% (row tile_ground_offset). As a first attempt, hand operating points at slow with every mirror unit widened to 70/7 um or grown to 140/14 um gave 2.5 and 3.7 MOhm. The bandgap's balance moved vref by up to 2.6%, and units of up to 2000 um² were out of proportion to the gain, so neither was kept.
+
+Cascode halves moved the bandgap amplifier's offset
+   As a second attempt every unit (core, iref, icp and vbg outputs) got a 72/2 um cascode half on its own gate. The half holds the unit's drain about 0.1 V below vdd, which needs no bias of its own and gave 2.7 MOhm at slow. The pair needs about 0.09 V more gate drive than a single unit, so pg fell that far below the amplifier's diode node. Together with gate leakage into pg at 125 C (about 30 nA with the larger gates), this raised the amplifier's systematic offset from 3.4 to 7.3 mV at slow and from 1.8 to 10 mV at slow and cold. One millivolt of offset moves vref by about 7 mV, so vref fell by 3% and then rested on the offset. A 2/8 um input pair with a higher Vgs cut the offset but left the tail at 0.06 V at 125 C, and at slow the bandgap then took about 15 us to settle, which put vref 28 mV low where the bias bench reads it. Neither was kept.
+
+Ground offset of 0.11% at slow
+   The kept version, the third attempt, has the cascode halves with the 4/4 um input pair and a tail feed three times wider (3/4 um), so the same gate leakage meets more transconductance. The offset is 0.5 mV at fast, 1.5 mV at typ and 3.1 mV at slow. R6 and R7 fell from 40 to 20 kOhm, because the cascode halves no longer need matched drains and the core needs the headroom at -40 C. R1A, R1B and R0 went to 385.7 and 61.3 um to bring vref back to where it was at each corner, which leaves iref's slope at about -305 ppm/K at typ against -327 before. The output resistance at slow is 2.6 MOhm, the ring moves by 0.11% at slow for 10 mV of ground offset, and the outputs match better than before. A millivolt on the lower or upper half's threshold moves the current by 0.26 or 0.55% at typ, which gives 0.11% between two outputs at 1 sigma with the kit's 2.2 mV um, against 0.16% for the single unit.
+
+Tune copy error over 5 mV at slow
+   With iref no longer falling for a tile whose ground is 10 mV up, that tile's vreg sat 1.7 mV higher than before, and its itune mirror, which has only 0.18 V at slow and tune 0.80 V, copied 5.016 mV low against at most 5 (row tune_copy_error). The copy error moves by about 0.065 mV for each millivolt of that vreg. R1A, R1B and R0 were lengthened by 0.2% together, which lowers vref at slow from 0.8389 to 0.8376 V and the copy error to 4.93 mV in the static deck, while the ring's top band at slow still sees the 0.838 V it had before.
+
+Start-up kick pulled the core below ground at slow and cold
+   At ss, 1.14 V and -40 C the 1/0.5 um start-up device pulled pg down by 1 V within 40 ns. The channel charge that the mirror units drew as they turned on pulled na, nb and nc to -0.29 V, and ngspice stopped the bias bench's transient with a time step too small in the npn13G2 0.24 us after the start. A 0.5/4 um device lets pg fall over about 0.5 us, the core nodes stay above ground, and the bandgap starts from en at every corner and crossing. Before the shorter R6 and R7 the core units also sat in triode at slow and cold (0.17 V across them), so the outputs there ran 3% above the core.
+
+Start-up released with the bipolars off
+   The regulator bench at typ starts its ring from an operating point with start values on the bandgap's nodes. With the cascode halves that point settled with na and nb at 0.45 V, where both bipolars are nearly off and the two legs are plain resistors, so the amplifier balances at any current. vbg was 0.35 V there, enough for the 1/0.5 um release device to hold the start-up off, and vref sat at 0.27 V. A 0.5/2 um release device needs a higher vbg to beat the start-up pull-up, so that point is no longer a solution, and the running state leaves the start-up node at 25 to 38 mV.
+
+Temperature sweep met a singular matrix at fast
+   With the new units the bias bench's sweep from -40 to 125 C met ngspice's singular-matrix warning in a regulator's reference resistor on its first Newton step at fast. The sweep deck now gives the regulators' iref and vreg nodes start values near 0.85 V, as the tune bench's static decks do.
+
+vref outside its window at the crossings
+   With passives and bipolars at the other extreme from the transistors, vref left 0.833 to 0.867 V (0.8216 V with ss and bcs, 0.8698 V with ff and wcs). Three attempts were made, each checked with operating points at the crossings. The kept bias block gives 0.8197 and 0.8701 V there, and 0.8292 V at fast_hot_low, where gate leakage into pg adds amplifier offset. Resistors of 1 um width, as wide as the regulator's, moved the resistor corner's share only from -0.33 to -0.30% and left the crossings where they were. A smaller iref slope (R1 404 um, R0 56 um, -141 ppm/K) brought every corner and crossing inside except slow_cold (0.830 V), but it would give back about half of the 4 to 6% that the slope takes off the ring's drift (row ring_drift), so it was not kept. The bipolars' corner (1.7% of vref from wcs to bcs) adds to the temperature slope at the crossings, so vref can only hold there with a trim of the bandgap or a tune lift that takes over the slope's work.
+
+Cascoded bias stopped the tune path's DC map at slow
+   The cascoded bias of the entries above met every row of the bias, regulator, tune and tune-step benches at typ, slow and fast, but the model and loop benches' DC map of the tune path (a sweep of loop tune from 0.25 to 0.85 V with the bias, regulator, tunebuf and three tune filters) then stopped at slow with a time step too small in the bandgap's npn13G2 at 0.825 V, after gmin stepping at most points of the sweep. The ring, pump, model and loop benches had not been run on it. The bias went back to the uncascoded units, so tile_ground_offset is missed at slow again (0.294%) and the bandgap is again not shown to start at slow and cold. The cascoded design needs start values or a sweep form that holds the bandgap in its operating state before it can be kept.
 
 Regulator
 ---------
@@ -146,6 +194,9 @@ Ring resistance measured in the bench
 
 Tune step short of 0.9 in 50 ns
    Three runs of the tune step bench missed the row. With the first ring cut, the ring reached 0.52 of its settled change within 50 ns, mostly because vreg sagged. Behind the new regulator the share was 0.75 at typical while vreg moved only 0.06 mV, and with vreg held by an ideal source it was about 0.66, so the lag sits in tunebuf and tunefilt with the ring's tune gates. With the second ring cut the shares are 0.70 (typ), 0.59 (slow) and 0.82 (fast), and the ring's own tune node is then at 0.72, 0.62 and 0.78 of its step. The row stays pending until the tune path settles faster.
+
+Waits read part of the start kick
+   The waits of 300 to 450 ns did not cover the start kick. The ring held in its ``.ic`` state draws about 1.0 mA against 1.6 mA running, and with vreg forced to 0.85 V the pass gate swings by tens of millivolts at the start. The reference filter then took about a microsecond to recover, so every figure after the wait still held part of the drift, and the regulator and tune-step benches spent most of their run waiting. Each of these benches now runs the same circuit for 80 ns first and starts vreg and the pass gate at the running values that it finds, with vreg scaled back by the reference's own kick. The reference then stays within 10 uV, so the step comes at 60 ns and the tones at 20 ns. At typ the impedance reads 4.5, 4.9 and 5.8 Ohm at 0.1, 1 and 10 MHz against 4.8, 5.2 and 5.9 Ohm with the waits, because the old figures held part of the drift, whose sign follows whether 0.85 V lay above or below the running vreg. At slow the 0.1 MHz figure rose from 7.4 to 8.3 Ohm and at fast it fell from 3.4 to 2.8 Ohm. Note that the step kicks the reference as well, and at slow its recovery of about 200 ns is not over by the end of the 400 ns span, so the slow figure at 0.1 MHz reads high rather than low. The 5 MHz rejection at slow reads 0.3 dB lower in the first tone period than in later ones.
 
 Tune broadcast and tile buffer
 ------------------------------
@@ -206,6 +257,12 @@ Tune path too slow for the step row
 
    The tune step bench then gave 0.95 at typ, 1.04 at fast (vreg falls 0.37 mV as it settles, so the ring overshoots) and 0.88 at slow. The slow figure was read from the run's log, because ngspice warned of a singular matrix in the bandgap while it found the operating point, and the bench counts that as a failure. At slow the ring's own tune node was at 0.95 of its step after 50 ns, while vreg had risen by 0.07 mV then and by 0.32 mV once settled, so the rest of the gap is not in the tune path. The shorter mirrors cost output resistance. At slow and 0.80 V it fell to 0.05 MOhm, the copy error with the tiles' grounds at +-10 mV reached 4.9 mV against 5, and the tile ground offset rose from 0.285 to 0.307%.
 
+Tune step bench stopped at slow
+   At slow the tune step bench met ngspice's singular-matrix warning in the bandgap's npn13G2 while it found the operating point, and the bench counted the run as failed. Its log gave a share of 0.88, with vreg rising by 0.32 mV after the step. The bias block's iref now has a start value, as in the tune bench's static decks, and the operating point converges without the warning. With vreg and the pass gate started at their running values (see Waits read part of the start kick, under Regulator), the step comes at 100 ns and the share reads 0.957 at typ, 0.941 at slow and 0.974 at fast, against 0.952, 0.88 and 1.037 before. The 0.32 mV rise was the reference filter recovering from the start, not the regulator settling after the step, so the design was left as it is.
+
+Tile run took most of the tune bench
+   The three-tile run of 300 ns at 40 ps steps took about 400 s a corner, and its figures still held the start kick of each tile's regulator, whose vreg was forced to 0.85 V by ``.ic``. At typ the ground shift of tile 1 read anywhere from 0.03 to 0.21% over windows of 20 ns. Each tile's regulator now finds its own operating point from a start value, which leaves a kick of about a quarter. The gated tile's clk_en toggles every 2.2 to 4.2 ns from 20 ns, so 31 toggles fit in a run of 130 ns, and the ground shift is read from 50 ns on. The shift reads 0.027% at typ, 0.294% at slow and 0.112% at fast, against 0.093, 0.307 and 0.122% before. At typ it still wanders by about 0.04% between windows of 20 ns.
+
 Model
 -----
 
@@ -232,6 +289,27 @@ N step from 5 to 6 slips cycles
 
 Planted bypass never reached the netlist
    The first CI run of the planted bypassed R1 patched the filter's schematic but simulated the netlist built before the patch, so the model measured the same filter and the fault was not caught. The fault entry now rebuilds the netlists after the patch. With the bypass in the netlist, the model's margin fell to -3.5 to -4.8 degrees at typical, but the bench then stopped on the first cold start that never locked, because its lock-time measure failed and a failed measure reads as a failed run. A crashed bench catches nothing, and a start that never locks is exactly what the cold-start row counts, so the deck now measures the lock time only where the lock flag rose.
+
+Bandwidth with KTRIM 2200
+   KTRIM's reset value went from 1800 to 2200, the third attempt on the low end of the bandwidth after 1523 and 1800. Over every band and N the model then gave 1.176 to 2.700 MHz at typical, 1.388 to 2.757 MHz at slow and 1.069 to 2.666 MHz at fast, with at least 62.5 degrees of phase margin. The trims in use at the lock points are 13 to 24, inside the 8 to 47 that the pump bench holds.
+
+N step at KTRIM 2200
+   With KTRIM 2200 the N steps settled within 1.518 us at typical. At slow and fast the step from N = 5 to 6 was rerun on its own, from the last CI fits with the trims that KTRIM 2200 gives (17 in band 3 at slow, 13 in band 7 at fast). Slow settled in 1.900 us and back in 1.452 us, and fast took 2.174 and 2.052 us. The time is set by the pump's slew into C1, because tune must move by about 0.2 V while the detector's average output stays near 0.6 of the pump current.
+
+N step with the trim scaled to the new N
+   Scaling the trim by the new N over the calibrated one keeps Icp x Kvco / N, and with it the bandwidth, at the new N. On the same runs this gave 1.640 and 1.632 us at slow and 1.813 us up at fast, but still 2.052 us back at fast, because the step from 6 to 5 lowers the current. It was not kept.
+
+N step with a pump boost
+   The sequencer now doubles the trim, held to 63, for 25 reference cycles after it applies a new N inside the band. At the high end of the spread the linear loop keeps 44 to 54 degrees at twice the current, so the boost only speeds the slew. The model bench's N steps follow the same schedule and settle within 1.558 us at typical, 1.680 us at slow and 1.834 us at fast. At typical, where the steps are not slew-limited, the boost costs about 0.04 us on each step.
+
+Shorter fit runs moved the tables
+   A ramp of 60 ns instead of 90 ns, a gain-shape run of 100 ns before and 200 ns after the step, and a regulator start run of 100 ns would have saved about 120 of the model bench's 780 CPU seconds at typical. With the shorter ramp and step run, the fitted share went from 0.12 to 0.57, the table points moved by 0.1 to 0.4%, the band kept for N = 5 changed from 6 to 5 and the N-step time moved from 1.518 to 1.738 us at typical. The share is ill-defined when the fitted time constant sits at the fit's lower limit of 2 ns, since a window of 200 ns after the step gives 0.49 on the very same run, and the ramp correction still applies it. The shorter regulator start, with each ramp held 15 ns instead of 25 ns, gave a share of 0.94 with a 301 ns time constant, moved the upper table points by up to 2.5%, and the cold start at N = 5 then failed (see Reference taken as lost at release, under Control logic). The fit runs were left as they were.
+
+Ring model stepped over its edge window
+   The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle. With 10 steps a cycle a step is longer than that window, so an edge can be stepped over and reach the divider up to a tenth of a cycle late. N steps on such rings at typical took 2.378 us up and never settled back. The N-step runs now use 25 steps a cycle and 150 at the edge, which gave 1.518 and 1.475 us for the step from 5 to 6 against 1.518 and 1.495 us at 50 and 300. The cold starts keep 5 steps a cycle, because their only figures are the lock flag and its time.
+
+Gain shape taken as no lag
+   The gain-shape fit was changed to take a time constant under two cycles of the step run as no lag (share 1), since cycle-by-cycle frequencies cannot resolve so short a lag. The share then no longer depended on the window, so the ramps were cut to 60 ns and the step run to 100 ns before and 200 ns after the step, which took the ring runs at typical from 390 to 292 s. Without the old correction of about 2 ns the tables moved down, by up to 1.4% at typical and 1.6% at slow in their middle points and by up to 0.8% at their ends. Ramps of 90 ns and of 60 ns read with share 1 agree within 0.3%, so the move comes from the fit and not from the ramp. Typical met every row (1.141 to 2.864 MHz, 65.5 degrees, 1.695 us), but at slow band 2 at N = 8 reached 3.117 MHz, because the table's slope at its lock tune rose from 348 to 377 MHz/V and the trim from 24 to 25. The old fit and run lengths were put back. Before its step the ring of band 1 ran at 495.6 MHz at typical and 494.5 MHz at slow, where the old tables read 1.7% and 2.1% high and the tables with share 1 read 1.0% and 1.2% high. A single pole refitted below two cycles is no better defined, since it gave 1.59 ns on the full step run and 0.73 ns on the shorter one at typical.
 
 Closed loop
 -----------
@@ -264,10 +342,16 @@ Wave file written beside the project
    ngspice writes ``wrdata`` files relative to its working folder, which is the project's root under signoff. The bench gives the run folder's full path.
 
 Settling run over 30 minutes a corner
-   On the second cut the whole loop takes about 1.3 s of CPU for each ns at typical on a shared machine, 57 time points a ring cycle. The model settles to within 100 ps only after 1.9 us, so the bench bounds the run at 110 reference cycles, which reached 2.21 of 2.27 us in 60 minutes at typical before the time-out stopped it. This is over the 30 minutes a corner that the specification allows for the direct form. The bench now runs the two-run form by default (settling on the model, ten reference cycles on transistors from lock), and the direct form is kept as ``make loop-settle``, which has not been completed.
+   On the second cut the whole loop takes about 1.3 s of CPU for each ns at typical on a shared machine, 57 time points a ring cycle. The model settles to within 100 ps only after 1.9 us, so the bench bounds the run at 110 reference cycles, which reached 2.21 of 2.27 us in 60 minutes at typical before the time-out stopped it. This is over the 30 minutes a corner that the specification allows for the direct form. The bench now runs the two-run form by default (settling on the model, ten reference cycles on transistors from lock), and the direct form is kept as ``make loop-settle``. With 150 minutes allowed it completed at typical in 50 minutes (Loop model and closed loop, Direct settling run).
 
 Ring off its table in the whole loop
    The first run of ten cycles from lock at typical started the tune at the table's lock point (band 1, 0.3596 V), where the master ring of the whole loop ran at 492.4 MHz, 1.5% slow. The feedback edge then fell behind by about 230 ps a cycle, and the phase error grew from 144 ps to 2310 ps over the ten cycles (frequency error 1.16%) while the tune rose 14 mV, too slowly to catch it. The bench now corrects the start tune from short open-loop runs of the whole loop, at most two corrections, until the master ring is within 0.05% of 500 MHz.
+
+Loop started before the rings settled
+   To shorten the open-loop probes and the lock run, the loop was started at the first feedback edge, 9 ns in, with the probe's frequency taken from 1 ns on. At slow the master ring starts 1% fast and settles over about 40 ns, so the probe read +0.03% while the ring then ran about 0.2% slow. The phase error grew from 147 ps to 409 ps over the ten cycles, the frequency error was 0.133%, and the tenth error lay above the first, so the sign check failed once. The ring's own tune behind the tune filter falls by 8 mV over those 40 ns while vreg holds, and an initial condition on that node at its running value changed nothing after the first cycle. The loop starts again at the third feedback edge, near 49 ns, the probe stops just after it, and its frequency is taken over its last 28 ns.
+
+Correction sign at slow within the loop's own offset
+   With KTRIM 2200 (trim 23 at slow) the check on the correction's sign failed at slow in both forms of the start that were run. With the start frequency taken from 10 ns on (0.015% slow in the ten cycles' window by then), the tune rose 0.71 mV but the phase error grew from 145 ps to 150 ps. With the start frequency taken next to the loop's start and held within 0.02% (0.010% slow), the error fell from 145 ps to 74 ps but the tune over the tenth cycle lay 0.008 mV below its start. In that run the tune rose 0.17 mV in the first cycle and then fell about 0.012 mV a cycle while the phase error was still 75 to 140 ps late, so with the pump enabled the tune loses about 3.4 fC a cycle (0.17 uA) at slow, which the pump's measured mismatch over its reset overlap (about 0.3 fC) does not explain. The tune stays flat while the pump is disabled. At about 21 uA of pump current that charge takes about 160 ps of static phase error to balance, so a start 200 ps late at the reference lies barely beyond the loop's own offset at slow, and which half of the check fails depends on the start frequency. The waveform of the second run shows the cause of the tune half: the tune just before each reference edge, where C2 has settled onto C1, rose 0.17 mV at the first correction and stayed 0.05 mV above its start after ten cycles, while the mean over the tenth cycle also held R1's drop during that cycle's pulse, which at 74 ps lay below the loop's own offset and pulled the mean down. The check now takes the tune in the quiet nanosecond before the reference edge that ends the ten cycles, so it judges the correction stored in the filter. A start 300 ps late was also tried and passed the check at slow, but the frequency over the ten cycles then moved by 0.1045% at typ, beyond the 0.1% of the lock rows, so the start stays 200 ps late. With the settled tune the check passes at every corner (tune 0.17 mV up at typ and 0.05 mV at slow).
 
 Control logic
 -------------
@@ -277,6 +361,9 @@ Reference taken as lost while the loop was locked
 
 Pump cut judged at the falling feedback edge
    The divider's output is high for one ring cycle, not half its period, so the falling feedback edge comes one ring cycle after the aligned edge (2 to 4 ns). A down pulse still high there cuts the pump, which is earlier than a quarter of the reference period. An up pulse is judged at the falling reference edge, half a period after it starts, because the logic has no clock that marks a quarter period.
+
+Reference taken as lost at release
+   With KTRIM 2200 the model's cold start at N = 6 at slow never locked. 73 ns after the release the reference-loss detector fired, the sequencer recovered and recalibrated, and the second acquisition came too late for the run. The halved reference is sampled at the falling feedback edge, one ring cycle after the rising one. At release the feedback lagged the reference by 17 ns, so that sampling edge sat within 0.1 ns of a reference edge, and as the pump pulled the phase back it crossed the reference edge twice and two consecutive sample pairs came out equal. The watch is now armed at the start of the first lock window, 128 reference cycles after the release, when the phase is caught. Every N then locks from reset at every corner.
 
 Reset test left the divider's N unknown
    With reset held low from time zero and no feedback clock, the flip-flops of the feedback domain saw no reset edge in Icarus and kept x. The test now asserts reset from an unknown level, as a power-on reset does, and the asynchronous reset then clears every flip-flop without a clock.
@@ -301,6 +388,9 @@ Reset pulse at slow on the row's edge
 
 Held detector in a DC sweep
    A DC sweep of the output with the detector held in one state by ``.nodeset`` needed gmin stepping at every point, and some points landed on other solutions with idle currents of up to 30 uA. The pump bench takes the currents from the charge against phase offset in transients instead.
+
+Pump currents that moved with the time step
+   The gain runs took the up and dn currents from the charge of a cycle against phase offset in trap runs with 100 ps steps. Trap rings on the current of the source that holds out, and the switching charge then came out differently at each offset. At typical, trim 8 and 0.80 V, the mismatch read 3.30% with 100 ps steps and 1.14% with 20 ps steps. The gain runs now use gear with trtol=3, which reads 0.15% there and 1.02% at 0.30 V, where 20 ps trap steps give 0.85%. Gear with its default trtol read the net charge of an aligned cycle 0.34 fC more negative than 5 ps trap steps, so the tighter trtol is needed there too.
 
 Loop filter
 -----------

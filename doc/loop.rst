@@ -41,7 +41,7 @@ The programmable divider counts down and reloads its code when it reaches 1, so 
 Fits
 ----
 
-Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The ring runs are the costly part, so the bench runs two ngspice processes at once (set ``ABETRA_JOBS=1`` for one).
+Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The bench keeps two ngspice processes running and starts the next deck as soon as one ends (set ``ABETRA_JOBS=1`` for one).
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +68,8 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
      - Level shifter input to divider output at N = 5
    * - KTRIM
      - The reset value of KTRIM in the control logic (``rtl/abetra_regs.sv``)
+   * - Pump boost
+     - ``BOOST_CYCLES`` of the sequencer (``rtl/abetra_seq.sv``), the reference cycles for which the trim is doubled after a new N inside the band
 
 Calibration is reproduced from the table: the feedback counts over 512 reference cycles at the low and high taps give dC, and trim = round(KTRIM / dC), held to 1 to 63.
 
@@ -76,9 +78,11 @@ Rows from the model
 
 Bandwidth and phase margin come from the linear phase-domain loop at every band and N from 5 to 10 that the band reaches inside the tune window, after trim. Kvco is the table's slope at the lock tune. The loop gain carries the filter, the tune path's lag as a pole, the gain shape, and a delay of half a reference period plus the detector's delay for the detector's sampling.
 
-For the N steps, a model with the real-detector XSPICE model, the master ring and one tile locks at N for 0.6 us, steps to N + 1 and runs 2.4 us, then steps back. For each pair N, N + 1 the band is the one calibration keeps (middle of the band nearest the target) if it reaches both. The settling time runs from the change of the divider's code until every later tile cycle is within 1% of the new frequency. A run that never settles counts as 2.4 us.
+For the N steps, a model with the real-detector XSPICE model, the master ring and one tile locks at N for 0.6 us, steps to N + 1 and runs 2.4 us, then steps back. For each pair N, N + 1 the band is the one calibration keeps (middle of the band nearest the target) if it reaches both. After each change of N the trim is doubled, held to 63, for ``BOOST_CYCLES`` reference cycles, as the sequencer does when it applies a new N inside the band. The settling time runs from the change of the divider's code until every later tile cycle is within 1% of the new frequency. A run that never settles counts as 2.4 us.
 
-The tables below give the rows and fits from the model bench in one ``signoff run signoff/abetra.toml`` of CI on a clean clone, model fitted on the schematic at each corner, with the second-cut ring, regulator, tune path and filter and KTRIM 1800.
+The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
+
+The tables below give the rows and fits from one run of the model bench (``signoff sim signoff/abetra.toml model``) at each corner, model fitted on the schematic, with the second-cut ring, regulator, tune path and filter, KTRIM 2200, the pump boost, and the reference-loss watch armed at the first lock window. The fitted parameters are the same as in the last CI run, since no block has changed since.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -90,24 +94,24 @@ The tables below give the rows and fits from the model bench in one ``signoff ru
      - fast
    * - bandwidth_low, MHz
      - at least 1
-     - 0.988 (missed)
-     - 1.087
-     - 0.917 (missed)
+     - 1.176
+     - 1.388
+     - 1.069
    * - bandwidth_high, MHz
      - at most 3
-     - 2.061
-     - 2.171
-     - 2.104
+     - 2.700
+     - 2.757
+     - 2.666
    * - phase_margin, deg
      - at least 50
-     - 67.0
-     - 65.1
-     - 66.1
+     - 64.9
+     - 62.5
+     - 67.2
    * - n_step_settling, us
      - at most 2
-     - 1.798
-     - 2.4 (missed)
-     - 2.4 (missed)
+     - 1.558
+     - 1.680
+     - 1.834
    * - cold_start, failed N
      - 0
      - 0
@@ -158,22 +162,22 @@ The tables below give the rows and fits from the model bench in one ``signoff ru
      - no lag found (0 with 2 ns)
      - 0.90, 3 ns
    * - KTRIM
-     - 1800
-     - 1800
-     - 1800
+     - 2200
+     - 2200
+     - 2200
 
-The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.1 to 2.3 times, the ring's gain ratio within a band, so the bandwidth fits inside 1 to 3 MHz only when the spread is centred near 1.7 MHz. At slow and fast the step from N = 5 to 6, a 20% frequency step, slips cycles and a tile is still more than 1% off at the end of the run. Every N locks from reset at every corner, about 80 us after reset. The fitted gain shape has no slow part at any corner (its time constant is 2 to 3 ns), which agrees with the regulator's output impedance staying flat to 10 MHz.
+The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.0 to 2.5 times, the ring's gain ratio within a band, and KTRIM 2200 centres it between 1 and 3 MHz. The step from N = 5 to 6, a 20% frequency step, is the slowest N step at every corner. Without the pump boost it is limited by the pump's slew into C1, and at fast it took 2.174 us. Every N locks from reset at every corner, about 80 us after reset. The fitted gain shape has no slow part at any corner (its time constant is 2 to 3 ns), which agrees with the regulator's output impedance staying flat to 10 MHz.
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
 
-For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The ring model takes 5 steps a cycle and 20 near its edge, which is enough for the counters. Each run stops when the logic asserts ``locked``, and a run still unlocked 100 us after reset counts as a failed start. Calibration takes about 36 us and lock qualification another 44 us, and each start took 67 to 93 s at typical.
+For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 5 steps a cycle and 20 near its edge, which is enough for the counters. The slave takes 4 and 10, the fewest the model allows, since no figure of the cold start reads it. Each run stops when the logic asserts ``locked``, and a run still unlocked 100 us after reset counts as a failed start. Calibration takes about 36 us and lock qualification another 44 us, and each start takes 48 to 67 s at typical.
 
-The whole model bench took 18 minutes at typical, run with one process on a shared machine: 7 minutes of transistor ring runs (the settling run, eight ramps and the step run), under a minute of other fits, 1.5 minutes of N steps and 9 minutes of cold starts. With two processes it takes about half as long, but its CPU time is three times the 6 minutes a corner that the plan gave it, mostly because of the cold starts.
+At typical the whole model bench takes about 860 s of CPU and 9 minutes with two processes on a shared machine. Of that, the ring runs (the regulator start, eight ramps and the gain-shape run) take 420 s, the other fits 25 s, the N steps 60 s and the cold starts 340 s. Every accepted time step of a cold start passes through d_cosim to Icarus and back, so a cold start costs about as much as the ring's time points, however little the logic does. The ramps and the gain-shape run were not shortened, because the fitted share then moves the tables. Taking the ring's lag of about 2 ns as none would make the share independent of the run's length, but it lowers the tables by up to 1.6% and takes the highest bandwidth at slow over 3 MHz (see Design failures, Model).
 
 Closed loop on transistors
 --------------------------
 
-The loop bench runs the master loop with its bias, the tune broadcast and one tile (tune filter, regulator, ring, level shifter, clock gate and tile buffer into 200 fF), every block a transistor circuit of the kit. The whole loop costs about 1.3 s of CPU for each simulated ns, so a settling run of 2.2 us takes over an hour a corner. The bench therefore runs the two-run form by default:
+The loop bench runs the master loop with its bias, the tune broadcast and one tile (tune filter, regulator, ring, level shifter, clock gate and tile buffer into 200 fF), every block a transistor circuit of the kit. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns, so a settling run of 2.2 us takes close to an hour a corner. The bench therefore runs the two-run form by default:
 
 * Settling run on the model fitted at the corner, from a 2 ns phase step. It gives the settling time and overshoot.
 * Ten reference cycles (200 ns) of the whole transistor loop, started in lock with the feedback edge 200 ps late. It gives the lock figures, the feedback edge count and the sign of the correction.
@@ -185,10 +189,10 @@ Start-up
 
 1. The fits above, with the five fastest bands only. The band whose table is nearest 500 MHz at 0.55 V is the lock band, as calibration chooses it. The lock tune is where the table gives 500 MHz, and trim follows the calibration rule.
 2. The model from the 2 ns step (below).
-3. The whole loop with the reference low and the pump disabled, for 64 ns, started at the lock tune. The master ring's frequency from 10 ns on is compared with 500 MHz. Where it is off by 0.05% or more, the start tune is moved by the table's slope and the run repeated, at most twice, the second time by the slope that the two runs measured. The last run gives the time of the first feedback edge after 40 ns.
+3. The whole loop with the reference low and the pump disabled, for 56 ns. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The master ring's frequency over the last 28 ns, next to the loop's start, is compared with 500 MHz. Where it is off by 0.02% or more, the start tune is moved by the step's gain and the run repeated, at most twice, the second time by the slope that the two runs measured. The last run gives the time of the third feedback edge, the first after 32 ns.
 4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by the start error, and the pump enabled 0.5 ns before that edge.
 
-Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
+Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring at slow starts 1% fast and settles over about 40 ns, while its own tune behind the tune filter falls by 8 mV and vreg holds within 0.2 mV, so the loop starts at the third feedback edge, near 49 ns. The tolerance of 0.02% is tight because that much frequency error moves the feedback edge by 40 ps over the ten cycles, a fifth of the start error. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
 
 Ten cycles from lock
 ~~~~~~~~~~~~~~~~~~~~
@@ -227,7 +231,7 @@ The model run has its reference's first edge at 5 ns, the first feedback edge 2 
 Results
 ~~~~~~~
 
-The table gives the loop bench of one ``signoff run signoff/abetra.toml`` in CI on a clean clone, on the schematic at every corner.
+The table gives the loop bench of one ``signoff sim signoff/abetra.toml loop`` at each corner, on the schematic with KTRIM 2200 and the start described above.
 
 .. list-table:: Loop bench, two-run form
    :header-rows: 1
@@ -241,51 +245,51 @@ The table gives the loop bench of one ``signoff run signoff/abetra.toml`` in CI 
    * - lock point: band, table tune, Kvco, trim
      - fits
      -
-     - 1, 0.3603 V, 314 MHz/V, 14
-     - 1, 0.6505 V, 410 MHz/V, 19
-     - 3, 0.5333 V, 407 MHz/V, 15
+     - 1, 0.3603 V, 314 MHz/V, 17
+     - 1, 0.6505 V, 410 MHz/V, 23
+     - 3, 0.5333 V, 407 MHz/V, 18
    * - start tune, master ring open loop
      - schematic
      -
-     - 0.3848 V, -0.016%
-     - 0.6754 V, +0.001%
-     - 0.5333 V, +0.047%
+     - 0.3853 V, +0.013%
+     - 0.6760 V, -0.010%
+     - 0.5336 V, +0.003%
    * - model_settle_ns
      - model
      -
-     - 1900
-     - 1360
-     - 1480
+     - 1660
+     - 1120
+     - 1300
    * - model_overshoot_ps
      - model
      -
-     - 274
-     - 182
-     - 257
+     - 246
+     - 148
+     - 229
    * - phase_error_ps (lock_typ_phase, lock_phase)
      - schematic
      - at most 400
-     - 149.1
-     - 164.0
-     - 147.8
+     - 142.6
+     - 144.9
+     - 142.2
    * - freq_error_pct (lock_typ_frequency, lock_frequency)
      - schematic
      - at most 0.1
-     - 0.0404
-     - 0.0069
-     - 0.0361
+     - 0.0634
+     - 0.0419
+     - 0.0484
    * - static_phase_ps (static_phase_error, stretch)
      - schematic
      - at most 150
-     - 109.7
-     - 155.0 (missed)
-     - 107.4
+     - 76.0
+     - 113.9
+     - 83.8
    * - power_mw (power)
      - schematic
      - at most 16
-     - 5.019
-     - 4.479
-     - 7.364
+     - 5.030
+     - 4.489
+     - 7.377
    * - count_error (lock_edge_count)
      - schematic
      - 0
@@ -296,28 +300,28 @@ The table gives the loop bench of one ``signoff run signoff/abetra.toml`` in CI 
      - schematic
      - 0
      - 0
-     - 0
+     - 1 (missed)
      - 0
    * - phase error at the first and tenth edge, ps
      - schematic
      -
-     - 149, 72
-     - 146, 142
-     - 148, 78
+     - 143, 20
+     - 145, 74
+     - 142, 50
    * - tune change over the ten cycles, mV
      - schematic
      -
-     - +0.78
-     - +0.46
-     - +0.63
+     - +0.27
+     - -0.01
+     - +0.47
    * - slave_error_pct
      - schematic
      -
-     - -0.0118
-     - -0.0061
-     - -0.0111
+     - -0.0055
+     - -0.0053
+     - -0.0077
 
-The start error came out near 150 ps, not 200 ps, because the feedback edge in the closed run falls about 50 ps later than in the last open-loop run. At slow the loop takes back only 4 ps in ten cycles, and the mean phase error of 155 ps is the start error itself, so the stretch row ``static_phase_error`` is missed there by the deliberate step and not by an offset of the loop in lock.
+The start error came out near 145 ps, not 200 ps, because the feedback edge in the closed run falls about 55 ps later than in the last open-loop run. The frequency error over the ten cycles is mostly the loop's own correction of the start error, which speeds the ring up, plus what is left of the start's frequency error. The sign check compares the tune just before the pump is enabled with the tune in the quiet nanosecond before the reference edge that ends the tenth cycle, where C2 has settled onto C1. A mean over the tenth cycle would also hold R1's drop during that cycle's pulse, and at slow, where the pump's own offset takes about 160 ps of static phase error, that drop pulled the mean below the start (Design failures, Closed loop).
 
 Direct settling run
 ~~~~~~~~~~~~~~~~~~~
@@ -326,14 +330,135 @@ The rows ``model_settling`` and ``model_overshoot`` compare the model with the w
 
    make loop-settle CORNER=typ
 
-which sets ``ABETRA_LOOP_FORM=settle`` and runs the bench from a copy of the sign-off configuration that allows the loop bench 150 minutes. It is never run in CI. The transistor run lasts 1.5 times the model's settling time plus 15 cycles, at least 40 and at most 110 reference cycles, and fails where the phase error is still outside 100 ps in the last ten. ``settle_error_pct`` and ``overshoot_error_pct`` are the model's distance from the transistor figure, in percent of the transistor figure. The run is one hour or more a corner, so when you have run it, enter its figures here.
+which sets ``ABETRA_LOOP_FORM=settle`` and runs the bench from a copy of the sign-off configuration that allows the loop bench 150 minutes. It is never run in CI. The transistor run lasts 1.5 times the model's settling time plus 15 cycles, at least 40 and at most 110 reference cycles, and fails where the phase error is still outside 100 ps in the last ten. ``settle_error_pct`` and ``overshoot_error_pct`` are the model's distance from the transistor figure, in percent of the transistor figure. The run is close to an hour a corner, so when you have run it, enter its figures here.
 
-The direct form has not been completed. An earlier run at typical (band 1, tune 0.405 V, trim 13, the start tune not yet corrected) bounded itself at 110 cycles, because the model settled within 100 ps only after 1.92 us, and reached 2.21 of its 2.27 us when the bench's 60-minute time-out stopped it.
+It has been run once, at typical, on the schematic with KTRIM 2200 (band 1, trim 17, start tune 0.3847 V, 0.027% slow open loop). The model settled within 100 ps after 1660 ns, so the transistor run lasted 110 reference cycles (2.25 us). Both start from a reference edge 2 ns ahead of the feedback edge (1946 ps at the detector in the transistor run).
+
+.. list-table:: Direct settling run, typical
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+     - Difference
+     - Limit
+   * - Settling time to 100 ps, ns
+     - 1640
+     - 1660
+     - 1.2%
+     - at most 20%
+   * - Overshoot, ps
+     - 231
+     - 246
+     - 6.6%
+     - at most 20%
+   * - Phase error over the last ten cycles, ps
+     - 58.7
+     -
+     -
+     - at most 400
+   * - Mean phase error over the last ten cycles, ps
+     - 44.6
+     -
+     -
+     - at most 150
+   * - Frequency error over the last ten cycles
+     - 0.0116%
+     -
+     -
+     - at most 0.1%
+   * - Tile against master
+     - -0.0011%
+     -
+     -
+     -
+   * - Power, mW
+     - 5.022
+     -
+     -
+     - at most 16
+
+The transistor run took 2541 s of CPU (66354 time points, 59 a ring cycle), and the whole bench 50 minutes on a shared machine.
+
+The slow and fast corners were then run the same way, from the same tree (``make loop-settle CORNER=slow`` and ``CORNER=fast``, schematic, KTRIM 2200). The transistor loop lasted 1988 s of CPU at slow and 2719 s at fast.
+
+.. list-table:: Direct settling run, slow and fast
+   :header-rows: 1
+
+   * - Figure
+     - Slow, transistors
+     - Slow, model
+     - Fast, transistors
+     - Fast, model
+   * - Lock point: band, trim, Kvco
+     - 1, 23, 410 MHz/V
+     -
+     - 3, 18, 407 MHz/V
+     -
+   * - Settling time to 100 ps, ns
+     - 800
+     - 1120 (40%)
+     - 920
+     - 1300 (41%)
+   * - Overshoot, ps
+     - 107
+     - 148 (39%)
+     - 147
+     - 229 (56%)
+   * - Phase error over the last ten cycles, ps
+     - 14.1
+     -
+     - 16.2
+     -
+   * - Frequency error over the last ten cycles
+     - 0.0043%
+     -
+     - 0.0005%
+     -
+   * - Power, mW
+     - 4.484
+     -
+     - 7.371
+     -
+
+The model agrees with the transistors at typical, but at slow and fast the transistor loop settles about 30% sooner and overshoots less than the model, so ``model_settling`` and ``model_overshoot`` are missed there and stay open. At both corners the lock point sits high in its band, where Kvco is near 410 MHz/V. The model's gain shape behind the regulator is the first suspect, because its fit leaves the regulator's time constant at the fit's 2 ns floor (Design failures, Model).
 
 Run time
 ~~~~~~~~
 
-At typical the bench took 16.7 minutes of CPU (17.1 minutes wall with one ngspice process), and at slow 16.1 minutes (16.5 wall). About 7 minutes of that is the fits, each open-loop run of the whole loop (64 ns) takes 85 to 105 s, and the ten cycles from lock (about 250 ns with the 40 ns start) take 300 to 350 s, 55 to 59 time points in each ring cycle. Typical needed one tune correction and slow two. With two ngspice processes in the fits (the default) the wall time falls by about 3 minutes, but the CPU time stays the same. The loop bench is allowed 35 minutes a corner.
+The bench's CPU time is the fits, the open-loop runs of the whole loop and the ten cycles from lock. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns on a shared machine, 55 to 61 time points in each ring cycle.
+
+.. list-table:: CPU seconds of one run at each corner, one ngspice process at a time
+   :header-rows: 1
+
+   * - Part
+     - typ
+     - slow
+     - fast
+   * - Fits (settling run, pump, detector, filter, divider, map, five ramps, gain-shape run)
+     - 262
+     - 270
+     - 373
+   * - Model from the 2 ns step
+     - 8
+     - 9
+     - 9
+   * - Open-loop runs of the whole loop, 56 ns each
+     - 71 (one run)
+     - 144 (two runs)
+     - 133 (two runs)
+   * - Ten cycles from lock, 250 ns
+     - 300
+     - 255
+     - 327
+   * - Whole bench
+     - 642
+     - 678
+     - 843
+
+The start tune from the gain-shape run saves one open-loop run at typical and slow against the table's lock tune, and each open-loop run stops at 56 ns instead of 64 ns, so the whole loop runs 306 ns at typical (378 ns before), 362 ns at slow (442 ns) and 362 ns at fast (314 ns, where the 0.02% tolerance now asks for a second run). The ten cycles from lock cannot be shorter, so the fits and those ten cycles are now most of the bench's time. The fits ramp bands 0 to 4 although the lock point needs only the lock band, and the gain-shape run holds its ring for 200 ns before its step.
+
+A larger time step does not help. With the largest step raised from 40 ps to 80 ps, the ten cycles from lock took the same CPU (6982 time points with 2367 rejected, against 7361 with 1296), and the phase errors moved by 20 to 40 ps, so the step stays at 40 ps.
 
 CI time
 ~~~~~~~

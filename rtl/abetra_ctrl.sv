@@ -77,7 +77,7 @@ module abetra_ctrl (
     );
 
     // Carry the configuration to the reference domain
-    abetra_handshake #(.WIDTH(29), .RESET({1'b1, 1'b0, 1'b1, 1'b0, 3'd0, 6'd17, 12'd1800, 4'd10})) config_cross (
+    abetra_handshake #(.WIDTH(29), .RESET({1'b1, 1'b0, 1'b1, 1'b0, 3'd0, 6'd17, 12'd2200, 4'd10})) config_cross (
         .src_clk(clk_bus), .src_rst_n(rst_bus_n),
         .src_data({enable_bus, start_bus, auto_recal_bus, override_bus,
                    band_forced_bus, trim_forced_bus, ktrim_bus, ndiv_bus}),

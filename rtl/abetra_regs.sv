@@ -42,8 +42,9 @@ module abetra_regs (
     localparam logic [3:0] MON_FLAGS = 4'h9;
 
     // Reset value of KTRIM
-    // 1800 holds Icp x Kvco / N at the loop filter's nominal point, 729 A Hz/V with 1 uA a trim step.
-    localparam logic [11:0] KTRIM_RESET = 12'd1800;
+    // 2200 centres the trimmed bandwidth between 1 and 3 MHz. The trim counts the mean slope between
+    // the taps, and the slope at a band's low end is about two thirds of that mean.
+    localparam logic [11:0] KTRIM_RESET = 12'd2200;
 
     logic        lol_seen;
     logic        lol_sticky, ref_lost_sticky, cal_fail_sticky, ndiv_error_sticky;

@@ -4,7 +4,8 @@ module abetra_seq #(
     parameter int SETTLE_CYCLES  = 128,
     parameter int PRESET_CYCLES  = 32,
     parameter int BAND_CYCLES    = 4,
-    parameter int ACQUIRE_CYCLES = 128
+    parameter int ACQUIRE_CYCLES = 128,
+    parameter int BOOST_CYCLES   = 25
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -90,6 +91,8 @@ module abetra_seq #(
     logic [5:0]  quotient;
     logic        in_band;
     logic [17:0] span_low, span_high, target_new;
+    logic [5:0]  trim_set;
+    logic [4:0]  boost;
 
     function automatic logic [12:0] gray_to_binary(input logic [12:0] gray);
         for (int i = 0; i < 13; i++) gray_to_binary[i] = ^(gray >> i);
@@ -119,6 +122,12 @@ module abetra_seq #(
     endfunction
 
     assign busy = !(state == OFF || state == LOCKED || state == FAIL);
+
+    // Double the pump current for a while after an N change inside the band
+    // A step of N by one at N = 5 is a 20% frequency step, which at a bandwidth near 1 MHz is limited by
+    // the pump's slew into C1. Twice the current for BOOST_CYCLES halves that slew, and the loop keeps
+    // over 40 degrees of margin at twice the current.
+    assign trim = (boost == 0) ? trim_set : (trim_set[5] ? 6'd63 : {trim_set[4:0], 1'b0});
 
     // Halve the reference for the loss detector
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -159,7 +168,8 @@ module abetra_seq #(
             preset      <= 1'b1;
             pump_on     <= 1'b0;
             band        <= 3'd4;
-            trim        <= 6'd1;
+            trim_set    <= 6'd1;
+            boost       <= '0;
             clk_en      <= 1'b0;
             watch       <= 1'b0;
             arm         <= 1'b0;
@@ -169,6 +179,7 @@ module abetra_seq #(
             dcount      <= '0;
         end else begin
             if (timer != 0) timer <= timer - 11'd1;
+            if (boost != 0) boost <= boost - 5'd1;
 
             if (!enable) begin
                 // Switch everything off
@@ -181,12 +192,14 @@ module abetra_seq #(
                 watch    <= 1'b0;
                 arm      <= 1'b0;
                 locked   <= 1'b0;
+                boost    <= '0;
                 start_seen <= start;
             end else if (start != start_seen ||
                          (ndiv != n_out && state != RETUNE && state != GATE &&
                           (state != ACQUIRE && state != LOCKED || !in_band))) begin
                 // Recalibrate on request or on a new N outside the band
                 start_seen <= start;
+                boost    <= '0;
                 state    <= GATE;
                 timer    <= 11'd4;
                 pump_on  <= 1'b0;
@@ -219,7 +232,7 @@ module abetra_seq #(
                         n_cal <= n_out;
                         if (override) begin
                             band  <= band_forced;
-                            trim  <= trim_forced;
+                            trim_set <= trim_forced;
                             state <= RELEASE;
                             timer <= 11'(PRESET_CYCLES);
                         end else begin
@@ -337,7 +350,7 @@ module abetra_seq #(
                             quotient  <= quotient + 6'd1;
                         end else begin
                             counting <= 1'b0;
-                            trim     <= (quotient == 0) ? 6'd1 : quotient;
+                            trim_set <= (quotient == 0) ? 6'd1 : quotient;
                             state    <= RELEASE;
                             psel     <= TAP_MID;
                             timer    <= 11'(PRESET_CYCLES);
@@ -348,7 +361,6 @@ module abetra_seq #(
                     RELEASE: if (timer == 0) begin
                         preset   <= 1'b0;
                         pump_on  <= 1'b1;
-                        watch    <= 1'b1;
                         state    <= ACQUIRE;
                         timer    <= 11'(ACQUIRE_CYCLES);
                         counting <= 1'b0;
@@ -369,8 +381,13 @@ module abetra_seq #(
                         arm     <= 1'b0;
                         locked  <= 1'b0;
                     end else if (timer == 0) begin
+                        // Arm the reference-loss watch once the phase is caught
+                        // At release the phase is anywhere. Where the falling feedback edge, at which the
+                        // halved reference is sampled, sits on a reference edge while the loop pulls the
+                        // phase back, two sample pairs come out equal and the reference reads as lost.
                         if (!counting) begin
                             counting <= 1'b1;
+                            watch    <= 1'b1;
                             fb_start <= fb_now;
                             timer    <= 11'(1024 - 1);
                         end else begin
@@ -431,6 +448,7 @@ module abetra_seq #(
                     RETUNE: if (timer == 0) begin
                         if (n_out != ndiv) begin
                             n_out <= ndiv;
+                            boost <= override ? '0 : 5'(BOOST_CYCLES);
                         end else if (!n_busy) begin
                             state    <= ACQUIRE;
                             timer    <= 11'(ACQUIRE_CYCLES);
@@ -447,7 +465,6 @@ module abetra_seq #(
                             clk_en <= 1'b0;
                         end else begin
                             pump_on  <= 1'b1;
-                            watch    <= 1'b1;
                             state    <= ACQUIRE;
                             timer    <= 11'(ACQUIRE_CYCLES);
                             counting <= 1'b0;

@@ -569,3 +569,104 @@ proc measure::correction_sign_errors {errors tune_before tune_after gain} {
     }
     return $wrong
 }
+
+# Feedback counts between the trim taps over the trim windows
+proc measure::trim_count {kvco n taps cycles fref} {
+    check_numbers trim_count inputs [list $kvco $n $cycles $fref {*}$taps]
+    if {[llength $taps] != 2} {
+        error "measure::trim_count: needs two taps, got [llength $taps]"
+    }
+    if {$n <= 0 || $fref <= 0} {
+        error "measure::trim_count: N and the reference frequency must be positive"
+    }
+    lassign $taps low high
+    return [expr {round($cycles * $kvco * ($high - $low) / ($n * $fref))}]
+}
+
+# Trim that calibration chooses for a count difference, held to 1 to 63
+proc measure::trim_code {ktrim count} {
+    check_numbers trim_code inputs [list $ktrim $count]
+    if {$count <= 0} {
+        error "measure::trim_code: count difference $count is not positive"
+    }
+    return [expr {min(63, max(1, round(double($ktrim) / $count)))}]
+}
+
+# Trims to check: both ends, the nominal trim and both sides of each carry of the upper bits
+proc measure::trims_to_check {low nominal high} {
+    check_numbers trims_to_check trims [list $low $nominal $high]
+    if {$low > $nominal || $nominal > $high} {
+        error "measure::trims_to_check: trims $low, $nominal and $high are out of order"
+    }
+    set trims [list $low $nominal $high]
+    foreach carry {16 32 48} {
+        foreach trim [list [expr {$carry - 1}] $carry] {
+            if {$trim > $low && $trim < $high} {
+                lappend trims $trim
+            }
+        }
+    }
+    return [lsort -integer -unique $trims]
+}
+
+# Up and dn currents from the charge of one cycle at each phase offset
+# Offsets are feedback less reference edge times, so a late feedback edge pumps up. Each current
+# is the charge slope between the two offsets of its sign, so the fixed charge of the switching
+# drops out.
+proc measure::pump_currents {offsets charges} {
+    check_numbers pump_currents offsets $offsets
+    check_numbers pump_currents charges $charges
+    if {[llength $offsets] != [llength $charges]} {
+        error "measure::pump_currents: [llength $offsets] offsets but [llength $charges] charges"
+    }
+    set late {}
+    set early {}
+    foreach offset $offsets charge $charges {
+        if {$offset > 0} {
+            lappend late [list $offset $charge]
+        } elseif {$offset < 0} {
+            lappend early [list $offset $charge]
+        }
+    }
+    if {[llength $late] != 2 || [llength $early] != 2} {
+        error "measure::pump_currents: needs two late and two early offsets"
+    }
+    set currents {}
+    foreach pair [list $late $early] {
+        lassign [lsort -real -index 0 $pair] first second
+        set span [expr {[lindex $second 0] - [lindex $first 0]}]
+        if {$span == 0} {
+            error "measure::pump_currents: two equal offsets"
+        }
+        lappend currents [expr {([lindex $second 1] - [lindex $first 1]) / $span}]
+    }
+    return $currents
+}
+
+# Up-dn mismatch in percent of the mean current
+proc measure::mismatch_pct {up dn} {
+    check_numbers mismatch_pct currents [list $up $dn]
+    if {$up <= 0 || $dn <= 0} {
+        error "measure::mismatch_pct: up $up and dn $dn must both be positive"
+    }
+    return [expr {200.0 * abs($up - $dn) / ($up + $dn)}]
+}
+
+# Largest mismatch over rows of trim, level, up and dn, with its trim and level
+proc measure::worst_mismatch {rows} {
+    if {[llength $rows] == 0} {
+        error "measure::worst_mismatch: no rows"
+    }
+    set worst {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "measure::worst_mismatch: row \"$row\" is not trim, level, up and dn"
+        }
+        lassign $row trim level up dn
+        set mismatch [mismatch_pct $up $dn]
+        if {$worst eq "" || $mismatch > [lindex $worst 0]} {
+            set worst [list $mismatch $trim $level]
+        }
+    }
+    return $worst
+}

@@ -78,4 +78,24 @@ test table-garbled "a band table with a word for a frequency fails" -body {
     ctrl_loop::deck [lreplace [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] 3 3 {1e8 2e8 fast 4e8 5e8}] -vvp ctrl.vvp
 } -returnCodes error -match glob -result "*band 3 point 2*"
 
+# Steps in the model card of one ring
+proc ring_steps {text card} {
+    set joined [string map {"\n+" " "} $text]
+    if {![regexp -line "^\\.model $card ring_vco.* steps=(\\S+) edge_steps=(\\S+)" $joined -> steps edge]} {
+        return "no card $card"
+    }
+    return [list $steps $edge]
+}
+
+test deck-slave-steps "the slave's steps reach the slave's card and not the master's" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -steps {5 20} \
+        -slave_steps {4 10}]
+    list [ring_steps $text ctrl_ring] [ring_steps $text ctrl_slave]
+} -result {{5 20} {4 10}}
+
+test deck-slave-default "the slave keeps 10 steps a cycle unless told" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -steps {10 40}]
+    list [ring_steps $text ctrl_ring] [ring_steps $text ctrl_slave]
+} -result {{10 40} {10 10}}
+
 cleanupTests

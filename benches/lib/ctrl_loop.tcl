@@ -36,8 +36,8 @@ proc ctrl_loop::osdi {folder} {
 
 # Netlist of the loop around the logic
 # Options set the model's parameters (-unit is the pump's unit current, -taps the preset taps, -steps the
-# ring's steps in a cycle and near its edge); -include lists the files of model/ that the netlist includes,
-# empty where the caller's deck already has them.
+# ring's steps in a cycle and near its edge, -slave_steps the same for the slave); -include lists the
+# files of model/ that the netlist includes, empty where the caller's deck already has them.
 # table holds eight rows, band 0 first, of the ring's frequency in Hz at tune 0.30, 0.425, 0.55, 0.675
 # and 0.80 V. The reference is the analog node ref, which the caller drives. The loop's nodes are tune,
 # outp (master ring), slavep (one slave), fb_d, up_d, dn_d, and the logic's outputs as supply-level nodes
@@ -46,7 +46,8 @@ proc ctrl_loop::osdi {folder} {
 proc ctrl_loop::deck {table args} {
     set options [dict create -root [pwd] -vvp "" -script "" -scale 1 -slave_scale 1 -r1 12e3 -c1 40e-12 \
         -c2 2e-12 -unit 1e-6 -vswing 0.85 -tunebuf_r 20e3 -tau 10e-9 -share 1 -treg 100e-9 \
-        -taps {0.425 0.55 0.675} -steps {100 1000} -include {pfd.sp div.sp bridges.sp}]
+        -taps {0.425 0.55 0.675} -steps {100 1000} -slave_steps {10 10} \
+        -include {pfd.sp div.sp bridges.sp}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown option $key"
@@ -85,6 +86,7 @@ proc ctrl_loop::deck {table args} {
     }
     lassign ${-taps} vlow vmid vhigh
     lassign ${-steps} steps edge_steps
+    lassign ${-slave_steps} slave_steps slave_edge_steps
 
     set text ""
     foreach model ${-include} {
@@ -140,8 +142,8 @@ Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
 .model ctrl_ring ring_vco$frequencies
 + scale=${-scale} vlogic={vdd} vswing=${-vswing} steps=$steps edge_steps=$edge_steps share=${-share} treg=${-treg}
 .model ctrl_slave ring_vco$frequencies
-+ scale=[expr {${-scale} * ${-slave_scale}}] vlogic={vdd} vswing=${-vswing} steps=10 edge_steps=10 phase0=0.37
-+ share=${-share} treg=${-treg}
++ scale=[expr {${-scale} * ${-slave_scale}}] vlogic={vdd} vswing=${-vswing} phase0=0.37
++ steps=$slave_steps edge_steps=$slave_edge_steps share=${-share} treg=${-treg}
 "
     return $text
 }

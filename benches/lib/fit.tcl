@@ -39,53 +39,86 @@ foreach model {ring cp lpf taps tunebuf tunefilt} {
     }
 }
 
-# Start a deck in the background and return its channel
+# Start a deck in the background and return its job
+# ngspice's output comes back through the pipe and is copied to the log, so the end of the pipe tells
+# when the run is over.
 proc launch {name deck} {
     set deckfile [file join $bench::dir $name.cir]
     set out [open $deckfile w]
     puts -nonewline $out $deck
     close $out
     puts "bench: ngspice $name"
-    set channel [open "|ngspice -b $deckfile >& [file join $bench::dir $name.log]" w]
+    set channel [open |[list ngspice -b $deckfile 2>@1] r]
+    set log [open [file join $bench::dir $name.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list deck_output $name $channel $log]
     return [list $name $channel [clock milliseconds]]
 }
 
-# Wait for decks started by launch and check each log
-proc collect {jobs} {
-    set logs [dict create]
-    foreach job $jobs {
-        lassign $job name channel start
-        if {[catch {close $channel} message]} {
-            bench::fail "ngspice $name failed: $message"
-        }
-        set log [bench::slurp [file join $bench::dir $name.log]]
-        # A singular matrix that gmin stepping gets past is only a warning
-        foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-            foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
-                if {![string match -nocase "warning: singular matrix*" $line]} {
-                    bench::fail "ngspice $name: $line"
-                }
+# Copy a run's output to its log, and mark the run done at the end of its pipe
+proc deck_output {name channel log} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status $message
+    }
+    close $log
+    set ::deck_done($name) $status
+    set ::deck_finished $name
+}
+
+# Check one finished run's log
+proc collect {job} {
+    lassign $job name channel start
+    if {$::deck_done($name) ne "ok"} {
+        bench::fail "ngspice $name failed: $::deck_done($name)"
+    }
+    set log [bench::slurp [file join $bench::dir $name.log]]
+    # A singular matrix that gmin stepping gets past is only a warning
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
+        foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
+            if {![string match -nocase "warning: singular matrix*" $line]} {
+                bench::fail "ngspice $name: $line"
             }
         }
-        puts "bench: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
-        dict set logs $name $log
     }
-    return $logs
+    puts "bench: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    return $log
 }
 
 # Run decks two at a time, or one at a time where ABETRA_JOBS is 1
+# A new deck starts as soon as either run ends, and the logs come back in the order of the decks.
 proc run_decks {decks} {
-    set logs [dict create]
     set width 2
     if {[info exists ::env(ABETRA_JOBS)] && $::env(ABETRA_JOBS) eq "1"} {
         set width 1
     }
-    for {set index 0} {$index < [llength $decks]} {incr index $width} {
-        set jobs {}
-        foreach deck [lrange $decks $index [expr {$index + $width - 1}]] {
-            lappend jobs [launch {*}$deck]
+    set waiting $decks
+    set running [dict create]
+    set logs [dict create]
+    foreach deck $decks {
+        dict set logs [lindex $deck 0] ""
+    }
+    while {[llength $waiting] > 0 || [dict size $running] > 0} {
+        while {[llength $waiting] > 0 && [dict size $running] < $width} {
+            set job [launch {*}[lindex $waiting 0]]
+            set waiting [lrange $waiting 1 end]
+            dict set running [lindex $job 0] $job
         }
-        set logs [dict merge $logs [collect $jobs]]
+        vwait ::deck_finished
+        foreach name [dict keys $running] {
+            if {[info exists ::deck_done($name)]} {
+                dict set logs $name [collect [dict get $running $name]]
+                dict unset running $name
+                unset ::deck_done($name)
+            }
+        }
     }
     return $logs
 }
@@ -618,10 +651,32 @@ foreach band [concat {0 1 2 3} $fit_bands] {
     puts "bench: band $band at 0.30 to 0.80 V: [join [lmap f $table($band) {format %.1f [expr {$f / 1e6}]}] { }] MHz"
 }
 
+# Sources of a code's bits, named by prefix, from a schedule of times and codes
+proc code_sources {prefix width schedule} {
+    set lines ""
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set points {}
+        set previous ""
+        foreach {time code} $schedule {
+            set value [expr {($code >> $bit) & 1}]
+            if {$previous ne ""} {
+                lappend points [format %.6g $time] $previous [format %.6g [expr {$time + 100e-12}]] $value
+            } else {
+                lappend points 0 $value
+            }
+            set previous $value
+        }
+        append lines "v$prefix$bit $prefix$bit 0 pwl([join $points])\n"
+    }
+    return $lines
+}
+
 # Model deck with a master and one tile
 # schedule lists times and divider ratios, from time zero. The first feedback edge comes at first_fb,
-# and the pump is enabled at enable (from the start when enable is zero).
-proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e-9}} {
+# and the pump is enabled at enable (from the start when enable is zero). trim is one code or a schedule
+# of times and codes like schedule. ring_steps gives the rings' time steps in a cycle and near the rising
+# edge.
+proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e-9} {ring_steps {50 300}}} {
     global fref tref unit r1 c1 c2 lag_master lag_tile share treg table detector_delay reset_delay
     global divider_delay osdi vdd
     set f_start [loop_linear::table_frequency $table($band) $tune]
@@ -647,28 +702,16 @@ proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e
     } else {
         append deck "ven en 0 1\n"
     }
-    foreach bit {0 1 2 3 4 5} {
-        append deck "vt$bit t$bit 0 [expr {($trim >> $bit) & 1}]\n"
+    if {[llength $trim] == 1} {
+        set trim [list 0 $trim]
     }
+    append deck [code_sources t 6 $trim]
     foreach bit {0 1 2} {
         append deck "vb$bit b$bit 0 [expr {($band >> $bit) & 1}]\n"
     }
 
     # Divider code from the schedule
-    foreach bit {0 1 2 3} {
-        set points {}
-        set previous ""
-        foreach {time n} $schedule {
-            set value [expr {($n >> $bit) & 1}]
-            if {$previous ne ""} {
-                lappend points [format %.6g $time] $previous [format %.6g [expr {$time + 100e-12}]] $value
-            } else {
-                lappend points 0 $value
-            }
-            set previous $value
-        }
-        append deck "vn$bit n$bit 0 pwl([join $points])\n"
-    }
+    append deck [code_sources n 4 $schedule]
     append deck "Anbits \[n0 n1 n2 n3\] \[n0d n1d n2d n3d\] code_to_logic\n"
     append deck ".model code_to_logic adc_bridge(in_low=0.49 in_high=0.51 rise_delay=1p fall_delay=1p)\n"
 
@@ -699,7 +742,8 @@ proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e
             append parameters " f${b}_$k=[format %.6g $f]"
         }
     }
-    set common "vlogic=1 vswing=0.85 share=$share treg=$treg steps=50 edge_steps=300"
+    lassign $ring_steps steps edge_steps
+    set common "vlogic=1 vswing=0.85 share=$share treg=$treg steps=$steps edge_steps=$edge_steps"
     append deck ".model master_ring ring_vco$parameters $common phase0=$phase0\n"
     append deck ".model tile_ring ring_vco$parameters $common\n"
 
