@@ -108,7 +108,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - A 10 mV tune step moved the first-cut ring only 52% of its settled change within 50 ns, because vreg sagged 2.7 mV and recovered in 280 ns, so the loop's phase margin fell to about 28 degrees.
      - high
      - The regulator's output impedance stays under a tenth of the ring's incremental supply resistance from 0.1 to 10 MHz, and Kvco is measured behind the real regulator.
-     - Regulator bench (output impedance and rejection rows, with the running ring as load), tune-step bench (row ``tune_step_share``, missed and pending), and the model bench's gain-shape fit behind the regulator.
+     - Regulator bench (output impedance and rejection rows, with the running ring as load), tune-step bench (row ``tune_step_share``), and the model bench's gain-shape fit behind the regulator.
    * - R20
      - The first cut's variable resistor sat in the stage foot, where its PMOS half conducts only once the foot passes the PMOS threshold, so the stage was an NMOS-starved inverter.
      - high
@@ -118,7 +118,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - Kvco of 757 to 818 MHz/V made trim steps of 14 to 25% and doubled the tune-referred jitter, and the pump's matching was held only at trim 17.
      - medium
      - Light starving with the range set by bands, Kvco within 150 to 450 MHz/V where the loop locks, and pump matching held at every trim calibration can choose.
-     - Ring bench, rows ``ring_kvco`` (missed at fast, pending) and ``ring_gain_ratio``; pump bench, row ``pump_mismatch`` over trims 8 to 47; model bench, bandwidth rows over every band and N.
+     - Ring bench, rows ``ring_kvco`` (missed at fast after three attempts, pending) and ``ring_gain_ratio``; pump bench, row ``pump_mismatch`` over trims 10 to 58, which covers every trim that calibration chooses with KTRIM 2200; model bench, bandwidth rows over every band and N.
    * - R22
      - Minimum-length tuned devices put their flicker noise straight onto the ring's phase, about 8 ps through the loop.
      - medium

@@ -82,7 +82,7 @@ For the N steps, a model with the real-detector XSPICE model, the master ring an
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
-The tables below give the rows and fits from one run of the model bench (``signoff sim signoff/abetra.toml model``) at each corner, model fitted on the schematic, with the second-cut ring, regulator, tune path and filter, KTRIM 2200, the pump boost, and the reference-loss watch armed at the first lock window. The fitted parameters are the same as in the last CI run, since no block has changed since.
+The tables below give the rows and fits from the model bench of the CI run on a clean clone (``signoff run signoff/abetra.toml``), which gave the same figures as single ``signoff sim`` runs at each corner, model fitted on the schematic, with the second-cut ring, regulator, tune path and filter, KTRIM 2200, the pump boost, and the reference-loss watch armed at the first lock window. The fitted parameters are the same as in the CI run before KTRIM changed, since no block has changed since.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -231,7 +231,7 @@ The model run has its reference's first edge at 5 ns, the first feedback edge 2 
 Results
 ~~~~~~~
 
-The table gives the loop bench of one ``signoff sim signoff/abetra.toml loop`` at each corner, on the schematic with KTRIM 2200 and the start described above.
+The table gives the loop bench of the CI run on a clean clone (``signoff run signoff/abetra.toml``), on the schematic with KTRIM 2200 and the start described above.
 
 .. list-table:: Loop bench, two-run form
    :header-rows: 1
@@ -300,7 +300,7 @@ The table gives the loop bench of one ``signoff sim signoff/abetra.toml loop`` a
      - schematic
      - 0
      - 0
-     - 1 (missed)
+     - 0
      - 0
    * - phase error at the first and tenth edge, ps
      - schematic
@@ -308,12 +308,12 @@ The table gives the loop bench of one ``signoff sim signoff/abetra.toml loop`` a
      - 143, 20
      - 145, 74
      - 142, 50
-   * - tune change over the ten cycles, mV
+   * - settled tune change over the ten cycles, mV
      - schematic
      -
-     - +0.27
-     - -0.01
-     - +0.47
+     - +0.175
+     - +0.046
+     - +0.199
    * - slave_error_pct
      - schematic
      -

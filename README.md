@@ -19,48 +19,48 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`, except the rows that compare the model with the transistors, which come from `make loop-settle` at each corner outside CI. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band | at most 250 MHz | 169.7 | 127.1 | 245.3 | ring bench, schematic |
-| range_high, highest frequency of the fastest band | at least 500 MHz | 875.7 | 703.2 | 1136 | ring bench, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 5% | 11.1 | 9.13 | 13.6 | ring bench, schematic |
-| bandwidth_low, after trim over every band and N | at least 1 MHz | 0.988 (missed) | 1.087 | 0.917 (missed) | model bench, model |
-| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.061 | 2.171 | 2.104 | model bench, model |
-| phase_margin, after trim over every band and N | at least 50 deg | 67.0 | 65.1 | 66.1 | model bench, model |
-| n_step_settling, every slave within 1% | at most 2 us | 1.798 | 2.4 (missed) | 2.4 (missed) | model bench, model |
+| range_low, lowest frequency of the slowest band | at most 250 MHz | 170.3 | 127.2 | 246.2 | ring bench, schematic |
+| range_high, highest frequency of the fastest band | at least 500 MHz | 874.1 | 702.0 | 1134 | ring bench, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 5% | 11.32 | 9.36 | 13.85 | ring bench, schematic |
+| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.176 | 1.388 | 1.069 | model bench, model |
+| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.700 | 2.757 | 2.666 | model bench, model |
+| phase_margin, after trim over every band and N | at least 50 deg | 64.9 | 62.5 | 67.2 | model bench, model |
+| n_step_settling, every slave within 1% | at most 2 us | 1.558 | 1.680 | 1.834 | model bench, model |
 | cold_start, N values that fail to lock | 0 | 0 | 0 | 0 | model bench, model with the logic in d_cosim |
-| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 149.1 | 164.0 | 147.8 | loop bench, schematic, ten cycles from lock |
-| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.040 | 0.007 | 0.036 | loop bench, schematic, ten cycles from lock |
-| static_phase_error (stretch), mean phase error | at most 150 ps | 109.7 | 155.0 (missed) | 107.4 | loop bench, schematic, ten cycles from lock |
-| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 5.02 | | | loop bench, schematic |
-| model_settling and model_overshoot, model against transistors | at most 20% | not run | | | needs `make loop-settle` |
+| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 142.6 | 144.9 | 142.2 | loop bench, schematic, ten cycles from lock |
+| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.063 | 0.042 | 0.048 | loop bench, schematic, ten cycles from lock |
+| static_phase_error (stretch), mean phase error | at most 150 ps | 76.0 | 113.9 | 83.8 | loop bench, schematic, ten cycles from lock |
+| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 5.03 | | | loop bench, schematic |
+| model_settling and model_overshoot, model against transistors | at most 20% | 1.2, 6.6 | 40 (missed), 39 (missed) | 41 (missed), 56 (missed) | `make loop-settle` outside CI, schematic against model |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
-| ring_latch_start (own), latched starts that fail | 0 | 0 | 0 | 0 | ring bench, schematic |
-| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 18.4 | 18.0 | 18.8 | ring bench, schematic |
-| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 436.4 | 385.5 | 500.9 (missed) | ring bench, schematic |
-| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 2.32 | 2.15 | 2.31 | ring bench, schematic |
-| ring_top_band (own), highest frequency of band 0 | at least 700 MHz | 875.7 | 703.2 | 1136 | ring bench, schematic |
-| ring_drift (own), largest band drift from -40 to 125 C | at most 4% | 23.5 (missed) | | | ring bench, schematic |
+| ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
+| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 18.3 | 18.0 | 18.8 | ring bench, schematic |
+| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 435.1 | 386.6 | 496.9 (missed) | ring bench, schematic |
+| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 2.30 | 2.17 | 2.30 | ring bench, schematic |
+| ring_top_band (own), highest frequency of band 0 | at least 700 MHz | 874.1 | 702.0 | 1134 | ring bench, schematic |
+| ring_drift (own), largest band drift from -40 to 125 C | at most 4% | 23.0 (missed) | | | ring bench, schematic |
 | bias_vref (own) | 0.833 to 0.867 V | 0.8515 | 0.8381 | 0.8597 | bias bench, schematic |
-| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8535 | 0.8411 | 0.8609 | reg bench, schematic |
-| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.437 | 0.532 | 0.369 | reg bench, schematic |
-| regulator_rejection_5mhz, _20mhz, _50mhz (own) | at least 26 dB | 34.0, 35.9, 35.4 | 37.4, 33.9, 38.5 | 32.7, 37.6, 32.6 | reg bench, schematic |
-| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.952 | run stopped | 1.037 | tunestep bench, schematic |
-| pump_mismatch (own), over trims 8 to 47 and the tune window | at most 10% | 3.30 | 4.41 | 2.45 | pump bench, schematic |
-| detector_reset (own) | 150 to 300 ps | 213 | 290 | 162 | pump bench, schematic |
-| pump_disable (own), charge after en falls | at most 2 ns | 0.79 | 0.79 | 0.73 | pump bench, schematic |
+| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8534 | 0.8413 | 0.8608 | reg bench, schematic |
+| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.431 | 0.545 | 0.345 | reg bench, schematic |
+| regulator_rejection_5mhz, _20mhz, _50mhz (own) | at least 26 dB | 34.2, 35.9, 35.4 | 36.3, 34.0, 38.4 | 33.2, 37.7, 32.6 | reg bench, schematic |
+| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.957 | 0.941 | 0.974 | tunestep bench, schematic |
+| pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.05 | 4.52 | 2.30 | pump bench, schematic |
+| detector_reset (own) | 150 to 300 ps | 211.5 | 290.1 | 160.1 | pump bench, schematic |
+| pump_disable (own), charge after en falls | at most 2 ns | 0.67 | 0.64 | 0.63 | pump bench, schematic |
 | divider_speed (own), highest input frequency | at least 1183 MHz | 1500 | 1200 | 2500 | div bench, schematic |
 | tune_copy_error (own) | at most 5 mV | 2.90 | 4.90 | 3.18 | tune bench, schematic |
-| tile_ground_offset (own), tile ring shift for 10 mV of ground offset | at most 0.2% | 0.093 | 0.307 (missed) | 0.122 | tune bench, schematic |
+| tile_ground_offset (own), tile ring shift for 10 mV of ground offset | at most 0.2% | 0.027 | 0.294 (missed) | 0.112 | tune bench, schematic |
 | clock_gate_glitch and clock_gate_pass (own) | 0 | 0, 0 | 0, 0 | 0, 0 | tune bench, schematic |
 | lock_edge_count and lock_correction_sign (own) | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, schematic |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | flow, frequency monitor, drawn slave | | not built | | | |
 
-The tune-step bench at slow stops on ngspice's singular-matrix warning in the bandgap's operating point, which the bench counts as a failed run. Its log gives a share of 0.88 there. The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second cut's fastest ring asks for 1051, 844 and 1364 MHz at typ, slow and fast, which the divider meets at every corner.
+The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second cut's fastest ring asks for 1049, 842 and 1361 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 13 to 24 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58, the range that Kvco from 150 to 450 MHz/V and N from 5 to 10 can ask for.
 
 Figures of the block benches from the same run, schematic:
 
@@ -69,14 +69,15 @@ Figures of the block benches from the same run, schematic:
 | vbg (the bandgap's ladder top), V | 0.8044 | 0.7905 | 0.8149 | bias bench |
 | iref, uA, and its slope, ppm/K | 10.33, -327 | 9.06, -464 | 11.69, -261 | bias bench |
 | preset taps, V | 0.427, 0.553, 0.679 | 0.421, 0.544, 0.667 | 0.432, 0.560, 0.687 | bias bench |
-| regulator output impedance at 0.1, 1 and 10 MHz, Ohm | 4.8, 5.2, 5.9 | 7.4, 8.4, 9.9 | 3.4, 3.6, 4.0 | reg bench |
+| regulator output impedance at 0.1, 1 and 10 MHz, Ohm | 4.5, 4.9, 5.8 | 8.3, 8.8, 10.1 | 2.8, 3.1, 3.7 | reg bench |
 | ring's incremental supply resistance, Ohm | 136 | 186 | 108 | reg bench |
-| pump up/dn at trim 19 and 0.55 V, uA | 19.5 / 20.2 | 16.8 / 17.5 | 22.8 / 22.9 | pump bench |
+| pump up/dn at trim 23 and 0.55 V, uA | 23.6 / 24.4 | 20.5 / 21.2 | 27.4 / 27.6 | pump bench |
 | tunebuf bandwidth at 0.30 V, MHz | 33.8 | 18.3 | 75.2 | tune bench |
 | tile buffer rise / fall into 200 fF, ps | 51.8 / 47.0 | 76.8 / 71.2 | 35.4 / 33.3 | tune bench |
-| lock point: band, tune, Kvco, trim | 1, 0.360 V, 314 MHz/V, 14 | 1, 0.651 V, 410 MHz/V, 19 | 3, 0.533 V, 407 MHz/V, 15 | loop bench |
-| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1900, 274 | 1360, 182 | 1480, 257 | loop bench, model |
-| tile against master over ten cycles in lock, % | -0.012 | -0.006 | -0.011 | loop bench |
+| lock point: band, tune, Kvco, trim | 1, 0.360 V, 314 MHz/V, 17 | 1, 0.651 V, 410 MHz/V, 23 | 3, 0.533 V, 407 MHz/V, 18 | loop bench |
+| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1660, 246 | 1120, 148 | 1300, 229 | loop bench, model |
+| transistor settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1640, 231 | 800, 107 | 920, 147 | `make loop-settle`, schematic |
+| tile against master over ten cycles in lock, % | -0.0055 | -0.0053 | -0.0077 | loop bench |
 | fitted R1, C1, C2 | 9.38 kOhm, 100.1 pF, 0.52 pF | 10.50 kOhm, 110.1 pF, 0.57 pF | 8.39 kOhm, 90.1 pF, 0.47 pF | model bench |
 | fitted tune-path lag to the master ring and to a tile, ns | 16.3, 18.4 | 22.0, 24.7 | 11.4, 13.1 | model bench |
 
@@ -98,13 +99,13 @@ Install the packages, build everything and run the tests and every sign-off conf
 bash .ci/run
 ```
 
-`make test` runs the same tests and configurations without the installation step. While designing, `make sim BENCH=ring CORNER=slow` runs one bench at one corner. Two longer runs stay outside CI: `make loop-settle CORNER=typ` runs the whole transistor loop from a 2 ns phase step until it settles (over an hour a corner), and `make -j2 crossings` runs each block's shortest bench at the crossings of the corner ranges.
+`make test` runs the same tests and configurations without the installation step. While designing, `make sim BENCH=ring CORNER=slow` runs one bench at one corner. Two longer runs stay outside CI: `make loop-settle CORNER=typ` runs the whole transistor loop from a 2 ns phase step until it settles (33 to 45 minutes of CPU a corner), and `make -j2 crossings` runs each block's shortest bench at the crossings of the corner ranges.
 
 ## Operation
 
 After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
 
-In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. A new N outside the band starts calibration again.
+In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. After a new N inside the band the trim is doubled, held to 63, for 25 reference cycles (0.5 us), so a 20% step from N = 5 to 6 settles without slipping for long. A new N outside the band starts calibration again. The reference-loss watch is armed at the first 1024-cycle lock window, not at the release of the preset.
 
 The ring's gain is positive: a higher tune runs the ring faster, so the detector drives the pump without exchange. Band code 0 is the fastest band.
 
@@ -118,7 +119,7 @@ The register block runs on the host's clk_bus, so status stays readable when the
 | 1 | NDIV | 3:0 | 10 | N from 5 to 10; other values are refused and flagged |
 | 2 | BAND | 2:0 | 0 | Forced band; reads the band in use |
 | 3 | TRIM | 5:0 | 17 | Forced trim; reads the trim in use |
-| 4 | KTRIM | 11:0 | 1800 | Trim constant |
+| 4 | KTRIM | 11:0 | 2200 | Trim constant |
 | 5 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_fail, 4 busy, 5 ndiv_error, 11:8 state | 0 | lol, ref_lost, cal_fail and ndiv_error are sticky and clear on read |
 | 6 | DCOUNT | 9:0 | 0 | Last count difference |
 | 7, 8, 9 | MON_SEL, MON_COUNT, MON_FLAGS | 4, 9, 16 | 0 | Frequency monitor, not built yet |
@@ -157,26 +158,26 @@ The master has more ports than its first plan: `cp_en` enables the pump apart fr
 
 Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, because each one searches a lock point or fits a model. Clocks come from a source with a series resistance and real edges, every block is fed from its real neighbour, and each block is loaded by its next stage.
 
-| Bench | What it runs | CPU a corner, from `signoff sim` |
+| Bench | What it runs | CPU a corner, from the CI run's run logs on 8 busy cores |
 |---|---|---|
-| ring | Every band at five tunes, the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, and at typ the drift from -40 to 125 C | 9 to 10 min |
-| tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change at 50 and 300 ns, Kvco behind the regulator | 4 min |
-| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz | 8 min |
+| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, and at typ the drift from -40 to 125 C | 6 to 7 min (two decks at once, 4 min wall) |
+| tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change at 50 and 300 ns, Kvco behind the regulator | 2.5 to 3 min |
+| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz | 4 to 5 min |
 | bias | Bandgap, reference currents and their temperature slope, preset taps, a regulator's vref | under 1 min |
-| pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 15 min |
-| div | Every N, highest input frequency, power, each divider driven by a level shifter | 4 to 5 min |
-| tune | Copy error of the broadcast, three tiles on one broadcast with a tile's ground 10 mV off, the tile clock gate toggled at pseudo-random times, tile buffer edges from the real ring | 9 to 14 min |
-| model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 18 to 22 min |
-| loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 150 to 200 ps late | 16 to 17 min |
-| logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
+| pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 6 min |
+| div | Every N, highest input frequency, power, each divider driven by a level shifter | 4 min |
+| tune | Copy error of the broadcast, three tiles on one broadcast with a tile's ground 10 mV off, the tile clock gate toggled at pseudo-random times, tile buffer edges from the real ring | 4 to 6 min |
+| model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 19 to 22 min (two decks at once, 11 to 13 min wall) |
+| loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 17 to 18 min (two decks at once in its fits, 14 to 15 min wall) |
+| logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 6 min, once |
 
 ### Closed loop
 
-The whole transistor loop costs about 1.3 s of CPU a simulated nanosecond at typical, and its settling run from a 2 ns phase step did not finish in 60 minutes. CI therefore runs the specification's two-run form. The settling comes from the model fitted at the corner, and ten reference cycles of the whole transistor loop, started in lock with the feedback edge late, show the right edge count and a correction of the right sign. The lock, static phase and power rows read the transistor run. The direct run stays a make target (`make loop-settle`), which has not been completed, so the rows that compare the model with the transistors stay open. Loop model and closed loop, in `doc/`, has the details.
+The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond, and its settling run from a 2 ns phase step takes 33 to 45 minutes of CPU a corner. CI therefore runs the specification's two-run form. The settling comes from the model fitted at the corner, and ten reference cycles of the whole transistor loop, started in lock with the feedback edge 200 ps late, show the right edge count and a correction of the right sign. The lock, static phase and power rows read the transistor run. The direct run is a make target (`make loop-settle`). It was run once at each corner outside CI (schematic, KTRIM 2200). The model agrees with it at typical (settling 1.2% and overshoot 6.6% apart), but at slow and fast the transistor loop settles about 30% sooner and overshoots less than the model (40% and 41% apart in settling), so the rows that compare the two stay open. Loop model and closed loop, in `doc/`, has the details.
 
 ### CI time
 
-The CI run behind the Results took 63 minutes on 8 cores (its spec group 37 minutes and its three planted faults 23 minutes), while up to two other ngspice processes shared the machine. That misses the 30 minutes that CI aims at. The model bench (18 to 22 minutes of CPU a corner, half of it cold starts) and its rerun for the planted bypassed R1 are the largest part, then the pump, loop, tune and ring benches. On a machine with two cores the same run would take well over 100 minutes.
+The CI run behind the Results took 48 minutes on 8 cores with nothing else running: 24.5 minutes for the spec group and 23 minutes for the three planted faults, which signoff runs after it. That misses the 30 minutes that CI aims at. The benches' runs add up to about 17500 s on the busy cores, 12300 s in the spec group and 5200 s in the faults, so a machine with two cores would need about two hours, beyond CI's 120-minute limit. The model bench is the largest part (19 to 22 minutes of runs a corner, half of them transistor fits and a third cold starts in d_cosim), and its rerun under the planted bypassed R1 costs more, because its cold starts and N steps then run to their full length. Then come the loop bench (17 to 18 minutes a corner), the ring bench with its rerun for the swapped band bits, and the pump and tune benches. The previous CI run took 63 minutes, before the ring, pump, tune, regulator, model and loop benches were shortened.
 
 ## Measurement scripts
 
