@@ -67,16 +67,11 @@ proc step_circuit {title band tune_source} {
     set deck [bench::preamble $title]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vdd 0 {vdd}\n"
-    append deck "xbias vdd 0 0 vpreset icp iref iref1 iref2 vdd 0 bias\n"
-    append deck "xspare1 iref1 0 0 rppd w=1u l=320.45u\n"
-    append deck "xspare2 iref2 0 0 rppd w=1u l=320.45u\n"
-    append deck "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
+    append deck [regulator::bias_lines vdd]
     append deck "xreg vdd iref vreg vdd 0 reg\n"
     append deck [string map [list "vtune tune 0 $tune" "vtune tune 0 $tune_source"] [tune_lines $tune vreg]]
     append deck [ring_lines $band vreg]
-
-    # Steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow
-    append deck ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
+    append deck [regulator::bias_start]
     return $deck
 }
 

@@ -36,3 +36,18 @@ proc regulator::running_state {name deck nets} {
     append line " v(xreg.pgate)=[format %.6f $value(pgate_mean)]\n"
     return $line
 }
+
+# Bias block feeding iref, with its spare outputs and the pump's icp loaded
+proc regulator::bias_lines {supply} {
+    set lines "xbias $supply 0 0 vpreset icp iref iref1 iref2 $supply 0 bias\n"
+    append lines "xspare1 iref1 0 0 rppd w=1u l=320.45u\n"
+    append lines "xspare2 iref2 0 0 rppd w=1u l=320.45u\n"
+    append lines "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
+    return $lines
+}
+
+# Start values for the bias block
+# They steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow.
+proc regulator::bias_start {} {
+    return ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
+}
