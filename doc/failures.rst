@@ -311,6 +311,9 @@ Ring model stepped over its edge window
 Gain shape taken as no lag
    The gain-shape fit was changed to take a time constant under two cycles of the step run as no lag (share 1), since cycle-by-cycle frequencies cannot resolve so short a lag. The share then no longer depended on the window, so the ramps were cut to 60 ns and the step run to 100 ns before and 200 ns after the step, which took the ring runs at typical from 390 to 292 s. Without the old correction of about 2 ns the tables moved down, by up to 1.4% at typical and 1.6% at slow in their middle points and by up to 0.8% at their ends. Ramps of 90 ns and of 60 ns read with share 1 agree within 0.3%, so the move comes from the fit and not from the ramp. Typical met every row (1.141 to 2.864 MHz, 65.5 degrees, 1.695 us), but at slow band 2 at N = 8 reached 3.117 MHz, because the table's slope at its lock tune rose from 348 to 377 MHz/V and the trim from 24 to 25. The old fit and run lengths were put back. Before its step the ring of band 1 ran at 495.6 MHz at typical and 494.5 MHz at slow, where the old tables read 1.7% and 2.1% high and the tables with share 1 read 1.0% and 1.2% high. A single pole refitted below two cycles is no better defined, since it gave 1.59 ns on the full step run and 0.73 ns on the shorter one at typical.
 
+Model settles slower than the transistor loop at slow and fast
+   The direct settling runs (``make loop-settle``, schematic, KTRIM 2200) agree with the model at typical, 1640 against 1660 ns and 231 against 246 ps of overshoot. At slow the transistor loop settled in 800 ns against the model's 1120 ns, with 107 against 148 ps of overshoot, and at fast in 920 against 1300 ns, with 147 against 229 ps, so ``model_settling`` and ``model_overshoot`` are missed there by 40 to 56%. At both corners the lock point sits high in its band, near 410 MHz/V. The fitted regulator gain shape there has its time constant at the fit's 2 ns floor, with a share of 0.000 at slow and 0.899 at fast, and it is the first suspect. Not mended.
+
 Closed loop
 -----------
 
