@@ -463,4 +463,4 @@ A larger time step does not help. With the largest step raised from 40 ps to 80 
 CI time
 ~~~~~~~
 
-One ``bash .ci/run`` on a clean clone took 63 minutes on 8 cores, while up to two other ngspice processes shared the machine. Its spec group took 37 minutes and its three planted faults 23 minutes. That misses the 30 minutes that CI aims at, and ``signoff/pending`` lists it (``ci_time``). The model bench and its rerun for the planted bypassed R1 are the largest part.
+One ``bash .ci/run`` on a clean clone of the commit that raised KTRIM to 2200 took 48 minutes on 8 cores with no other simulation running. Its spec group took 24.5 minutes and its three planted faults 23 minutes, which signoff runs after the spec group. That misses the 30 minutes that CI aims at, and ``signoff/pending`` lists it (``ci_time``). The model bench (19 to 22 minutes of runs a corner) and its rerun under the planted bypassed R1, whose cold starts and N steps then run to their full length, are the largest part, then this bench at 17 to 18 minutes of runs a corner. The run before it, with the longer ring, pump, tune, regulator, model and loop benches, took 63 minutes.
