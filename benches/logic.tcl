@@ -18,7 +18,7 @@ set band_table {
 }
 
 set fref 50e6
-set ktrim 2200
+set ktrim [bench::ktrim [pwd]]
 
 # Drift of every band from -40 to 125 C
 # This is the 4% that the ring_drift row allows, split evenly about typical. The ring bench's measured

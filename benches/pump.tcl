@@ -1,6 +1,7 @@
 # Detector, pump and filter
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts loop_linear.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -20,12 +21,7 @@ set edge_step 200p
 set preset_step 20n
 
 # Take the trim constant from the control logic's KTRIM register at reset
-set registers [file join $bench::root rtl abetra_regs.sv]
-if {![file readable $registers]
-        || ![regexp {KTRIM_RESET\s*=\s*12'd([0-9]+)} [bench::slurp $registers] -> ktrim]} {
-    bench::fail "no KTRIM_RESET in $registers"
-}
-set ktrim [scan $ktrim %d]
+set ktrim [bench::ktrim $bench::root]
 
 # Calibration constants of the loop design
 set taps {0.425 0.675}
@@ -39,10 +35,16 @@ set n_nominal 10
 # Find the trims in use
 lassign $kvco_range kvco_low kvco_high
 lassign $n_range n_low n_high
-set trim_low [measure::trim_code $ktrim [measure::trim_count $kvco_high $n_low $taps $trim_cycles $fref]]
-set trim_high [measure::trim_code $ktrim [measure::trim_count $kvco_low $n_high $taps $trim_cycles $fref]]
-set trim_nominal [measure::trim_code $ktrim \
-    [measure::trim_count $kvco_nominal $n_nominal $taps $trim_cycles $fref]]
+proc trim_for {kvco n} {
+    global taps trim_cycles fref ktrim
+    set low [expr {$n * $fref}]
+    set high [expr {$low + $kvco * ([lindex $taps 1] - [lindex $taps 0])}]
+    return [dict get [loop_linear::trim -low $low -high $high -n $n -fref $fref -ktrim $ktrim \
+        -cycles $trim_cycles] trim]
+}
+set trim_low [trim_for $kvco_high $n_low]
+set trim_high [trim_for $kvco_low $n_high]
+set trim_nominal [trim_for $kvco_nominal $n_nominal]
 puts "pump: KTRIM $ktrim, trims $trim_low to $trim_high in use, $trim_nominal at the nominal point"
 
 # Bias block with a regulator on each iref, trim bits and enable

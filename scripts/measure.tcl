@@ -570,28 +570,6 @@ proc measure::correction_sign_errors {errors tune_before tune_after gain} {
     return $wrong
 }
 
-# Feedback counts between the trim taps over the trim windows
-proc measure::trim_count {kvco n taps cycles fref} {
-    check_numbers trim_count inputs [list $kvco $n $cycles $fref {*}$taps]
-    if {[llength $taps] != 2} {
-        error "measure::trim_count: needs two taps, got [llength $taps]"
-    }
-    if {$n <= 0 || $fref <= 0} {
-        error "measure::trim_count: N and the reference frequency must be positive"
-    }
-    lassign $taps low high
-    return [expr {round($cycles * $kvco * ($high - $low) / ($n * $fref))}]
-}
-
-# Trim that calibration chooses for a count difference, held to 1 to 63
-proc measure::trim_code {ktrim count} {
-    check_numbers trim_code inputs [list $ktrim $count]
-    if {$count <= 0} {
-        error "measure::trim_code: count difference $count is not positive"
-    }
-    return [expr {min(63, max(1, round(double($ktrim) / $count)))}]
-}
-
 # Trims to check: both ends, the nominal trim and both sides of each carry of the upper bits
 proc measure::trims_to_check {low nominal high} {
     check_numbers trims_to_check trims [list $low $nominal $high]

@@ -34,50 +34,7 @@ proc cycle_charge {offset up dn} {
     return [expr {-1e-15 + $dn * $offset}]
 }
 
-set taps {0.425 0.675}
 set offsets {2e-9 6e-9 -2e-9 -6e-9}
-
-puts "pump.test: trim counts and codes"
-
-test trim_count-fast-short {450 MHz/V at N 5 counts 230} -body {
-    measure::trim_count 450e6 5 $taps 512 50e6
-} -result 230
-
-test trim_count-slow-long {150 MHz/V at N 10 counts 38} -body {
-    measure::trim_count 150e6 10 $taps 512 50e6
-} -result 38
-
-test trim_count-taps-swapped {taps given high first count negative} -body {
-    measure::trim_count 150e6 10 {0.675 0.425} 512 50e6
-} -result -38
-
-test trim_count-one-tap {a single tap fails} -body {
-    measure::trim_count 150e6 10 {0.425} 512 50e6
-} -returnCodes error -match glob -result {*needs two taps*}
-
-test trim_count-garbled {a word for Kvco fails} -body {
-    measure::trim_count fast 10 $taps 512 50e6
-} -returnCodes error -match glob -result {*not a number*}
-
-test trim_code-low {KTRIM 2200 over 230 rounds up to 10} -body {
-    measure::trim_code 2200 230
-} -result 10
-
-test trim_code-high {KTRIM 2200 over 38 rounds up to 58} -body {
-    measure::trim_code 2200 38
-} -result 58
-
-test trim_code-held-high {a small count holds the trim at 63} -body {
-    measure::trim_code 2200 20
-} -result 63
-
-test trim_code-held-low {a large count holds the trim at 1} -body {
-    measure::trim_code 2200 9000
-} -result 1
-
-test trim_code-zero-count {a zero count fails} -body {
-    measure::trim_code 2200 0
-} -returnCodes error -match glob -result {*not positive*}
 
 puts "pump.test: trims to check"
 

@@ -118,6 +118,16 @@ proc bench::measure {log name} {
     return $value
 }
 
+# Trim constant from the control logic's KTRIM register at reset
+proc bench::ktrim {root} {
+    set registers [file join $root rtl abetra_regs.sv]
+    if {![file readable $registers]
+            || ![regexp {KTRIM_RESET\s*=\s*12'd([0-9]+)} [bench::slurp $registers] -> ktrim]} {
+        bench::fail "no KTRIM_RESET in $registers"
+    }
+    return [scan $ktrim %d]
+}
+
 proc bench::slurp {path} {
     if {![file readable $path]} {
         bench::fail "cannot read $path"

@@ -7,12 +7,7 @@ set divides {5 6 7 8 9 10}
 set trim_cycles 512
 
 # Take the trim constant from the control logic's KTRIM register at reset
-set registers [file join $bench::root rtl abetra_regs.sv]
-if {![file readable $registers]
-        || ![regexp {KTRIM_RESET\s*=\s*12'd([0-9]+)} [bench::slurp $registers] -> ktrim]} {
-    bench::fail "no KTRIM_RESET in $registers"
-}
-set ktrim [scan $ktrim %d]
+set ktrim [bench::ktrim $bench::root]
 
 # Ring runs: hold, then a tune ramp over the window and a little beyond
 set ramp_hold 25e-9
