@@ -61,7 +61,7 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - 0.8216 (missed)
      - 0.8698 (missed)
 
-At slow_cold the bias bench's transient stops with a time step too small in the bandgap's npn13G2 (xq2) 0.24 us after the start, so the bandgap's start-up at ss and -40 C is not shown to work. The regulator bench at the same crossing finds no oscillation in its ring search, which is what a bias that never started would give. With passives at the other extreme, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window both ways. Neither case is mended yet. Both are listed in ``signoff/pending``.
+At slow_cold the bias bench's transient stops with a time step too small in the bandgap's npn13G2 (xq2) 0.24 us after the start, so the bandgap's start-up at ss and -40 C is not shown to work. The regulator bench at the same crossing stops in its lock-point search before the regulator runs, because band 2 at 0.55 V tune gives fewer than eleven rising edges in the search's 45 ns run there, so it says nothing about the bias. With passives at the other extreme, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window both ways. Neither case is mended yet. Both are listed in ``signoff/pending``.
 
 A bias with a cascode half on every unit and a slower start-up device was also run at the crossings (Design failures, Bias). Its bandgap started at slow_cold (vref 0.8387 V), and vref was 0.8292 V at fast_hot_low, 0.8197 V at slow_fast_passives and 0.8701 V at fast_slow_passives, with the regulator's impedance and rejection held wherever it ran. That bias was taken back, because the model and loop benches' DC map of the tune path stopped at slow on it, so the tables above hold for the bias in use.
 
