@@ -81,6 +81,9 @@ Bank switches narrowed for band 0 at slow
 Tune sink that rises with temperature
    An NMOS of 15/2 um from in to vss, with its gate at 0.35 V from a divider of vreg, draws more current when hot. RF (2074 um) and ROFF (199 um) were set so that the filter still gave 0.51 to 0.97 V at typ and 27 C, on the bank before the entries above. A DC sweep at typ showed the ring's tune falling by 1.2 mV/K at 0.55 V of loop tune, and the ring bench at typ gave a drift of 3.6% in band 7 and 2.9% in band 0, with every ring row met at typ. The sink's current follows the process corner, so at fast the tune sat about 0.1 V lower and the largest gain was 451.5 MHz/V with a gain ratio of 3.17, and at slow band 7 at 0.80 V was still latched after 40 ns. The raised in node would also move the tunebuf outputs, as in the first of the gain entries. The sink needs a gate bias that follows the process corner, so it was not kept.
 
+Regulator output with a steeper temperature slope
+   A hand run at typ tested how far vreg alone could take the drift out, with the regulator's feedback divider set at each temperature to give vreg 0.900 V at -40 C and 0.810 V at 125 C (about -0.55 mV/K, four times the bias's slope). The ring moves 0.32%/mV with vreg in band 7 (0.8545 to 0.8710 V gave 210.7 to 221.9 MHz at 27 C). Band 7 then drifted by 0.7% and band 0 by -4.7% (785.2 MHz at -40 C, 751.0 MHz at 125 C, against 732.3 MHz at 27 C), so the slope that cancels the slow bands overshoots band 0. Such a slope puts vreg 23 mV under the window of the rows bias_vref and regulator_output at the slow corner (125 C) and 33 mV over it at the fast corner (-40 C), and band 0 at slow, which reaches 702 MHz against 700 with vreg at 0.838 V, would fall under 700 MHz. It was not kept, and ring_drift stays missed after two attempts.
+
 Divider
 -------
 
