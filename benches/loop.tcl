@@ -21,8 +21,8 @@ if {$form ni {lock settle}} {
 }
 puts "bench: $form form"
 
-# Fit the model at this corner, without the three slowest bands
-set fit_bands {4}
+# Fit the model at this corner in the bands that the lock band is picked from
+set fit_bands {}
 source [file join $here lib fit.tcl]
 set ports [dict merge $ports [read_ports [file join $bench::root spice/abetra.sp]]]
 
@@ -82,25 +82,16 @@ proc step_response {ref_edges fb_edges} {
 # Model on the same start, which also bounds the transistor run
 # The reference's first edge comes at 5 ns, the first feedback edge 2 ns after it, and the pump is
 # enabled 0.5 ns before that reference edge, as in the transistor run.
+# It runs beside the probes, unless ABETRA_JOBS asks for one run at a time.
 set model_stop [expr {5e-9 + $model_cycles * $tref + 1e-9}]
-run_decks [list [list model_step [model_deck model_step $band $tune_lock $trim [list 0 $divide] $model_stop \
-    [expr {5e-9 + $start_error}] 4.5e-9]]]
-set data [measure::read_table [file join $bench::dir model_step.txt]]
-set ref_edges [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
-set fb_edges [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
-if {[catch {step_response $ref_edges $fb_edges} model]} {
-    bench::fail "model phase step: $model"
-}
-puts [format "bench: model settles within %.0f ps after %.0f ns, overshoot %.0f ps" \
-    [expr {$settle_band * 1e12}] [expr {[dict get $model settle] * 1e9}] [expr {[dict get $model overshoot] * 1e12}]]
-bench::figure model_settle_ns [expr {[dict get $model settle] * 1e9}] %.0f
-bench::figure model_overshoot_ps [expr {[dict get $model overshoot] * 1e12}] %.0f
-if {$form eq "settle"} {
-    set lock_cycles [expr {min($most_cycles, max($least_cycles, int(ceil(1.5 * [dict get $model settle] / $tref)) + $window_cycles + 5))}]
+set model_text [model_deck model_step $band $tune_lock $trim [list 0 $divide] $model_stop \
+    [expr {5e-9 + $start_error}] 4.5e-9]
+set model_job ""
+if {[deck_limit] > 1} {
+    set model_job [launch model_step $model_text]
 } else {
-    set lock_cycles $window_cycles
+    run_decks [list [list model_step $model_text]]
 }
-puts "bench: the transistor loop runs $lock_cycles reference cycles"
 
 # Whole loop: master, bias, tune broadcast and one tile
 proc loop_deck {title band trim tune ref_delay enable_delay stop start} {
@@ -223,16 +214,15 @@ puts [format "bench: start tune %.4f V from %.2f MHz at %.3f V in the gain-shape
 for {set probe 0} {$probe <= $most_corrections} {incr probe} {
     set title loop_probe$probe
     set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
-    if {$probe == 0} {
-        lassign [bench::attempt $title $deck] status log
-        if {$status ne "ok"} {
-            puts "bench: no operating point with the regulators held, so they start from a guess"
-            set start guess
-            set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
-            set log [bench::run $title $deck]
-        }
-    } else {
-        set log [bench::run $title $deck]
+    lassign [attempt_deck $title $deck] status log
+    if {$status ne "ok" && $probe == 0} {
+        puts "bench: no operating point with the regulators held, so they start from a guess"
+        set start guess
+        set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
+        lassign [attempt_deck $title $deck] status log
+    }
+    if {$status ne "ok"} {
+        bench::fail $status
     }
     set table_probe [read_run $title]
     set probe_times [dict get $table_probe time]
@@ -257,6 +247,29 @@ for {set probe 0} {$probe <= $most_corrections} {incr probe} {
     }
     set tune_start [expr {$tune_start + ($ftarget - $probe_freq) / $slope}]
 }
+
+# Model's settling
+if {$model_job ne ""} {
+    finish_deck $model_job
+}
+set data [measure::read_table [file join $bench::dir model_step.txt]]
+set ref_edges [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
+set fb_edges [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
+if {[catch {step_response $ref_edges $fb_edges} model]} {
+    bench::fail "model phase step: $model"
+}
+puts [format "bench: model settles within %.0f ps after %.0f ns, overshoot %.0f ps" \
+    [expr {$settle_band * 1e12}] [expr {[dict get $model settle] * 1e9}] [expr {[dict get $model overshoot] * 1e12}]]
+bench::figure model_settle_ns [expr {[dict get $model settle] * 1e9}] %.0f
+bench::figure model_overshoot_ps [expr {[dict get $model overshoot] * 1e12}] %.0f
+if {$form eq "settle"} {
+    set lock_cycles [expr {min($most_cycles, max($least_cycles, int(ceil(1.5 * [dict get $model settle] / $tref)) + $window_cycles + 5))}]
+} else {
+    set lock_cycles $window_cycles
+}
+puts "bench: the transistor loop runs $lock_cycles reference cycles"
+
+# Probe's last feedback edges
 bench::figure tune_start_v $tune_start %.4f
 bench::figure probe_freq_error_pct $offset %.4f
 set fb_edges [measure::crossings $probe_times [dict get $table_probe v(fb)] $half rise]

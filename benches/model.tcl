@@ -92,7 +92,7 @@ proc settle_or_run {edges step target} {
 }
 
 puts "bench: N steps on the model"
-set decks {}
+set nstep_decks {}
 set steps {}
 foreach n [lrange $divides 0 end-1] {
     set next [expr {$n + 1}]
@@ -117,12 +117,54 @@ foreach n [lrange $divides 0 end-1] {
     set boost_time [expr {$boost_cycles * $tref}]
     set trims [list 0 $trim $nstep_lock $boosted [expr {$nstep_lock + $boost_time}] $trim \
         [expr {$nstep_lock + $nstep_run}] $boosted [expr {$nstep_lock + $nstep_run + $boost_time}] $trim]
-    lappend decks [list nstep_$n [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 \
+    lappend nstep_decks [list nstep_$n [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 \
         $nstep_steps]]
     lappend steps [list $n $next $band]
 }
-run_decks $decks
 
+# Cold start from reset at every N, with the control logic in d_cosim
+# Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
+# The lock time is measured only where locked rose, because a failed measure reads as a failed run.
+# The slave is left out, because no figure reads it here.
+proc cold_deck {name n vvp osdi_lines} {
+    global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
+    set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
+    set script [ctrl_loop::script [file join $bench::dir $name.script] \
+        [list [list 200 w 1 $n] [list [expr {int($cold_stop * 1e9) - 1000}] l]]]
+    set deck "Cold start at N $n\n.param vdd=$vdd\n"
+    set high [expr {$tref / 2.0 - 100e-12}]
+    append deck "Vref refsource 0 pulse(0 {vdd} 5n 100p 100p $high $tref)\nRref refsource ref 50\n"
+    append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {5 20} \
+        -slave 0 -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
+        -taps [list $tap(0) $tap(1) $tap(2)]]
+    append deck ".options method=trap\n.control\n$osdi_lines"
+    append deck "stop when v(locked) > [expr {$vdd / 2}]\n"
+    append deck "tran 1n $cold_stop 0 1n\n"
+    append deck "let lock_peak = vecmax(v(locked))\n"
+    append deck "if lock_peak > [expr {$vdd / 2}]\n"
+    append deck "meas tran lock_time when v(locked)=[expr {$vdd / 2}] rise=1\n"
+    append deck "end\n.endc\n.end\n"
+    return $deck
+}
+
+set cold_stop 100e-6
+set start_failures ""
+set cold_decks {}
+source [file join $here lib ctrl_loop.tcl]
+if {[catch {
+    set vvp [ctrl_loop::compile $bench::root [file join $bench::dir logic]]
+    set osdi_lines [ctrl_loop::osdi $osdi]
+} message]} {
+    puts "bench: the control logic does not build ($message), so no cold start is run"
+} else {
+    puts "bench: cold starts on the model"
+    set cold_decks [lmap n $divides {list cold_$n [cold_deck cold_$n $n $vvp $osdi_lines]}]
+}
+
+# Run the cold starts and the N steps together, the longer cold starts first
+set logs [run_decks [concat $cold_decks $nstep_decks]]
+
+# Settling of each N step
 set nstep_worst 0.0
 foreach step $steps {
     lassign $step n next band
@@ -139,44 +181,8 @@ if {[llength $steps] == 0} {
     bench::fail "no N step could be run"
 }
 
-# Cold start from reset at every N, with the control logic in d_cosim
-# Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
-# The lock time is measured only where locked rose, because a failed measure reads as a failed run.
-# The slave takes the fewest steps that the ring model allows, because no figure reads it here and its
-# steps cost a quarter of the run.
-proc cold_deck {name n vvp osdi_lines} {
-    global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
-    set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
-    set script [ctrl_loop::script [file join $bench::dir $name.script] \
-        [list [list 200 w 1 $n] [list [expr {int($cold_stop * 1e9) - 1000}] l]]]
-    set deck "Cold start at N $n\n.param vdd=$vdd\n"
-    set high [expr {$tref / 2.0 - 100e-12}]
-    append deck "Vref refsource 0 pulse(0 {vdd} 5n 100p 100p $high $tref)\nRref refsource ref 50\n"
-    append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {5 20} \
-        -slave_steps {4 10} -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
-        -taps [list $tap(0) $tap(1) $tap(2)]]
-    append deck ".options method=trap\n.control\n$osdi_lines"
-    append deck "stop when v(locked) > [expr {$vdd / 2}]\n"
-    append deck "tran 1n $cold_stop 0 1n\n"
-    append deck "let lock_peak = vecmax(v(locked))\n"
-    append deck "if lock_peak > [expr {$vdd / 2}]\n"
-    append deck "meas tran lock_time when v(locked)=[expr {$vdd / 2}] rise=1\n"
-    append deck "end\n.endc\n.end\n"
-    return $deck
-}
-
-set cold_stop 100e-6
-set start_failures ""
-source [file join $here lib ctrl_loop.tcl]
-if {[catch {
-    set vvp [ctrl_loop::compile $bench::root [file join $bench::dir logic]]
-    set osdi_lines [ctrl_loop::osdi $osdi]
-} message]} {
-    puts "bench: the control logic does not build ($message), so no cold start is run"
-} else {
-    puts "bench: cold starts on the model"
-    set decks [lmap n $divides {list cold_$n [cold_deck cold_$n $n $vvp $osdi_lines]}]
-    set logs [run_decks $decks]
+# Lock of each cold start
+if {[llength $cold_decks] > 0} {
     set start_failures 0
     foreach n $divides {
         if {[regexp -line {^\s*lock_time\s*=\s*(\S+)} [dict get $logs cold_$n] -> time]} {

@@ -356,6 +356,9 @@ Loop started before the rings settled
 Correction sign at slow within the loop's own offset
    With KTRIM 2200 (trim 23 at slow) the check on the correction's sign failed at slow in both forms of the start that were run. With the start frequency taken from 10 ns on (0.015% slow in the ten cycles' window by then), the tune rose 0.71 mV but the phase error grew from 145 ps to 150 ps. With the start frequency taken next to the loop's start and held within 0.02% (0.010% slow), the error fell from 145 ps to 74 ps but the tune over the tenth cycle lay 0.008 mV below its start. In that run the tune rose 0.17 mV in the first cycle and then fell about 0.012 mV a cycle while the phase error was still 75 to 140 ps late, so with the pump enabled the tune loses about 3.4 fC a cycle (0.17 uA) at slow, which the pump's measured mismatch over its reset overlap (about 0.3 fC) does not explain. The tune stays flat while the pump is disabled. At about 21 uA of pump current that charge takes about 160 ps of static phase error to balance, so a start 200 ps late at the reference lies barely beyond the loop's own offset at slow, and which half of the check fails depends on the start frequency. The waveform of the second run shows the cause of the tune half: the tune just before each reference edge, where C2 has settled onto C1, rose 0.17 mV at the first correction and stayed 0.05 mV above its start after ten cycles, while the mean over the tenth cycle also held R1's drop during that cycle's pulse, which at 74 ps lay below the loop's own offset and pulled the mean down. The check now takes the tune in the quiet nanosecond before the reference edge that ends the ten cycles, so it judges the correction stored in the filter. A start 300 ps late was also tried and passed the check at slow, but the frequency over the ten cycles then moved by 0.1045% at typ, beyond the 0.1% of the lock rows, so the start stays 200 ps late. With the settled tune the check passes at every corner (tune 0.17 mV up at typ and 0.05 mV at slow).
 
+CI over 30 minutes after reordering the model and loop runs
+   The model bench now starts its gain-shape run beside the ramps of bands 4 to 7, runs its cold starts and N steps in one batch, leaves the slave out of the cold starts and takes idle cores beyond its two processes. The loop bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. No figure moved at any corner. Replayed on the deck times of the 46-minute CI run, CI would take about 38 minutes, because the spec group is bound by its 11,400 CPU seconds, which the new order does not reduce, and because the faults' rerun of the model bench still waits for the gain-shape run (130 s) and the cold starts (50 to 100 s) at each corner.
+
 Control logic
 -------------
 

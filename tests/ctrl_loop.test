@@ -98,4 +98,10 @@ test deck-slave-default "the slave keeps 10 steps a cycle unless told" -body {
     list [ring_steps $text ctrl_ring] [ring_steps $text ctrl_slave]
 } -result {{10 40} {10 10}}
 
+test deck-no-slave "-slave 0 drops the slave's ring, tune copy and bridge and keeps the master's ring" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -steps {5 20} \
+        -slave 0]
+    list [ring_steps $text ctrl_ring] [ring_steps $text ctrl_slave] [regexp -nocase {slave|itune1} $text]
+} -result {{5 20} {no card ctrl_slave} 0}
+
 cleanupTests

@@ -36,8 +36,9 @@ proc ctrl_loop::osdi {folder} {
 
 # Netlist of the loop around the logic
 # Options set the model's parameters (-unit is the pump's unit current, -taps the preset taps, -steps the
-# ring's steps in a cycle and near its edge, -slave_steps the same for the slave); -include lists the
-# files of model/ that the netlist includes, empty where the caller's deck already has them.
+# ring's steps in a cycle and near its edge, -slave_steps the same for the slave, -slave 0 leaves the
+# slave out); -include lists the files of model/ that the netlist includes, empty where the caller's deck
+# already has them.
 # table holds eight rows, band 0 first, of the ring's frequency in Hz at tune 0.30, 0.425, 0.55, 0.675
 # and 0.80 V. The reference is the analog node ref, which the caller drives. The loop's nodes are tune,
 # outp (master ring), slavep (one slave), fb_d, up_d, dn_d, and the logic's outputs as supply-level nodes
@@ -46,7 +47,7 @@ proc ctrl_loop::osdi {folder} {
 proc ctrl_loop::deck {table args} {
     set options [dict create -root [pwd] -vvp "" -script "" -scale 1 -slave_scale 1 -r1 12e3 -c1 40e-12 \
         -c2 2e-12 -unit 1e-6 -vswing 0.85 -tunebuf_r 20e3 -tau 10e-9 -share 1 -treg 100e-9 \
-        -taps {0.425 0.55 0.675} -steps {100 1000} -slave_steps {10 10} \
+        -taps {0.425 0.55 0.675} -steps {100 1000} -slave_steps {10 10} -slave 1 \
         -include {pfd.sp div.sp bridges.sp}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
@@ -88,6 +89,21 @@ proc ctrl_loop::deck {table args} {
     lassign ${-steps} steps edge_steps
     lassign ${-slave_steps} slave_steps slave_edge_steps
 
+    # One slave on its own tune copy, unless left out
+    set slave_title ""
+    set slave_ring ""
+    set slave_bridge ""
+    set slave_model ""
+    if {${-slave}} {
+        set slave_title ", and one slave"
+        set slave_ring "Ntunebuf1 tune itune1 0 ctrl_tunebuf\nNtunefilt1 itune1 slavetune 0 ctrl_tunefilt\n"
+        append slave_ring "Nslave slavetune b0 b1 b2 slavep slaven 0 ctrl_slave\n"
+        set slave_bridge "Aslave \[slavep\] \[slave_d\] ctrl_ring_bridge\n"
+        set slave_model ".model ctrl_slave ring_vco$frequencies\n"
+        append slave_model "+ scale=[expr {${-scale} * ${-slave_scale}}] vlogic={vdd} vswing=${-vswing} phase0=0.37\n"
+        append slave_model "+ steps=$slave_steps edge_steps=$slave_edge_steps share=${-share} treg=${-treg}\n"
+    }
+
     set text ""
     foreach model ${-include} {
         set path [file join ${-root} model $model]
@@ -121,18 +137,14 @@ Ncp up dn cp_en trim0 trim1 trim2 trim3 trim4 trim5 tune 0 ctrl_cp
 Nlpf tune preset vpreset 0 ctrl_lpf
 Ntaps psel0 psel1 vpreset 0 ctrl_taps
 
-* Master ring behind its tune copy, and one slave
+* Master ring behind its tune copy$slave_title
 Ntunebuf tune itune 0 ctrl_tunebuf
 Ntunefilt itune ringtune 0 ctrl_tunefilt
 Nring ringtune b0 b1 b2 outp outn 0 ctrl_ring
-Ntunebuf1 tune itune1 0 ctrl_tunebuf
-Ntunefilt1 itune1 slavetune 0 ctrl_tunefilt
-Nslave slavetune b0 b1 b2 slavep slaven 0 ctrl_slave
-
+$slave_ring
 * Divider with N from the logic
 Aclock \[outp\] \[clock_d\] ctrl_ring_bridge
-Aslave \[slavep\] \[slave_d\] ctrl_ring_bridge
-Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
+${slave_bridge}Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
 
 .model ctrl_cp cp_model unit=${-unit} vlogic={vdd}
 .model ctrl_lpf lpf_model r1=${-r1} c1=${-c1} c2=${-c2} vlogic={vdd}
@@ -141,10 +153,7 @@ Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
 .model ctrl_tunefilt tunefilt_ideal rconv=${-tunebuf_r} tau=${-tau}
 .model ctrl_ring ring_vco$frequencies
 + scale=${-scale} vlogic={vdd} vswing=${-vswing} steps=$steps edge_steps=$edge_steps share=${-share} treg=${-treg}
-.model ctrl_slave ring_vco$frequencies
-+ scale=[expr {${-scale} * ${-slave_scale}}] vlogic={vdd} vswing=${-vswing} phase0=0.37
-+ steps=$slave_steps edge_steps=$slave_edge_steps share=${-share} treg=${-treg}
-"
+$slave_model"
     return $text
 }
 

@@ -64,6 +64,7 @@ proc deck_output {name channel log} {
         set status $message
     }
     close $log
+    set ::deck_end($name) [clock milliseconds]
     set ::deck_done($name) $status
     set ::deck_finished $name
 }
@@ -83,25 +84,56 @@ proc collect {job} {
             }
         }
     }
-    puts "bench: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    puts "bench: $name took [format %.1f [expr {($::deck_end($name) - $start) / 1000.0}]] s"
     return $log
 }
 
-# Run decks two at a time, or one at a time where ABETRA_JOBS is 1
-# A new deck starts as soon as either run ends, and the logs come back in the order of the decks.
-proc run_decks {decks} {
-    set width 2
-    if {[info exists ::env(ABETRA_JOBS)] && $::env(ABETRA_JOBS) eq "1"} {
-        set width 1
+# Count the cores that no running process holds
+# The fourth field of /proc/loadavg counts the processes that can run now, this one among them.
+proc idle_cores {} {
+    if {[catch {exec nproc} cores] || [catch {open /proc/loadavg r} channel]} {
+        return 0
     }
+    set load [read $channel]
+    close $channel
+    if {![regexp {^\S+ \S+ \S+ (\d+)/} $load -> running]} {
+        return 0
+    }
+    return [expr {$cores - ($running - 1)}]
+}
+
+# Most decks at once: ABETRA_JOBS where it is set, else the cores
+proc deck_limit {} {
+    if {[info exists ::env(ABETRA_JOBS)] && [string is integer -strict $::env(ABETRA_JOBS)]
+            && $::env(ABETRA_JOBS) > 0} {
+        return $::env(ABETRA_JOBS)
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        return 2
+    }
+    return $cores
+}
+
+# Run decks two at a time, and more while cores stand idle, up to deck_limit
+# A new deck starts as soon as a run ends, and the logs come back in the order of the decks. Once every
+# deck named in ready has ended, the command more is called, and the decks it returns run next.
+proc run_decks {decks {ready {}} {more {}}} {
+    set limit [deck_limit]
+    set least [expr {min(2, $limit)}]
     set waiting $decks
     set running [dict create]
     set logs [dict create]
     foreach deck $decks {
         dict set logs [lindex $deck 0] ""
     }
+    set called [expr {$more eq ""}]
     while {[llength $waiting] > 0 || [dict size $running] > 0} {
-        while {[llength $waiting] > 0 && [dict size $running] < $width} {
+        set idle [idle_cores]
+        while {[llength $waiting] > 0 && [dict size $running] < $limit
+                && ([dict size $running] < $least || $idle > 0)} {
+            if {[dict size $running] >= $least} {
+                incr idle -1
+            }
             set job [launch {*}[lindex $waiting 0]]
             set waiting [lrange $waiting 1 end]
             dict set running [lindex $job 0] $job
@@ -114,8 +146,62 @@ proc run_decks {decks} {
                 unset ::deck_done($name)
             }
         }
+
+        # Queue the decks that wait on others
+        if {!$called && [all_ended $logs $ready]} {
+            set called 1
+            set extra [uplevel #0 $more]
+            foreach deck $extra {
+                dict set logs [lindex $deck 0] ""
+            }
+            set waiting [concat $extra $waiting]
+        }
     }
     return $logs
+}
+
+# Tell whether every named deck has its log
+proc all_ended {logs names} {
+    foreach name $names {
+        if {![dict exists $logs $name] || [dict get $logs $name] eq ""} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Wait for a deck started with launch, and return its log
+proc finish_deck {job} {
+    set name [lindex $job 0]
+    while {![info exists ::deck_done($name)]} {
+        vwait ::deck_finished
+    }
+    set log [collect $job]
+    unset ::deck_done($name)
+    return $log
+}
+
+# Run one deck while those started with launch go on, and return its status and log as bench::attempt does
+# Waiting in the event loop lets a deck beside it end on time, where a blocking exec would hold its end
+# back and lengthen its time in the log.
+proc attempt_deck {name deck} {
+    lassign [launch $name $deck] name channel start
+    while {![info exists ::deck_done($name)]} {
+        vwait ::deck_finished
+    }
+    set status $::deck_done($name)
+    unset ::deck_done($name)
+    set log [bench::slurp [file join $bench::dir $name.log]]
+    if {$status ne "ok"} {
+        return [list "ngspice $name failed: $status" $log]
+    }
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
+            return [list "ngspice $name: $line" $log]
+        }
+    }
+    puts "bench: $name took [format %.1f [expr {($::deck_end($name) - $start) / 1000.0}]] s"
+    return [list ok $log]
 }
 
 # Read each subcircuit's ports from a netlist
@@ -572,29 +658,47 @@ proc ramp_lag {name} {
 }
 
 puts "bench: ring against tune in bands [concat {0 1 2 3} $fit_bands]"
+
+# Pick the band nearest 500 MHz at 0.55 V for the gain-shape run, as calibration picks it
+proc nearest_band {bands} {
+    global pairs table
+    set best_distance 1e9
+    foreach band $bands {
+        set pairs($band) [band_pairs ramp_b$band]
+        set table($band) [loop_linear::table_from_pairs $pairs($band)]
+        set distance [expr {abs(log([loop_linear::table_frequency $table($band) 0.55] / 500e6))}]
+        if {$distance < $best_distance} {
+            set best_distance $distance
+            set nearest $band
+        }
+    }
+    return $nearest
+}
+
+proc step_run {band} {
+    global table step_band step_tune
+    set step_band $band
+    set step_tune [loop_linear::table_tune $table($step_band) 500e6]
+    if {$step_tune eq ""} {
+        set step_tune 0.55
+    }
+    set step_tune [format %.3f [expr {min(max($step_tune, 0.35), 0.75)}]]
+    return [list [step_deck $step_band $step_tune]]
+}
+
+# Start the gain-shape run once bands 0 to 3 have run, beside the slower bands
+# Band 4 runs below 430 MHz at 0.55 V at every corner, so the pick from bands 0 to 3 stands, and is
+# checked once every band has run.
 set decks {}
 foreach band [concat {0 1 2 3} $fit_bands] {
     lappend decks [ramp_deck $band]
 }
-run_decks $decks
-
-# Pick the band nearest 500 MHz at 0.55 V for the gain-shape run, as calibration picks it
-set best_distance 1e9
-foreach band [concat {0 1 2 3} $fit_bands] {
-    set pairs($band) [band_pairs ramp_b$band]
-    set table($band) [loop_linear::table_from_pairs $pairs($band)]
-    set distance [expr {abs(log([loop_linear::table_frequency $table($band) 0.55] / 500e6))}]
-    if {$distance < $best_distance} {
-        set best_distance $distance
-        set step_band $band
-    }
+set logs [run_decks $decks {ramp_b0 ramp_b1 ramp_b2 ramp_b3} {step_run [nearest_band {0 1 2 3}]}]
+set nearest [nearest_band [concat {0 1 2 3} $fit_bands]]
+if {$nearest != $step_band} {
+    puts "bench: band $nearest lies nearer 500 MHz than band $step_band, so the gain-shape run is repeated"
+    set logs [run_decks [step_run $nearest]]
 }
-set step_tune [loop_linear::table_tune $table($step_band) 500e6]
-if {$step_tune eq ""} {
-    set step_tune 0.55
-}
-set step_tune [format %.3f [expr {min(max($step_tune, 0.35), 0.75)}]]
-set logs [run_decks [list [step_deck $step_band $step_tune]]]
 set regulator_state [regulator_state [dict get $logs step_b$step_band]]
 lassign [ramp_lag ramp_b$step_band] lag_master lag_tile
 
