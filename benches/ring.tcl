@@ -11,9 +11,25 @@ set cycles 3
 set skip 2
 set supply_periods 3
 
+# Scale typical speed to the corner
+# A corner outside the sign-off three (a crossing of the corner ranges) takes the scale of the
+# sign-off corner with its transistors, moved by the ring's drift of about 0.11%/K at fixed tune.
+proc corner_scale {} {
+    set known {typ 1.0 slow 0.80 fast 1.35}
+    if {[dict exists $known [bench::corner]]} {
+        return [dict get $known [bench::corner]]
+    }
+    set reference {tt {1.0 27} ss {0.80 125} ff {1.35 -40}}
+    if {![dict exists $reference $::env(SIGNOFF_PROCESS)]} {
+        bench::fail "no speed estimate for process $::env(SIGNOFF_PROCESS)"
+    }
+    lassign [dict get $reference $::env(SIGNOFF_PROCESS)] scale temp
+    return [expr {$scale * (1.0 + 0.0011 * ($::env(SIGNOFF_TEMP) - $temp))}]
+}
+
 # Estimate the frequency in MHz, which sizes time steps and run lengths only
 proc expected_mhz {band tune} {
-    set scale [dict get {typ 1.0 slow 0.80 fast 1.35} [bench::corner]]
+    set scale [corner_scale]
     set top [expr {870.0 * $scale / (1.0 + 0.33 * $band)}]
     return [expr {$top * (0.70 + 0.30 * pow(($tune - 0.30) / 0.50, 1.3))}]
 }

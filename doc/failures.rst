@@ -81,6 +81,21 @@ Bank switches narrowed for band 0 at slow
 Tune sink that rises with temperature
    An NMOS of 15/2 um from in to vss, with its gate at 0.35 V from a divider of vreg, draws more current when hot. RF (2074 um) and ROFF (199 um) were set so that the filter still gave 0.51 to 0.97 V at typ and 27 C, on the bank before the entries above. A DC sweep at typ showed the ring's tune falling by 1.2 mV/K at 0.55 V of loop tune, and the ring bench at typ gave a drift of 3.6% in band 7 and 2.9% in band 0, with every ring row met at typ. The sink's current follows the process corner, so at fast the tune sat about 0.1 V lower and the largest gain was 451.5 MHz/V with a gain ratio of 3.17, and at slow band 7 at 0.80 V was still latched after 40 ns. The raised in node would also move the tunebuf outputs, as in the first of the gain entries. The sink needs a gate bias that follows the process corner, so it was not kept.
 
+Ring bench stopped at the crossings
+   Run at the crossings of the corner ranges (outside CI), the ring bench stopped before any ring ran, because its speed estimate, which sizes time steps and run lengths, was looked up by corner name and knew only typ, slow and fast. A corner it does not know now takes the scale of the sign-off corner with the same transistors, moved by 0.11%/K from that corner's temperature, which put slow_cold at 0.65 of typical against 0.63 to 0.75 measured at the ends of bands 0 and 7. The sign-off corners keep their scales.
+
+Bands flattened at slow and cold
+   At ss, 1.14 V and -40 C every band tuned least at the bottom of the window (54 to 160 MHz/V from 0.30 to 0.425 V), because the gate's NMOS half sits close to its threshold. Band 0 overlapped band 1 by 1.6% against 5, the gain ratio reached 3.22 in band 7, the smallest gain inside 250 to 500 MHz was 103.9 MHz/V against 150, the NMOS half carried 9.8% of a rising edge against 10, and band 0 topped at 627.3 MHz against 700. It is the cold end of the drift that ring_drift records, and it was not mended.
+
+Slowest band at 292 MHz at fast and hot
+   At ff, 1.14 V and 125 C band 7 started at 292.0 MHz, so no band reached 250 MHz, and the top segment of band 6 reached 556 MHz/V. The fast corner (ff at -40 C) gave 246.2 MHz, and hot the ring ran 19% faster still, although its vreg was 24 mV lower (0.840 against 0.864 V), so the bank that just reaches 250 MHz at fast cannot reach it hot. It was not mended.
+
+Latched start took 65 ns at fast and hot
+   At ff, 1.14 V and 125 C, with tune at 0.80 V, the latched starts of band 0 and band 7 still had no swing at 40 ns. A hand run of 200 ns in band 0 showed the differential swing growing about 30 times every 10 ns and full from about 65 ns on. Started from the common-mode state, the ring took about 6 ns to swing, so the later points of the bench's sweep at 0.80 V, each run for the previous point's period with 10% to spare, ended before their last edge, and the bench stopped after three reruns. It was not mended.
+
+Top band and gain with the passives crossed
+   With slow transistors and fast passives band 0 topped at 675.8 MHz against 700, because vreg sat at 0.823 V (vref outside its window, see Bias). With fast transistors and slow passives the largest gain inside 250 to 500 MHz was 479.6 MHz/V against 450, as at fast. Neither was mended.
+
 Divider
 -------
 
@@ -198,6 +213,9 @@ Tune step short of 0.9 in 50 ns
 Waits read part of the start kick
    The waits of 300 to 450 ns did not cover the start kick. The ring held in its ``.ic`` state draws about 1.0 mA against 1.6 mA running, and with vreg forced to 0.85 V the pass gate swings by tens of millivolts at the start. The reference filter then took about a microsecond to recover, so every figure after the wait still held part of the drift, and the regulator and tune-step benches spent most of their run waiting. Each of these benches now runs the same circuit for 80 ns first and starts vreg and the pass gate at the running values that it finds, with vreg scaled back by the reference's own kick. The reference then stays within 10 uV, so the step comes at 60 ns and the tones at 20 ns. At typ the impedance reads 4.5, 4.9 and 5.8 Ohm at 0.1, 1 and 10 MHz against 4.8, 5.2 and 5.9 Ohm with the waits, because the old figures held part of the drift, whose sign follows whether 0.85 V lay above or below the running vreg. At slow the 0.1 MHz figure rose from 7.4 to 8.3 Ohm and at fast it fell from 3.4 to 2.8 Ohm. Note that the step kicks the reference as well, and at slow its recovery of about 200 ns is not over by the end of the 400 ns span, so the slow figure at 0.1 MHz reads high rather than low. The 5 MHz rejection at slow reads 0.3 dB lower in the first tone period than in later ones.
 
+Lock-point search too short at slow and cold
+   At ss, 1.14 V and -40 C (a crossing, outside CI) the regulator bench stopped twice in its lock-point search, before the regulator ran. The search runs the ring for 45 ns on a fixed 0.85 V and times eight cycles from the third rising edge. Band 2 at 0.55 V ran at 231.3 MHz there (a hand run of the same deck for 90 ns), so its eleventh rising edge came at 45.41 ns. The ring works, and the search's run is sized for the sign-off corners. It was not changed.
+
 Tune broadcast and tile buffer
 ------------------------------
 
@@ -262,6 +280,18 @@ Tune step bench stopped at slow
 
 Tile run took most of the tune bench
    The three-tile run of 300 ns at 40 ps steps took about 400 s a corner, and its figures still held the start kick of each tile's regulator, whose vreg was forced to 0.85 V by ``.ic``. At typ the ground shift of tile 1 read anywhere from 0.03 to 0.21% over windows of 20 ns. Each tile's regulator now finds its own operating point from a start value, which leaves a kick of about a quarter. The gated tile's clk_en toggles every 2.2 to 4.2 ns from 20 ns, so 31 toggles fit in a run of 130 ns, and the ground shift is read from 50 ns on. The shift reads 0.027% at typ, 0.294% at slow and 0.112% at fast, against 0.093, 0.307 and 0.122% before. At typ it still wanders by about 0.04% between windows of 20 ns.
+
+Copy error of 5.52 mV at slow and cold
+   At ss, 1.14 V and -40 C (a crossing of the corner ranges, run outside CI) the tune bench's worst copy error was 5.52 mV at 0.80 V, on the tile whose ground sits 10 mV up, and 5.16 mV at 0.675 V. The unloaded regulators of the bench sit at 0.888 V there, and the tune filters take their lift from vreg, so the tunebuf outputs sit higher than its reference branch, which was matched to them for a vreg near 0.85 V. A hand operating point with the filters lifted from a fixed 0.85 V gave 3.65 mV. The miss follows from vref lying above its window at slow and cold, and was not mended.
+
+Copy error of 5.12 mV at fast and hot with a low supply
+   At ff, 1.14 V and 125 C (a crossing, outside CI) the copy error was 5.12 mV at tune 0.30 V, nearly the same on all three outputs. Hand operating points put the tunebuf amplifier's own offset at 0.30 V at 6.48 mV there, against 1.85 mV at typ, 3.22 mV at slow and 1.22 mV at fast, while lifting the filters from a fixed 0.85 V moved the error by only 0.06 mV. The offset grows with temperature and is largest with fast transistors hot. It was not mended.
+
+Tile ground offset at the hot and the cold crossings
+   The tune bench's ground shift was 0.381% at slow and cold, 0.230% at fast and hot with a low supply and 0.297% with slow transistors and fast passives, against at most 0.2%. With fast transistors and slow passives it was 0.026%. Most of it comes through the iref broadcast, as at slow. A tile 10 mV up got a vreg 0.78 mV low at slow and cold, where vref at 0.876 V leaves only 0.255 to 0.273 V across the iref outputs, and 1.09 mV low at fast and hot. It was not mended.
+
+Tune step share read before its window
+   At ff, 1.26 V and -40 C with slow passives (a crossing, outside CI) the tune step bench printed a share of -1.383. A rising clock edge fell between the first and second time points after the start of the 50 ns window, and ngspice's ``meas ... when ... rise=1 td=`` takes such an edge as found only at the second point and interpolates between the second and third, so it returned 139.633 ns for an edge at 140.015 ns. The same deck run by hand with the clock written out gave a share of 0.957. The bench's windows still use that measure.
 
 Model
 -----
