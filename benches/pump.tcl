@@ -48,16 +48,26 @@ set trim_nominal [trim_for $kvco_nominal $n_nominal]
 puts "pump: KTRIM $ktrim, trims $trim_low to $trim_high in use, $trim_nominal at the nominal point"
 
 # Bias block with a regulator on each iref, trim bits and enable
-proc common {title trim en} {
+# The gain runs end each iref in the regulator's reference divider (R1A and R1B) instead, which is
+# the regulator's whole DC load on iref. Their charges agree with whole regulators to six digits,
+# at about 30% less CPU.
+proc common {title trim en {regulators on}} {
     global source_ohms
     set deck [bench::preamble $title]
     append deck "vdd vdd 0 {vdd}\n"
     append deck "vbias vddb 0 {vdd}\n"
-    append deck "vregs vddr 0 {vdd}\n"
     append deck "vsel1 psel0 0 {vdd}\nvsel2 psel1 0 0\n"
     append deck "xbias vddb psel0 psel1 vpreset icp iref0 iref1 iref2 vddb 0 bias\n"
-    foreach k {0 1 2} {
-        append deck "xreg$k vddr iref$k vreg$k vddr 0 reg\n"
+    if {$regulators eq "on"} {
+        append deck "vregs vddr 0 {vdd}\n"
+        foreach k {0 1 2} {
+            append deck "xreg$k vddr iref$k vreg$k vddr 0 reg\n"
+        }
+    } else {
+        foreach k {0 1 2} {
+            append deck "xdivider${k}a iref$k tap$k 0 rppd w=1u l=94.25u\n"
+            append deck "xdivider${k}b tap$k 0 0 rppd w=1u l=226.2u\n"
+        }
     }
     foreach bit {0 1 2 3 4 5} {
         set level [expr {($trim >> $bit) & 1 ? "{vdd}" : "0"}]
@@ -140,7 +150,7 @@ proc offset_source {offsets} {
 # mismatch read from the charge slopes was up to two points away from a 20 ps run.
 proc gain_deck {trim level} {
     global period offsets group gain_step
-    set deck [common "pump gain trim $trim out $level" $trim on]
+    set deck [common "pump gain trim $trim out $level" $trim on off]
     append deck ".options method=gear trtol=3\n"
     append deck [clock_source ref 1]
     set sequence 0

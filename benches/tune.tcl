@@ -182,19 +182,32 @@ proc ring_tune {tune} {
     return [expr {$tune + $shift($below)}]
 }
 
-# Pick the band nearest the target at mid tune, then one secant step
+# Walk from band 2 at mid tune until two neighbouring bands bracket the target
+# Frequency falls from band 0 to band 7, so the nearest band is one of the pair.
+set code 2
+set visited [dict create $code [ring_frequency $code [ring_tune $tune_middle]]]
+set direction [expr {[dict get $visited $code] > $ftarget ? 1 : -1}]
+for {set count 0} {$count < 7} {incr count} {
+    set next [expr {$code + $direction}]
+    if {$next < 0 || $next > 7} {
+        break
+    }
+    dict set visited $next [ring_frequency $next [ring_tune $tune_middle]]
+    if {([dict get $visited $next] - $ftarget) * ([dict get $visited $code] - $ftarget) <= 0} {
+        break
+    }
+    set code $next
+}
+
+# Pick the nearest band, then one secant step
 set best_band -1
 set best_distance 1e9
-for {set band 0} {$band < 8} {incr band} {
-    set freq [ring_frequency $band [ring_tune $tune_middle]]
+dict for {band freq} $visited {
     set distance [expr {abs(log($freq / $ftarget))}]
     if {$distance < $best_distance} {
         set best_distance $distance
         set best_band $band
         set best_freq $freq
-    }
-    if {$freq < 0.8 * $ftarget} {
-        break
     }
 }
 set band $best_band

@@ -406,3 +406,21 @@ Loop filter
 
 First filter left no room for the lags
    R1 12 kOhm, C1 40 pF and C2 2 pF were sized without the lags of the tune buffer, its filter, the detector and the regulator, and left about 45 degrees at typical and 41 at the top of the trimmed spread. The filter is now R1 9.5 kOhm, C1 100 pF and C2 0.5 pF, sized by the linear loop with those lags, with KTRIM 1800.
+
+Bench run time
+--------------
+
+Pump gain runs with one cycle at each offset
+   Measuring the first cycle after each change of offset, instead of the second of a group of two, took the gain runs from 177 to 97 ns. At typical, trim 23 and 0.55 V the up current fell from 23.625 to 23.396 uA, about 1%, because the pump's inner nodes carry the previous cycle's offset into the next one. The groups of two stay.
+
+Pump gain runs without the aligned cycle
+   Leaving out the aligned cycle that opens each gain run, wherever the net charge at lock is not read, saved 20 of the 177 ns. The mismatch then read up to 0.4 points lower at typical (1.03% against 1.43% at trim 10 and 0.30 V), as large as the change from halving the time step (3.05% to 2.83% at trim 23 and 0.55 V). A shift that large in figures that have a row is a changed bench, so every gain run keeps its aligned cycle. The gain runs now end each iref in the regulator's reference divider instead of a whole regulator, which gives the same charges to six digits.
+
+Ring frequency from the first cycles after the start
+   Timing cycles 1 to 4 instead of 2 to 5 read every band 0.03 to 0.46% slower at typical (0.30 and 0.80 V), more than the 0.1 to 0.2% by which cycles 3 to 5 still differ from cycles 2 to 5. The ring bench keeps two cycles for the start.
+
+Coarser steps in the frequency searches
+   40 ps steps in the regulator bench's search runs read band 1 at 0.55 V at 500.67 MHz instead of 502.38 MHz, a shift of 0.34% that moves the lock point. The search runs keep 20 ps. Ending the same run at 30 ns instead of 45 ns gave the same edges and saved 28% of its time, but a fixed 30 ns gives band 2 too few edges, so the runs keep 45 ns.
+
+Coarser steps for the tile buffer edges
+   At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
