@@ -81,7 +81,7 @@ Figures of the block benches from the same run, schematic:
 | fitted R1, C1, C2 | 9.38 kOhm, 100.1 pF, 0.52 pF | 10.50 kOhm, 110.1 pF, 0.57 pF | 8.39 kOhm, 90.1 pF, 0.47 pF | model bench |
 | fitted tune-path lag to the master ring and to a tile, ns | 16.3, 18.4 | 22.0, 24.7 | 11.4, 13.1 | model bench |
 
-The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`. The bandgap is not shown to start at slow and cold, and vref leaves its window with the passives crossed. Both stand in `signoff/pending`.
+The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`. The divider, pump and tune step meet every row there. At fast and hot with a low supply no band reaches 250 MHz (292 MHz), the ring's gain reaches 556 MHz/V, and a latched ring takes about 65 ns to start at 0.80 V. At slow and cold the bands flatten at the bottom of the window (1.6% overlap, band 0 at 627 MHz), the bandgap is not shown to start, and vref sits above its window. With the passives crossed vref leaves its window both ways. The tune copy error and the tile ground offset miss at some crossings. Each miss stands in `signoff/pending`.
 
 ## Getting started
 
