@@ -314,6 +314,12 @@ Gain shape taken as no lag
 Model settles slower than the transistor loop at slow and fast
    The direct settling runs (``make loop-settle``, schematic, KTRIM 2200) agree with the model at typical, 1640 against 1660 ns and 231 against 246 ps of overshoot. At slow the transistor loop settled in 800 ns against the model's 1120 ns, with 107 against 148 ps of overshoot, and at fast in 920 against 1300 ns, with 147 against 229 ps, so ``model_settling`` and ``model_overshoot`` are missed there by 40 to 56%. At both corners the lock point sits high in its band, near 410 MHz/V. The fitted regulator gain shape there has its time constant at the fit's 2 ns floor, with a share of 0.000 at slow and 0.899 at fast, and it is the first suspect. Not mended.
 
+Regulator reference copied before it had settled
+   The step run and the loop started their regulators with the reference divider and its filter (``tap`` and ``vref``) held at the values of a run in which they had not yet settled. The ring then drifted while they settled, by -1.0 MHz over the 200 ns before the step at fast and +0.4 MHz at slow, and the transistor loop carried the rest of that drift as a disturbance that the model does not have. Replayed on the model with a drift of -0.4 MHz that eased off over 150 ns, the saved fast run's error followed the transistor loop's within about 50 ps from start to overshoot, at 150 against 147 ps. Both nodes are now left to the operating point, which sets them from iref, and the ring drifts by under 0.1 MHz over the hold before the step once its first 40 ns are past. With this, ``make loop-settle`` gave 340 ns and 91 ps at slow and 1060 ns and 193 ps at fast on the transistors, against 1160 ns and 148 ps and 1300 ns and 229 ps on the model as it stood, so both rows were still missed, by 241% and 64% at slow and by 23% and 19% at fast.
+
+Pump charge into a moving tune
+   Cycle by cycle, the transistor pump put 14.3 uA x error into C1 during the saved slow run's pull-in, where the model put its DC 21 uA. Run on its own into the filter and tunebuf at the lock tune, it gave 72% of its DC charge on 2 ns up pulses and 90% on down pulses at slow, 79% and 91% at fast and 91% and 89% at typical, and -2.1 fC a cycle at zero error at slow, which the loop balances only with the feedback edge about 120 ps late. Held at a fixed tune, the same pump gave at least 95% of its DC charge. The switch's own node follows tune during a pulse, and its charge is lost once the switch opens. The model's pump now carries that node (``cup``, ``cdn``) and the net current while both switches are closed (``ioverlap``), fitted from a pump charge run beside the gain-shape run. The model's reference edges also reached its detector up to 40 ps late, by an amount that crept with the ring's phase, and its feedback edges by up to 7 ps, which put steps of up to 40 ps into the error near the 100 ps band. The reference source now has a time point at the bridge's threshold and the ring steps 1000 times a cycle near its edge. On the same fits the loop bench's model then gave 320 ns and 80 ps at slow (5.9% and 12.1% from the transistor runs above) and 1240 ns and 221 ps at fast (17.0% and 14.5%). A direct run at typical with the final model gave 1720 ns and 307 ps on the transistors against 1700 ns and 261 ps (1.2% and 14.9%), so both rows are met at every corner.
+
 Closed loop
 -----------
 

@@ -49,7 +49,7 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Parameter
      - How it is measured
    * - Regulator start
-     - The ring of band 1 at tune 0.55 V behind its regulator and the bias block for 200 ns. Every other ring run starts its regulator from the average state over the last 20 ns.
+     - The ring of band 1 at tune 0.55 V behind its regulator and the bias block for 200 ns. Every other ring run starts its regulator from the average state over the last 20 ns, except the reference divider and its filter (``tap`` and ``vref``), which are left to the operating point because they follow iref at DC.
    * - Frequency table
      - One run for each band, the ring behind its regulator and bias with tune through tunebuf and tunefilt, tune ramped from 0.28 to 0.82 V in 90 ns. Each cycle's frequency is paired with the loop tune that the tune path's DC map gives for the ring's tune at that cycle, so the tune filter's lag drops out. The ring's own lag behind its tune is then taken out with the fitted gain shape, and the five table points are interpolated from the pairs.
    * - Tune path gain and lag
@@ -58,6 +58,8 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
      - A 20 mV tune step on the band nearest 500 MHz at 0.55 V, after 200 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
    * - Pump
      - Up and dn currents at DC at trims 1, 2, 4, 8, 16, 32 and 63 from the bias block's icp, out held at 0.55 V. ``unit`` is the line through zero.
+   * - Pump charge
+     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at N = 10, beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``).
    * - Taps
      - vpreset at DC for each psel code. The trim counts use the lowest and highest.
    * - Filter
@@ -76,7 +78,7 @@ Calibration is reproduced from the table: the feedback counts over 512 reference
 Rows from the model
 -------------------
 
-Bandwidth and phase margin come from the linear phase-domain loop at every band and N from 5 to 10 that the band reaches inside the tune window, after trim. Kvco is the table's slope at the lock tune. The loop gain carries the filter, the tune path's lag as a pole, the gain shape, and a delay of half a reference period plus the detector's delay for the detector's sampling.
+Bandwidth and phase margin come from the linear phase-domain loop at every band and N from 5 to 10 that the band reaches inside the tune window, after trim. Kvco is the table's slope at the lock tune. The loop gain carries the filter, the tune path's lag as a pole, the gain shape, and a delay of half a reference period plus the detector's delay for the detector's sampling. The pump enters at its DC current, so the linear loop leaves out the share of each pulse that the switch nodes take (Pump charge above), which the model decks do carry.
 
 For the N steps, a model with the real-detector XSPICE model, the master ring and one tile locks at N for 0.6 us, steps to N + 1 and runs 2.4 us, then steps back. For each pair N, N + 1 the band is the one calibration keeps (middle of the band nearest the target) if it reaches both. After each change of N the trim is doubled, held to 63, for ``BOOST_CYCLES`` reference cycles, as the sequencer does when it applies a new N inside the band. The settling time runs from the change of the divider's code until every later tile cycle is within 1% of the new frequency. A run that never settles counts as 2.4 us.
 
@@ -332,7 +334,7 @@ The rows ``model_settling`` and ``model_overshoot`` compare the model with the w
 
 which sets ``ABETRA_LOOP_FORM=settle`` and runs the bench from a copy of the sign-off configuration that allows the loop bench 150 minutes. It is never run in CI. The transistor run lasts 1.5 times the model's settling time plus 15 cycles, at least 40 and at most 110 reference cycles, and fails where the phase error is still outside 100 ps in the last ten. ``settle_error_pct`` and ``overshoot_error_pct`` are the model's distance from the transistor figure, in percent of the transistor figure. The run is close to an hour a corner, so when you have run it, enter its figures here.
 
-It has been run once, at typical, on the schematic with KTRIM 2200 (band 1, trim 17, start tune 0.3847 V, 0.027% slow open loop). The model settled within 100 ps after 1660 ns, so the transistor run lasted 110 reference cycles (2.25 us). Both start from a reference edge 2 ns ahead of the feedback edge (1946 ps at the detector in the transistor run).
+At typical it was last run on the schematic with KTRIM 2200 and the final model, in one run (band 1, trim 18, start tune 0.3857 V, 0.008% fast open loop). The model settled within 100 ps after 1700 ns, so the transistor run lasted 110 reference cycles (2.25 us). Both start from a reference edge 2 ns ahead of the feedback edge (1952 ps at the detector in the transistor run).
 
 .. list-table:: Direct settling run, typical
    :header-rows: 1
@@ -343,44 +345,44 @@ It has been run once, at typical, on the schematic with KTRIM 2200 (band 1, trim
      - Difference
      - Limit
    * - Settling time to 100 ps, ns
-     - 1640
-     - 1660
+     - 1720
+     - 1700
      - 1.2%
      - at most 20%
    * - Overshoot, ps
-     - 231
-     - 246
-     - 6.6%
+     - 307
+     - 261
+     - 14.9%
      - at most 20%
    * - Phase error over the last ten cycles, ps
-     - 58.7
+     - 80.5
      -
      -
      - at most 400
    * - Mean phase error over the last ten cycles, ps
-     - 44.6
+     - 76.6
      -
      -
      - at most 150
    * - Frequency error over the last ten cycles
-     - 0.0116%
+     - 0.0037%
      -
      -
      - at most 0.1%
    * - Tile against master
-     - -0.0011%
+     - -0.0018%
      -
      -
      -
    * - Power, mW
-     - 5.022
+     - 5.027
      -
      -
      - at most 16
 
-The transistor run took 2541 s of CPU (66354 time points, 59 a ring cycle), and the whole bench 50 minutes on a shared machine.
+The transistor run took 2980 s of CPU. An earlier run at typical, before the changes below, gave 1640 ns and 231 ps on the transistors against 1660 ns and 246 ps on the model.
 
-The slow and fast corners were then run the same way, from the same tree (``make loop-settle CORNER=slow`` and ``CORNER=fast``, schematic, KTRIM 2200). The transistor loop lasted 1988 s of CPU at slow and 2719 s at fast.
+The slow and fast corners were then run the same way, from the same tree (``make loop-settle CORNER=slow`` and ``CORNER=fast``, schematic, KTRIM 2200). In those first runs the transistor loop settled in 800 ns at slow and 920 ns at fast, with 107 and 147 ps of overshoot, while the model took 1120 and 1300 ns with 148 and 229 ps. Two causes were found (Design failures, Model). The regulators of every ring run and of the loop started with their reference nodes held at values from a run in which they had not settled, so the transistor ring drifted during the step, which the model does not have. The pump also gives a pulse only part of its DC charge when tune moves under it, and at slow it drains about 2 fC a cycle at zero error. The reference nodes are now left to the operating point, the model's pump carries its switch nodes and overlap current from a pump charge run, and the model's edges reach its detector on exact time points. The transistor runs below are from after the first change, and the model figures from the final model on the same fits.
 
 .. list-table:: Direct settling run, slow and fast
    :header-rows: 1
@@ -391,29 +393,29 @@ The slow and fast corners were then run the same way, from the same tree (``make
      - Fast, transistors
      - Fast, model
    * - Lock point: band, trim, Kvco
-     - 1, 23, 410 MHz/V
+     - 1, 23, 408 MHz/V
      -
      - 3, 18, 407 MHz/V
      -
    * - Settling time to 100 ps, ns
-     - 800
-     - 1120 (40%)
-     - 920
-     - 1300 (41%)
+     - 340
+     - 320 (5.9%)
+     - 1060
+     - 1240 (17.0%)
    * - Overshoot, ps
-     - 107
-     - 148 (39%)
-     - 147
-     - 229 (56%)
+     - 91
+     - 80 (12.1%)
+     - 193
+     - 221 (14.5%)
    * - Phase error over the last ten cycles, ps
-     - 14.1
+     - 21.2
      -
-     - 16.2
+     - 11.0
      -
    * - Frequency error over the last ten cycles
-     - 0.0043%
+     - 0.0027%
      -
-     - 0.0005%
+     - 0.0029%
      -
    * - Power, mW
      - 4.484
@@ -421,7 +423,7 @@ The slow and fast corners were then run the same way, from the same tree (``make
      - 7.371
      -
 
-The model agrees with the transistors at typical, but at slow and fast the transistor loop settles about 30% sooner and overshoots less than the model, so ``model_settling`` and ``model_overshoot`` are missed there and stay open. At both corners the lock point sits high in its band, where Kvco is near 410 MHz/V. The model's gain shape behind the regulator is the first suspect, because its fit leaves the regulator's time constant at the fit's 2 ns floor (Design failures, Model).
+The transistor loop lasted 2373 s of CPU at slow and 3061 s at fast. At slow the overshoot stays under 100 ps on both, so the settling time ends with the first approach. It is very sensitive to the overshoot there: a model run whose reference edges still came up to 40 ps late reached 102 ps and settled only after 680 ns. The model figures come from the loop bench in lock form with the final model. Its fits and its transistor decks match those of the settling runs: the same start tune, trim and start state, and a loop deck that differs only in the start error of the form and in its stop. With the final model at slow the transistor run would last 40 reference cycles instead of 102, which still covers the settling and ten cycles after it.
 
 Run time
 ~~~~~~~~

@@ -11,5 +11,6 @@
 * Move this threshold with the ring's vswing parameter.
 .model ring_to_logic adc_bridge(in_low=0.42 in_high=0.43 rise_delay=1p fall_delay=1p)
 
-* Analog to digital at the middle of a 1.2 V swing
-.model ref_to_logic adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
+* Analog to digital at the middle of the supply, with one threshold
+* The reference source places a time point on it, so the edge is not held to the next ring step.
+.model ref_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

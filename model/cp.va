@@ -14,6 +14,12 @@ module cp_model(up, dn, en, trim0, trim1, trim2, trim3, trim4, trim5, out, vss);
     parameter real vhigh = 1.15;
     parameter real vsoft = 0.02 from (0:inf);
 
+    // Capacitance that each switch's node adds to out while the switch is closed, and the pump's net
+    // current while both are closed
+    parameter real cup = 0 from [0:inf);
+    parameter real cdn = 0 from [0:inf);
+    parameter real ioverlap = 0;
+
     real code, icp, enabled, source, sink, up_level, dn_level;
 
     analog begin
@@ -39,5 +45,11 @@ module cp_model(up, dn, en, trim0, trim1, trim2, trim3, trim4, trim5, out, vss);
         sink = sink*0.5*(1 + tanh((V(out, vss) - vlow)/vsoft));
 
         I(out, vss) <+ sink - source;
+
+        // Load out with the closed switches' nodes
+        // Each node follows out while its switch is closed and is pulled back to its rest level once it
+        // opens, so the charge that it takes from a pulse never reaches the filter.
+        I(out, vss) <+ (up_level*cup + dn_level*cdn)*ddt(V(out, vss));
+        I(out, vss) <+ -ioverlap*up_level*dn_level;
     end
 endmodule

@@ -621,3 +621,63 @@ proc loop_linear::step_response {times errors band} {
     set settle [expr {[lindex $times $last+1] - [lindex $times 0]}]
     return [dict create first $first settle $settle overshoot $overshoot]
 }
+
+# Pump's charge into the loop filter, from charges per reference cycle at held phase errors
+# charges maps each error (feedback edge after the reference edge is positive) to the pump's charge in
+# one cycle, taken at 0 and at two errors of each sign. A pulse that moves tune also charges the closed
+# switch's node, whose charge never reaches the filter. For a pulse of width w into R1 with C2 across and a
+# node of capacitance c, the filter loses c Icp R1 (1 - exp(-w / (R1 (C2 + c)))), so the difference
+# between the two errors of one sign, against the pump's current, gives that switch's c. The charge at
+# zero error flows while both switches are closed for the detector's overlap.
+proc loop_linear::pump_share {charges current r1 c2 overlap} {
+    if {[llength $charges] != 10} {
+        error "loop_linear::pump_share: needs five (error, charge) pairs, got \"$charges\""
+    }
+    foreach value [concat $charges [list $current $r1 $c2 $overlap]] {
+        if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
+            error "loop_linear::pump_share: not a number: \"$value\""
+        }
+    }
+    if {$current <= 0 || $r1 <= 0 || $c2 < 0 || $overlap <= 0} {
+        error "loop_linear::pump_share: current, R1 and overlap must be positive and C2 not negative"
+    }
+    set errors [lsort -real -unique [dict keys $charges]]
+    if {[llength $errors] != 5 || [lindex $errors 1] >= 0 || [lindex $errors 2] != 0
+            || [lindex $errors 3] <= 0} {
+        error "loop_linear::pump_share: needs zero and two errors of each sign, got $errors"
+    }
+
+    set result [dict create ioverlap [expr {[dict get $charges 0] / $overlap}]]
+    foreach side {dn up} large [list [lindex $errors 0] [lindex $errors 4]] \
+            small [list [lindex $errors 1] [lindex $errors 3]] {
+        set slope [expr {([dict get $charges $large] - [dict get $charges $small]) / ($large - $small)}]
+        set share [expr {$slope / $current}]
+        if {$share <= 0} {
+            error "loop_linear::pump_share: the $side charge does not grow with the error"
+        }
+
+        # Bisect for the node's capacitance, whose loss rises with it towards c / (C2 + c)
+        set wide [expr {abs($large)}]
+        set narrow [expr {abs($small)}]
+        set low 0.0
+        set high [expr {1e3 * $c2 + 1e-12}]
+        if {$share >= 1} {
+            set high 0.0
+        } elseif {1 - $share >= $high / ($c2 + $high)} {
+            error "loop_linear::pump_share: a $side share of $share is beyond any node"
+        }
+        for {set step 0} {$step < 100} {incr step} {
+            set c [expr {($low + $high) / 2}]
+            set tau [expr {$r1 * ($c2 + $c)}]
+            set loss [expr {$c * $r1 * (exp(-$narrow / $tau) - exp(-$wide / $tau)) / ($wide - $narrow)}]
+            if {$loss > 1 - $share} {
+                set high $c
+            } else {
+                set low $c
+            }
+        }
+        dict set result c$side [expr {($low + $high) / 2}]
+        dict set result ${side}_share $share
+    }
+    return $result
+}

@@ -319,4 +319,52 @@ test loop_linear-10.3 {a garbled sample is refused} -body {
     loop_linear::gain_shape [lreplace [shaped_step 0.7 150e-9] 5 5 {1e-8 0.01}]
 } -returnCodes error -match glob -result {*not a (time, tune change, frequency change) sample*}
 
+# Pump charges per cycle from switch nodes of known capacitance and a known charge at zero error
+proc pump_charges {cup cdn zero} {
+    set charges {}
+    foreach error {-2e-9 -0.5e-9 0 0.5e-9 2e-9} {
+        if {$error == 0} {
+            lappend charges 0 $zero
+            continue
+        }
+        set node [expr {$error > 0 ? $cup : $cdn}]
+        set tau [expr {10e3 * (0.5e-12 + $node)}]
+        set width [expr {abs($error)}]
+        set charge [expr {20e-6 * $width - $node * 20e-6 * 10e3 * (1 - exp(-$width / $tau))}]
+        lappend charges $error [expr {($error > 0 ? $charge : -$charge) + $zero}]
+    }
+    return $charges
+}
+
+test loop_linear-11.1 {switch nodes and overlap current of a known pump} -body {
+    set share [loop_linear::pump_share [pump_charges 0.2e-12 0.08e-12 -2e-15] 20e-6 10e3 0.5e-12 0.25e-9]
+    list [near [dict get $share cup] 0.2e-12 0.01] [near [dict get $share cdn] 0.08e-12 0.01] \
+        [near [dict get $share ioverlap] -8e-6 1e-6]
+} -result {0.2e-12 0.08e-12 -8e-6}
+
+test loop_linear-11.2 {the larger node lands on its own side in either order} -body {
+    set share [loop_linear::pump_share [pump_charges 0.05e-12 0.3e-12 1e-15] 20e-6 10e3 0.5e-12 0.25e-9]
+    list [near [dict get $share cup] 0.05e-12 0.01] [near [dict get $share cdn] 0.3e-12 0.01] \
+        [near [dict get $share up_share] 0.927 0.002] [near [dict get $share dn_share] 0.679 0.002]
+} -result {0.05e-12 0.3e-12 0.927 0.679}
+
+test loop_linear-11.3 {a pump that delivers its whole charge has no node} -body {
+    set share [loop_linear::pump_share [pump_charges 0 0 0] 20e-6 10e3 0.5e-12 0.25e-9]
+    list [dict get $share cup] [dict get $share cdn] [dict get $share ioverlap]
+} -result {0.0 0.0 0.0}
+
+test loop_linear-11.4 {charges without the zero error are refused} -body {
+    loop_linear::pump_share [lreplace [pump_charges 0.2e-12 0.08e-12 0] 4 5 1e-9 1e-15] 20e-6 10e3 0.5e-12 0.25e-9
+} -returnCodes error -match glob -result {*needs zero and two errors of each sign*}
+
+test loop_linear-11.5 {a garbled charge is refused} -body {
+    loop_linear::pump_share [lreplace [pump_charges 0.2e-12 0.08e-12 0] 1 1 nan] 20e-6 10e3 0.5e-12 0.25e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop_linear-11.6 {a charge that falls with the error is refused} -body {
+    set charges [pump_charges 0.2e-12 0.08e-12 0]
+    dict set charges 2e-9 0.0
+    loop_linear::pump_share $charges 20e-6 10e3 0.5e-12 0.25e-9
+} -returnCodes error -match glob -result {*up charge does not grow*}
+
 cleanupTests

@@ -20,6 +20,12 @@ set ramp_tail 25e-9
 # Regulator settling run
 set settle_time 200e-9
 
+# Regulator nodes that every ring run leaves to its operating point
+# The reference divider and its filter follow iref at DC. Copied from a run in which they had not yet
+# settled, they pull the ring by about 0.1% over the next microsecond, a drift that the loop then has to
+# correct as if it were a disturbance.
+set reference_nodes {tap vref}
+
 # Gain-shape run: a tune step on the band nearest 500 MHz, held first while the regulator settles from
 # band 1's load
 set step_hold 200e-9
@@ -281,6 +287,74 @@ proc detector_deck {} {
     return $deck
 }
 
+# Pump charge per reference cycle into the filter, at phase errors held for three cycles each
+# The pump drives the filter and the tune buffer at the lock tune, as in the master, through a 0 V source
+# that reads its charge. Feedback edges lag (positive error) or lead the reference edges.
+set charge_errors {2e-9 0.5e-9 0 -0.5e-9 -2e-9}
+set charge_repeats 3
+proc charge_deck {tune trim} {
+    global tref charge_errors charge_repeats
+    set top [bench::vdd]
+    set deck [bench::preamble "pump charge at $tune V, trim $trim"]
+    append deck ".options method=trap\n"
+    append deck "vdd vdd 0 {vdd}\n"
+
+    # Reference, and feedback edges at the error of each cycle
+    set first 10e-9
+    set high [expr {$tref / 2.0 - 100e-12}]
+    append deck "vref refs 0 pulse(0 {vdd} $first 100p 100p $high $tref)\nrref refs ref 50\n"
+    set points {0 0}
+    set cycle 0
+    foreach error $charge_errors {
+        for {set repeat 0} {$repeat < $charge_repeats} {incr repeat} {
+            set edge [expr {$first + $cycle * $tref + $error}]
+            foreach {offset level} [list 0 0 100e-12 $top [expr {100e-12 + $high}] $top [expr {200e-12 + $high}] 0] {
+                lappend points [format %.6g [expr {$edge + $offset}]] $level
+            }
+            incr cycle
+        }
+    }
+    append deck "vfb fbs 0 pwl([join $points])\nrfb fbs fb 50\n"
+
+    # Detector, pump, filter and tune buffer
+    append deck [bias_lines 0 0]
+    append deck [instance xreg reg {en vdd iref iref0 vreg vreg vdd vdd vss 0}]
+    append deck [instance xpfd pfd {ref ref fb fb up up upb upb dn dn dnb dnb vdd vdd vss 0}]
+    set mapping {up up upb upb dn dn dnb dnb en vdd icp icp out out vdd vdd vss 0}
+    foreach bit {0 1 2 3 4 5} {
+        lappend mapping trim$bit [expr {($trim >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    append deck [instance xcp cp $mapping]
+    append deck "vcharge out tune 0\n"
+    append deck [instance xlpf lpf {tune tune preset 0 vpreset vpreset vss 0}]
+    append deck "xwtune tune 0 cparasitic c=10f\n"
+    append deck [tune_lines]
+    append deck ".ic v(tune)=$tune v(xlpf.zero)=$tune v(xpfd.yu)=$top v(xpfd.qu)=0 v(xpfd.yd)=$top v(xpfd.qd)=0\n"
+
+    # Charge at the start of each cycle, 4 ns ahead of its reference edge
+    set stop [expr {$first + $cycle * $tref}]
+    append deck ".control\ntran 20p $stop 0 20p\nlet charge = integ(i(vcharge))\n"
+    for {set index 0} {$index <= $cycle} {incr index} {
+        set at [expr {$first + $index * $tref - 4e-9}]
+        append deck "meas tran charge_$index find charge at=[format %.6g $at]\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# Charge of the last cycle at each error, as a dict of error and charge
+proc cycle_charges {log} {
+    global charge_errors charge_repeats
+    set charges [dict create]
+    set index 0
+    foreach error $charge_errors {
+        incr index $charge_repeats
+        set charge [expr {[bench::measure $log charge_$index] - [bench::measure $log charge_[expr {$index - 1}]]}]
+        dict set charges $error $charge
+    }
+    return $charges
+}
+
 # Divider behind the level shifter, at N = 5
 proc divider_deck {} {
     set deck [bench::preamble "divider delay"]
@@ -394,9 +468,17 @@ proc state_measures {from to} {
 }
 
 proc regulator_state {log} {
+    set nodes [internal_nodes reg]
+    foreach node $::reference_nodes {
+        if {$node ni $nodes} {
+            bench::fail "no reference node $node in reg"
+        }
+    }
     set state [dict create]
-    foreach node [internal_nodes reg] {
-        dict set state $node [bench::measure $log state_xreg_$node]
+    foreach node $nodes {
+        if {$node ni $::reference_nodes} {
+            dict set state $node [bench::measure $log state_xreg_$node]
+        }
     }
     dict set state vreg [bench::measure $log state_vreg]
     return $state
@@ -594,7 +676,12 @@ if {$step_tune eq ""} {
     set step_tune 0.55
 }
 set step_tune [format %.3f [expr {min(max($step_tune, 0.35), 0.75)}]]
-set logs [run_decks [list [step_deck $step_band $step_tune]]]
+
+# Run the pump's charge at the same tune and at the trim that calibration gives the band at N = 10
+set charge_trim [dict get [loop_linear::trim -low [loop_linear::table_frequency $table($step_band) $tap_low] \
+    -high [loop_linear::table_frequency $table($step_band) $tap_high] -n [lindex $divides end] -fref $fref \
+    -ktrim $ktrim -cycles $trim_cycles] trim]
+set logs [run_decks [list [step_deck $step_band $step_tune] [list charge [charge_deck $step_tune $charge_trim]]]]
 set regulator_state [regulator_state [dict get $logs step_b$step_band]]
 lassign [ramp_lag ramp_b$step_band] lag_master lag_tile
 
@@ -628,6 +715,20 @@ set step_gain [dict get $shape gain]
 puts [format "bench: band %d step at %.3f V from %.1f MHz: %.0f MHz/V, %.0f%% at once, the rest with %.0f ns" \
     $step_band $step_tune [expr {$f_before / 1e6}] [expr {$step_gain / 1e6}] [expr {$share * 100}] \
     [expr {$treg * 1e9}]]
+
+# Pump's charge into the filter against its current at DC
+set charges [cycle_charges [dict get $logs charge]]
+if {[catch {loop_linear::pump_share $charges [expr {$unit * $charge_trim}] $r1 $c2 $overlap} pump_share]} {
+    bench::fail "pump charge: $pump_share"
+}
+set cup [dict get $pump_share cup]
+set cdn [dict get $pump_share cdn]
+set ioverlap [dict get $pump_share ioverlap]
+puts [format "bench: pump at trim %d and %.3f V: up %.1f%% and dn %.1f%% of its DC charge, %.3f fC at zero error" \
+    $charge_trim $step_tune [expr {[dict get $pump_share up_share] * 100}] \
+    [expr {[dict get $pump_share dn_share] * 100}] [expr {[dict get $charges 0] * 1e15}]]
+puts [format "bench: switch nodes %.1f fF up and %.1f fF dn, %.3f uA while both are closed" [expr {$cup * 1e15}] \
+    [expr {$cdn * 1e15}] [expr {$ioverlap * 1e6}]]
 
 # Table of every band run, with the regulator's lag taken out of each ramp
 foreach band [concat {0 1 2 3} $fit_bands] {
@@ -671,9 +772,9 @@ proc code_sources {prefix width schedule} {
 # and the pump is enabled at enable (from the start when enable is zero). trim is one code or a schedule
 # of times and codes like schedule. ring_steps gives the rings' time steps in a cycle and near the rising
 # edge.
-proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e-9} {ring_steps {50 300}}} {
+proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e-9} {ring_steps {50 1000}}} {
     global fref tref unit r1 c1 c2 lag_master lag_tile share treg table detector_delay reset_delay
-    global divider_delay osdi vdd
+    global divider_delay osdi vdd cup cdn ioverlap
     set f_start [loop_linear::table_frequency $table($band) $tune]
 
     # Place the ring's phase and the divider's count for the first feedback edge
@@ -689,8 +790,18 @@ proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e
     foreach file {model/pfd.sp model/div.sp model/bridges.sp} {
         append deck [bench::include $file]
     }
+
+    # Give each reference edge a corner at the bridge's threshold
+    # The bridge sees a crossing only at the next time point, which can lie a whole ring step later, so
+    # the 100 ps edges of a pulse source reached the detector up to 40 ps late, by an amount that crept
+    # with the ring's phase.
     set high [expr {$tref / 2.0 - 100e-12}]
-    append deck "vref refs 0 pulse(0 {vdd} $ref_delay 100p 100p $high $tref)\nrref refs ref 50\n"
+    set points [list 0 0]
+    foreach {offset level} [list 0 0 50e-12 [expr {$vdd / 2.0}] 100e-12 $vdd [expr {100e-12 + $high}] $vdd \
+            [expr {150e-12 + $high}] [expr {$vdd / 2.0}] [expr {200e-12 + $high}] 0 $tref 0] {
+        lappend points [format %.6g [expr {$ref_delay + $offset}]] $level
+    }
+    append deck "vref refs 0 pwl([join $points] r=[format %.6g $ref_delay])\nrref refs ref 50\n"
     append deck "vpreset vpreset 0 $tune\nvrelease preset 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)\n"
     if {$enable > 0} {
         append deck "ven en 0 pwl(0 0 $enable 0 [expr {$enable + 100e-12}] 1)\n"
@@ -725,7 +836,8 @@ proc model_deck {name band tune trim schedule stop first_fb enable {ref_delay 5e
     append deck "Aprobe \[ref_d fb_d\] \[refm fbm\] logic_to_analog\n"
 
     # Fitted models
-    append deck ".model pump cp_model unit=$unit vlogic=1 vlow=0.05 vhigh={vdd-0.05}\n"
+    append deck ".model pump cp_model unit=$unit vlogic=1 vlow=0.05 vhigh={vdd-0.05} cup=$cup cdn=$cdn"
+    append deck " ioverlap=$ioverlap\n"
     append deck ".model filter lpf_model r1=$r1 c1=$c1 c2=$c2 vlogic={vdd}\n"
     append deck ".model buffer tunebuf_ideal rconv=20e3\n"
     append deck ".model master_filter tunefilt_ideal rconv=20e3 tau=$lag_master\n"
