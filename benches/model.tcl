@@ -125,7 +125,8 @@ foreach n [lrange $divides 0 end-1] {
 # Cold start from reset at every N, with the control logic in d_cosim
 # Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
 # The lock time is measured only where locked rose, because a failed measure reads as a failed run.
-# The slave is left out, because no figure reads it here.
+# The slave takes the fewest steps that the ring model allows, because no figure reads it here. Without
+# it, a start at slow crept in 10 ps steps for microseconds at a time.
 proc cold_deck {name n vvp osdi_lines} {
     global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
     set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
@@ -135,7 +136,7 @@ proc cold_deck {name n vvp osdi_lines} {
     set high [expr {$tref / 2.0 - 100e-12}]
     append deck "Vref refsource 0 pulse(0 {vdd} 5n 100p 100p $high $tref)\nRref refsource ref 50\n"
     append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {5 20} \
-        -slave 0 -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
+        -slave_steps {4 10} -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
         -taps [list $tap(0) $tap(1) $tap(2)]]
     append deck ".options method=trap\n.control\n$osdi_lines"
     append deck "stop when v(locked) > [expr {$vdd / 2}]\n"

@@ -172,7 +172,7 @@ The lowest bandwidth sits at the low end of a band, where the ring's slope is ab
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
 
-For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 5 steps a cycle and 20 near its edge, which is enough for the counters. The slave is left out of the cold-start deck, since no figure of the cold start reads it. The cold starts and the N steps run in one batch, the cold starts first. Each run stops when the logic asserts ``locked``, and a run still unlocked 100 us after reset counts as a failed start. Calibration takes about 36 us and lock qualification another 44 us, and each start takes 48 to 67 s at typical.
+For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 5 steps a cycle and 20 near its edge, which is enough for the counters. The slave takes 4 steps a cycle and 10 near its edge, the fewest that the ring model allows, since no figure of the cold start reads it. The cold starts and the N steps run in one batch, the cold starts first. Each run stops when the logic asserts ``locked``, and a run still unlocked 100 us after reset counts as a failed start. Calibration takes about 36 us and lock qualification another 44 us, and each start takes 48 to 67 s at typical.
 
 At typical the whole model bench takes about 900 s of CPU (user and system), 8 to 9 minutes with two processes and 15 minutes with one on a shared machine. Of that, the ring runs (the regulator start, eight ramps and the gain-shape run) take 470 s, the other fits 40 s, the N steps 60 s and the cold starts 330 s. Every accepted time step of a cold start passes through d_cosim to Icarus and back, so a cold start costs about as much as the ring's time points, however little the logic does. The ramps and the gain-shape run were not shortened, because the fitted share then moves the tables. Taking the ring's lag of about 2 ns as none would make the share independent of the run's length, but it lowers the tables by up to 1.6% and takes the highest bandwidth at slow over 3 MHz (see Design failures, Model).
 
@@ -467,4 +467,4 @@ CI time
 
 One ``bash .ci/run`` on a clean clone of the commit that raised KTRIM to 2200 took 48 minutes on 8 cores with no other simulation running. Its spec group took 24.5 minutes and its three planted faults 23 minutes, which signoff runs after the spec group. That misses the 30 minutes that CI aims at, and ``signoff/pending`` lists it (``ci_time``). The model bench (19 to 22 minutes of runs a corner) and its rerun under the planted bypassed R1, whose cold starts and N steps then run to their full length, are the largest part, then this bench at 17 to 18 minutes of runs a corner. The run before it, with the longer ring, pump, tune, regulator, model and loop benches, took 63 minutes.
 
-Since that run, the model bench starts its gain-shape run as soon as bands 0 to 3 have been ramped, runs the cold starts and N steps in one batch, leaves the slave out of the cold starts (9% less CPU a start) and widens to the idle cores, which matters in the faults' phase, where signoff runs the bypassed R1 at two corners and then at fast alone. This bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. Every figure of both benches but the loop's own CPU time stayed the same to the last printed digit at all three corners. Under the planted bypassed R1 at fast, the phase margin is -4.7 degrees as before, but the cold starts that fail to lock moved from N = 5 and 10 to N = 8 alone, because a loop without margin locks or not by the detail of its time steps, which the slave's steps set in part. A later CI run on a clean clone took 46 minutes (spec group 1496 s, faults 1222 s). Replayed on its deck times, the new order takes 90 s off each model bench with two processes, and the fast corner of the faults' rerun takes about 400 s on idle cores against 708 s. That leaves about 23.5 minutes for the spec group and 14 minutes for the faults, about 38 minutes in all, which still misses the 30 minutes. The spec group is bound by its CPU time (about 11,400 CPU seconds, nearly half of it in these two benches and 2100 s in the pump bench), and the faults add about 3800 s, so a machine with two cores would need about 130 minutes, beyond CI's 120-minute limit.
+Since that run, the model bench starts its gain-shape run as soon as bands 0 to 3 have been ramped, runs the cold starts and N steps in one batch and widens to the idle cores, which matters in the faults' phase, where signoff runs the bypassed R1 at two corners and then at fast alone. This bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. Every figure of both benches but the loop's own CPU time stayed the same to the last printed digit at all three corners. Under the planted bypassed R1 at fast, the phase margin is -4.7 degrees as before, but the cold starts that fail to lock moved from N = 5 and 10 to N = 8 alone, because a loop without margin locks or not by the detail of its time steps, which the slave's steps set in part. The slave was later put back into the cold starts (Design failures, Model). A later CI run on a clean clone took 46 minutes (spec group 1496 s, faults 1222 s). Replayed on its deck times, the new order takes 90 s off each model bench with two processes, and the fast corner of the faults' rerun takes about 400 s on idle cores against 708 s. That leaves about 23.5 minutes for the spec group and 14 minutes for the faults, about 38 minutes in all, which still misses the 30 minutes. The spec group is bound by its CPU time (about 11,400 CPU seconds, nearly half of it in these two benches and 2100 s in the pump bench), and the faults add about 3800 s, so a machine with two cores would need about 130 minutes, beyond CI's 120-minute limit.
