@@ -125,8 +125,7 @@ foreach n [lrange $divides 0 end-1] {
 # Cold start from reset at every N, with the control logic in d_cosim
 # Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
 # The lock time is measured only where locked rose, because a failed measure reads as a failed run.
-# The slave takes the fewest steps that the ring model allows, because no figure reads it here. Without
-# it, a start at slow crept in 10 ps steps for microseconds at a time.
+# The slave takes the fewest steps that the ring model allows, because no figure reads it here.
 proc cold_deck {name n vvp osdi_lines} {
     global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
     set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]

@@ -353,8 +353,8 @@ Regulator reference copied before it had settled
 Pump charge into a moving tune
    Cycle by cycle, the transistor pump put 14.3 uA x error into C1 during the saved slow run's pull-in, where the model put its DC 21 uA. Run on its own into the filter and tunebuf at the lock tune, it gave 72% of its DC charge on 2 ns up pulses and 90% on down pulses at slow, 79% and 91% at fast and 91% and 89% at typical, and -2.1 fC a cycle at zero error at slow, which the loop balances only with the feedback edge about 120 ps late. Held at a fixed tune, the same pump gave at least 95% of its DC charge. The switch's own node follows tune during a pulse, and its charge is lost once the switch opens. The model's pump now carries that node (``cup``, ``cdn``) and the net current while both switches are closed (``ioverlap``), fitted from a pump charge run beside the gain-shape run. The model's reference edges also reached its detector up to 40 ps late, by an amount that crept with the ring's phase, and its feedback edges by up to 7 ps, which put steps of up to 40 ps into the error near the 100 ps band. The reference source now has a time point at the bridge's threshold and the ring steps 1000 times a cycle near its edge. On the same fits the loop bench's model then gave 320 ns and 80 ps at slow (5.9% and 12.1% from the transistor runs above) and 1240 ns and 221 ps at fast (17.0% and 14.5%). A direct run at typical with the final model gave 1720 ns and 307 ps on the transistors against 1700 ns and 261 ps (1.2% and 14.9%), so both rows are met at every corner.
 
-Cold start without its slave crept in 10 ps steps
-   With the slave ring left out of the cold-start deck to save CPU, the start at N = 6 at slow spent 652 s instead of about 65 s, and others at typ and fast 200 to 515 s, in a CI run on a clean clone. Its log shows the transient creeping in steps of about 10 ps for 10 to 30 ns at a time, late in lock qualification (from 53.9 us on). The same deck with the slave put back, at 4 steps a cycle and 10 near its edge, locked at 80.13 us in 64 s. The slave is back in every cold start.
+Cold starts crept in 10 ps steps behind the pump's charge term
+   Once the pump model carried the closed switches' nodes as a capacitance on out, times its up and down levels and ddt(V(out)), cold starts in a CI run on a clean clone crept in steps of about 10 ps for 10 to 30 ns at a time during lock qualification, even though the cold-start decks set both capacitances to zero. Single starts took 150 to 650 s instead of about 65 s, and the model bench at typ ran past its 30 minutes. The start at N = 8 at slow, run by hand, locked at 80.09 us in 87 s with the old pump model and with the term left out where both capacitances are zero, and had reached only 54 us after 100 s with the term in. The term is now left out where both capacitances are zero. Leaving the slave ring out of the cold starts had moved where the creeping struck, so the slave is back, at 4 steps a cycle and 10 near its edge, as in the runs before.
 
 Closed loop
 -----------
@@ -399,7 +399,7 @@ Correction sign at slow within the loop's own offset
    With KTRIM 2200 (trim 23 at slow) the check on the correction's sign failed at slow in both forms of the start that were run. With the start frequency taken from 10 ns on (0.015% slow in the ten cycles' window by then), the tune rose 0.71 mV but the phase error grew from 145 ps to 150 ps. With the start frequency taken next to the loop's start and held within 0.02% (0.010% slow), the error fell from 145 ps to 74 ps but the tune over the tenth cycle lay 0.008 mV below its start. In that run the tune rose 0.17 mV in the first cycle and then fell about 0.012 mV a cycle while the phase error was still 75 to 140 ps late, so with the pump enabled the tune loses about 3.4 fC a cycle (0.17 uA) at slow, which the pump's measured mismatch over its reset overlap (about 0.3 fC) does not explain. The tune stays flat while the pump is disabled. At about 21 uA of pump current that charge takes about 160 ps of static phase error to balance, so a start 200 ps late at the reference lies barely beyond the loop's own offset at slow, and which half of the check fails depends on the start frequency. The waveform of the second run shows the cause of the tune half: the tune just before each reference edge, where C2 has settled onto C1, rose 0.17 mV at the first correction and stayed 0.05 mV above its start after ten cycles, while the mean over the tenth cycle also held R1's drop during that cycle's pulse, which at 74 ps lay below the loop's own offset and pulled the mean down. The check now takes the tune in the quiet nanosecond before the reference edge that ends the ten cycles, so it judges the correction stored in the filter. A start 300 ps late was also tried and passed the check at slow, but the frequency over the ten cycles then moved by 0.1045% at typ, beyond the 0.1% of the lock rows, so the start stays 200 ps late. With the settled tune the check passes at every corner (tune 0.17 mV up at typ and 0.05 mV at slow).
 
 CI over 30 minutes after reordering the model and loop runs
-   The model bench now starts its gain-shape run beside the ramps of bands 4 to 7, runs its cold starts and N steps in one batch, leaves the slave out of the cold starts and takes idle cores beyond its two processes. The loop bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. No figure moved at any corner. Replayed on the deck times of the 46-minute CI run, CI would take about 38 minutes, because the spec group is bound by its 11,400 CPU seconds, which the new order does not reduce, and because the faults' rerun of the model bench still waits for the gain-shape run (130 s) and the cold starts (50 to 100 s) at each corner. The slave was later put back into the cold starts (Cold start without its slave crept in 10 ps steps, under Model).
+   The model bench now starts its gain-shape run beside the ramps of bands 4 to 7, runs its cold starts and N steps in one batch, leaves the slave out of the cold starts and takes idle cores beyond its two processes. The loop bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. No figure moved at any corner. Replayed on the deck times of the 46-minute CI run, CI would take about 38 minutes, because the spec group is bound by its 11,400 CPU seconds, which the new order does not reduce, and because the faults' rerun of the model bench still waits for the gain-shape run (130 s) and the cold starts (50 to 100 s) at each corner. The slave was later put back into the cold starts (Cold starts crept in 10 ps steps behind the pump's charge term, under Model).
 
 Control logic
 -------------

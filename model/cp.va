@@ -48,8 +48,12 @@ module cp_model(up, dn, en, trim0, trim1, trim2, trim3, trim4, trim5, out, vss);
 
         // Load out with the closed switches' nodes
         // Each node follows out while its switch is closed and is pulled back to its rest level once it
-        // opens, so the charge that it takes from a pulse never reaches the filter.
-        I(out, vss) <+ (up_level*cup + dn_level*cdn)*ddt(V(out, vss));
+        // opens, so the charge that it takes from a pulse never reaches the filter. The term is left out
+        // where both are zero, because its charge state alone held a cold start in 10 ps steps for
+        // microseconds.
+        if (cup > 0 || cdn > 0) begin
+            I(out, vss) <+ (up_level*cup + dn_level*cdn)*ddt(V(out, vss));
+        end
         I(out, vss) <+ -ioverlap*up_level*dn_level;
     end
 endmodule
