@@ -26,16 +26,16 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | range_low, lowest frequency of the slowest band | at most 250 MHz | 170.3 | 127.2 | 246.2 | ring bench, schematic |
 | range_high, highest frequency of the fastest band | at least 500 MHz | 874.1 | 702.0 | 1134 | ring bench, schematic |
 | band_overlap, smallest overlap of adjacent bands | at least 5% | 11.32 | 9.36 | 13.85 | ring bench, schematic |
-| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.176 | 1.388 | 1.069 | model bench, model |
-| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.700 | 2.757 | 2.666 | model bench, model |
-| phase_margin, after trim over every band and N | at least 50 deg | 64.9 | 62.5 | 67.2 | model bench, model |
-| n_step_settling, every slave within 1% | at most 2 us | 1.558 | 1.680 | 1.834 | model bench, model |
+| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.185 | 1.381 | 1.078 | model bench, model |
+| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.656 | 2.733 | 2.672 | model bench, model |
+| phase_margin, after trim over every band and N | at least 50 deg | 65.0 | 62.7 | 67.1 | model bench, model |
+| n_step_settling, every slave within 1% | at most 2 us | 1.578 | 1.702 | 1.894 | model bench, model |
 | cold_start, N values that fail to lock | 0 | 0 | 0 | 0 | model bench, model with the logic in d_cosim |
-| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 142.6 | 144.9 | 142.2 | loop bench, schematic, ten cycles from lock |
-| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.063 | 0.042 | 0.048 | loop bench, schematic, ten cycles from lock |
-| static_phase_error (stretch), mean phase error | at most 150 ps | 76.0 | 113.9 | 83.8 | loop bench, schematic, ten cycles from lock |
-| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 5.03 | | | loop bench, schematic |
-| model_settling and model_overshoot, model against transistors | at most 20% | 1.2, 6.6 | 40 (missed), 39 (missed) | 41 (missed), 56 (missed) | `make loop-settle` outside CI, schematic against model |
+| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 150.8 | 144.4 | 142.4 | loop bench, schematic, ten cycles from lock |
+| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.076 | 0.024 | 0.054 | loop bench, schematic, ten cycles from lock |
+| static_phase_error (stretch), mean phase error | at most 150 ps | 76.3 | 125.3 | 82.1 | loop bench, schematic, ten cycles from lock |
+| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 5.04 | | | loop bench, schematic |
+| model_settling and model_overshoot, model against transistors | at most 20% | 1.2, 14.9 | 5.9, 12.1 | 17.0, 14.5 | `make loop-settle` outside CI, schematic against model; typ from one direct run, slow and fast from direct transistor runs made before the model's pump-charge fit and the model in the lock-form loop bench after it; not printed in CI, so pending there |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
@@ -74,10 +74,10 @@ Figures of the block benches from the same run, schematic:
 | pump up/dn at trim 23 and 0.55 V, uA | 23.6 / 24.4 | 20.5 / 21.2 | 27.4 / 27.6 | pump bench |
 | tunebuf bandwidth at 0.30 V, MHz | 33.8 | 18.3 | 75.2 | tune bench |
 | tile buffer rise / fall into 200 fF, ps | 51.8 / 47.0 | 76.8 / 71.2 | 35.4 / 33.3 | tune bench |
-| lock point: band, tune, Kvco, trim | 1, 0.360 V, 314 MHz/V, 17 | 1, 0.651 V, 410 MHz/V, 23 | 3, 0.533 V, 407 MHz/V, 18 | loop bench |
-| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1660, 246 | 1120, 148 | 1300, 229 | loop bench, model |
-| transistor settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1640, 231 | 800, 107 | 920, 147 | `make loop-settle`, schematic |
-| tile against master over ten cycles in lock, % | -0.0055 | -0.0053 | -0.0077 | loop bench |
+| lock point: band, tune, Kvco, trim | 1, 0.359 V, 318 MHz/V, 18 | 1, 0.650 V, 408 MHz/V, 23 | 3, 0.534 V, 407 MHz/V, 18 | loop bench |
+| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1700, 261 | 320, 80 | 1240, 221 | loop bench, model |
+| transistor settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1720, 307 | 340, 91 | 1060, 193 | `make loop-settle`, schematic |
+| tile against master over ten cycles in lock, % | -0.0098 | -0.0053 | -0.0094 | loop bench |
 | fitted R1, C1, C2 | 9.38 kOhm, 100.1 pF, 0.52 pF | 10.50 kOhm, 110.1 pF, 0.57 pF | 8.39 kOhm, 90.1 pF, 0.47 pF | model bench |
 | fitted tune-path lag to the master ring and to a tile, ns | 16.3, 18.4 | 22.0, 24.7 | 11.4, 13.1 | model bench |
 
@@ -173,7 +173,7 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 
 ### Closed loop
 
-The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond, and its settling run from a 2 ns phase step takes 33 to 45 minutes of CPU a corner. CI therefore runs the specification's two-run form. The settling comes from the model fitted at the corner, and ten reference cycles of the whole transistor loop, started in lock with the feedback edge 200 ps late, show the right edge count and a correction of the right sign. The lock, static phase and power rows read the transistor run. The direct run is a make target (`make loop-settle`). It was run once at each corner outside CI (schematic, KTRIM 2200). The model agrees with it at typical (settling 1.2% and overshoot 6.6% apart), but at slow and fast the transistor loop settles about 30% sooner and overshoots less than the model (40% and 41% apart in settling), so the rows that compare the two stay open. Loop model and closed loop, in `doc/`, has the details.
+The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond, and its settling run from a 2 ns phase step takes 33 to 45 minutes of CPU a corner. CI therefore runs the specification's two-run form. The settling comes from the model fitted at the corner, and ten reference cycles of the whole transistor loop, started in lock with the feedback edge 200 ps late, show the right edge count and a correction of the right sign. The lock, static phase and power rows read the transistor run. The direct run is a make target (`make loop-settle`). It was run once at each corner outside CI (schematic, KTRIM 2200). After two mends the model agrees with it at every corner: the benches no longer hold the regulator's reference at unsettled values, which had made the transistor ring drift through the first microsecond, and the model takes the pump's charge into a moving tune from a charge run at the corner (72 to 91% of its DC charge on 2 ns pulses). Settling is 1.2, 5.9 and 17.0% apart and overshoot 14.9, 12.1 and 14.5% at typical, slow and fast. CI runs the two-run form, which prints no transistor settling, so the two rows stay pending there. Loop model and closed loop, in `doc/`, has the details.
 
 ### CI time
 
