@@ -19,7 +19,7 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`, except the rows that compare the model with the transistors, which come from `make loop-settle` at each corner outside CI. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), whose spec group ended OPEN with every failing item in `signoff/pending`, except the rows that compare the model with the transistors, which come from `make loop-settle` at each corner outside CI. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -177,7 +177,7 @@ The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond
 
 ### CI time
 
-The CI run behind the Results took 48 minutes on 8 cores with nothing else running: 24.5 minutes for the spec group and 23 minutes for the three planted faults, which signoff runs after it. That misses the 30 minutes that CI aims at. The benches' runs add up to about 17500 s on the busy cores, 12300 s in the spec group and 5200 s in the faults, so a machine with two cores would need about two hours, beyond CI's 120-minute limit. The model bench is the largest part (19 to 22 minutes of runs a corner, half of them transistor fits and a third cold starts in d_cosim), and its rerun under the planted bypassed R1 costs more, because its cold starts and N steps then run to their full length. Then come the loop bench (17 to 18 minutes a corner), the ring bench with its rerun for the swapped band bits, and the pump and tune benches. The previous CI run took 63 minutes, before the ring, pump, tune, regulator, model and loop benches were shortened.
+In the latest CI run on a clean clone the spec group took 27.5 minutes on 8 cores, and the planted faults' reruns had taken over 17 minutes when this was written, with the bypassed R1's model bench at fast still to run, so CI misses the 30 minutes that it aims at. The model and loop benches were meant to run two decks at once, and more on idle cores, but their deck runner takes its core count from `nproc`, which honours the OMP_NUM_THREADS=1 that signoff sets, so under signoff they run one deck at a time. `nproc --all` would give the machine's cores. The model bench now starts its gain-shape run beside the slower ramps, the loop bench ramps four bands, the pump's gain runs load iref with the regulators' reference dividers and the tune bench's band search runs fewer decks, with no figure moved. The pump charge run that the model now fits adds about 100 s of CPU a corner to the model and loop benches. The spec group is bound by its CPU time, about 11,500 s, and the faults add about 4000 s, most of it the model bench rerun under the planted bypassed R1, which signoff runs two corners at a time, so a machine with two cores would need about two hours, beyond CI's 120-minute limit.
 
 ## Measurement scripts
 
