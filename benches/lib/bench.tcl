@@ -98,13 +98,22 @@ proc bench::attempt {name deck} {
     if {$status} {
         return [list "ngspice $name failed: $message" $log]
     }
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
-            return [list "ngspice $name: $line" $log]
-        }
+    set problem [bench::log_problem $name $log]
+    if {$problem ne ""} {
+        return [list $problem $log]
     }
     puts "bench: $name took [format %.1f $seconds] s"
     return [list ok $log]
+}
+
+# Return the first error line of a run's log, or nothing
+proc bench::log_problem {name log} {
+    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
+            return "ngspice $name: $line"
+        }
+    }
+    return ""
 }
 
 # Read one measure printed as "name = value" from a log

@@ -201,10 +201,9 @@ proc attempt_deck {name deck} {
     if {$status ne "ok"} {
         return [list "ngspice $name failed: $status" $log]
     }
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
-            return [list "ngspice $name: $line" $log]
-        }
+    set problem [bench::log_problem $name $log]
+    if {$problem ne ""} {
+        return [list $problem $log]
     }
     puts "bench: $name took [format %.1f [expr {($::deck_end($name) - $start) / 1000.0}]] s"
     return [list ok $log]
