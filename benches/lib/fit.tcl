@@ -97,7 +97,7 @@ proc collect {job} {
 # Count the cores that no running process holds
 # The fourth field of /proc/loadavg counts the processes that can run now, this one among them.
 proc idle_cores {} {
-    if {[catch {exec nproc} cores] || [catch {open /proc/loadavg r} channel]} {
+    if {[catch {exec nproc --all} cores] || [catch {open /proc/loadavg r} channel]} {
         return 0
     }
     set load [read $channel]
@@ -114,7 +114,7 @@ proc deck_limit {} {
             && $::env(ABETRA_JOBS) > 0} {
         return $::env(ABETRA_JOBS)
     }
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    if {[catch {exec nproc --all} cores] || ![string is integer -strict $cores] || $cores < 1} {
         return 2
     }
     return $cores
