@@ -18,7 +18,7 @@ set lock_levels {0.30 0.55 0.80}
 set filter_cycle 2
 set gain_step 1n
 set edge_step 200p
-set preset_step 20n
+set preset_step 50n
 
 # Take the trim constant from the control logic's KTRIM register at reset
 set ktrim [bench::ktrim $bench::root]
@@ -48,12 +48,15 @@ set trim_nominal [trim_for $kvco_nominal $n_nominal]
 puts "pump: KTRIM $ktrim, trims $trim_low to $trim_high in use, $trim_nominal at the nominal point"
 
 # Bias block with a regulator on each iref, trim bits and enable
-# The gain runs end each iref in the regulator's reference divider (R1A and R1B) instead, which is
-# the regulator's whole DC load on iref. Their charges agree with whole regulators to six digits,
-# at about 30% less CPU.
+# The gain and enable runs end each iref in the regulator's reference divider (R1A and R1B) instead,
+# which is the regulator's whole DC load on iref. The gain runs' charges agree with whole regulators
+# to six digits and the enable runs' to 0.1%, at about 30% less CPU.
+# Start the operating point with gmin stepping. Newton from the plain start fails on the bias
+# block in nearly every deck and costs about 100 iterations before gmin stepping takes over.
 proc common {title trim en {regulators on}} {
     global source_ohms
     set deck [bench::preamble $title]
+    append deck ".options noopiter\n"
     append deck "vdd vdd 0 {vdd}\n"
     append deck "vbias vddb 0 {vdd}\n"
     append deck "vsel1 psel0 0 {vdd}\nvsel2 psel1 0 0\n"
@@ -127,15 +130,20 @@ proc edge_source {name edges} {
 }
 
 # Feedback edges offset from the reference, one offset for each cycle
+# Each feedback pulse falls with the reference, so that both falling edges share one pair of
+# breakpoints and every cycle has the same falling edges whatever its offset. At slow a cycle's
+# charge still moves by up to 0.6 fC with where the falling edges sit (Design failures, Bench run
+# time).
 proc offset_source {offsets} {
     global source_ohms period
     set points {0 0}
     set cycle 0
     foreach offset $offsets {
         set edge [expr {5e-9 + $cycle * $period + $offset}]
+        set fall [expr {5e-9 + $cycle * $period + $period / 2}]
         set high "{vdd}"
         foreach {time level} [list $edge 0 [expr {$edge + 100e-12}] $high \
-            [expr {$edge + $period / 2}] $high [expr {$edge + $period / 2 + 100e-12}] 0] {
+            $fall $high [expr {$fall + 100e-12}] 0] {
             lappend points [format %.6g $time] $level
         }
         incr cycle
@@ -148,9 +156,13 @@ proc offset_source {offsets} {
 # net charge at lock.
 # Use gear with trtol=3 here. Trap rings on the held output's current, and with 100 ps steps the
 # mismatch read from the charge slopes was up to two points away from a 20 ps run.
-proc gain_deck {trim level} {
-    global period offsets group gain_step
-    set deck [common "pump gain trim $trim out $level" $trim on off]
+# Every point of trim and out runs in one ngspice process, each from its own operating point.
+# The trim inputs and out are altered between the runs, which gives the charges of separate decks
+# to six digits and reads the netlist once.
+proc gain_deck {points} {
+    global period offsets group gain_step vdd
+    lassign [lindex $points 0] trim level
+    set deck [common "pump gain at [llength $points] points of trim and out" $trim on off]
     append deck ".options method=gear trtol=3\n"
     append deck [clock_source ref 1]
     set sequence 0
@@ -161,32 +173,54 @@ proc gain_deck {trim level} {
     append deck "vout out 0 $level\n"
     append deck [clear_flags]
     set last [expr {[llength $sequence] - 1}]
-    append deck ".tran 100p [expr {5e-9 + $last * $period + 12e-9}] 0 $gain_step\n"
-    append deck ".meas tran lock integ i(vout) from=0 to=$period\n"
-    set index 1
-    foreach offset $offsets {
-        set from [expr {5e-9 + $index * $group * $period - 8e-9}]
-        append deck ".meas tran q$index integ i(vout) from=$from to=[expr {$from + $period}]\n"
-        incr index
+    set stop [expr {5e-9 + $last * $period + 12e-9}]
+
+    append deck ".control\nsave vout#branch\n"
+    set point 0
+    foreach pair $points {
+        lassign $pair trim level
+        if {$point > 0} {
+            foreach bit {0 1 2 3 4 5} {
+                append deck "alter vtrim$bit dc=[expr {($trim >> $bit) & 1 ? $vdd : 0}]\n"
+            }
+            append deck "alter vout dc=$level\n"
+        }
+        append deck "tran 100p $stop 0 $gain_step\n"
+        append deck "meas tran lock_$point integ i(vout) from=0 to=$period\n"
+        set index 1
+        foreach offset $offsets {
+            set from [expr {5e-9 + $index * $group * $period - 8e-9}]
+            append deck "meas tran q${index}_$point integ i(vout) from=$from to=[expr {$from + $period}]\n"
+            incr index
+        }
+        append deck "destroy all\n"
+        incr point
     }
-    append deck ".end\n"
+    append deck ".endc\n.end\n"
     return $deck
 }
 
-# Up and dn currents and the net charge of an aligned cycle
-proc pump_gain {trim level} {
+# Up and dn currents and the net charge of an aligned cycle at each point of trim and out
+proc pump_gains {points} {
     global offsets
-    set name gain_t${trim}_[string map {. p} $level]
-    set log [bench::run $name [gain_deck $trim $level]]
-    set charges {}
-    foreach k {1 2 3 4} {
-        lappend charges [bench::measure $log q$k]
+    set log [bench::run gain [gain_deck $points]]
+    set results {}
+    set point 0
+    foreach pair $points {
+        lassign $pair trim level
+        set charges {}
+        foreach k {1 2 3 4} {
+            lappend charges [bench::measure $log q${k}_$point]
+        }
+        if {[catch {measure::pump_currents $offsets $charges} currents]} {
+            bench::fail "trim $trim, out $level V: $currents"
+        }
+        lassign $currents up dn
+        lappend results [list [expr {$up * 1e6}] [expr {$dn * 1e6}] \
+            [expr {[bench::measure $log lock_$point] * 1e15}]]
+        incr point
     }
-    if {[catch {measure::pump_currents $offsets $charges} currents]} {
-        bench::fail "$name: $currents"
-    }
-    lassign $currents up dn
-    return [list [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {[bench::measure $log lock] * 1e15}]]
+    return $results
 }
 
 # Aligned edges at lock into the filter and the tune buffer, preset released first
@@ -225,7 +259,7 @@ proc enable_deck {trim state} {
     set edge 5e-9
     set fall 25e-9
     set deck [common "pump turned off by en, $state" $trim \
-        "pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 100e-12}]] 0)"]
+        "pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 100e-12}]] 0)" off]
     append deck ".options method=trap trtol=1\n"
     if {$state eq "up"} {
         append deck [edge_source ref [list $edge]]
@@ -273,20 +307,26 @@ proc preset_deck {} {
 # Currents at the ends of the tune window for each trim, the whole window at the nominal trim
 set trims [measure::trims_to_check $trim_low $trim_nominal $trim_high]
 puts "pump: trims checked $trims"
-set rows {}
+set points {}
 foreach trim $trims {
     set sweep [expr {$trim == $trim_nominal ? $levels : [list [lindex $levels 0] [lindex $levels end]]}]
     foreach level $sweep {
-        lassign [pump_gain $trim $level] up dn lock
-        if {$up <= 0 || $dn <= 0} {
-            bench::fail "pump current has the wrong sign at trim $trim, out $level V: up $up uA dn $dn uA"
-        }
-        lappend rows [list $trim $level $up $dn]
-        dict set current $trim $level [list $up $dn]
-        dict set locked $trim $level $lock
-        puts [format "pump: trim %2d out %.3f V up %7.3f uA dn %7.3f uA mismatch %5.2f %%" \
-            $trim $level $up $dn [measure::mismatch_pct $up $dn]]
+        lappend points [list $trim $level]
     }
+}
+puts "pump: gain runs at [llength $points] points of trim and out"
+set rows {}
+foreach pair $points result [pump_gains $points] {
+    lassign $pair trim level
+    lassign $result up dn lock
+    if {$up <= 0 || $dn <= 0} {
+        bench::fail "pump current has the wrong sign at trim $trim, out $level V: up $up uA dn $dn uA"
+    }
+    lappend rows [list $trim $level $up $dn]
+    dict set current $trim $level [list $up $dn]
+    dict set locked $trim $level $lock
+    puts [format "pump: trim %2d out %.3f V up %7.3f uA dn %7.3f uA mismatch %5.2f %%" \
+        $trim $level $up $dn [measure::mismatch_pct $up $dn]]
 }
 lassign [measure::worst_mismatch $rows] worst worst_trim worst_level
 

@@ -463,3 +463,27 @@ Coarser steps in the frequency searches
 
 Coarser steps for the tile buffer edges
    At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
+
+Divider runs of all six N in one deck
+   The divider bench ran every N in one deck, so each run lasted as long as N 10 needed, and at 500 MHz a deck of six dividers took 7.7 times as long as a deck of one. The bisection also ran all six N at frequencies where the level shifter no longer toggled. Each N now runs in its own deck, which ends one cycle after its third output edge, and the search walks down the list of frequencies and stops a step at its first N that fails. A failing step then costs one short run of N 5, and only the step that passes runs all six. The bench went from 292 to 115 and 137 s at typical (two runs), 277 to 115 s at slow and 318 to 128 s at fast, with fmax_mhz unchanged and every ratio within 0.001 of its old figure. The divider's power moved from 51.29 to 52.24 uW at slow and from 65.44 to 66.31 uW at fast, because N 10 alone runs on coarser steps than the deck of six. Runs with 10 ps steps give 51.84 and 64.98 uW, so both the old and the new figure are within about 2% of it.
+
+Pump gain runs with a looser trtol
+   Gear with trtol=5 instead of 3 took a further 12% off the steps of a gain run, but moved the mismatch by up to 0.43 points at typical (1.64% to 2.06% at trim 58 and 0.30 V) and the net charge of the aligned cycle at 0.80 V from -3.68 to -3.85 fC. The gain runs keep trtol=3.
+
+Pump gain runs with a 2 ns step limit
+   A step limit of 2 ns instead of 1 ns saved only 4% of the steps, because a gain run spends most of its steps at the edges, and moved the mismatch by up to 0.18 points (1.65% to 1.81% at trim 58 and 0.30 V). The limit stays 1 ns.
+
+Inputs falling just after the later rising edge
+   With both detector inputs falling 1 ns after the later rising edge, where the steps are already short, a gain run took 2% fewer steps, but the mismatch at trim 10 and 0.30 V moved from 1.45% to 1.14% at typical, because falling edges that close to the reset couple into the pump's charge.
+
+Feedback falling with the reference
+   The feedback pulse was 10 ns wide, so its falling edge came 2 or 6 ns before or after the reference's, by offset, and each cycle had two falling edges to step through. Both inputs now fall together 10 ns after the reference rises, which takes 12% of the steps off a gain run. At typical and fast no up or dn current moved by more than 0.03% and no mismatch by more than 0.03 points. At slow the currents moved by up to 0.4% and the mismatch by up to 0.57 points (4.24% to 4.81% at trim 48 and 0.30 V), and the largest mismatch went from 4.52% to 4.87%. A hand run at slow, trim 48 and 0.30 V shows that the charges there depend on where the falling edges sit. With the old pulses the mismatch reads 4.24%, with the reference falling with the old feedback pulse 4.62%, and with both falling 10 ns after the reference 4.81%. Moving the charge windows by 1 ns changes none of these by more than 0.02 points. Since the detector acts on rising edges, the bench now gives every cycle the same falling edges, whatever its offset.
+
+Detector inputs without breakpoints
+   Behavioural sources with logistic edges of 100 ps, which set no breakpoints, took 90% more Newton iterations in a gain run (314 rejected steps) and read a mismatch of 0.38% against 3.08% at trim 23 and 0.55 V. The inputs stay piecewise linear.
+
+Start values for the pump's operating point
+   ``.nodeset`` values for every node, taken from the operating point of another gain run, still left the operating point to gmin stepping (269 iterations against 314). The pump decks now skip the plain Newton start (``noopiter``), which takes the operating point of a gain run from 314 to 162 iterations with the same charges to six digits.
+
+Pump gain runs bound by their cycles
+   Every point of trim and out keeps its aligned cycle and four groups of two cycles, 177 ns in all, because one cycle at each offset, no aligned cycle, a looser trtol, a 2 ns step limit and earlier falling edges each moved the mismatch by 0.18 to 1.6 points (entries above). The cuts that were kept are the falling edges together, one ngspice process for the 21 points, the plain Newton start skipped, regulator dividers in the enable runs and 50 ns steps in the preset's hold. They take the Newton iterations of a gain point from 5078 to 4338, of an enable run from 1484 to 1252 and of the preset run from 2165 to 1313, and save 20 reads of the netlist and models. Back to back at typical the bench took 357 s before and 227 s after. The same gain deck run three times in a row on the same machine took 8.8 to 12.3 s, so the time of one run can be off by a sixth either way.
