@@ -31,7 +31,6 @@ set divide 10
 set ftarget [expr {$divide * $fref}]
 set start_error 2e-9
 set start_time 32e-9
-set probe_from 28e-9
 set freq_tolerance 0.02
 set most_corrections 2
 set window_cycles 10
@@ -82,7 +81,7 @@ proc step_response {ref_edges fb_edges} {
 # Model on the same start, which also bounds the transistor run
 # The reference's first edge comes at 5 ns, the first feedback edge 2 ns after it, and the pump is
 # enabled 0.5 ns before that reference edge, as in the transistor run.
-# It runs beside the probes, unless ABETRA_JOBS asks for one run at a time.
+# It runs beside the transistor loop, unless ABETRA_JOBS asks for one run at a time.
 set model_stop [expr {5e-9 + $model_cycles * $tref + 1e-9}]
 set model_text [model_deck model_step $band $tune_lock $trim [list 0 $divide] $model_stop \
     [expr {5e-9 + $start_error}] 4.5e-9]
@@ -94,7 +93,9 @@ if {[deck_limit] > 1} {
 }
 
 # Whole loop: master, bias, tune broadcast and one tile
-proc loop_deck {title band trim tune ref_delay enable_delay stop start} {
+# The reference, its one clearing edge and the pump's enable are held off by a delay of 1 s, and the run
+# sets them while it is paused.
+proc loop_deck {title band trim tune start} {
     global tref divide vreg regulator_state vdd
     set deck [bench::preamble $title]
     foreach file {spice/ring.sp spice/div.sp spice/master.sp spice/slave.sp spice/abetra.sp} {
@@ -104,14 +105,11 @@ proc loop_deck {title band trim tune ref_delay enable_delay stop start} {
 
     # Supply, reference and the controller's levels
     append deck "vdd vdd 0 {vdd}\n"
-    if {$ref_delay >= 0} {
-        set high [expr {$tref / 2.0 - 100e-12}]
-        append deck "vref ref_source 0 pulse(0 {vdd} $ref_delay 100p 100p $high $tref)\n"
-    } else {
-        append deck "vref ref_source 0 0\n"
-    }
+    set high [expr {$tref / 2.0 - 100e-12}]
+    append deck "vref ref_source ref_clear pulse(0 {vdd} 1 100p 100p $high $tref)\n"
+    append deck "vclear ref_clear 0 pulse(0 {vdd} 1 100p 100p 1n 2)\n"
     append deck "rref ref_source ref 50\n"
-    append deck "ven cp_en_source 0 pulse(0 {vdd} $enable_delay 100p 100p 1 2)\n"
+    append deck "ven cp_en_source 0 pulse(0 {vdd} 1 100p 100p 1 2)\n"
     append deck "ren cp_en_source cp_en 1k\n"
     set mapping [dict create ref ref preset 0 psel0 0 psel1 0 en vdd clk_en vdd cp_en cp_en fb fb tune tune \
         clk_tile clk_tile vdd vdd vss 0]
@@ -168,14 +166,86 @@ proc loop_deck {title band trim tune ref_delay enable_delay stop start} {
     }
 
     append deck ".save v(ref) v(fb) v(xtop.xmaster.clk) v(clk_tile) i(vdd) v(tune)\n"
-    append deck ".control\n"
-    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-    append deck "tran 20p $stop 0 40p\n"
-    append deck "rusage all\n"
-    append deck "wrdata [file join $bench::dir $title.txt] v(ref) v(fb) v(xtop.xmaster.clk) v(clk_tile) i(vdd) v(tune)\n"
-    append deck "print length(time)\n"
-    append deck ".endc\n.end\n"
+    append deck ".end\n"
     return $deck
+}
+
+# Start ngspice on a deck in pipe mode, for a run that is steered while it is paused
+# Its output is copied to the log through the event loop, so a deck started with launch ends on time
+# beside it.
+proc session_open {name deck} {
+    set deckfile [file join $bench::dir $name.cir]
+    set out [open $deckfile w]
+    puts -nonewline $out $deck
+    close $out
+    puts "bench: ngspice $name, steered"
+    set channel [open |[list ngspice -p $deckfile 2>@1] r+]
+    set log [open [file join $bench::dir $name.log] w]
+    fconfigure $channel -blocking 0 -buffering line -translation binary
+    fconfigure $log -translation binary
+    set ::session_text($name) ""
+    set ::session_ended($name) 0
+    fileevent $channel readable [list session_output $name $channel $log]
+    return [list $name $channel [clock milliseconds]]
+}
+
+proc session_output {name channel log} {
+    set text [read $channel]
+    puts -nonewline $log $text
+    append ::session_text($name) $text
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        close $log
+        set ::session_ended($name) 1
+    }
+    set ::session_changed $name
+}
+
+# Send one command and return its output, or fail where ngspice reports a problem
+# Every command is followed by an echo of a marker, whose line tells that the command is done.
+proc session_command {session command} {
+    lassign $session name channel
+    set ::session_text($name) ""
+    puts $channel $command
+    puts $channel "echo session_done"
+    flush $channel
+    while {![regexp -line -indices {^session_done\s*$} $::session_text($name) marker]} {
+        if {$::session_ended($name)} {
+            error "ngspice $name ended during '$command'"
+        }
+        vwait ::session_changed
+    }
+    set text [string range $::session_text($name) 0 [lindex $marker 0]-1]
+    set problem [bench::log_problem $name $text]
+    if {$problem ne ""} {
+        error $problem
+    }
+    return $text
+}
+
+# Quit ngspice and wait for the end of its output
+proc session_close {session} {
+    lassign $session name channel start
+    puts $channel quit
+    flush $channel
+    while {!$::session_ended($name)} {
+        vwait ::session_changed
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        error "ngspice $name failed: $message"
+    }
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+# Rising edges of the feedback and the master ring's clock up to a pause
+proc paused_edges {session file} {
+    global half
+    session_command $session "wrdata $file v(fb) v(xtop.xmaster.clk)"
+    set table [measure::read_table $file]
+    set times [dict get $table time]
+    return [list [measure::crossings $times [dict get $table v(fb)] $half rise] \
+        [measure::crossings $times [dict get $table v(xtop.xmaster.clk)] $half rise] [lindex $times end]]
 }
 
 proc read_run {title} {
@@ -189,14 +259,54 @@ proc run_statistic {log name} {
     return $value
 }
 
-# Find the free-running frequency and feedback phase before the reference starts
-# Hold the regulators' inner nodes at their running values for the operating point, and where Newton's
-# method then fails, take those values as a guess only. At slow the master ring still starts 1% fast
-# and settles over about 40 ns, so the loop starts at the third feedback edge, near 49 ns, the probe
-# stops just after it, and its frequency is taken over its last 28 ns only.
-set probe_stop [expr {$start_time + 1.2 * $tref}]
+# Run the whole loop open until just before the pump is enabled
+# The run pauses twice. At the first pause, at start_time, one reference edge clears the detector's down
+# flag, which the feedback edges have set with the reference off. The second pause comes just before
+# the pump's enable, where the free-running frequency is read over the last divider period, whose ring
+# cycles repeat a pattern of about 4 ps that a window of another length reads as up to 0.03% of
+# frequency at slow. Either the start tune is then moved and the run started again, or the reference and
+# the enable are set and the same run goes on as the closed loop. Hold the regulators' inner nodes at their running values for the operating
+# point, and where Newton's method then fails, take those values as a guess only. At slow the master
+# ring still starts 1% fast and settles over about 40 ns, so the loop starts at the third feedback edge,
+# near 49 ns.
+proc loop_to_enable {title tune start} {
+    global band trim start_time start_error divide run_bound vdd
+    set session [session_open $title [loop_deck $title $band $trim $tune $start]]
+    if {[catch {
+        foreach command {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"} {
+            session_command $session $command
+        }
+        session_command $session "stop when time > $start_time"
+        session_command $session "tran 20p $run_bound 0 40p"
+        lassign [paused_edges $session [file join $bench::dir ${title}_first.txt]] fb clock paused
+
+        # Clear the down flag and pause again before the enable
+        set next [lock_start::next_feedback $fb $clock $divide]
+        if {$next < $paused + 3e-9} {
+            error [format "the feedback edge at %.3f ns comes too soon after the pause at %.3f ns" \
+                [expr {$next * 1e9}] [expr {$paused * 1e9}]]
+        }
+        session_command $session [format {alter @vclear[pulse] = [ 0 %s %.6g 100p 100p 1n 2 ]} $vdd \
+            [expr {$paused + 300e-12}]]
+        session_command $session "delete all"
+        session_command $session [format "stop when time > %.6g" [expr {$next - $start_error - 1.5e-9}]]
+        session_command $session resume
+        lassign [paused_edges $session [file join $bench::dir ${title}_second.txt]] fb clock paused
+    } message]} {
+        catch {session_close $session}
+        return [list $message]
+    }
+    return [list ok $session $fb $clock $paused]
+}
+
 set start hold
 set probes {}
+if {$form eq "lock"} {
+    set start_error $lock_error
+    set run_bound [expr {$start_time + ($window_cycles + 2) * $tref}]
+} else {
+    set run_bound [expr {$start_time + ($most_cycles + 2) * $tref}]
+}
 
 # Start from the gain-shape run's steady point
 # The ramp tables run about 1.5% off the steady ring at typical, while the gain-shape run holds the
@@ -211,23 +321,19 @@ if {$step_gain > 0} {
 }
 puts [format "bench: start tune %.4f V from %.2f MHz at %.3f V in the gain-shape run" $tune_start \
     [expr {$f_before / 1e6}] $step_tune]
-for {set probe 0} {$probe <= $most_corrections} {incr probe} {
-    set title loop_probe$probe
-    set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
-    lassign [attempt_deck $title $deck] status log
-    if {$status ne "ok" && $probe == 0} {
+for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
+    set title loop$attempt
+    set result [loop_to_enable $title $tune_start $start]
+    if {[lindex $result 0] ne "ok" && $attempt == 0} {
         puts "bench: no operating point with the regulators held, so they start from a guess"
         set start guess
-        set deck [loop_deck $title $band $trim $tune_start -1 1 $probe_stop $start]
-        lassign [attempt_deck $title $deck] status log
+        set result [loop_to_enable $title $tune_start $start]
     }
+    lassign $result status session fb_edges master_edges paused
     if {$status ne "ok"} {
         bench::fail $status
     }
-    set table_probe [read_run $title]
-    set probe_times [dict get $table_probe time]
-    set master_edges [measure::crossings $probe_times [dict get $table_probe v(xtop.xmaster.clk)] $half rise]
-    set probe_freq [measure::frequency [measure::window $master_edges $probe_from $probe_stop]]
+    set probe_freq [lock_start::ring_frequency $master_edges $divide]
     set offset [measure::freq_error_pct $probe_freq $ftarget]
     puts [format "bench: master ring at %.2f MHz with tune %.4f V, %+.3f%%" [expr {$probe_freq / 1e6}] $tune_start $offset]
     lappend probes $tune_start $probe_freq
@@ -235,10 +341,11 @@ for {set probe 0} {$probe <= $most_corrections} {incr probe} {
     # Move the start tune onto the target frequency
     # The tolerance is tight because 0.02% of frequency error moves the feedback edge by 40 ps over the
     # ten cycles, a fifth of the start error, which the sign check must see fall. The correction takes
-    # the gain-shape run's slope, and once two probes exist, the measured one.
-    if {abs($offset) < $freq_tolerance || $probe == $most_corrections} {
+    # the gain-shape run's slope, and once two runs exist, the measured one.
+    if {abs($offset) < $freq_tolerance || $attempt == $most_corrections} {
         break
     }
+    puts "bench: $title stopped at [format %.3f [expr {$paused * 1e9}]] ns after [session_close $session] s"
     if {[llength $probes] >= 4} {
         lassign [lrange $probes end-3 end] tune_a freq_a tune_b freq_b
         if {$tune_b != $tune_a && ($freq_b - $freq_a) / ($tune_b - $tune_a) > 0} {
@@ -254,8 +361,8 @@ if {$model_job ne ""} {
 }
 set data [measure::read_table [file join $bench::dir model_step.txt]]
 set ref_edges [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
-set fb_edges [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
-if {[catch {step_response $ref_edges $fb_edges} model]} {
+set fb_model [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
+if {[catch {step_response $ref_edges $fb_model} model]} {
     bench::fail "model phase step: $model"
 }
 puts [format "bench: model settles within %.0f ps after %.0f ns, overshoot %.0f ps" \
@@ -268,29 +375,47 @@ if {$form eq "settle"} {
     set lock_cycles $window_cycles
 }
 puts "bench: the transistor loop runs $lock_cycles reference cycles"
-
-# Probe's last feedback edges
 bench::figure tune_start_v $tune_start %.4f
 bench::figure probe_freq_error_pct $offset %.4f
-set fb_edges [measure::crossings $probe_times [dict get $table_probe v(fb)] $half rise]
-set fb_edges [measure::window $fb_edges $start_time $probe_stop]
-if {[llength $fb_edges] < 1} {
-    bench::fail "no feedback edge after [expr {$start_time * 1e9}] ns"
-}
 
-# Run the reference from the start, so the detector's state is that of a reference leading by the start
-# error, and enable the pump just before it
-if {$form eq "lock"} {
-    set start_error $lock_error
+# Set the reference so that an edge leads the next feedback edge by the start error, and enable the pump
+# just before it
+if {[catch {lock_start::next_feedback $fb_edges $master_edges $divide} next]} {
+    bench::fail "start edge: $next"
 }
-set start_edge [expr {[lindex $fb_edges 0] - $start_error}]
+set start_edge [expr {$next - $start_error}]
 set ref_delay [expr {fmod($start_edge, $tref)}]
 set enable_delay [expr {$start_edge - 500e-12}]
+if {$enable_delay <= $paused || $start_edge - $paused > 5e-9} {
+    bench::fail [format "the pause at %.3f ns does not lie just before the pump's enable at %.3f ns" \
+        [expr {$paused * 1e9}] [expr {$enable_delay * 1e9}]]
+}
 puts "bench: pump enabled at [format %.3f [expr {$enable_delay * 1e9}]] ns"
 
-# Run the closed loop
+# Run the closed loop on from the pause
 set stop [expr {$start_edge + $lock_cycles * $tref + 1e-9}]
-set log [bench::run loop [loop_deck loop $band $trim $tune_start $ref_delay $enable_delay $stop $start]]
+set high [expr {$tref / 2.0 - 100e-12}]
+set vectors "v(ref) v(fb) v(xtop.xmaster.clk) v(clk_tile) i(vdd) v(tune)"
+if {[catch {
+    session_command $session [format {alter @vref[pulse] = [ 0 %s %.9g 100p 100p %.9g %.9g ]} $vdd $ref_delay \
+        $high $tref]
+    session_command $session [format {alter @ven[pulse] = [ 0 %s %.9g 100p 100p 1 2 ]} $vdd $enable_delay]
+    session_command $session "delete all"
+    session_command $session [format "stop when time > %.9g" $stop]
+    session_command $session resume
+    session_command $session "wrdata [file join $bench::dir loop.txt] $vectors"
+    session_command $session "rusage all"
+    session_command $session "print length(time)"
+    set seconds [session_close $session]
+} message]} {
+    bench::fail "closed loop: $message"
+}
+set log [bench::slurp [file join $bench::dir $title.log]]
+set problem [bench::log_problem $title $log]
+if {$problem ne ""} {
+    bench::fail $problem
+}
+puts "bench: $title took [format %.1f $seconds] s"
 set run [read_run loop]
 set times [dict get $run time]
 set ref_edges [measure::crossings $times [dict get $run v(ref)] $half rise]

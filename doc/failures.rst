@@ -463,3 +463,21 @@ Coarser steps in the frequency searches
 
 Coarser steps for the tile buffer edges
    At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
+
+Pump charge run at coarser steps
+   The pump charge run held trap to 20 ps steps for its 310 ns and took about 126 s of CPU at every corner. Against trap at 10 ps (typical, trim 18, 0.371 V) trap at 20 ps read every cycle's charge within 0.3% and the aligned cycle's within 0.03 fC. With the largest step raised to 100 ps trap read the aligned cycle 0.6 fC off, and at 50 ps it read the 0.5 ns errors 7 to 8% off, so trap rings here at any step that saves time. Gear with trtol=3 and steps of up to 200 ps read the 0.5 ns errors up to 2.6% off. Gear with trtol=1 and steps of up to 200 ps read every charge within 0.8% and the aligned cycle within 0.06 fC of trap at 10 ps, in 35 to 51 s, and the charge run now uses it. Against the last CI run's trap figures it moved the up and dn shares by at most 0.33 points, the switch nodes by at most 3% and the current while both switches are closed by -0.18 uA at typical, -0.04 uA at slow and +0.11 uA at fast. A charge run of two cycles at each error instead of three would have saved a third, but its second cycles differ from the third by up to 0.9% at slow.
+
+Band choice from the ramps
+   The loop bench ramped bands 0 to 3 only to pick the lock band, about 130 s of CPU at typical beyond the lock band's own ramp, and both benches ran the ring of band 1 for 200 ns to settle the regulator. Each bench now runs every band from 0 to 3 at 0.55 V for 50 ns from its latched start and reads its frequency over the last 20 ns, which is what calibration counts at the middle tap, and the loop bench ramps the lock band alone. Band 1's run gives the regulator's start state. The ring settles within 30 ns of the latched start (568.5 MHz from 30 ns on at typical in the 200 ns run), and vreg lies 0.1 mV above its value at 200 ns. At typical the bands read 732.0, 568.7, 433.2 and 365.7 MHz, against 734.5, 569.7, 431.4 and 363.8 MHz read from the ramps, and band 1 stays the pick, nearer 500 MHz than band 2 by 1.4%. Slow and fast keep bands 1 and 3.
+
+Shorter gain-shape run
+   The gain-shape run held 200 ns before its step and ran 300 ns after it. A hold of 80 ns, with the frequency before the step read from 20 to 70 ns, was tried first. At fast the ring of the step band was still 0.06% fast until 40 ns (501.4 against 500.95 MHz), so the start tune of the loop bench came out 0.6 mV low and its first run of the whole loop had to be corrected, which cost more than the hold saved. The ring settles within 50 ns at every corner, so the hold is now 120 ns and the frequency before the step is read from 60 to 110 ns, a window as long as before. Ending the run 200 ns after the step was tried too. At typical the fit then gave a share of 0.37 with the time constant at its 2 ns floor, against 0.10 from the same run carried on to 300 ns, which moved band 1's table by up to 0.4%, Kvco at the lock point from 314.6 to 309.9 MHz/V and the highest bandwidth of the model bench from 2.656 to 2.748 MHz. The last CI run's data shows the same trend (0, 0.14 and 0.38 at 300, 200 and 150 ns), so the run after the step keeps its 300 ns. With the 120 ns hold and 300 ns after the step, slow gave the CI run's fit again (413 MHz/V, share 0 at 2 ns) and fast 450 against 448 MHz/V. At typical the fit found 91% at once and the rest with 23 ns instead of none at once with 2 ns, another shape of about the same lag for a ramp, since a ring that follows its tune within a cycle or two fits both about equally. The typical tables moved by up to 0.4% against the CI run (lowered at 0.30 V, raised at 0.80 V), the lock tune of band 1 from 0.3594 to 0.3649 V and its Kvco from 318.2 to 316.9 MHz/V, and the model bench gave 1.166 to 2.671 MHz and 64.9 degrees against 1.185 to 2.656 MHz and 65.0 degrees.
+
+Faster ramps
+   A ramp of 60 ns instead of 90 ns (band 1 at typical, hand run) read the table within 0.26% of the 90 ns ramp with the same gain shape and cost 28 s instead of 33 to 45 s. The tune path's lag read from it fell from 16.29 to 15.58 ns, because the window from 0.3 to 0.9 of the ramp then opens 18 ns after the ramp starts, about one lag constant, before the tune path follows the ramp at its full lag. The ramps keep 90 ns.
+
+Open-loop probe run before the closed loop
+   The loop bench ran the whole loop open for 56 ns to read the master ring's frequency and feedback phase, and then ran it again from zero for 250 ns with the reference and the pump's enable placed from that probe, so the first 48 ns were run twice (97 s of CPU at typical). The loop now runs once, in ngspice's pipe mode, and pauses twice. At 32 ns one reference edge clears the down flag that the feedback edges have set with the reference off. Just before the enable the frequency is read, and either the start tune is corrected and the run started again, or the reference is set so that its edge leads the next feedback edge by the start error, the enable is set 0.5 ns before that edge, and the run goes on. The next feedback edge is placed from the last one and the ring clock's edges, about one ring cycle ahead of the pause. At typical the pump was enabled at 48.630 ns against 48.623 ns from the probe.
+
+Probe frequency read through the divider's pattern
+   The master ring's cycle lengths repeat a pattern of about 4 ps every ten cycles, one divider period, since the divider loads the ring's clock differently in each of its states. The probe read its frequency over the 14 cycles from 28 to 56 ns, which takes in part of that pattern. On the last CI run's slow probes the same runs read -0.062% and -0.003% over that window and -0.034% and +0.028% over the last ten cycles, so the transistor loop started 0.028% fast, beyond the 0.02% tolerance that the correction aims at, and the phase error fell from 144 to 104 ps over the ten cycles partly because of it. A window of 28 ns to the pause, 10 ns shorter, read -0.002% where the last ten cycles read -0.012%, and at slow the ten cycles then held the error at 151 to 153 ps, so the correction sign check failed once. The frequency is now read over the last ten ring cycles before the pause. At slow the start then lay 0.001% off, the error fell from 153 to 140 ps with tune 0.25 mV up, and the mean error was 151.5 ps against the stretch row's 150 ps (125.3 ps in the CI run). At slow the loop's own offset holds the error near 150 ps (see Correction sign at slow within the loop's own offset, under Closed loop), so the sign check there passes by 13 ps.

@@ -1,4 +1,5 @@
 # Block fits for the loop model
+source [file join [file dirname [file normalize [info script]]] lock_start.tcl]
 
 # Loop settings
 set fref 50e6
@@ -17,8 +18,13 @@ set ramp_to 0.82
 set ramp_lead 10e-9
 set ramp_tail 25e-9
 
-# Regulator settling run
-set settle_time 200e-9
+# Band runs at 0.55 V, from the latched ring
+# Each band's frequency is read over the last 20 ns of a 50 ns run, within 0.5% of a 200 ns run, which is
+# enough to pick the lock band. Band 1's regulator state there starts every later ring run, and lies up
+# to 1.6 mV from its value after 200 ns (at fast), which the holds of the later runs take out.
+set choice_tune 0.55
+set choice_time 50e-9
+set choice_from 30e-9
 
 # Regulator nodes that every ring run leaves to its operating point
 # The reference divider and its filter follow iref at DC. Copied from a run in which they had not yet
@@ -28,7 +34,10 @@ set reference_nodes {tap vref}
 
 # Gain-shape run: a tune step on the band nearest 500 MHz, held first while the regulator settles from
 # band 1's load
-set step_hold 200e-9
+# The ring settles within 50 ns at fast, and its frequency before the step is read from 60 to 110 ns.
+# The run after the step is not shortened, because with the time constant at the fit's 2 ns floor the
+# share rises as the window shrinks (0.10, 0.23 and 0.37 at 300, 250 and 200 ns on one run at typical).
+set step_hold 120e-9
 set step_size 0.02
 set step_after 300e-9
 
@@ -381,7 +390,12 @@ proc charge_deck {tune trim} {
     global tref charge_errors charge_repeats
     set top [bench::vdd]
     set deck [bench::preamble "pump charge at $tune V, trim $trim"]
-    append deck ".options method=trap\n"
+
+    # Use gear with a tight trtol, which lets the steps grow between the pulses
+    # Trap needs 20 ps steps all through the run here. Against trap at 10 ps, gear with trtol=1 and steps
+    # of up to 200 ps reads each cycle's charge within 0.8% and the aligned cycle's within 0.06 fC, at a
+    # third of the CPU time. Trap at 50 or 100 ps read the 0.5 ns errors up to 8% off.
+    append deck ".options method=gear trtol=1\n"
     append deck "vdd vdd 0 {vdd}\n"
 
     # Reference, and feedback edges at the error of each cycle
@@ -418,7 +432,7 @@ proc charge_deck {tune trim} {
 
     # Charge at the start of each cycle, 4 ns ahead of its reference edge
     set stop [expr {$first + $cycle * $tref}]
-    append deck ".control\ntran 20p $stop 0 20p\nlet charge = integ(i(vcharge))\n"
+    append deck ".control\ntran 20p $stop 0 200p\nlet charge = integ(i(vcharge))\n"
     for {set index 0} {$index <= $cycle} {incr index} {
         set at [expr {$first + $index * $tref - 4e-9}]
         append deck "meas tran charge_$index find charge at=[format %.6g $at]\n"
@@ -459,7 +473,7 @@ proc divider_deck {} {
     append initial " v(xdiv.xdetect.state)=$top v(xdiv.xdetect.eval)=$top"
     append initial " v(xdiv.xout.state)=$top v(xdiv.xout.eval)=$top"
     append deck "$initial\n"
-    append deck ".control\ntran 10p 34n 0 20p\n"
+    append deck ".control\ntran 10p 24n 0 20p\n"
     append deck "meas tran fbdiv_at when v(divout)=[expr {$top / 2.0}] rise=1 td=12n\n"
     append deck "let search = fbdiv_at - 2n\n"
     append deck "meas tran in_at when v(inp)=0.425 rise=1 td=\$&search\n"
@@ -534,13 +548,28 @@ proc step_deck {band tune} {
     return [list step_b$band [ring_deck step_b$band $band $source $stop $measures]]
 }
 
-# Ring at the middle of band 1, long enough for its regulator to settle
-# Every other ring run starts its regulator from this state, because a regulator started at the
-# latched ring's operating point takes about 100 ns to recover from the ring's load.
-proc settle_deck {} {
-    global settle_time
-    set measures [state_measures [expr {$settle_time - 20e-9}] $settle_time]
-    return [list settle [ring_deck settle 1 0.55 $settle_time $measures]]
+# Ring of one band at the middle tap's tune, started from its latched state
+# Band 1's run also keeps its regulator's state, from which every later ring run starts, because a
+# regulator started at the latched ring's operating point takes tens of ns to recover from the ring's load.
+proc choice_deck {band} {
+    global choice_tune choice_time choice_from
+    set measures ""
+    if {$band == 1} {
+        set measures [state_measures $choice_from $choice_time]
+    }
+    return [list choice_b$band [ring_deck choice_b$band $band $choice_tune $choice_time $measures]]
+}
+
+# Steady frequency of a band run over its last cycles
+proc choice_frequency {name} {
+    global choice_from choice_time half
+    set table [measure::read_table [file join $bench::dir $name.txt]]
+    set edges [measure::crossings [dict get $table time] [dict get $table v(clk)] $half rise]
+    set edges [measure::window $edges $choice_from $choice_time]
+    if {[llength $edges] < 4} {
+        bench::fail "$name: only [llength $edges] clk edges after [expr {$choice_from * 1e9}] ns"
+    }
+    return [measure::frequency $edges]
 }
 
 # Averages of the regulator's nodes over a window
@@ -600,10 +629,13 @@ proc cycles {name from} {
 # Fitted blocks at this corner
 puts "bench: fitting the blocks at corner [bench::corner]"
 set trims {1 2 4 8 16 32 63}
-set logs [run_decks [list [settle_deck] [list pump [pump_deck $trims]] [list detector [detector_deck]] \
-    [list filter [filter_deck]] [list divider [divider_deck]] [list map [map_deck]]]]
-set regulator_start [regulator_state [dict get $logs settle]]
-puts [format "bench: regulator settles at %.4f V behind band 1 at 0.55 V" [dict get $regulator_start vreg]]
+set decks [lmap band {0 1 2 3} {choice_deck $band}]
+lappend decks [list pump [pump_deck $trims]] [list detector [detector_deck]] [list filter [filter_deck]] \
+    [list divider [divider_deck]] [list map [map_deck]]
+set logs [run_decks $decks]
+set regulator_start [regulator_state [dict get $logs choice_b1]]
+puts [format "bench: regulator settles at %.4f V behind band 1 at %.2f V" [dict get $regulator_start vreg] \
+    $choice_tune]
 
 # Preset taps by select code
 set log [dict get $logs pump]
@@ -738,27 +770,36 @@ proc ramp_lag {name} {
     return [list $lag [expr {$lag + [measure::mean $wired] - [measure::mean $bare]}]]
 }
 
-puts "bench: ring against tune in bands [concat {0 1 2 3} $fit_bands]"
+# Pick the band nearest 500 MHz at the middle tap's tune for the gain-shape run, as calibration picks it
+# Band 4 runs below 430 MHz at 0.55 V at every corner, so the pick is made from bands 0 to 3, and checked
+# against the tables of the slower bands where they are fitted.
+set choices [dict create]
+foreach band {0 1 2 3} {
+    dict set choices $band [choice_frequency choice_b$band]
+}
+set step_band [lock_start::nearest_band $choices 500e6]
+puts "bench: bands 0 to 3 at $choice_tune V: [join [lmap band {0 1 2 3} {format %.1f \
+    [expr {[dict get $choices $band] / 1e6}]}] { }] MHz, band $step_band nearest 500 MHz"
 
-# Pick the band nearest 500 MHz at 0.55 V for the gain-shape run, as calibration picks it
-proc nearest_band {bands} {
-    global pairs table
-    set best_distance 1e9
-    foreach band $bands {
-        set pairs($band) [band_pairs ramp_b$band]
-        set table($band) [loop_linear::table_from_pairs $pairs($band)]
-        set distance [expr {abs(log([loop_linear::table_frequency $table($band) 0.55] / 500e6))}]
-        if {$distance < $best_distance} {
-            set best_distance $distance
-            set nearest $band
-        }
-    }
-    return $nearest
+# Ramp the lock band alone where the slower bands are not fitted
+if {[llength $fit_bands] > 0} {
+    set ramp_bands [concat $step_band [lsearch -all -inline -not [concat {0 1 2 3} $fit_bands] $step_band]]
+} else {
+    set ramp_bands [list $step_band]
+}
+puts "bench: ring against tune in bands [lsort -integer $ramp_bands]"
+
+# Table of a ramp without the regulator's lag taken out
+proc raw_table {band} {
+    global table
+    set table($band) [loop_linear::table_from_pairs [band_pairs ramp_b$band]]
+    return $table($band)
 }
 
 proc step_run {band} {
     global table step_band step_tune charge_trim tap_low tap_high divides fref ktrim trim_cycles
     set step_band $band
+    raw_table $step_band
     set step_tune [loop_linear::table_tune $table($step_band) 500e6]
     if {$step_tune eq ""} {
         set step_tune 0.55
@@ -772,18 +813,21 @@ proc step_run {band} {
     return [list [step_deck $step_band $step_tune] [list charge [charge_deck $step_tune $charge_trim]]]
 }
 
-# Start the gain-shape run once bands 0 to 3 have run, beside the slower bands
-# Band 4 runs below 430 MHz at 0.55 V at every corner, so the pick from bands 0 to 3 stands, and is
-# checked once every band has run.
-set decks {}
-foreach band [concat {0 1 2 3} $fit_bands] {
-    lappend decks [ramp_deck $band]
+# Start the gain-shape run once the lock band has been ramped, beside the other bands
+set decks [lmap band $ramp_bands {ramp_deck $band}]
+set logs [run_decks $decks [list ramp_b$step_band] [list step_run $step_band]]
+set nearest $step_band
+set nearest_distance [expr {abs(log([dict get $choices $step_band] / 500e6))}]
+foreach band $fit_bands {
+    set distance [expr {abs(log([loop_linear::table_frequency [raw_table $band] $choice_tune] / 500e6))}]
+    if {$distance < $nearest_distance} {
+        set nearest $band
+        set nearest_distance $distance
+    }
 }
-set logs [run_decks $decks {ramp_b0 ramp_b1 ramp_b2 ramp_b3} {step_run [nearest_band {0 1 2 3}]}]
-set nearest [nearest_band [concat {0 1 2 3} $fit_bands]]
 if {$nearest != $step_band} {
     puts "bench: band $nearest lies nearer 500 MHz than band $step_band, so the gain-shape run is repeated"
-    set logs [run_decks [step_run $nearest]]
+    set logs [dict merge $logs [run_decks [step_run $nearest]]]
 }
 set regulator_state [regulator_state [dict get $logs step_b$step_band]]
 lassign [ramp_lag ramp_b$step_band] lag_master lag_tile
@@ -834,7 +878,7 @@ puts [format "bench: switch nodes %.1f fF up and %.1f fF dn, %.3f uA while both 
     [expr {$cdn * 1e15}] [expr {$ioverlap * 1e6}]]
 
 # Table of every band run, with the regulator's lag taken out of each ramp
-foreach band [concat {0 1 2 3} $fit_bands] {
+foreach band [lsort -integer $ramp_bands] {
     set times {}
     set tunes {}
     set frequencies {}
