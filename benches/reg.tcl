@@ -28,18 +28,25 @@ proc ring_lines {band tune supply} {
 }
 
 # Find the ring's frequency on a fixed 0.85 V supply
+# Each run ends once its eleventh rising edge is past, as far as the runs
+# before it bound the ring's frequency.
+set ring_runs [dict create]
 proc ring_frequency {band tune} {
+    global ring_runs
     set name search_b${band}_[string map {. p} [format %.4f $tune]]
+    set stop [regulator::ring_stop $ring_runs $band $tune 11 45e-9]
     set deck [bench::preamble "ring search, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 0.85\n"
     append deck [ring_lines $band $tune vreg]
-    append deck ".control\ntran 20p 45n 0 20p\n"
+    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=3\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=11\n"
     append deck "let freq = 8 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
     set freq [bench::measure [bench::run $name $deck] freq]
-    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz"
+    dict set ring_runs [list $band $tune] $freq
+    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
+        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
     return $freq
 }
 
@@ -49,13 +56,17 @@ puts "bench: regulator loaded by band $band at tune [format %.4f $tune] V"
 
 # Measure the ring's mean supply current on a fixed supply
 # The level shifter's vreg side counts too, since both hang on vreg in the regulated decks.
+# The searches on 0.85 V bound the run's length, which leaves room for the
+# 1 to 2% that 10 mV of supply moves the ring.
 proc ring_current {band tune supply} {
+    global ring_runs
     set name supply_b${band}_[string map {. p} [format %.3f $supply]]
+    set stop [regulator::ring_stop $ring_runs $band $tune 11 45e-9]
     set deck [bench::preamble "ring supply current, band $band, supply $supply V"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 $supply\n"
     append deck [ring_lines $band $tune vreg]
-    append deck ".control\ntran 20p 45n 0 20p\n"
+    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=3\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=11\n"
     append deck "meas tran iring avg i(vreg) from=t_first to=t_last\n"
@@ -90,20 +101,25 @@ proc regulated_circuit {title band tune supply_line} {
 set initial [regulator::running_state reg_start \
     [regulated_circuit "regulator start with the ring running" $band $tune "vdd vddr 0 {vdd}"] {vreg vring}]
 
-# Step 200 uA out of vreg at 60 ns and follow it for 400 ns
+# Step 200 uA out of vreg at 40 ns and follow it for 200 ns
 # The step kicks the reference filter too. vreg recovers from that with 150
-# to 200 ns, most of which the span covers.
+# to 200 ns, part of which the span covers, so the impedance at 0.1 MHz
+# reads a few percent high. From the running state vreg's mean over 20 to
+# 40 ns and over 20 to 60 ns agree to 5 uV. The supply current still
+# settles before 20 ns, which reads the regulator's own current 2% low at
+# typ over 10 to 30 ns.
 set step_current 200e-6
-set step_time 60e-9
-set step_stop 460e-9
+set step_time 40e-9
+set step_stop 240e-9
+set before "from=[expr {$step_time - 20e-9}] to=$step_time"
 set deck [regulated_circuit "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}"]
 append deck $initial
 append deck "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 40p $step_stop 0 40p\n"
-append deck "meas tran vbefore avg v(vreg) from=20n to=60n\n"
+append deck "meas tran vbefore avg v(vreg) $before\n"
 append deck "meas tran vafter avg v(vreg) from=[expr {$step_stop - 50e-9}] to=$step_stop\n"
-append deck "meas tran iring avg i(vmload) from=20n to=60n\n"
-append deck "meas tran isupply avg i(vdd) from=20n to=60n\n"
-append deck "meas tran ishift avg i(vmshift) from=20n to=60n\n"
+append deck "meas tran iring avg i(vmload) $before\n"
+append deck "meas tran isupply avg i(vdd) $before\n"
+append deck "meas tran ishift avg i(vmshift) $before\n"
 append deck "let shifted = v(vreg) - vbefore\n"
 append deck "let since = time - [expr {$step_time + 0.5e-9}]\n"
 foreach {label hertz} {01 1e5 1 1e6 10 1e7} {
@@ -131,8 +147,11 @@ puts "bench: ring and level shifter draw [format %.3f [expr {$value(iring) * 1e3
 puts "bench: vreg moves [format %.2f [expr {$settled * 1e3}]] mV for the [format %.0f [expr {$step_current * 1e6}]] uA step"
 
 # Put 10 mV tones at 5, 20 and 50 MHz on the tile supply from 20 ns
-# The window holds whole periods of every tone. The window's mean comes off
-# first, so that no part of the 0.85 V level leaks into the sums.
+# The window holds whole periods of every tone and starts 40 ns after them.
+# The window's mean comes off first, so that no part of the 0.85 V level
+# leaks into the sums. The sums average the ripple over many ring cycles,
+# so the run takes 80 ps steps and trtol 14 instead of 40 ps and 7, which
+# moved the rejection by at most 0.2 dB at typ in three quarters of the time.
 set ripple 10e-3
 set tone_start 20e-9
 set tones {5 5e6 20 2e7 50 5e7}
@@ -144,11 +163,11 @@ foreach {label hertz} $tones {
 }
 set supply "vdd vtone0 0 {vdd}\n$sources"
 set supply [string map [list "vtone$index " "vddr "] $supply]
-set window_start 80e-9
-set window_stop 280e-9
+set window_start 60e-9
+set window_stop 260e-9
 set deck [regulated_circuit "regulator rejection with the ring running" $band $tune $supply]
-append deck $initial
-append deck ".control\ntran 40p $window_stop 0 40p\n"
+append deck $initial ".options trtol=14\n"
+append deck ".control\ntran 80p $window_stop 0 80p\n"
 append deck "meas tran vmean avg v(vreg) from=$window_start to=$window_stop\n"
 foreach {label hertz} $tones {
     set omega [expr {2.0 * acos(-1) * $hertz}]

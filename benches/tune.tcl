@@ -1,5 +1,6 @@
 # Tune broadcast, tile clock and clock gate bench
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib regulator.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 bench::setup
@@ -42,12 +43,13 @@ xring2 out2 ground2 cparasitic C=20f
 .nodeset v(iref0)=0.84 v(iref1)=0.85 v(iref2)=0.83 v(vreg0)=0.85 v(vreg1)=0.86 v(vreg2)=0.84
 }
 
-# Run each static point, its bandwidth and the disabled state in a deck of
-# its own. An operating point started from the previous one passes through a
-# singular matrix in the bandgap, which the bench rightly counts as a failure.
+# Run each static point and the disabled state in a deck of its own, with
+# the bandwidth at the points that report it. An operating point started
+# from the previous one passes through a singular matrix in the bandgap,
+# which the bench rightly counts as a failure.
 # The copy error is the tune that each output would make in a tunefilt
 # matched to RTB, so an offset that a tunefilt adds on purpose stays out of it.
-proc static_deck {level} {
+proc static_deck {level bandwidth} {
     global broadcast
     set deck [bench::preamble "tune broadcast at $level V"]
     append deck [string map [list "dc 0.55 ac 1" "dc $level ac 1"] $broadcast]
@@ -65,19 +67,22 @@ let current2 = i(vsense2)
 let headroom = v(vtb) - v(itune1)
 let power = -i(vtb) * v(vtb)
 print copy0 copy1 copy2 rout shift current0 current1 current2 headroom power
-ac dec 20 100k 1g
+}
+    if {$bandwidth} {
+        append deck {ac dec 20 100k 1g
 let response = mag(i(vsense0) / v(tune))
 let gain = db(response / response[0])
 meas ac bandwidth when gain=-3
-.endc
-.end
 }
+    }
+    append deck ".endc\n.end\n"
     return $deck
 }
 
 set copies {}
+set bandwidth_levels {0.30 0.55 0.80}
 foreach level $levels {
-    set section [bench::run tune_[string map {. p} $level] [static_deck $level]]
+    set section [bench::run tune_[string map {. p} $level] [static_deck $level [expr {$level in $bandwidth_levels}]]]
     set errors {}
     set currents {}
     foreach k {0 1 2} {
@@ -91,7 +96,9 @@ foreach level $levels {
     set shift($level) [bench::measure $section shift]
     set headroom($level) [bench::measure $section headroom]
     set power($level) [bench::measure $section power]
-    set bandwidth($level) [bench::measure $section bandwidth]
+    if {$level in $bandwidth_levels} {
+        set bandwidth($level) [bench::measure $section bandwidth]
+    }
     puts "bench: tune $level V copied to within [format %.2f [expr {1e3 * $copy($level)}]] mV,\
         output resistance [format %.2f [expr {1e-6 * $rout($level)}]] MOhm at [format %.3f $headroom($level)] V across the mirror"
 }
@@ -125,7 +132,7 @@ append deck [string map {"dc 0.55 ac 1" "pwl(0 0.55 50n 0.55 50.1n 0.58)"} $broa
 append deck {
 .options method=trap
 .control
-tran 0.05n 200n
+tran 0.2n 200n
 meas tran vbefore avg v(out0) from=10n to=49n
 meas tran ibefore avg i(vsense0) from=10n to=49n
 meas tran vafter avg v(out0) from=150n to=200n
@@ -143,9 +150,13 @@ set log [bench::run tune_step $deck]
 set tau [bench::measure $log tau]
 
 # Ring alone at a fixed vreg, for the choice of band and tune
+# Each run ends once its fourteenth rising edge is past, as far as the runs
+# before it bound the ring's frequency.
+set ring_runs [dict create]
 proc ring_frequency {band tune} {
-    global vreg
+    global vreg ring_runs
     set name ring_b${band}_[string map {. p} [format %.4f $tune]]
+    set stop [regulator::ring_stop $ring_runs $band $tune 14 60e-9]
     set deck [bench::preamble "ring, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\n"
@@ -158,12 +169,14 @@ proc ring_frequency {band tune} {
     append deck "xload clk 0 cparasitic c=5f\n"
     append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
     append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
-    append deck ".control\ntran 20p 60n 0 20p\n"
+    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=4\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=14\n"
     append deck "let freq = 10 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
     set freq [bench::measure [bench::run $name $deck] freq]
-    puts "bench: band $band at tune [format %.3f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz"
+    dict set ring_runs [list $band $tune] $freq
+    puts "bench: band $band at tune [format %.3f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
+        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
     return $freq
 }
 
@@ -238,7 +251,8 @@ append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg
 append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
 
 # Time the sixth edges and average the power over five whole cycles before them
-append deck ".control\ntran 2p [expr {8.0 / $ftarget}] 0 2p\n"
+# The sixth fall comes about 6.4 periods in, so the run ends at seven.
+append deck ".control\ntran 2p [expr {7.0 / $ftarget}] 0 2p\n"
 append deck "meas tran rise trig v(clk) val=[expr {0.1 * $vdd}] rise=6 targ v(clk) val=[expr {0.9 * $vdd}] rise=6\n"
 append deck "meas tran fall trig v(clk) val=[expr {0.9 * $vdd}] fall=6 targ v(clk) val=[expr {0.1 * $vdd}] fall=6\n"
 append deck "meas tran cycle_start when v(clk)=[expr {$vdd / 2.0}] rise=1\n"
@@ -252,22 +266,23 @@ set fall [bench::measure $log fall]
 set tilebuf_power [bench::measure $log power]
 
 # Toggle times of the gated tile's clk_en, from a fixed-seed generator
-# Gaps of 2.2 to 4.2 ns, each longer than a clock period and no multiple of
-# it, land the toggles at every phase of the clock.
-set gate_start 20e-9
-set stop 130e-9
+# Gaps of 2.2 to 2.6 ns are each longer than a clock period at every corner
+# and step the toggles through the clock's phase by 0.2 to 0.6 ns, so that
+# 26 toggles leave no phase gap larger than an eighth of a period.
+set gate_start 15e-9
 set seed 12345
 set toggles {}
 set time $gate_start
 set level 1
 set pwl "0 $vdd [format %.4g $time] $vdd"
-for {set count 0} {$count < 100 && $time < $stop - 10e-9} {incr count} {
+for {set count 0} {$count < 26} {incr count} {
     set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-    set time [expr {$time + 2.2e-9 + 2e-9 * $seed / 2147483648.0}]
+    set time [expr {$time + 2.2e-9 + 0.4e-9 * $seed / 2147483648.0}]
     set level [expr {1 - $level}]
     lappend toggles $time
     append pwl " [format %.6g $time] [expr {$level ? 0 : $vdd}] [format %.6g [expr {$time + 100e-12}]] [expr {$level ? $vdd : 0}]"
 }
+set stop [expr {ceil(($time + 6e-9) * 1e9) / 1e9}]
 
 # Three tiles on one broadcast, tile 0 on the master's ground and tiles 1
 # and 2 at +10 and -10 mV. Tile 1's clock gate toggles.
@@ -312,11 +327,11 @@ foreach k {0 1 2} offset $offsets {
 append deck "$initial\n$guess\n"
 set waves {v(xtile0.ring_clk) v(xtile1.ring_clk) v(xtile2.ring_clk) v(clk0) v(clk1) i(vtile0)}
 append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-append deck "tran 40p $stop 0 40p\n"
+append deck "tran 40p [format %.4g $stop] 0 40p\n"
 append deck "rusage all\n"
 append deck "wrdata [file join $bench::dir tiles.txt] [join $waves]\n"
 append deck ".endc\n.end\n"
-puts "bench: three tiles for [expr {$stop * 1e9}] ns, tile 1 gated at [llength $toggles] times"
+puts "bench: three tiles for [format %.0f [expr {$stop * 1e9}]] ns, tile 1 gated at [llength $toggles] times"
 set log [bench::run tiles $deck]
 if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> tiles_cpu]} {
     bench::fail "no analysis time in the tiles log"
@@ -326,7 +341,7 @@ if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> tiles_cpu]
 set table [measure::read_table [file join $bench::dir tiles.txt]]
 set times [dict get $table time]
 set half [expr {$vdd / 2.0}]
-set from 50e-9
+set from 35e-9
 foreach k {0 1 2} offset $offsets {
     set edges [measure::crossings $times [dict get $table v(xtile$k.ring_clk)] [expr {$half + $offset}] rise]
     set ring_freq($k) [measure::frequency [measure::window $edges $from $stop]]
@@ -377,7 +392,7 @@ bench::figure mirror_spread_pct $spread
 bench::figure tunefilt_tau_ns [expr {1e9 * $tau}]
 bench::figure tunebuf_power_uw [expr {1e6 * $power(0.55)}]
 bench::figure tunebuf_power_high_uw [expr {1e6 * $power(0.80)}]
-foreach level {0.30 0.55 0.80} {
+foreach level $bandwidth_levels {
     bench::figure tunebuf_bw_mhz_[string map {. p} $level] [expr {1e-6 * $bandwidth($level)}]
 }
 bench::figure itune_off_na [expr {1e9 * $offcurrent}]

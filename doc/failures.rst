@@ -463,3 +463,21 @@ Coarser steps in the frequency searches
 
 Coarser steps for the tile buffer edges
    At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
+
+Looser time step in the tile run
+   The three-tile run is held by the truncation error at the ring, level shifter and tile buffer edges rather than by its 40 ps step. At 80 ps it took 4309 time points against 4406 and only 9% less time, and with trtol 14 instead of 7 it needed 19% fewer iterations. Both moved tile 1's ground shift at typ further than it moves between windows of the same run (+0.001% and -0.090% against -0.027%), so the tile run keeps 40 ps and the default trtol.
+
+Ring runs ended by an edge counter
+   An XSPICE counter behind a bridge on the ring's clock, with ``stop when`` on its output, ended a ring run after its fifteenth edge and saved a quarter of the run, but the bridge's events changed the time points and moved band 1 at 0.60 V by 0.04%. The ring runs of the tune and regulator benches instead end at a time bounded by the frequencies of the runs before them, which leaves their time points and figures as they were.
+
+Tile buffer edges from the third cycle
+   The tile buffer's edges are the same from its first cycle on: a 2 ps run at typ gave rise times of 51.81 to 51.85 ps and fall times of 47.00 to 47.03 ps over the first seven cycles. A run that timed the third edges and averaged the power over two cycles would have ended at four periods instead of eight, but its power read 314.2 uW against 316.4 uW. The averaging window starts and ends on the buffer's current peak, which weighs more in two cycles than in five. The edge run keeps the sixth edges and five cycles and now ends at seven periods, with the same figures.
+
+Shorter tile run
+   The gated tile's clk_en now toggles 26 times from 15 ns, with gaps of 2.2 to 2.6 ns, instead of 31 times from 20 ns with gaps of 2.2 to 4.2 ns, and the run ends 6 ns after the last toggle (84 ns against 130 ns). Every gap is still longer than a clock period at every corner, and the toggles now step through the clock's phase, so the largest phase gap between toggles is 0.09 to 0.12 of a period at the three corners' ring periods, against 0.10 to 0.17 before (0.17 to 0.25 against 0.15 to 0.33 for each direction alone). The ring frequencies are read from 35 ns instead of 50 ns. The ground shift read 0.0261, 0.2944 and 0.1126% at typ, slow and fast, against 0.0271, 0.2943 and 0.1121%, inside the 0.01 to 0.03% by which it moves between windows of one run. The gated clock's shortest pulse read 0.976, 0.978 and 0.973 of the ring's against 0.985, 0.983 and 0.969, and the tile's power moved by at most 0.3%. The tile run took 111, 108 and 163 s against 210, 171 and 243 s.
+
+Fewer cosimulation steps in the logic bench
+   The logic bench's two d_cosim runs took 205 of its 303 CPU-s at typ. They last as long as the sequencer needs: lock comes 80 us after a cold start and 47.5 us after a forced band, because lock qualification counts two windows of 1024 reference cycles. A profile of 4 us of the reference-stop run put 64% of its time in the exchange between ngspice and the Icarus thread (kernel, libgomp and libc), 3% in Icarus and 2% in the models, so the time follows the number of time points, which the rings' step bounds set. Ten microseconds of that run took 64909 points with 10 steps a cycle (40 near the master's rising edge) and 43766 with 5 steps on both rings. At 5 steps a bridge can see an edge up to a fifth of a cycle late, so ten cycles can read 2% fast, the whole margin of the check that no ring runs above 510 MHz with clk_en high at N = 10 (504.7 MHz at typ). With 7 steps on both rings the same span took 62865 points, and a whole bench run took 344 CPU-s against 303 s with every check passed, a difference inside the spread of the machine's load. Holding the script's wait for lock, which polls every nanosecond, back until 5 us before the lock left the time points unchanged. The logic bench was left as it was.
+
+Regulator step and ripple runs
+   The step and ripple runs are held by the ring's edges rather than by their 40 ps step. At 80 ps with the default trtol the step run needed 62828 Newton iterations against 55832, because a quarter of its steps were then rejected. With trtol 14 as well it needed 38336, and the ripple run 23871 against 34025 with the rejection within 0.2 dB. The impedance at 10 MHz, however, then followed where the step fell in the ring's cycle: 6.01 Ohm with the step at 30 ns and 5.65 Ohm at 40 ns at typ, and 3.79 and 3.50 Ohm at fast, against 5.82 to 5.86 Ohm at 40 ps for steps at 30, 40 and 60 ns. The step run therefore keeps 40 ps and trtol 7 and is shortened instead. The step comes at 40 ns, the levels before it are read over 20 to 40 ns, and the span is 200 ns instead of 400 ns. Reading the levels over 10 to 30 ns put the regulator's own current 2% low at typ and its power 7% low at slow, because the supply current still settles then. Over 200 ns a 40 ps run at typ read 4.78, 4.87 and 5.87 Ohm at 0.1, 1 and 10 MHz against 4.53, 4.90 and 5.83 Ohm over 400 ns. The 0.1 MHz figure reads higher because the span holds less of the reference's recovery from the step's kick, while the 10 MHz figure, which sets the row, stays within 1.4%. The bench now reads 4.78, 4.87 and 5.87 Ohm at typ, 8.73, 8.82 and 10.17 Ohm at slow and 2.95, 3.04 and 3.77 Ohm at fast, against 4.55, 4.91 and 5.85, 8.35, 8.83 and 10.12, and 2.78, 3.05 and 3.72 Ohm, and the regulator's power reads 2.6% lower at slow, where its supply current settles more slowly after the start. The ripple run takes 80 ps and trtol 14, and its window starts at 60 ns instead of 80 ns, which alone moved the rejection by 0.05 dB at typ. Together they moved the rejection by at most 0.19 dB at the three corners. Tones from 10 ns with the window from 50 ns moved the 20 MHz rejection by 0.6 dB and were taken back.

@@ -8,6 +8,7 @@ set root [file dirname $here]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests] {*}$argv
 source [file join $root scripts measure.tcl]
+source [file join $root benches lib regulator.tcl]
 
 # Integrate a shift against cos and sin by the trapezoid rule
 proc weighted {shift omega span steps} {
@@ -151,5 +152,55 @@ test ratio-garbled {an impedance that is not a number fails} -body {
 test ratio-no-resistance {a resistance of zero fails} -body {
     measure::impedance_ratio {7.4 8.1 9.3} 0 0.1
 } -returnCodes error -match glob -result {*must be positive}
+
+test ring-stop-unknown {with nothing measured the run keeps its full length} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create] 2 0.70 14 60e-9]}]
+} -result 60.0
+
+test ring-stop-slower-band {band 2 at 430 MHz bounds band 1 at the same tune: 3 ns + 1.1 x 15 / 430 MHz} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {2 0.70} 430e6] 1 0.70 14 60e-9]}]
+} -result 42.0
+
+test ring-stop-fastest-first {the fastest bound is kept when it comes first} -body {
+    set known [dict create {2 0.70} 430e6 {3 0.70} 330e6]
+    format %.1f [expr {1e9 * [regulator::ring_stop $known 1 0.70 14 60e-9]}]
+} -result 42.0
+
+test ring-stop-fastest-last {the fastest bound is kept when it comes last} -body {
+    set known [dict create {3 0.70} 330e6 {2 0.70} 430e6]
+    format %.1f [expr {1e9 * [regulator::ring_stop $known 1 0.70 14 60e-9]}]
+} -result 42.0
+
+test ring-stop-faster-band {a faster band bounds nothing} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {1 0.70} 566e6] 2 0.70 14 60e-9]}]
+} -result 60.0
+
+test ring-stop-higher-tune {a slower band at a higher tune bounds nothing} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {2 0.80} 480e6] 1 0.70 14 60e-9]}]
+} -result 60.0
+
+test ring-stop-same-band {band 1 at 566 MHz and 0.70 V bounds it at 0.60 V by 0.7 of that} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {1 0.70} 566e6] 1 0.60 14 60e-9]}]
+} -result 45.0
+
+test ring-stop-eleven-edges {eleven edges at 500 MHz end at 3 ns + 1.1 x 12 / 500 MHz} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {2 0.55} 500e6] 2 0.55 11 45e-9]}]
+} -result 30.0
+
+test ring-stop-capped {a slow bound never runs past the full length} -body {
+    format %.1f [expr {1e9 * [regulator::ring_stop [dict create {7 0.30} 100e6] 1 0.70 14 60e-9]}]
+} -result 60.0
+
+test ring-stop-garbled-frequency {a frequency that is not a number fails} -body {
+    regulator::ring_stop [dict create {2 0.70} fast] 1 0.70 14 60e-9
+} -returnCodes error -match glob -result {*garbled entry*}
+
+test ring-stop-garbled-key {an entry without its tune fails} -body {
+    regulator::ring_stop [dict create 2 430e6] 1 0.70 14 60e-9
+} -returnCodes error -match glob -result {*garbled entry*}
+
+test ring-stop-garbled-band {a band that is not a number fails} -body {
+    regulator::ring_stop [dict create] {} 0.70 14 60e-9
+} -returnCodes error -match glob -result {*band is not a number*}
 
 cleanupTests

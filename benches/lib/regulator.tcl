@@ -51,3 +51,35 @@ proc regulator::bias_lines {supply} {
 proc regulator::bias_start {} {
     return ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
 }
+
+# Length of a ring run that must hold a given number of rising edges
+# known maps "band tune" to a frequency measured earlier on the same supply. A run in the same or a
+# higher band code at the same or a lower tune is never faster than the new one, so the fastest of them
+# bounds it from below. A run of the same band at a higher tune bounds it at 0.7 of its frequency,
+# since no band's gain comes near that over the searches' tune steps. The run lasts 3 ns plus 1.1 times
+# one cycle more than edges at that bound, and never longer than longest, which also serves when
+# nothing is known.
+proc regulator::ring_stop {known band tune edges longest} {
+    foreach name {band tune edges longest} {
+        if {![string is double -strict [set $name]] || [set $name] < 0} {
+            error "regulator::ring_stop: $name is not a number: [set $name]"
+        }
+    }
+    set bound 0.0
+    dict for {key freq} $known {
+        if {[llength $key] != 2 || ![string is double -strict $freq] || $freq <= 0} {
+            error "regulator::ring_stop: garbled entry \"$key\" $freq"
+        }
+        lassign $key other_band other_tune
+        if {$other_band >= $band && $other_tune <= $tune} {
+            set bound [expr {max($bound, $freq)}]
+        } elseif {$other_band == $band} {
+            set bound [expr {max($bound, 0.7 * $freq)}]
+        }
+    }
+    if {$bound == 0.0} {
+        return $longest
+    }
+    set stop [expr {3e-9 + 1.1 * ($edges + 1) / $bound}]
+    return [expr {min(ceil($stop * 1e9) / 1e9, $longest)}]
+}
