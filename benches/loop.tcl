@@ -265,8 +265,9 @@ proc run_statistic {log name} {
 # the pump's enable, where the free-running frequency is read over the last divider period, whose ring
 # cycles repeat a pattern of about 4 ps that a window of another length reads as up to 0.03% of
 # frequency at slow. Either the start tune is then moved and the run started again, or the reference and
-# the enable are set and the same run goes on as the closed loop. Hold the regulators' inner nodes at their running values for the operating
-# point, and where Newton's method then fails, take those values as a guess only. At slow the master
+# the enable are set and the same run goes on as the closed loop. Hold the regulators' inner nodes at
+# their running values for the operating point, and where Newton's method then fails, take those values
+# as a guess only. At slow the master
 # ring still starts 1% fast and settles over about 40 ns, so the loop starts at the third feedback edge,
 # near 49 ns.
 proc loop_to_enable {title tune start} {
