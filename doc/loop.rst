@@ -41,7 +41,7 @@ The programmable divider counts down and reloads its code when it reaches 1, so 
 Fits
 ----
 
-Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The bench keeps two ngspice processes running, and more while the machine has idle cores, and starts the next deck as soon as one ends. ``ABETRA_JOBS`` caps the number of processes (``ABETRA_JOBS=1`` runs one deck at a time). The gain-shape run starts as soon as the ramps of bands 0 to 3 have ended, beside the ramps of the slower bands. Band 4 runs below 430 MHz at 0.55 V at every corner, so the band nearest 500 MHz is always among bands 0 to 3, and the bench checks that once every ramp has ended (it repeats the gain-shape run on a nearer band if one turns up).
+Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The bench keeps two ngspice processes running, and more while the machine has idle cores, and starts the next deck as soon as one ends. ``ABETRA_JOBS`` caps the number of processes (``ABETRA_JOBS=1`` runs one deck at a time). Bands 0 to 3 first run for 50 ns each at 0.55 V, and the band nearest 500 MHz over the last 20 ns is the lock band, as calibration picks it at the middle tap. Band 4 runs below 430 MHz at 0.55 V at every corner, so the lock band is always among bands 0 to 3. The lock band is ramped first, and the gain-shape run starts as soon as that ramp has ended, beside the ramps of the other bands. The model bench ramps every band and checks the pick against their tables (it repeats the gain-shape run on a nearer band if one turns up), and the loop bench ramps the lock band alone.
 
 .. list-table::
    :header-rows: 1
@@ -49,17 +49,17 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Parameter
      - How it is measured
    * - Regulator start
-     - The ring of band 1 at tune 0.55 V behind its regulator and the bias block for 200 ns. Every other ring run starts its regulator from the average state over the last 20 ns, except the reference divider and its filter (``tap`` and ``vref``), which are left to the operating point because they follow iref at DC.
+     - The 50 ns run of band 1 at tune 0.55 V behind its regulator and the bias block, from the band choice above. Every other ring run starts its regulator from the average state over the last 20 ns of it, except the reference divider and its filter (``tap`` and ``vref``), which are left to the operating point because they follow iref at DC.
    * - Frequency table
      - One run for each band, the ring behind its regulator and bias with tune through tunebuf and tunefilt, tune ramped from 0.28 to 0.82 V in 90 ns. Each cycle's frequency is paired with the loop tune that the tune path's DC map gives for the ring's tune at that cycle, so the tune filter's lag drops out. The ring's own lag behind its tune is then taken out with the fitted gain shape, and the five table points are interpolated from the pairs.
    * - Tune path gain and lag
      - A DC sweep of tunebuf and its three tunefilts gives the map. On the ramp, the distance of each output behind the mapped loop tune, divided by the ramp rate, is its lag. The tile's lag is the master's plus the difference that its 1 mm wire (150 fF) makes. The tunebuf cell has three outputs, so the gate load that the mirrors of 16 tiles would put on its amplifier is not in the fit.
    * - Gain shape
-     - A 20 mV tune step on the band nearest 500 MHz at 0.55 V, after 200 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
+     - A 20 mV tune step on the band nearest 500 MHz at 0.55 V, after 120 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
    * - Pump
      - Up and dn currents at DC at trims 1, 2, 4, 8, 16, 32 and 63 from the bias block's icp, out held at 0.55 V. ``unit`` is the line through zero.
    * - Pump charge
-     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at N = 10, beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``).
+     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at N = 10, beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
    * - Taps
      - vpreset at DC for each psel code. The trim counts use the lowest and highest.
    * - Filter
@@ -189,10 +189,10 @@ Each figure names its run in the tables below. The direct form, in which the who
 Start-up
 ~~~~~~~~
 
-1. The fits above, with the five fastest bands only. The band whose table is nearest 500 MHz at 0.55 V is the lock band, as calibration chooses it. The lock tune is where the table gives 500 MHz, and trim follows the calibration rule.
-2. The model from the 2 ns step (below).
-3. The whole loop with the reference low and the pump disabled, for 56 ns. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The master ring's frequency over the last 28 ns, next to the loop's start, is compared with 500 MHz. Where it is off by 0.02% or more, the start tune is moved by the step's gain and the run repeated, at most twice, the second time by the slope that the two runs measured. The last run gives the time of the third feedback edge, the first after 32 ns.
-4. The whole loop with the reference running from the start, phased so that one of its edges leads that feedback edge by the start error, and the pump enabled 0.5 ns before that edge.
+1. The fits above, with the lock band's ramp only. The lock tune is where the table gives 500 MHz, and trim follows the calibration rule.
+2. The model from the 2 ns step (below), beside the transistor run.
+3. The whole loop in one ngspice process in pipe mode, with the reference held low and the pump disabled. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The run pauses at 32 ns, where one reference edge clears the detector's down flag that the free-running feedback edges have set, and again 1.5 ns before the start edge, the first feedback edge after that less the start error. The master ring's frequency over the last divider period before the second pause is compared with 500 MHz. The window spans a whole divider period because the ring's cycle lengths repeat a pattern of about 4 ps every ten cycles, which a window of another length reads as up to 0.03% of frequency at slow. Where the frequency is off by 0.02% or more, the start tune is moved by the step's gain and the run started again, at most twice, the second time by the slope that the two runs measured.
+4. Otherwise the same run goes on as the closed loop. The reference is set so that one of its edges leads the start edge by the start error, and the pump is enabled 0.5 ns before that edge.
 
 Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring at slow starts 1% fast and settles over about 40 ns, while its own tune behind the tune filter falls by 8 mV and vreg holds within 0.2 mV, so the loop starts at the third feedback edge, near 49 ns. The tolerance of 0.02% is tight because that much frequency error moves the feedback edge by 40 ps over the ten cycles, a fifth of the start error. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
 
@@ -428,37 +428,7 @@ The transistor loop lasted 2373 s of CPU at slow and 3061 s at fast. At slow the
 Run time
 ~~~~~~~~
 
-The bench's CPU time is the fits, the open-loop runs of the whole loop and the ten cycles from lock. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns on a shared machine, 55 to 61 time points in each ring cycle.
-
-.. list-table:: CPU seconds of one run at each corner, one ngspice process at a time
-   :header-rows: 1
-
-   * - Part
-     - typ
-     - slow
-     - fast
-   * - Fits (settling run, pump, detector, filter, divider, map, five ramps, gain-shape run)
-     - 262
-     - 270
-     - 373
-   * - Model from the 2 ns step
-     - 8
-     - 9
-     - 9
-   * - Open-loop runs of the whole loop, 56 ns each
-     - 71 (one run)
-     - 144 (two runs)
-     - 133 (two runs)
-   * - Ten cycles from lock, 250 ns
-     - 300
-     - 255
-     - 327
-   * - Whole bench
-     - 642
-     - 678
-     - 843
-
-The start tune from the gain-shape run saves one open-loop run at typical and slow against the table's lock tune, and each open-loop run stops at 56 ns instead of 64 ns, so the whole loop runs 306 ns at typical (378 ns before), 362 ns at slow (442 ns) and 362 ns at fast (314 ns, where the 0.02% tolerance now asks for a second run). The ten cycles from lock cannot be shorter, so the fits and those ten cycles are now most of the bench's time. The fits ramp only bands 0 to 3, among which the lock band is picked as in the model bench, so the band is the same in both benches. The model's settling run goes beside the first open-loop run (unless ``ABETRA_JOBS=1``), and the gain-shape run holds its ring for 200 ns before its step. With four ramps the bench took 788 s of CPU at typical, 718 s at slow and 873 s at fast on a shared machine.
+The bench's CPU time is the fits, the open run of the whole loop up to the enable and the ten cycles from lock. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns on a shared machine, 55 to 61 time points in each ring cycle. One run of the bench took 643 s of CPU (user and system) at typical, 616 s at slow and 734 s at fast on a shared machine, of which the fits took about 300, 255 and 370 s. The ten cycles from lock cannot be shorter, so they and the fits are most of the bench's time.
 
 A larger time step does not help. With the largest step raised from 40 ps to 80 ps, the ten cycles from lock took the same CPU (6982 time points with 2367 rejected, against 7361 with 1296), and the phase errors moved by 20 to 40 ps, so the step stays at 40 ps.
 
