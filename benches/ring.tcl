@@ -7,7 +7,7 @@ set vdd [bench::vdd]
 set corner [bench::corner]
 set bands {0 1 2 3 4 5 6 7}
 set tunes {0.30 0.425 0.55 0.675 0.80}
-set cycles 3
+set cycles 2
 set skip 2
 set supply_periods 3
 
@@ -43,7 +43,10 @@ proc deck_body {title band_source tune_source {temp ""}} {
     if {$temp ne ""} {
         append text ".temp $temp\n"
     }
-    append text ".options method=trap\n"
+    # Take reltol at 2e-3 and trtol at 10, which save 14 to 29% of the Newton iterations. Against the
+    # defaults they moved the band frequencies by at most 0.3%, less than the regulator's start
+    # leaves in a point's first cycles (up to 0.6% against a ring run for ten cycles).
+    append text ".options method=trap reltol=2e-3 trtol=10\n"
     append text "vdd vdd 0 $vdd\n"
     append text "ven en_source 0 $vdd\n"
     append text "ren en_source en 1k\n"
@@ -118,7 +121,10 @@ proc run_decks {names decks {tolerant {}}} {
     while {[llength $queue] > 0 || $jobs_running > 0} {
         while {$jobs_running < 2 && [llength $queue] > 0} {
             set queue [lassign $queue name]
-            set script "cd '$bench::dir' && exec ngspice -b $name.cir > $name.log 2>&1"
+            # Keep sh as ngspice's parent, holding the pipe until the run ends. An exec'd ngspice
+            # redirects the pipe away at once, so its end of file came at the start, and the blocking
+            # close then stalled the event loop, and the other slot, until that run was over.
+            set script "cd '$bench::dir' && ngspice -b $name.cir > $name.log 2>&1"
             set channel [open "|[list sh -c $script]" r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list job_finished $channel $name [clock milliseconds]]
@@ -241,9 +247,9 @@ proc sweep_deck {title points temp {stretch 1.0}} {
     global probes charges cycles skip nodesets
     lassign [lindex $points 0] band tune
     set text [deck_body $title [band_levels $band] $tune $temp]
-    if {[info exists nodesets($temp,$tune)]} {
-        append text $nodesets($temp,$tune)
-    }
+    # Points at another temperature take the 27 C start values of their tune. At 125 C these take
+    # each operating point from about 550 iterations to 30, and at -40 C they cost nothing.
+    append text $nodesets(,$tune)
     append text [start_state]
     append text ".control\n$probes"
     set index 0
@@ -297,7 +303,7 @@ proc read_point {log index} {
 # Those points then run again in a deck of their own, with a first transient 1.6 times longer
 # in each round.
 # The log up to the first lost point must be free of errors.
-proc run_sweeps {sweeps extra_names extra_decks} {
+proc run_sweeps {sweeps} {
     global measured job_status
     set names {}
     set decks {}
@@ -306,11 +312,10 @@ proc run_sweeps {sweeps extra_names extra_decks} {
         lappend names $name
         lappend decks [sweep_deck $title $points $temp]
     }
-    set logs [run_decks [concat $names $extra_names] [concat $decks $extra_decks] $names]
-    set extra_logs [lrange $logs [llength $names] end]
+    set logs [run_decks $names $decks $names]
     for {set round 1} {$round <= 3} {incr round} {
         set again {}
-        foreach name $names log [lrange $logs 0 [expr {[llength $names] - 1}]] {
+        foreach name $names log $logs {
             lassign [dict get $sweeps $name] title points temp
             set index 0
             foreach point $points {
@@ -341,7 +346,7 @@ proc run_sweeps {sweeps extra_names extra_decks} {
             dict set again ${name}_again$round [list "$title, again" [lrange $points $index end] $temp]
         }
         if {[dict size $again] == 0} {
-            return $extra_logs
+            return
         }
         set sweeps $again
         set names [dict keys $again]
@@ -356,8 +361,11 @@ proc run_sweeps {sweeps extra_names extra_decks} {
 # Start from the latched state: fastest band at the strong end, slowest band at both ends.
 # Nothing seeds the differential mode on purpose: once the common-mode latch lets go, solver
 # rounding starts it within a few ns, so a ring still latched at 40 ns holds a true DC state.
+# Each start first runs for 20 ns and is judged over its last 10 ns. A ring that swings fully
+# there has left the latched state within 40 ns, so only a start still latched at 20 ns runs
+# again for the whole 40 ns and is judged over 30 to 40 ns.
 set latch_cases {0 0.80 7 0.80 7 0.30}
-proc latch_deck {band tune} {
+proc latch_deck {band tune stop} {
     global nodesets
     set vreg_start 0.85
     set expected [expr {1e6 * [expected_mhz $band $tune]}]
@@ -366,35 +374,31 @@ proc latch_deck {band tune} {
     append text $nodesets(,$tune)
     append text ".ic v(xring.p1)=0 v(xring.n1)=0 v(xring.p2)=$vreg_start v(xring.n2)=$vreg_start v(xring.p3)=0 v(xring.n3)=0 v(outp)=$vreg_start v(outn)=$vreg_start\n"
     append text ".control\nsave outp outn vring\n"
-    append text "tran [format %.3g [expr {$tmax / 2}]] 40n 0 [format %.3g $tmax]\n"
+    append text "tran [format %.3g [expr {$tmax / 2}]] ${stop}n 0 [format %.3g $tmax]\n"
     append text "let difference = v(outp) - v(outn)\n"
-    append text "meas tran swing pp difference from=30n to=40n\n"
-    append text "meas tran vlatch avg v(vring) from=30n to=40n\n"
+    append text "meas tran swing pp difference from=[expr {$stop - 10}]n to=${stop}n\n"
+    append text "meas tran vlatch avg v(vring) from=[expr {$stop - 10}]n to=${stop}n\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# Solve the operating points. Drift runs at typical only, at the middle of the window.
-set drift_temps {-40 125}
-set cases [dict create "" $tunes]
-if {$corner eq "typ"} {
-    foreach temp $drift_temps {
-        dict set cases $temp 0.55
-    }
+# Name a latched start's deck
+proc latch_name {band tune stop} {
+    return latch_band${band}_tune[string map {. p} $tune]_${stop}ns
 }
-solve_nodesets $cases
 
-# Sweep every band at each tune, slowest band first, with the latched starts and drift points
+# Solve the operating points at 27 C. The drift points at -40 and 125 C get no start values of
+# their own, which took a run of their own for two points each and at 125 C still left about 400
+# iterations a point.
+set drift_temps {-40 125}
+solve_nodesets [dict create "" $tunes]
+
+# Sweep every band at each tune, slowest band first, with the drift points at typical only, in
+# the middle of the window
 set sweeps {}
 set sweep_bands [lsort -integer -decreasing $bands]
 foreach tune $tunes {
     dict set sweeps tune[string map {. p} $tune] [list "ring bands 7 to 0 at tune $tune V" [lmap band $sweep_bands {list $band $tune}] ""]
-}
-set names {}
-set decks {}
-foreach {band tune} $latch_cases {
-    lappend names latch_band${band}_tune[string map {. p} $tune]
-    lappend decks [latch_deck $band $tune]
 }
 
 # Drift grows steadily from band 0 to band 7, so the fastest and the slowest band stand for all eight
@@ -404,11 +408,7 @@ if {$corner eq "typ"} {
         dict set sweeps drift_temp$temp [list "ring bands [join $drift_bands { and }] at 0.55 V and $temp C" [lmap band $drift_bands {list $band 0.55}] $temp]
     }
 }
-set logs [dict create]
-foreach name $names log [run_sweeps $sweeps $names $decks] {
-    check_log $name $log
-    dict set logs $name $log
-}
+run_sweeps $sweeps
 
 # Read each point
 foreach band $bands {
@@ -502,7 +502,7 @@ puts "bench: power taken at band $power_band tune $power_tune V"
 # Step the ring's supply by 10 mV in series with the regulator to find its incremental
 # resistance. The step is a measurement stimulus; the regulator still sets the operating point.
 set expected [expr {1e6 * $freq($power_band,$power_tune)}]
-set tmax [expr {1.0 / (50.0 * 1.3 * $expected)}]
+set tmax [expr {1.0 / (50.0 * $expected)}]
 set hold [expr {$supply_periods / $expected}]
 set step_at [expr {6e-9 + 2 * $hold}]
 set tstop [expr {$step_at + 3 * $hold}]
@@ -519,10 +519,22 @@ append text "meas tran v_before avg v(vring) from=[format %.4g $before_from] to=
 append text "meas tran i_after avg i(vmring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text "meas tran v_after avg v(vring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text ".endc\n.end\n"
-set log [lindex [run_decks [list supply] [list $text]] 0]
-check_log supply $log
+
+# Run the supply step beside the short latched starts
+set names [list supply]
+set decks [list $text]
+foreach {band tune} $latch_cases {
+    lappend names [latch_name $band $tune 20]
+    lappend decks [latch_deck $band $tune 20]
+}
+set logs [dict create]
+foreach name $names log [run_decks $names $decks] {
+    check_log $name $log
+    dict set logs $name $log
+}
 
 # Read the supply step
+set log [dict get $logs supply]
 set delta_v [expr {[bench::measure $log v_after] - [bench::measure $log v_before]}]
 set delta_i [expr {[bench::measure $log i_after] - [bench::measure $log i_before]}]
 if {$delta_i == 0} {
@@ -531,17 +543,39 @@ if {$delta_i == 0} {
 set supply_resistance [expr {$delta_v / $delta_i}]
 puts "bench: ring supply resistance [format %.0f $supply_resistance] Ohm from [format %.2f [expr {$delta_v * 1e3}]] mV and [format %.1f [expr {$delta_i * 1e6}]] uA"
 
+# Run the whole 40 ns for every start still latched at 20 ns
+set names {}
+set decks {}
+foreach {band tune} $latch_cases {
+    set log [dict get $logs [latch_name $band $tune 20]]
+    if {[bench::measure $log swing] < [bench::measure $log vlatch]} {
+        puts "bench: band $band tune $tune V still latched at 20 ns, running it for 40 ns"
+        lappend names [latch_name $band $tune 40]
+        lappend decks [latch_deck $band $tune 40]
+    }
+}
+if {[llength $names] > 0} {
+    foreach name $names log [run_decks $names $decks] {
+        check_log $name $log
+        dict set logs $name $log
+    }
+}
+
 # Read the latched starts
 set failures 0
 foreach {band tune} $latch_cases {
-    set log [dict get $logs latch_band${band}_tune[string map {. p} $tune]]
+    set stop 20
+    if {[dict exists $logs [latch_name $band $tune 40]]} {
+        set stop 40
+    }
+    set log [dict get $logs [latch_name $band $tune $stop]]
     set swing [bench::measure $log swing]
     set vlatch [bench::measure $log vlatch]
     if {$swing < $vlatch} {
         incr failures
         puts "bench: band $band tune $tune V still latched after 40 ns, swing [format %.3f $swing] V"
     } else {
-        puts "bench: band $band tune $tune V left the latched state, swing [format %.3f $swing] V"
+        puts "bench: band $band tune $tune V left the latched state by $stop ns, swing [format %.3f $swing] V"
     }
 }
 

@@ -463,3 +463,18 @@ Coarser steps in the frequency searches
 
 Coarser steps for the tile buffer edges
    At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
+
+Ring bench's two run slots waited for each other
+   The ring bench started each deck as ``sh -c "cd DIR && exec ngspice ..."``. With ``exec``, ngspice's own redirection closed the runner's pipe as the run started, so the runner saw the end of file at once, and its blocking close then held the event loop until that run ended. A slot freed by the other run stayed idle meanwhile, and each printed deck time included the wait (in a run at typ, tune0p425 was printed at 42.6 s although its log was complete after 33.6 s). sh now stays as ngspice's parent and holds the pipe until the run ends. This saves wall time only.
+
+Ring bench took about 260 CPU-s at typ
+   At typ the bench took 254 and 269 CPU-s in two runs on this machine, 64% of it in the five sweeps. Each point ran for about 5.8 periods and timed cycles 2 to 5, at about 4.5 Newton iterations a time point. Five cuts were made. Each point now times cycles 2 to 4, which took the iterations of the 0.30 V and 0.80 V sweeps from 17736 to 14358 and from 11841 to 9567 (counted with ``rusage``). Every deck runs with reltol 2e-3 and trtol 10, which took them on to 10184 and 8267 (reltol alone gave 10773 and 8561). The drift points at -40 and 125 C take the 27 C start values of their tune, so the two runs that only found start values at those temperatures are gone. At 125 C the 27 C values serve better than that run's own, which still left about 400 iterations a point, and at -40 C neither helps. The latched starts run for 20 ns and are judged over 10 to 20 ns, and only a start still latched then runs the whole 40 ns (band 7 at 0.80 V at slow did, and left the latched state by 40 ns). The supply step runs at 50 steps a cycle instead of 65. The Newton iterations of a whole run fell from 104102 to 63969 at typ (39% less), from 87664 to 58674 at slow (33% less) and from 98531 to 57941 at fast (41% less). At slow the sweeps gain least from the tolerances, and band 7 at 0.80 V runs its latched start twice. Run one beside the other, two at a time, the old and new decks took 234 against 155 CPU-s at typ, 190 against 147 at slow and 224 against 142 at fast, but the same pairing of the new decks without trtol 10 had given 282 against 182 and 202 against 136, so CPU-s measured beside the other work on this machine scatter by about 8%. The two ring rows missed before read 494.4 MHz/V (ring_kvco at fast, 496.9 before) and 23.10% (ring_drift at typ, 23.04% before), where 0.3% on each of the drift's two frequencies stands for up to 0.6 points.
+   Runs of ten cycles at 0.30 and 0.80 V showed what a point's frequency is good for. Cycles 2 to 5 read -0.6 to +0.6% off the speed of cycles 6 to 10, because vreg is still 1 to 2 mV off its running value, and at 50 steps a cycle single periods scatter by about 0.3%. Cycles 2 to 4 read within 0.2% of cycles 2 to 5, and with the two tolerances as well the frequencies moved by at most 0.3%, against an error of 0.25% that the old setting showed beside a run at reltol 1e-4. Over the three corners band frequencies moved by at most 0.3%, each band's gain from end to end and the largest gain inside 250 to 500 MHz by at most 0.6%, gain ratios by up to 3.2% (band 5 at slow, 2.076 to 2.009), the smallest gain inside 250 to 500 MHz by at most 0.3%, the gate share by at most 0.7% and the smallest overlap by up to 1.7%, all within that accuracy. The level shifter's power moved by +0.2, -1.1 and -3.4% at typ, slow and fast, because its current still settles after the start and two cycles weigh the earlier ones more, and the supply resistance by -2.1, -4.0 and -2.0%. No row holds either figure.
+
+Tune step bench took about 200 CPU-s a corner
+   The step run lasted 550 ns at 40 ps steps and took two thirds of the bench. Three or four search runs of 45 ns and the 80 ns start run took the rest. The search runs now last 12.5 periods of the slowest speed that the previous search allows, which leaves their edges as they were. The step run timed its settled ring 405 ns after the step. The clock written from that run shows the ring still gaining about 0.2 MHz/us then, the drift left from its start, while the ring's own tune node had settled to within 0.1% of its step by 150 ns at typ and 0.2% at slow. The settled window now starts 150 ns after the step, the run ends at 300 ns and the share 300 ns after the step is no longer printed. The regulator circuit's runs take reltol 2e-3. By hand the old 550 ns step run then took 111 against 141 CPU-s, all of its steps still at 40 ps. Run one beside the other, the decks of a typ run took 195 CPU-s as they were and 125 CPU-s as they are now (36% less). Whole bench runs took 114, 114 and 115 CPU-s at typ, slow and fast, against 193 to 203, 215 and 196 CPU-s for the old bench.
+   The share 50 ns after the step moved from 0.957 to 0.975 at typ, 0.941 to 0.944 at slow and 0.974 to 0.984 at fast. Ten-cycle windows 130 to 150 ns into the old typ run read 513.07 to 513.20 MHz, so the share is good to about 0.02. Of the 0.018 at typ, reltol 2e-3 gave 0.010 in a run with the old windows, and the earlier settled window about 0.008, the start drift that the late window counted as part of the step. The gain at the step moved by -0.5, -0.6 and +0.5%.
+   A settled ring timed in a run of its own at the stepped tune, 55 to 100 ns after its start like the window before the step, read 0.15 MHz lower than the step run's late window, which gave a share of 1.006 at typ against 0.98 for the ring's own tune node. Windows taken from two starts do not compare to the accuracy that the share needs, so that run was not kept.
+
+Tune step windows misread by ngspice's measure
+   The windows were timed with ``meas tran ... when v(clk)=0.6 rise=1 td=T``, which misplaces an edge between the first and second time points after td (Crossings, tune step bench). The bench now writes its clock and finds the rising edges with the measurement scripts' crossings, then takes whole cycles from the first edge at or after each window's start. With the old step time and steps, the run at fast_slow_passives read 535.497 MHz for the ten cycles after 140 ns, where ngspice's measure had given 524.8 MHz and the written waveform 535.50 MHz. The bench as it now stands gives a share of 0.986 there.

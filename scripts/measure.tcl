@@ -648,3 +648,37 @@ proc measure::worst_mismatch {rows} {
     }
     return $worst
 }
+
+# Edges of whole cycles from the first edge at or after a start time
+# Returns cycles + 1 edges, so that measure::frequency over them covers exactly that many cycles.
+proc measure::cycle_edges {edges start cycles} {
+    check_numbers cycle_edges edges $edges
+    check_number cycle_edges start $start
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "measure::cycle_edges: cycles must be a positive integer, got \"$cycles\""
+    }
+    set picked {}
+    set previous ""
+    foreach edge $edges {
+        if {$previous ne "" && $edge <= $previous} {
+            error "measure::cycle_edges: edges do not increase at $edge"
+        }
+        set previous $edge
+        if {$edge >= $start && [llength $picked] <= $cycles} {
+            lappend picked $edge
+        }
+    }
+    if {[llength $picked] <= $cycles} {
+        error "measure::cycle_edges: [llength $picked] edges from $start, $cycles cycles need [expr {$cycles + 1}]"
+    }
+    return $picked
+}
+
+# Share of a settled change reached at one time: (at - before) / (settled - before)
+proc measure::step_share {before at settled} {
+    check_numbers step_share values [list $before $at $settled]
+    if {$settled == $before} {
+        error "measure::step_share: the settled value equals the value before the step"
+    }
+    return [expr {($at - $before) / double($settled - $before)}]
+}

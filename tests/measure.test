@@ -564,4 +564,74 @@ test power-length-mismatch {times and currents of different length fail} -body {
     measure::power {0 1e-9 2e-9} {-1e-3 -1e-3} 1.2 0 2e-9
 } -returnCodes error -match glob -result {*3 times but 2 values}
 
+puts "measure.test: cycle_edges and step_share"
+
+# An edge 15 ps after the window's start, between its first and second samples on a 40 ps grid
+lassign [square 2e-9 0.965e-9 0.1e-9 0.9e-9 0.0 1.2 40e-12 8e-9] gridTimes gridValues
+set gridRises [measure::crossings $gridTimes $gridValues 0.6 rise]
+
+test cycle_edges-known {two cycles from a start between edges} -body {
+    measure::cycle_edges {1e-9 3e-9 5e-9 7e-9 9e-9} 2e-9 2
+} -match numbers -result {3e-9 5e-9 7e-9}
+
+test cycle_edges-on-start {an edge exactly at the start is the first} -body {
+    measure::cycle_edges {1e-9 3e-9 5e-9 7e-9} 3e-9 2
+} -match numbers -result {3e-9 5e-9 7e-9}
+
+test cycle_edges-square {the square's rises give 250 MHz over two cycles} -body {
+    measure::frequency [measure::cycle_edges $squareRises 0 2]
+} -match numbers -result {250e6}
+
+test cycle_edges-first-sample {an edge between the first two samples after the start is kept at its place} -body {
+    measure::cycle_edges $gridRises 1e-9 1
+} -match numbers -result {1.015e-9 3.015e-9}
+
+test cycle_edges-first-sample-frequency {the same window runs at 500 MHz} -body {
+    measure::frequency [measure::cycle_edges $gridRises 1e-9 3]
+} -match numbers -result {500e6}
+
+test cycle_edges-too-few {a window past the last whole cycle fails} -body {
+    measure::cycle_edges {1e-9 3e-9 5e-9} 2e-9 2
+} -returnCodes error -match glob -result {*2 edges from 2e-9, 2 cycles need 3}
+
+test cycle_edges-none {a start after every edge fails} -body {
+    measure::cycle_edges {1e-9 3e-9} 4e-9 1
+} -returnCodes error -match glob -result {*0 edges from*}
+
+test cycle_edges-garbled {a garbled edge fails} -body {
+    measure::cycle_edges {1e-9 nan 5e-9} 0 1
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test cycle_edges-unordered {edges out of order fail} -body {
+    measure::cycle_edges {1e-9 5e-9 3e-9 7e-9} 0 2
+} -returnCodes error -match glob -result {*do not increase at 3e-9}
+
+test cycle_edges-zero-cycles {zero cycles fail} -body {
+    measure::cycle_edges {1e-9 3e-9} 0 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+test step_share-rising {a rise of 48 out of 50 is 0.96} -body {
+    measure::step_share 500 548 550
+} -match numbers -result {0.96}
+
+test step_share-falling {a fall of 48 out of 50 is 0.96 as well} -body {
+    measure::step_share 500 452 450
+} -match numbers -result {0.96}
+
+test step_share-overshoot {a value past the settled one gives more than 1} -body {
+    measure::step_share 500 552 550
+} -match numbers -result {1.04}
+
+test step_share-wrong-way {a move against the step is negative} -body {
+    measure::step_share 500 490 550
+} -match numbers -result {-0.2}
+
+test step_share-no-change {a settled value equal to the one before fails} -body {
+    measure::step_share 500 510 500
+} -returnCodes error -match glob -result {*equals the value before*}
+
+test step_share-garbled {a garbled value fails} -body {
+    measure::step_share 500 {} 550
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
