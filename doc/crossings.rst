@@ -151,7 +151,7 @@ The regulator holds its impedance and rejection at every crossing it ran. Its ou
      - 392.1
      - 458.9
 
-The tune path and the regulator follow a tune step at every crossing. At fast_slow_passives the bench printed a share of -1.383, which is a fault of the measurement, not of the block. The window 50 ns after the step starts at 140 ns, and a rising edge of the level shifter's output crossed its midpoint at 140.015 ns, between the first and second time points after that start. ngspice's ``meas ... when ... rise=1 td=`` does not count a crossing there. It takes the crossing as found at the second point and then interpolates between the second and third points, both of which lie above the midpoint, so it returned 139.633 ns. The ten cycles then read 524.8 MHz, below the 531.1 MHz before the step. The same deck was run again by hand with the clock and tune written out. It gave the same edges (158.689 ns for the window's last edge), and the ten cycles from the edge at 140.015 ns run at 535.50 MHz, which is a share of 0.957. A window whose first edge falls between the first and second time points after its start (one window in about fifty here, a 40 ps time step in a 1.9 ns period) is read wrong in the same way at any corner, and the other windows of the bench and the pump's edge measures use the same form.
+The tune path and the regulator follow a tune step at every crossing. At fast_slow_passives the bench printed a share of -1.383, which is a fault of the measurement, not of the block. The window 50 ns after the step starts at 140 ns, and a rising edge of the level shifter's output crossed its midpoint at 140.015 ns, between the first and second time points after that start. ngspice's ``meas ... when ... rise=1 td=`` does not count a crossing there. It takes the crossing as found at the second point and then interpolates between the second and third points, both of which lie above the midpoint, so it returned 139.633 ns. The ten cycles then read 524.8 MHz, below the 531.1 MHz before the step. The same deck was run again by hand with the clock and tune written out. It gave the same edges (158.689 ns for the window's last edge), and the ten cycles from the edge at 140.015 ns run at 535.50 MHz, which is a share of 0.957. A window whose first edge falls between the first and second time points after its start (one window in about fifty here, a 40 ps time step in a 1.9 ns period) is read wrong in the same way at any corner, and the other windows of the bench and the pump's edge measures use the same form. The bench now times its windows from the written clock with the measurement scripts' crossings, and a rerun at fast_slow_passives gave a share of 0.950. Its settled window now lies 150 ns after the step and the bench no longer prints the share 300 ns after it. The pump bench's reset-pulse edges and the fit library's detector and divider delays still use the old form.
 
 The running vreg that the bench finds before the step is 0.8742 V at slow_cold, 0.8356 V at fast_hot_low (from a second run, which gave the same figures), 0.8252 V at slow_fast_passives and 0.8690 V at fast_slow_passives. That is the bias's operating point, reached with the bench's start values and not from a start-up, so it does not show that the bandgap starts at slow_cold. It does show that vref at slow_cold would lie above its window even once started, as at fast_slow_passives.
 
