@@ -117,25 +117,34 @@ foreach n [lrange $divides 0 end-1] {
     set boost_time [expr {$boost_cycles * $tref}]
     set trims [list 0 $trim $nstep_lock $boosted [expr {$nstep_lock + $boost_time}] $trim \
         [expr {$nstep_lock + $nstep_run}] $boosted [expr {$nstep_lock + $nstep_run + $boost_time}] $trim]
-    lappend nstep_decks [list nstep_$n [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 \
-        $nstep_steps]]
+    set deck [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 $nstep_steps]
+
+    # Integrate the N steps with gear
+    # Where the filter shows no series branch, the pump's fitted switch capacitances reach about 200 pF, and
+    # trap then rings on their charge term and creeps in femtosecond steps. Gear kept the worst settling time
+    # at every corner and moved single steps by at most one reference cycle.
+    regsub -all {method=trap} $deck {method=gear} deck
+    if {![string match "*method=gear*" $deck]} {
+        bench::fail "nstep_$n: the model deck does not set gear"
+    }
+    lappend nstep_decks [list nstep_$n $deck]
     lappend steps [list $n $next $band]
 }
 
 # Cold start from reset at every N, with the control logic in d_cosim
 # Each run stops at lock, and a run still unlocked at cold_stop counts as a failed start.
 # The lock time is measured only where locked rose, because a failed measure reads as a failed run.
-# The slave takes the fewest steps that the ring model allows, because no figure reads it here.
+# The master takes 4 steps a cycle, near its edges too, and the slave is left out, because the only
+# figures are the lock flag and its time.
 proc cold_deck {name n vvp osdi_lines} {
     global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
     set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
     set script [ctrl_loop::script [file join $bench::dir $name.script] \
         [list [list 200 w 1 $n] [list [expr {int($cold_stop * 1e9) - 1000}] l]]]
     set deck "Cold start at N $n\n.param vdd=$vdd\n"
-    set high [expr {$tref / 2.0 - 100e-12}]
-    append deck "Vref refsource 0 pulse(0 {vdd} 5n 100p 100p $high $tref)\nRref refsource ref 50\n"
-    append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {5 20} \
-        -slave_steps {4 10} -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
+    append deck [ctrl_loop::reference $tref 5e-9 100e-12]
+    append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {4 4} -slave 0 \
+        -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
         -taps [list $tap(0) $tap(1) $tap(2)]]
     append deck ".options method=trap\n.control\n$osdi_lines"
     append deck "stop when v(locked) > [expr {$vdd / 2}]\n"
@@ -147,7 +156,10 @@ proc cold_deck {name n vvp osdi_lines} {
     return $deck
 }
 
-set cold_stop 100e-6
+# Bound the cold starts just past the lock that the sequencer's counts give
+# Every start locked between 79.8 and 80.2 us at every corner and N. A later lock needs at least one
+# more lock window of 1024 reference cycles (20.5 us), so it would also have failed a bound of 100 us.
+set cold_stop 82e-6
 set start_failures ""
 set cold_decks {}
 source [file join $here lib ctrl_loop.tcl]

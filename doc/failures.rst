@@ -463,3 +463,21 @@ Coarser steps in the frequency searches
 
 Coarser steps for the tile buffer edges
    At 5 ps instead of 2 ps the tile buffer's rise and fall times moved by 0.3 ps and its power by 1.3%. At 3 ps the power moved by 0.4%, twice the difference between 2 ps and 1 ps. The edge run keeps 2 ps.
+
+Cold starts spent their steps on corners and OpenMP regions
+   A cold start at N = 8 at typical took about 300,000 time points to lock at 80.1 us, about 9 for each cycle of the master ring, of which only 5 or 6 came from the ring's own step bound. The pulse reference breaks the time step at the four corners of each cycle, and after each break ngspice cuts the next step to a tenth and doubles it back, so each reference edge cost about 11 points. The slave ring added a seventh of the CPU time and no figure. A profile put about a quarter of the rest in OpenMP, because ngspice opens a parallel region for every OSDI device type on every Newton iteration, even with one thread. The cold starts now leave the slave out, run the master at 4 steps a cycle near its edges too, write the reference ramps as a function of time with one break 1 ps after each crossing of the middle level, gate the pump's switch drives with cp_en before the bridge, and use SPICE elements with the same equations for the tune copy and the preset taps, which leaves three OSDI types. Run side by side with the old decks on the last CI fits at typical, the starts at N = 5, 8 and 10 took 27.0, 34.2 and 44.8 CPU-s against 58.4, 76.8 and 96.7, and every start locked 10 to 30 ps earlier than before, because the bridge now reads each reference edge 1 ps after its crossing instead of at the next corner of the ramp. The d_cosim bridge still wakes the logic's thread at every accepted step, which takes about a fifth of what is left.
+
+Slave back out of the cold starts
+   The slave went back into the cold starts when leaving it out moved where the pump's charge term made them creep in 10 ps steps (Cold starts crept in 10 ps steps behind the pump's charge term, under Model). That term is now left out where both capacitances are zero, as they are in the cold-start decks. Without the slave the six starts locked at typical, slow and fast within 30 ps of the times with it, and none crept.
+
+Step landing at the ring's edge
+   The ring model was given a step bound that lands a time point just past each rising edge, so that long cycle steps would not read an edge late. ngspice holds a device's step bound against the step that ended at the point as well as the next one, so a bound that shrinks toward an edge rejects the step that approached it. A start run to 42 us took 1.03 million Newton iterations against 0.59 million without the landing, and a reference source in Verilog-A with the same landing did no better. Neither was kept. Setting trtol back to 7 for the XSPICE devices moved no step, since truncation error bounds none of them.
+
+N steps crept under the bypassed R1
+   With R1 bypassed (the planted fault) the filter fit finds no series branch, and the pump's charge fit, which reads R1, then gives switch capacitances of 167 and 203 pF against 67 and 85 fF at typical. Trap rings on the pump's charge term at that size, and the N steps crept in femtosecond steps: the step from N = 6 to 7 had reached 1.14 of its 5.4 us after 200 CPU-s, where a healthy one takes about 10 s in all. The N-step decks now integrate with gear, which ran the same faulty step in 10.2 CPU-s. On the healthy loop gear kept the worst settling time at every corner (1.578, 1.702 and 1.894 us at typical, slow and fast) and took a fifth less CPU time. Three of the 30 settling times moved by one reference cycle: back from N = 10 to 9 at typical (1.112 to 1.092 us) and at fast (1.232 to 1.250 us), and up from N = 7 to 8 at slow (1.240 to 1.260 us). The fits themselves were not changed.
+
+N steps with the Verilog-A tune copy
+   The N-step decks come from the fit library's model deck, which still places the Verilog-A tune buffer and tune filter. Run by hand at typical with the SPICE elements in their place, the step from N = 5 to 6 took 8.3 CPU-s against 11.6 and settled in the same 1.578 and 1.575 us, with every tile edge within 6 ps. The model deck was not changed.
+
+Cold starts bounded at 82 us
+   Every healthy start locks between 79.8 and 80.2 us after reset, the time that the sequencer's counts take. A lock after a failed lock window comes at least 20.5 us later, so a start that misses 80.2 us could not have locked inside the old bound of 100 us either, and the bound is now 82 us. With R1 bypassed the starts at N = 7 and 9 locked at typical and those at N = 5, 6, 8 and 10 did not, where the last CI run locked N = 5 to 8 with the old decks. A loop without phase margin locks or not by the detail of its time steps, and the fault is caught by the phase margin (-5.3 degrees at typical), not by the cold starts.

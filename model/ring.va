@@ -56,7 +56,7 @@ module ring_vco(tune, b0, b1, b2, outp, outn, vss);
     parameter real sharpness = 4 from (0:inf);
     parameter real phase0 = 0;
     parameter real steps = 100 from [4:inf);
-    parameter real edge_steps = 1000 from [10:inf);
+    parameter real edge_steps = 1000 from [4:inf);
 
     // Regulator gain shape: share of the settled step reached at once, the rest with time constant treg
     parameter real share = 1 from [0:1];

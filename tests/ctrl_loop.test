@@ -104,4 +104,72 @@ test deck-no-slave "-slave 0 drops the slave's ring, tune copy and bridge and ke
     list [ring_steps $text ctrl_ring] [ring_steps $text ctrl_slave] [regexp -nocase {slave|itune1} $text]
 } -result {{5 20} {no card ctrl_slave} 0}
 
+puts "ctrl_loop.test: tune copy and taps"
+
+# Value of one element line's last field
+proc element_value {text name} {
+    if {![regexp -line "^$name \\S+ \\S+(?: \\S+ \\S+)? (\\S+)\$" $text -> value]} {
+        return "no element $name"
+    }
+    return $value
+}
+
+test tune-copy-values "the tune copy converts through rconv and lags by tau" -match numbers -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -tunebuf_r 20e3 \
+        -tau 16e-9 -slave 0]
+    list [element_value $text Gtunebuf] [element_value $text Rtunefilt] [element_value $text Ctunefilt] \
+        [element_value $text Etunefilt]
+} -result {-5e-05 20000 8e-13 1}
+
+test tune-copy-slave "the slave gets a tune copy of its own, from tune to slavetune" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root]
+    list [regexp -line {^Gtunebuf1 itune1 0 tune 0 } $text] [regexp -line {^Etunefilt1 slavetune 0 itune1 0 1$} $text] \
+        [regexp -line {^Etunefilt ringtune 0 itune 0 1$} $text]
+} -result {1 1 1}
+
+test taps-order "code 0 picks the low tap, code 1 the middle one, codes 2 and 3 the high one" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -taps {0.41 0.52 0.66}]
+    regexp -line {^Btaps taplevel 0 V=(.*)$} $text -> expression
+    set levels {}
+    foreach {psel0 psel1} {0 0 1.2 0 0 1.2 1.2 1.2} {
+        set vdd 1.2
+        set formula [string map [list v(psel0) $psel0 v(psel1) $psel1 vdd \$vdd] $expression]
+        lappend levels [expr $formula]
+    }
+    set levels
+} -result {0.41 0.52 0.66 0.66}
+
+test deck-pump-gated "the pump's switch drives pass through cp_en, and the logic still reads the detector" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root]
+    list [regexp -line {^Aupgate \[up_d cp_en_d\] up_gated_d ctrl_gate$} $text] \
+        [regexp -line {^Adngate \[dn_d cp_en_d\] dn_gated_d ctrl_gate$} $text] \
+        [regexp -line {^Apump \[up_gated_d dn_gated_d\] \[up dn\] logic_to_supply$} $text] \
+        [regexp {Actrl \[ref_d fb_d up_d dn_d\]} $text]
+} -result {1 1 1 1}
+
+puts "ctrl_loop.test: reference"
+
+# Level of the reference source at one time, with vdd at 1.2 V
+proc reference_level {text time} {
+    if {![regexp -line {^Bref refsource 0 V=(.*)$} $text -> formula]} {
+        error "no Bref"
+    }
+    return [expr [string map [list time $time vdd 1.2] $formula]]
+}
+
+test reference-levels "ramps rise from 5 ns and fall from 15 ns over 100 ps, every 20 ns" -match numbers -body {
+    set text [ctrl_loop::reference 20e-9 5e-9 100e-12]
+    lmap time {0 4.9e-9 5.05e-9 5.1e-9 10e-9 15.05e-9 16e-9 25.025e-9 35.075e-9} {reference_level $text $time}
+} -result {0 0 0.6 1.2 1.2 0.6 0 0.3 0.3}
+
+test reference-edges "Vedges breaks the step 1 ps after each middle crossing" -match numbers -body {
+    set text [ctrl_loop::reference 20e-9 5e-9 100e-12]
+    regexp -line {^Vedges edges 0 pwl\(([^)]*)\) r=0 td=(\S+)$} $text -> points delay
+    concat $points $delay
+} -result {0 0 10e-9 0 20e-9 0 5.051e-9}
+
+test reference-load "the source drives ref through 50 Ohm" -body {
+    regexp -line {^Rref refsource ref 50$} [ctrl_loop::reference 20e-9 5e-9 100e-12]
+} -result 1
+
 cleanupTests

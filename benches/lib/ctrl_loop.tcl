@@ -2,7 +2,7 @@
 package require Tcl 8.6
 
 namespace eval ctrl_loop {
-    variable models {ring cp lpf taps tunebuf tunefilt}
+    variable models {ring cp lpf}
 }
 
 # Compile abetra_ctrl and its host for d_cosim into folder, and return the vvp path
@@ -96,7 +96,7 @@ proc ctrl_loop::deck {table args} {
     set slave_model ""
     if {${-slave}} {
         set slave_title ", and one slave"
-        set slave_ring "Ntunebuf1 tune itune1 0 ctrl_tunebuf\nNtunefilt1 itune1 slavetune 0 ctrl_tunefilt\n"
+        set slave_ring [ctrl_loop::tune_copy 1 slavetune ${-tunebuf_r} ${-tau}]
         append slave_ring "Nslave slavetune b0 b1 b2 slavep slaven 0 ctrl_slave\n"
         set slave_bridge "Aslave \[slavep\] \[slave_d\] ctrl_ring_bridge\n"
         set slave_model ".model ctrl_slave ring_vco$frequencies\n"
@@ -131,16 +131,19 @@ Acodes \[bias_en_d psel0_d psel1_d preset_d cp_en_d b0_d b1_d b2_d trim0_d trim1
 + trim4 trim5 clk_en locked\] logic_to_supply
 
 * Detector, pump, filter and preset taps
+* cp_en gates the pump's switch drives, as in the transistor pump, so that the detector's pulses before the
+* release place no time points in the pump's inputs.
 Xpfd ref_d fb_d up_d dn_d pfd_model
-Apump \[up_d dn_d\] \[up dn\] logic_to_supply
+Aupgate \[up_d cp_en_d\] up_gated_d ctrl_gate
+Adngate \[dn_d cp_en_d\] dn_gated_d ctrl_gate
+Apump \[up_gated_d dn_gated_d\] \[up dn\] logic_to_supply
 Ncp up dn cp_en trim0 trim1 trim2 trim3 trim4 trim5 tune 0 ctrl_cp
 Nlpf tune preset vpreset 0 ctrl_lpf
-Ntaps psel0 psel1 vpreset 0 ctrl_taps
+Btaps taplevel 0 V=v(psel1) > vdd/2 ? $vhigh : (v(psel0) > vdd/2 ? $vmid : $vlow)
+Rtaps taplevel vpreset 2e3
 
 * Master ring behind its tune copy$slave_title
-Ntunebuf tune itune 0 ctrl_tunebuf
-Ntunefilt itune ringtune 0 ctrl_tunefilt
-Nring ringtune b0 b1 b2 outp outn 0 ctrl_ring
+[ctrl_loop::tune_copy {} ringtune ${-tunebuf_r} ${-tau}]Nring ringtune b0 b1 b2 outp outn 0 ctrl_ring
 $slave_ring
 * Divider with N from the logic
 Aclock \[outp\] \[clock_d\] ctrl_ring_bridge
@@ -148,12 +151,37 @@ ${slave_bridge}Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
 
 .model ctrl_cp cp_model unit=${-unit} vlogic={vdd}
 .model ctrl_lpf lpf_model r1=${-r1} c1=${-c1} c2=${-c2} vlogic={vdd}
-.model ctrl_taps taps_model vlow=$vlow vmid=$vmid vhigh=$vhigh vlogic={vdd}
-.model ctrl_tunebuf tunebuf_ideal rconv=${-tunebuf_r}
-.model ctrl_tunefilt tunefilt_ideal rconv=${-tunebuf_r} tau=${-tau}
 .model ctrl_ring ring_vco$frequencies
 + scale=${-scale} vlogic={vdd} vswing=${-vswing} steps=$steps edge_steps=$edge_steps share=${-share} treg=${-treg}
 $slave_model"
+    return $text
+}
+
+# Drive node ref through 50 Ohm with ramps that rise at delay and fall half a period later
+# A pulse source breaks the time step at all four corners of each cycle, and the steps that grow back after
+# each break took a third of a cold start's time points. The ramps are written as a function of time
+# instead, and Vedges places one time point 1 ps after each crossing of the middle level, where the bridge
+# into the logic switches. The caller's deck sets vdd.
+proc ctrl_loop::reference {period delay ramp} {
+    set half [expr {$period / 2.0}]
+    set place "(time-$delay-$period*floor((time-$delay)/$period))"
+    set rise "min(max($place/$ramp,0),1)"
+    set fall "min(max(($place-$half)/$ramp,0),1)"
+    set text "Bref refsource 0 V=vdd*($rise-$fall)\n"
+    append text "Vedges edges 0 pwl(0 0 $half 0 $period 0) r=0 td=[format %.6g [expr {$delay + $ramp / 2 + 1e-12}]]\n"
+    append text "Rref refsource ref 50\n"
+    return $text
+}
+
+# Write the tune buffer output and tune filter of one ring as SPICE elements
+# They follow the equations of tunebuf_ideal and tunefilt_ideal, as Btaps follows taps_model. ngspice
+# opens an OpenMP region for every OSDI device type on each Newton iteration, which took about a quarter of
+# a cold start's CPU time for these three linear blocks.
+proc ctrl_loop::tune_copy {suffix out rconv tau} {
+    set text "Gtunebuf$suffix itune$suffix 0 tune 0 [format %.12g [expr {-1.0 / $rconv}]]\n"
+    append text "Rtunefilt$suffix itune$suffix 0 [format %.12g $rconv]\n"
+    append text "Ctunefilt$suffix itune$suffix 0 [format %.12g [expr {double($tau) / $rconv}]]\n"
+    append text "Etunefilt$suffix $out 0 itune$suffix 0 1\n"
     return $text
 }
 
