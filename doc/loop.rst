@@ -172,9 +172,9 @@ The lowest bandwidth sits at the low end of a band, where the ring's slope is ab
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
 
-For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 5 steps a cycle and 20 near its edge, which is enough for the counters. The slave takes 4 steps a cycle and 10 near its edge, the fewest that the ring model allows, since no figure of the cold start reads it. The cold starts and the N steps run in one batch, the cold starts first. Each run stops when the logic asserts ``locked``, and a run still unlocked 100 us after reset counts as a failed start. Calibration takes about 36 us and lock qualification another 44 us, and each start takes 48 to 67 s at typical.
+For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 4 steps a cycle, near its edge too, which is enough for the counters, and the slave is left out, since no figure of the cold start reads it. The reference's ramps are written as a function of time, with one time point just after each crossing of the middle level, because each corner of a pulse source breaks the time step and costs about ten points. cp_en gates the pump's switch drives before the bridge, and the tune copy and the preset taps are SPICE elements with the equations of their Verilog-A models, because ngspice enters an OpenMP region for every Verilog-A device type at every Newton iteration, even with one thread. The cold starts and the N steps run in one batch, the cold starts first, and the N steps integrate with gear. Each run stops when the logic asserts ``locked``. Calibration takes about 36 us and lock qualification another 44 us, so every start locks between 79.8 and 80.2 us, and a run still unlocked 82 us after reset counts as a failed start (a later lock would need at least one more lock window of 20.5 us). Each start takes 25 to 39 s of CPU at typical.
 
-At typical the whole model bench takes about 900 s of CPU (user and system), 8 to 9 minutes with two processes and 15 minutes with one on a shared machine. Of that, the ring runs (the regulator start, eight ramps and the gain-shape run) take 470 s, the other fits 40 s, the N steps 60 s and the cold starts 330 s. Every accepted time step of a cold start passes through d_cosim to Icarus and back, so a cold start costs about as much as the ring's time points, however little the logic does. The ramps and the gain-shape run were not shortened, because the fitted share then moves the tables. Taking the ring's lag of about 2 ns as none would make the share independent of the run's length, but it lowers the tables by up to 1.6% and takes the highest bandwidth at slow over 3 MHz (see Design failures, Model).
+At typical the whole model bench takes about 880 to 900 s of CPU (user and system). Of that, the ring runs (the band choice runs, eight ramps and the gain-shape run) take most of the fits' 500 to 580 s, the N steps about 60 s and the cold starts about 200 s. Every accepted time step of a cold start passes through d_cosim to Icarus and back, so a cold start costs about as much as the ring's time points, however little the logic does, and its wall time grows with the machine's load while its CPU time does not. The ramps were not shortened, because a 60 ns ramp moves the tune path's lag by 0.7 ns. Under the planted bypassed R1 the bench takes no more CPU than without it, because the N steps run with gear. The charge fit then reads the fault's R1 and gives the pump's switch nodes about 200 pF, on which trap rang and crept.
 
 Closed loop on transistors
 --------------------------
