@@ -247,51 +247,51 @@ The table gives the loop bench of the CI run on a clean clone (``signoff run sig
    * - lock point: band, table tune, Kvco, trim
      - fits
      -
-     - 1, 0.3603 V, 314 MHz/V, 17
-     - 1, 0.6505 V, 410 MHz/V, 23
-     - 3, 0.5333 V, 407 MHz/V, 18
+     - 1, 0.3649 V, 317 MHz/V, 18
+     - 1, 0.6491 V, 406 MHz/V, 23
+     - 3, 0.5336 V, 409 MHz/V, 18
    * - start tune, master ring open loop
      - schematic
      -
-     - 0.3853 V, +0.013%
-     - 0.6760 V, -0.010%
-     - 0.5336 V, +0.003%
+     - 0.3854 V, -0.002%
+     - 0.6748 V, +0.001%
+     - 0.5339 V, +0.019%
    * - model_settle_ns
      - model
      -
-     - 1660
-     - 1120
-     - 1300
+     - 1700
+     - 320
+     - 1240
    * - model_overshoot_ps
      - model
      -
-     - 246
-     - 148
-     - 229
+     - 260
+     - 81
+     - 222
    * - phase_error_ps (lock_typ_phase, lock_phase)
      - schematic
      - at most 400
-     - 142.6
-     - 144.9
-     - 142.2
+     - 153.1
+     - 157.9
+     - 150.2
    * - freq_error_pct (lock_typ_frequency, lock_frequency)
      - schematic
      - at most 0.1
-     - 0.0634
-     - 0.0419
-     - 0.0484
+     - 0.0587
+     - 0.0089
+     - 0.0533
    * - static_phase_ps (static_phase_error, stretch)
      - schematic
      - at most 150
-     - 76.0
-     - 113.9
-     - 83.8
+     - 96.1
+     - 151.5 (missed)
+     - 93.7
    * - power_mw (power)
      - schematic
      - at most 16
-     - 5.030
-     - 4.489
-     - 7.377
+     - 5.035
+     - 4.487
+     - 7.375
    * - count_error (lock_edge_count)
      - schematic
      - 0
@@ -307,23 +307,23 @@ The table gives the loop bench of the CI run on a clean clone (``signoff run sig
    * - phase error at the first and tenth edge, ps
      - schematic
      -
-     - 143, 20
-     - 145, 74
-     - 142, 50
+     - 153, 43
+     - 153, 140
+     - 150, 49
    * - settled tune change over the ten cycles, mV
      - schematic
      -
-     - +0.175
-     - +0.046
-     - +0.199
+     - +0.25
+     - +0.25
+     - +0.20
    * - slave_error_pct
      - schematic
      -
-     - -0.0055
-     - -0.0053
-     - -0.0077
+     - -0.0047
+     - 0.0000
+     - +0.0016
 
-The start error came out near 145 ps, not 200 ps, because the feedback edge in the closed run falls about 55 ps later than in the last open-loop run. The frequency error over the ten cycles is mostly the loop's own correction of the start error, which speeds the ring up, plus what is left of the start's frequency error. The sign check compares the tune just before the pump is enabled with the tune in the quiet nanosecond before the reference edge that ends the tenth cycle, where C2 has settled onto C1. A mean over the tenth cycle would also hold R1's drop during that cycle's pulse, and at slow, where the pump's own offset takes about 160 ps of static phase error, that drop pulled the mean below the start (Design failures, Closed loop).
+The start error came out near 150 ps, not 200 ps, because the feedback edge in the closed loop falls about 50 ps later than the free-running edges before the pause predict. The frequency error over the ten cycles is mostly the loop's own correction of the start error, which speeds the ring up, plus what is left of the start's frequency error. The sign check compares the tune just before the pump is enabled with the tune in the quiet nanosecond before the reference edge that ends the tenth cycle, where C2 has settled onto C1. A mean over the tenth cycle would also hold R1's drop during that cycle's pulse, and at slow, where the pump's own offset takes about 160 ps of static phase error, that drop pulled the mean below the start (Design failures, Closed loop). At slow the loop's own offset also holds the mean phase error near 150 ps, so the tenth error (140 ps) lies only 13 ps below the first and the stretch row static_phase_error reads 151.5 ps.
 
 Direct settling run
 ~~~~~~~~~~~~~~~~~~~
@@ -435,6 +435,5 @@ A larger time step does not help. With the largest step raised from 40 ps to 80 
 CI time
 ~~~~~~~
 
-One ``bash .ci/run`` on a clean clone of the commit that raised KTRIM to 2200 took 48 minutes on 8 cores with no other simulation running. Its spec group took 24.5 minutes and its three planted faults 23 minutes, which signoff runs after the spec group. That misses the 30 minutes that CI aims at, and ``signoff/pending`` lists it (``ci_time``). The model bench (19 to 22 minutes of runs a corner) and its rerun under the planted bypassed R1, whose cold starts and N steps then run to their full length, are the largest part, then this bench at 17 to 18 minutes of runs a corner. The run before it, with the longer ring, pump, tune, regulator, model and loop benches, took 63 minutes.
+One ``bash .ci/run`` on a clean clone took 27.9 minutes on 8 cores with no other simulation running: 1132 s for the spec group and 520 s for the three planted faults, which signoff runs after it, and about 11,700 s of CPU in all. The model bench took 650 to 790 s of wall time a corner and the loop bench 800 to 850 s, with eight benches at once on the 8 cores. Under the planted bypassed R1 the model bench takes no more CPU than without it. A machine with 2 cores needs at least 98 minutes for that CPU time, against the 100 minutes that CI allows there.
 
-Since that run, the model bench starts its gain-shape run as soon as bands 0 to 3 have been ramped, runs the cold starts and N steps in one batch and widens to the idle cores, which matters in the faults' phase, where signoff runs the bypassed R1 at two corners and then at fast alone. This bench ramps bands 0 to 3 only and runs the model's settling beside the first open-loop run. Every figure of both benches but the loop's own CPU time stayed the same to the last printed digit at all three corners. Under the planted bypassed R1 at fast, the phase margin is -4.7 degrees as before, but the cold starts that fail to lock moved from N = 5 and 10 to N = 8 alone, because a loop without margin locks or not by the detail of its time steps, which the slave's steps set in part. The slave was later put back into the cold starts (Design failures, Model). A later CI run on a clean clone took 46 minutes (spec group 1496 s, faults 1222 s). Replayed on its deck times, the new order takes 90 s off each model bench with two processes, and the fast corner of the faults' rerun takes about 400 s on idle cores against 708 s. That leaves about 23.5 minutes for the spec group and 14 minutes for the faults, about 38 minutes in all, which still misses the 30 minutes. The spec group is bound by its CPU time (about 11,400 CPU seconds, nearly half of it in these two benches and 2100 s in the pump bench), and the faults add about 3800 s, so a machine with two cores would need about 130 minutes, beyond CI's 120-minute limit.

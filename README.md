@@ -23,44 +23,44 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band | at most 250 MHz | 170.3 | 127.2 | 246.2 | ring bench, schematic |
-| range_high, highest frequency of the fastest band | at least 500 MHz | 874.1 | 702.0 | 1134 | ring bench, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 5% | 11.32 | 9.36 | 13.85 | ring bench, schematic |
-| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.185 | 1.381 | 1.078 | model bench, model |
-| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.656 | 2.733 | 2.672 | model bench, model |
-| phase_margin, after trim over every band and N | at least 50 deg | 65.0 | 62.7 | 67.1 | model bench, model |
-| n_step_settling, every slave within 1% | at most 2 us | 1.578 | 1.702 | 1.894 | model bench, model |
+| range_low, lowest frequency of the slowest band | at most 250 MHz | 170.1 | 127.3 | 246.1 | ring bench, schematic |
+| range_high, highest frequency of the fastest band | at least 500 MHz | 873.6 | 701.5 | 1133 | ring bench, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 5% | 11.50 | 9.37 | 14.09 | ring bench, schematic |
+| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.166 | 1.389 | 1.072 | model bench, model |
+| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.671 | 2.730 | 2.678 | model bench, model |
+| phase_margin, after trim over every band and N | at least 50 deg | 64.9 | 62.6 | 67.1 | model bench, model |
+| n_step_settling, every slave within 1% | at most 2 us | 1.575 | 1.702 | 1.914 | model bench, model |
 | cold_start, N values that fail to lock | 0 | 0 | 0 | 0 | model bench, model with the logic in d_cosim |
-| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 150.8 | 144.4 | 142.4 | loop bench, schematic, ten cycles from lock |
-| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.076 | 0.024 | 0.054 | loop bench, schematic, ten cycles from lock |
-| static_phase_error (stretch), mean phase error | at most 150 ps | 76.3 | 125.3 | 82.1 | loop bench, schematic, ten cycles from lock |
+| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 153.1 | 157.9 | 150.2 | loop bench, schematic, ten cycles from lock |
+| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.059 | 0.009 | 0.053 | loop bench, schematic, ten cycles from lock |
+| static_phase_error (stretch), mean phase error | at most 150 ps | 96.1 | 151.5 (missed) | 93.7 | loop bench, schematic, ten cycles from lock |
 | power, master loop with bias and one tile at 500 MHz | at most 16 mW | 5.04 | | | loop bench, schematic |
 | model_settling and model_overshoot, model against transistors | at most 20% | 1.2, 14.9 | 5.9, 12.1 | 17.0, 14.5 | `make loop-settle` outside CI, schematic against model; typ from one direct run, slow and fast from direct transistor runs made before the model's pump-charge fit and the model in the lock-form loop bench after it; not printed in CI, so pending there |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
-| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 18.3 | 18.0 | 18.8 | ring bench, schematic |
-| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 435.1 | 386.6 | 496.9 (missed) | ring bench, schematic |
-| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 2.30 | 2.17 | 2.30 | ring bench, schematic |
-| ring_top_band (own), highest frequency of band 0 | at least 700 MHz | 874.1 | 702.0 | 1134 | ring bench, schematic |
-| ring_drift (own), largest band drift from -40 to 125 C | at most 4% | 23.0 (missed) | | | ring bench, schematic |
+| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 18.5 | 18.1 | 18.7 | ring bench, schematic |
+| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 433.8 | 386.4 | 494.4 (missed) | ring bench, schematic |
+| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 2.27 | 2.13 | 2.28 | ring bench, schematic |
+| ring_top_band (own), highest frequency of band 0 | at least 700 MHz | 873.6 | 701.5 | 1133 | ring bench, schematic |
+| ring_drift (own), largest band drift from -40 to 125 C | at most 4% | 23.1 (missed) | | | ring bench, schematic |
 | bias_vref (own) | 0.833 to 0.867 V | 0.8515 | 0.8381 | 0.8597 | bias bench, schematic |
 | regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8534 | 0.8413 | 0.8608 | reg bench, schematic |
-| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.431 | 0.545 | 0.345 | reg bench, schematic |
-| regulator_rejection_5mhz, _20mhz, _50mhz (own) | at least 26 dB | 34.2, 35.9, 35.4 | 36.3, 34.0, 38.4 | 33.2, 37.7, 32.6 | reg bench, schematic |
-| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.957 | 0.941 | 0.974 | tunestep bench, schematic |
-| pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.05 | 4.52 | 2.30 | pump bench, schematic |
+| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.432 | 0.548 | 0.350 | reg bench, schematic |
+| regulator_rejection_5mhz, _20mhz, _50mhz (own) | at least 26 dB | 34.1, 35.7, 35.3 | 36.4, 33.9, 38.4 | 33.1, 37.5, 32.7 | reg bench, schematic |
+| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.975 | 0.944 | 0.984 | tunestep bench, schematic |
+| pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.08 | 4.87 | 2.27 | pump bench, schematic |
 | detector_reset (own) | 150 to 300 ps | 211.5 | 290.1 | 160.1 | pump bench, schematic |
 | pump_disable (own), charge after en falls | at most 2 ns | 0.67 | 0.64 | 0.63 | pump bench, schematic |
 | divider_speed (own), highest input frequency | at least 1183 MHz | 1500 | 1200 | 2500 | div bench, schematic |
 | tune_copy_error (own) | at most 5 mV | 2.90 | 4.90 | 3.18 | tune bench, schematic |
-| tile_ground_offset (own), tile ring shift for 10 mV of ground offset | at most 0.2% | 0.027 | 0.294 (missed) | 0.112 | tune bench, schematic |
+| tile_ground_offset (own), tile ring shift for 10 mV of ground offset | at most 0.2% | 0.026 | 0.294 (missed) | 0.113 | tune bench, schematic |
 | clock_gate_glitch and clock_gate_pass (own) | 0 | 0, 0 | 0, 0 | 0, 0 | tune bench, schematic |
 | lock_edge_count and lock_correction_sign (own) | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, schematic |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | flow, frequency monitor, drawn slave | | not built | | | |
 
-The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second cut's fastest ring asks for 1049, 842 and 1361 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 13 to 24 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58, the range that Kvco from 150 to 450 MHz/V and N from 5 to 10 can ask for.
+The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second cut's fastest ring asks for 1049, 842 and 1361 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 13 to 24 over every band and N at the three corners (model bench). The stretch row static_phase_error reads 151.5 ps at slow, because the loop's own offset there holds the mean phase error near 150 ps once the transistor loop starts within 0.001% of its frequency. An earlier run read 125.3 ps from a start 0.028% fast, which its shorter frequency window had read as -0.003%. The pump bench holds its rows over trims 10 to 58, the range that Kvco from 150 to 450 MHz/V and N from 5 to 10 can ask for.
 
 Figures of the block benches from the same run, schematic:
 
@@ -69,15 +69,15 @@ Figures of the block benches from the same run, schematic:
 | vbg (the bandgap's ladder top), V | 0.8044 | 0.7905 | 0.8149 | bias bench |
 | iref, uA, and its slope, ppm/K | 10.33, -327 | 9.06, -464 | 11.69, -261 | bias bench |
 | preset taps, V | 0.427, 0.553, 0.679 | 0.421, 0.544, 0.667 | 0.432, 0.560, 0.687 | bias bench |
-| regulator output impedance at 0.1, 1 and 10 MHz, Ohm | 4.5, 4.9, 5.8 | 8.3, 8.8, 10.1 | 2.8, 3.1, 3.7 | reg bench |
+| regulator output impedance at 0.1, 1 and 10 MHz, Ohm | 4.8, 4.9, 5.9 | 8.7, 8.8, 10.2 | 3.0, 3.0, 3.8 | reg bench |
 | ring's incremental supply resistance, Ohm | 136 | 186 | 108 | reg bench |
 | pump up/dn at trim 23 and 0.55 V, uA | 23.6 / 24.4 | 20.5 / 21.2 | 27.4 / 27.6 | pump bench |
 | tunebuf bandwidth at 0.30 V, MHz | 33.8 | 18.3 | 75.2 | tune bench |
 | tile buffer rise / fall into 200 fF, ps | 51.8 / 47.0 | 76.8 / 71.2 | 35.4 / 33.3 | tune bench |
-| lock point: band, tune, Kvco, trim | 1, 0.359 V, 318 MHz/V, 18 | 1, 0.650 V, 408 MHz/V, 23 | 3, 0.534 V, 407 MHz/V, 18 | loop bench |
-| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1700, 261 | 320, 80 | 1240, 221 | loop bench, model |
+| lock point: band, tune, Kvco, trim | 1, 0.365 V, 317 MHz/V, 18 | 1, 0.649 V, 406 MHz/V, 23 | 3, 0.534 V, 409 MHz/V, 18 | loop bench |
+| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1700, 260 | 320, 81 | 1240, 222 | loop bench, model |
 | transistor settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 1720, 307 | 340, 91 | 1060, 193 | `make loop-settle`, schematic |
-| tile against master over ten cycles in lock, % | -0.0098 | -0.0053 | -0.0094 | loop bench |
+| tile against master over ten cycles in lock, % | -0.0047 | 0.0000 | +0.0016 | loop bench |
 | fitted R1, C1, C2 | 9.38 kOhm, 100.1 pF, 0.52 pF | 10.50 kOhm, 110.1 pF, 0.57 pF | 8.39 kOhm, 90.1 pF, 0.47 pF | model bench |
 | fitted tune-path lag to the master ring and to a tile, ns | 16.3, 18.4 | 22.0, 24.7 | 11.4, 13.1 | model bench |
 
@@ -158,18 +158,18 @@ The master has more ports than its first plan: `cp_en` enables the pump apart fr
 
 Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, because each one searches a lock point or fits a model. Clocks come from a source with a series resistance and real edges, every block is fed from its real neighbour, and each block is loaded by its next stage.
 
-| Bench | What it runs | CPU a corner, from the CI run's run logs on 8 busy cores |
+| Bench | What it runs | CPU a corner, single runs on a shared machine |
 |---|---|---|
-| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, and at typ the drift from -40 to 125 C | 6 to 7 min (two decks at once, 4 min wall) |
-| tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change at 50 and 300 ns, Kvco behind the regulator | 2.5 to 3 min |
-| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz | 4 to 5 min |
+| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, and at typ the drift from -40 to 125 C | 2.5 min (two decks at once) |
+| tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change 50 ns after the step, Kvco behind the regulator | 2 min |
+| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz | 2.5 to 3.5 min |
 | bias | Bandgap, reference currents and their temperature slope, preset taps, a regulator's vref | under 1 min |
-| pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 6 min |
-| div | Every N, highest input frequency, power, each divider driven by a level shifter | 4 min |
-| tune | Copy error of the broadcast, three tiles on one broadcast with a tile's ground 10 mV off, the tile clock gate toggled at pseudo-random times, tile buffer edges from the real ring | 4 to 6 min |
-| model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 19 to 22 min (two decks at once, 11 to 13 min wall) |
-| loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 17 to 18 min (two decks at once in its fits, 14 to 15 min wall) |
-| logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 6 min, once |
+| pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
+| div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
+| tune | Copy error of the broadcast, three tiles on one broadcast with a tile's ground 10 mV off, the tile clock gate toggled at pseudo-random times, tile buffer edges from the real ring | 3 to 4 min |
+| model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 13 to 17 min (two decks at once, more on idle cores, 5 min wall with four) |
+| loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 10 to 12 min (8 min wall with four decks at once) |
+| logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
 
 ### Closed loop
 
@@ -177,7 +177,7 @@ The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond
 
 ### CI time
 
-In the latest CI run on a clean clone the spec group took 27.5 minutes on 8 cores, and the planted faults' reruns had taken over 17 minutes when this was written, with the bypassed R1's model bench at fast still to run, so CI misses the 30 minutes that it aims at. The model and loop benches were meant to run two decks at once, and more on idle cores, but their deck runner takes its core count from `nproc`, which honours the OMP_NUM_THREADS=1 that signoff sets, so under signoff they run one deck at a time. `nproc --all` would give the machine's cores. The model bench now starts its gain-shape run beside the slower ramps, the loop bench ramps four bands, the pump's gain runs load iref with the regulators' reference dividers and the tune bench's band search runs fewer decks, with no figure moved. The pump charge run that the model now fits adds about 100 s of CPU a corner to the model and loop benches. The spec group is bound by its CPU time, about 11,500 s, and the faults add about 4000 s, most of it the model bench rerun under the planted bypassed R1, which signoff runs two corners at a time, so a machine with two cores would need about two hours, beyond CI's 120-minute limit.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 27.9 minutes, within the 30 minutes that CI aims at. Its spec group took 1132 s and the planted faults' reruns 520 s, and the whole run used about 11,700 s of CPU (user and system). The benches' runs were shortened to what their measurements need, each cut checked at every corner against the figures before it (Design failures, Bench run time): the model's cold starts leave out the slave and mark the reference's edges, the loop bench picks the lock band from short steady runs and steers one paused run of the whole loop instead of separate open-loop probes, the ring points measure two cycles, and the pump's gain points run in one ngspice process. The model and loop benches run their decks on every idle core. On a machine with 2 cores the same CPU time needs at least 98 minutes, against the 100 that CI allows there, so that case keeps its row in `signoff/pending` until a run on 2 cores shows it.
 
 ## Measurement scripts
 
