@@ -174,10 +174,7 @@ proc loop_deck {title band trim tune start} {
 # Its output is copied to the log through the event loop, so a deck started with launch ends on time
 # beside it.
 proc session_open {name deck} {
-    set deckfile [file join $bench::dir $name.cir]
-    set out [open $deckfile w]
-    puts -nonewline $out $deck
-    close $out
+    set deckfile [write_deck $name $deck]
     puts "bench: ngspice $name, steered"
     set channel [open |[list ngspice -p $deckfile 2>@1] r+]
     set log [open [file join $bench::dir $name.log] w]

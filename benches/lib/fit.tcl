@@ -49,14 +49,20 @@ foreach model {ring cp lpf taps tunebuf tunefilt} {
     }
 }
 
-# Start a deck in the background and return its job
-# ngspice's output comes back through the pipe and is copied to the log, so the end of the pipe tells
-# when the run is over.
-proc launch {name deck} {
+# Write a deck into the run folder and return its path
+proc write_deck {name deck} {
     set deckfile [file join $bench::dir $name.cir]
     set out [open $deckfile w]
     puts -nonewline $out $deck
     close $out
+    return $deckfile
+}
+
+# Start a deck in the background and return its job
+# ngspice's output comes back through the pipe and is copied to the log, so the end of the pipe tells
+# when the run is over.
+proc launch {name deck} {
+    set deckfile [write_deck $name $deck]
     puts "bench: ngspice $name"
     set channel [open |[list ngspice -b $deckfile 2>@1] r]
     set log [open [file join $bench::dir $name.log] w]
