@@ -85,7 +85,7 @@ Regulator output with a steeper temperature slope
    A hand run at typ tested how far vreg alone could take the drift out, with the regulator's feedback divider set at each temperature to give vreg 0.900 V at -40 C and 0.810 V at 125 C (about -0.55 mV/K, four times the bias's slope). The ring moves 0.32%/mV with vreg in band 7 (0.8545 to 0.8710 V gave 210.7 to 221.9 MHz at 27 C). Band 7 then drifted by 0.7% and band 0 by -4.7% (785.2 MHz at -40 C, 751.0 MHz at 125 C, against 732.3 MHz at 27 C), so the slope that cancels the slow bands overshoots band 0. Such a slope puts vreg 23 mV under the window of the rows bias_vref and regulator_output at the slow corner (125 C) and 33 mV over it at the fast corner (-40 C), and band 0 at slow, which reaches 702 MHz against 700 with vreg at 0.838 V, would fall under 700 MHz. It was not kept, and ring_drift stays missed after two attempts.
 
 Tune filter resistor with a negative temperature coefficient
-   The filter's RF was drawn as rhigh (3 um wide, 40.4 um long, about -2300 ppm/K) in place of rppd, so the tune current makes less ring tune when hot while the tunebuf's own rppd keeps the current itself almost flat. Hand runs of the ring bench's drift deck at typ (bands 7 and 0 at 0.55 V of loop tune) gave a ring tune of 0.808, 0.716 and 0.586 V at -40, 27 and 125 C, and band 7 at 223.0, 214.9 and 219.3 MHz and band 0 at 758.7, 743.3 and 752.0 MHz, so the drift fell to 1.7% and 0.9% against 23.0% and 16.4% with rppd in the same runs. The slow corner is also the hot one, and there the filter gives the ring 51 mV less tune at 0.80 V, so band 0 topped at 678.5 MHz against 699.9 MHz with rppd in the same deck and 700 for ring_top_band. At fast (-40 C) band 7 started at 246.7 against 246.2 MHz and band 0 topped at 1138 MHz, so the gain at fast is almost unchanged. Keeping the filter needs about 3% more speed in band 0 at slow, which the ring's bank sizes would have to give, so it was not kept, and ring_drift stays missed after three attempts. The rhigh filter remains the lead for a later cut of the ring.
+   The filter's RF was drawn as rhigh (3 um wide, 40.4 um long, about -2300 ppm/K) in place of rppd, so the tune current makes less ring tune when hot while the tunebuf's own rppd keeps the current itself almost flat. Hand runs of the ring bench's drift deck at typ (bands 7 and 0 at 0.55 V of loop tune) gave a ring tune of 0.808, 0.716 and 0.586 V at -40, 27 and 125 C, and band 7 at 223.0, 214.9 and 219.3 MHz and band 0 at 758.7, 743.3 and 752.0 MHz, so the drift fell to 1.7% and 0.9% against 23.0% and 16.4% with rppd in the same runs. The slow corner is also the hot one, and there the filter gives the ring 51 mV less tune at 0.80 V, so band 0 topped at 678.5 MHz against 699.9 MHz with rppd in the same deck and 700 for ring_top_band. At fast (-40 C) band 7 started at 246.7 against 246.2 MHz and band 0 topped at 1138 MHz, so the gain at fast is almost unchanged. Keeping the filter needs about 3% more speed in band 0 at slow, which the ring's bank sizes would have to give, so it was not kept, and ring_drift stays missed after three attempts. The rhigh filter remains the best candidate for a later cut of the ring.
 
 Ring bench stopped at the crossings
    Run at the crossings of the corner ranges (outside CI), the ring bench stopped before any ring ran, because its speed estimate, which sizes time steps and run lengths, was looked up by corner name and knew only typ, slow and fast. A corner it does not know now takes the scale of the sign-off corner with the same transistors, moved by 0.11%/K from that corner's temperature, which put slow_cold at 0.65 of typical against 0.63 to 0.75 measured at the ends of bands 0 and 7. The sign-off corners keep their scales.
