@@ -177,7 +177,7 @@ The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond
 
 ### CI time
 
-The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 27.9 minutes, within the 30 minutes that CI aims at. Its spec group took 1132 s and the planted faults' reruns 520 s, and the whole run used about 11,700 s of CPU (user and system). The benches' runs were shortened to what their measurements need, each cut checked at every corner against the figures before it (Design failures, Bench run time): the model's cold starts leave out the slave and mark the reference's edges, the loop bench picks the lock band from short steady runs and steers one paused run of the whole loop instead of separate open-loop probes, the ring points measure two cycles, and the pump's gain points run in one ngspice process. The model and loop benches run their decks on every idle core. On a machine with 2 cores the same CPU time needs at least 98 minutes, against the 100 that CI allows there. A run of the same commit held to 2 cores had finished the ring, model and loop benches of its spec group after 46 minutes, which puts the whole run near 110 minutes, so that case keeps its row in `signoff/pending`.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 27.9 minutes, within the 30 minutes that CI aims at. Its spec group took 1132 s and the planted faults' reruns 520 s, and the whole run used about 11,700 s of CPU (user and system). The benches' runs were shortened to what their measurements need, each cut checked at every corner against the figures before it (Design failures, Bench run time): the model's cold starts leave out the slave and mark the reference's edges, the loop bench picks the lock band from short steady runs and steers one paused run of the whole loop instead of separate open-loop probes, the ring points measure two cycles, and the pump's gain points run in one ngspice process. The model and loop benches run their decks on every idle core. On a machine with 2 cores the same CPU time needs at least 98 minutes, against the 100 that CI allows there. A run of the same commit held to 2 cores (`taskset -c 0,1 bash .ci/run`) took 99.8 minutes (spec group 4239 s, planted faults 1722 s), which meets that bound with no margin, so any bench that grows must give the time back.
 
 ## Measurement scripts
 
