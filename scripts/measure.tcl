@@ -682,3 +682,106 @@ proc measure::step_share {before at settled} {
     }
     return [expr {($at - $before) / double($settled - $before)}]
 }
+
+# Time-weighted mean of a sampled signal over a window, by the trapezoid rule
+# Simulator time points crowd around edges, so a plain sample mean leans toward them.
+proc measure::time_mean {times values t0 t1} {
+    check_samples time_mean $times $values
+    check_numbers time_mean values $values
+    check_numbers time_mean window [list $t0 $t1]
+    if {$t1 <= $t0} {
+        error "measure::time_mean: window ends at $t1, not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "measure::time_mean: window $t0 to $t1 lies outside the samples"
+    }
+    return [expr {[integral $times $values $t0 $t1] / ($t1 - $t0)}]
+}
+
+# Integrate a sampled signal from t0 to t1, interpolating at both ends
+proc measure::integral {times values t0 t1} {
+    set total 0.0
+    set previousTime ""
+    foreach time $times value $values {
+        if {$previousTime ne ""} {
+            if {$time <= $previousTime} {
+                error "measure::integral: times do not increase at $time"
+            }
+            set from [expr {max($previousTime, $t0)}]
+            set to [expr {min($time, $t1)}]
+            if {$to > $from} {
+                set slope [expr {($value - $previousValue) / ($time - $previousTime)}]
+                set start [expr {$previousValue + $slope * ($from - $previousTime)}]
+                set end [expr {$previousValue + $slope * ($to - $previousTime)}]
+                set total [expr {$total + 0.5 * ($start + $end) * ($to - $from)}]
+            }
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $total
+}
+
+# Lag of an output behind its input across a step
+# Each signal is scaled to run from 0 before the step to 1 once settled, from its time-weighted means
+# over the two windows, and the lag is the area between the scaled input and output from the end of the
+# first window to the end of the second. A first-order lag of time constant tau reads tau, a pure delay
+# reads the delay, and an output that leads reads negative.
+proc measure::step_lag {times input output before_from before_to after_from after_to} {
+    check_samples step_lag $times $input
+    check_samples step_lag $times $output
+    check_numbers step_lag output $output
+    foreach {name from to} [list before $before_from $before_to after $after_from $after_to] {
+        set inputMean($name) [time_mean $times $input $from $to]
+        set outputMean($name) [time_mean $times $output $from $to]
+    }
+    if {$before_to > $after_from} {
+        error "measure::step_lag: the settled window starts at $after_from, before the first one ends at $before_to"
+    }
+    # Take a change within rounding of the level as no step
+    foreach name {input output} {
+        upvar 0 ${name}Mean means
+        if {abs($means(after) - $means(before)) <= 1e-9 * max(abs($means(after)), abs($means(before)))} {
+            error "measure::step_lag: the $name does not step"
+        }
+    }
+    set difference {}
+    foreach x $input y $output {
+        lappend difference [expr {($x - $inputMean(before)) / ($inputMean(after) - $inputMean(before))
+            - ($y - $outputMean(before)) / ($outputMean(after) - $outputMean(before))}]
+    }
+    return [integral $times $difference $before_to $after_to]
+}
+
+# Average frequency over a time window, from the phase interpolated between edges
+# Counting the edges inside a window favours a signal whose edges happen to sit near its ends, and a
+# drifting period weighs differently for two signals of different phase. The phase at each end of the
+# window is taken by linear interpolation between the edges around it, so two signals that run alike
+# read alike whatever their phase. The edges must bracket the window.
+proc measure::window_frequency {edges t0 t1} {
+    check_edges window_frequency $edges
+    check_numbers window_frequency edges $edges
+    check_numbers window_frequency window [list $t0 $t1]
+    if {$t1 <= $t0} {
+        error "measure::window_frequency: window ends at $t1, not after its start $t0"
+    }
+    if {$t0 < [lindex $edges 0] || $t1 > [lindex $edges end]} {
+        error "measure::window_frequency: edges from [lindex $edges 0] to [lindex $edges end] do not bracket $t0 to $t1"
+    }
+    return [expr {([phase_at $edges $t1] - [phase_at $edges $t0]) / ($t1 - $t0)}]
+}
+
+# Cycles since the first edge at a time inside the edges
+proc measure::phase_at {edges time} {
+    set index 0
+    foreach early [lrange $edges 0 end-1] late [lrange $edges 1 end] {
+        if {$late <= $early} {
+            error "measure::phase_at: edges do not increase at $late"
+        }
+        if {$time <= $late} {
+            return [expr {$index + ($time - $early) / ($late - $early)}]
+        }
+        incr index
+    }
+    error "measure::phase_at: $time lies after the last edge"
+}

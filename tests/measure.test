@@ -634,4 +634,134 @@ test step_share-garbled {a garbled value fails} -body {
     measure::step_share 500 {} 550
 } -returnCodes error -match glob -result {*not a number*}
 
+puts "measure.test: time_mean and step_lag"
+
+# Sample a step at one time, and a first-order response to it that lags by tau after a delay
+proc lagged_step {step delay tau low high stop spacing} {
+    set times {}
+    set input {}
+    set output {}
+    for {set time 0.0} {$time <= $stop + 1e-15} {set time [expr {$time + $spacing}]} {
+        lappend times $time
+        lappend input [expr {$time < $step ? $low : $high}]
+        set since [expr {$time - $step - $delay}]
+        lappend output [expr {$since <= 0 ? $low : $low + ($high - $low) * (1 - exp(-$since / $tau))}]
+    }
+    return [list $times $input $output]
+}
+
+test time_mean-ramp {a ramp from 0 to 10 over 10 s averages 5 from 0 to 10 and 7.5 from 5 to 10} -body {
+    list [measure::time_mean {0 2 10} {0 2 10} 0 10] [measure::time_mean {0 2 10} {0 2 10} 5 10]
+} -match numbers -result {5 7.5}
+
+test time_mean-uneven {crowded samples do not weigh more than sparse ones} -body {
+    measure::time_mean {0 0.1 0.2 0.3 10} {1 1 1 1 1} 0 10
+} -match numbers -result {1}
+
+test time_mean-outside {a window past the last sample fails} -body {
+    measure::time_mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the samples*}
+
+test time_mean-backwards {a window that ends before it starts fails} -body {
+    measure::time_mean {0 1 2} {0 1 2} 2 1
+} -returnCodes error -match glob -result {*not after its start*}
+
+test step_lag-first-order {a first-order lag of 10 ns reads 10 ns} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 0.1e-9] times input output
+    within [measure::step_lag $times $input $output 50e-9 100e-9 300e-9 400e-9] 10e-9 0.05e-9
+} -result 10e-9
+
+test step_lag-delay {a 5 ns delay ahead of a 10 ns lag reads 15 ns} -body {
+    lassign [lagged_step 100e-9 5e-9 10e-9 0.55 0.56 400e-9 0.1e-9] times input output
+    within [measure::step_lag $times $input $output 50e-9 100e-9 300e-9 400e-9] 15e-9 0.05e-9
+} -result 15e-9
+
+test step_lag-falling {a falling step of an inverting path still reads its lag} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 0.1e-9] times input output
+    set falling [lmap y $output {expr {1.11 - $y}}]
+    within [measure::step_lag $times $input $falling 50e-9 100e-9 300e-9 400e-9] 10e-9 0.05e-9
+} -result 10e-9
+
+test step_lag-leading {an output that leads its input reads a negative lag} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 0.1e-9] times input output
+    within [measure::step_lag $times $output $input 50e-9 100e-9 300e-9 400e-9] -10e-9 0.05e-9
+} -result -10e-9
+
+test step_lag-scale {the size of the step does not change the lag} -body {
+    lassign [lagged_step 100e-9 0 20e-9 0.3 0.8 400e-9 0.1e-9] times input output
+    within [measure::step_lag $times $input $output 50e-9 100e-9 350e-9 400e-9] 20e-9 0.1e-9
+} -result 20e-9
+
+test step_lag-flat-output {an output that does not move fails} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 1e-9] times input output
+    measure::step_lag $times $input [lmap y $output {expr {0.6}}] 50e-9 100e-9 300e-9 400e-9
+} -returnCodes error -match glob -result {*output does not step*}
+
+test step_lag-garbled {a garbled sample fails} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 1e-9] times input output
+    measure::step_lag $times $input [lreplace $output 5 5 nan] 50e-9 100e-9 300e-9 400e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test step_lag-short {an output shorter than the times fails} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 1e-9] times input output
+    measure::step_lag $times $input [lrange $output 1 end] 50e-9 100e-9 300e-9 400e-9
+} -returnCodes error -match glob -result {*times but*}
+
+test step_lag-windows-overlap {a settled window that starts inside the first one fails} -body {
+    lassign [lagged_step 100e-9 0 10e-9 0.55 0.56 400e-9 1e-9] times input output
+    measure::step_lag $times $input $output 50e-9 100e-9 90e-9 400e-9
+} -returnCodes error -match glob -result {*before the first one ends*}
+
+puts "measure.test: window_frequency"
+
+# Rising edges of a clock whose period moves linearly with time
+proc chirp_edges {start period drift count} {
+    set edges {}
+    set time $start
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges $time
+        set time [expr {$time + $period + $drift * $time}]
+    }
+    return $edges
+}
+
+test window_frequency-steady {a 2 ns clock reads 500 MHz over a window between its edges} -body {
+    within [measure::window_frequency [chirp_edges 0.3e-9 2e-9 0 20] 5.1e-9 31.7e-9] 500e6 1e-3
+} -result 500e6
+
+test window_frequency-phase {two 2 ns clocks half a cycle apart read alike over one window} -body {
+    set early [measure::window_frequency [chirp_edges 0.2e-9 2e-9 0.01 30] 10e-9 40e-9]
+    set late [measure::window_frequency [chirp_edges 1.2e-9 2e-9 0.01 30] 10e-9 40e-9]
+    expr {abs($late / $early - 1) < 2e-4}
+} -result 1
+
+test window_frequency-chirp {a window from the 6th to the 16th edge of a drifting clock reads 10 cycles over its span} -body {
+    set edges [chirp_edges 0.2e-9 2e-9 0.01 30]
+    set expected [expr {10.0 / ([lindex $edges 15] - [lindex $edges 5])}]
+    set got [measure::window_frequency $edges [lindex $edges 5] [lindex $edges 15]]
+    expr {abs($got / $expected - 1) < 1e-9}
+} -result 1
+
+test window_frequency-ratio {a 1.5 ns clock reads 4/3 of a 2 ns one} -body {
+    set slow [measure::window_frequency [chirp_edges 0 2e-9 0 20] 3e-9 30e-9]
+    set fast [measure::window_frequency [chirp_edges 0 1.5e-9 0 30] 3e-9 30e-9]
+    within [expr {$fast / $slow}] 1.3333333333 1e-6
+} -result 1.3333333333
+
+test window_frequency-not-bracketed {a window past the last edge fails} -body {
+    measure::window_frequency [chirp_edges 0 2e-9 0 5] 1e-9 9e-9
+} -returnCodes error -match glob -result {*do not bracket*}
+
+test window_frequency-backwards {a window that ends before it starts fails} -body {
+    measure::window_frequency [chirp_edges 0 2e-9 0 10] 9e-9 3e-9
+} -returnCodes error -match glob -result {*not after its start*}
+
+test window_frequency-unordered {edges out of order fail} -body {
+    measure::window_frequency {0 2e-9 1e-9 4e-9 6e-9} 0.5e-9 5e-9
+} -returnCodes error -match glob -result {*do not increase*}
+
+test window_frequency-garbled {a garbled edge fails} -body {
+    measure::window_frequency {0 2e-9 x 6e-9} 0.5e-9 5e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
