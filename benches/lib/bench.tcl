@@ -185,6 +185,33 @@ proc bench::lock_point {measure ftarget tune_middle tune_low tune_high} {
     return [list $band $tune_b]
 }
 
+# Outputs of the tunebuf: itune0 for the master and one for each of 16 tiles
+proc bench::tune_outputs {} {
+    set outputs {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend outputs itune$k
+    }
+    return $outputs
+}
+
+# Tunebuf instance with all its outputs on the nets itune0 to itune16
+proc bench::tunebuf {name tune en vdd vss} {
+    return "$name $tune [join [bench::tune_outputs]] $en $vdd $vss tunebuf\n"
+}
+
+# Tile legs from spice/broadcast_load.sp on every tunebuf output that a deck does not use
+# used lists the output numbers that the deck loads itself, and supply is the net that feeds the
+# legs' tune filter lift.
+proc bench::broadcast_load {used supply} {
+    set lines ""
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k ni $used} {
+            append lines "xleg$k itune$k $supply 0 tile_leg\n"
+        }
+    }
+    return $lines
+}
+
 # Print a figure for signoff
 proc bench::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
