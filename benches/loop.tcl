@@ -98,7 +98,7 @@ if {[deck_limit] > 1} {
 proc loop_deck {title band trim tune start} {
     global tref divide vreg regulator_state vdd
     set deck [bench::preamble $title]
-    foreach file {spice/ring.sp spice/div.sp spice/master.sp spice/slave.sp spice/abetra.sp} {
+    foreach file {spice/ring.sp spice/div.sp spice/master.sp spice/slave.sp spice/broadcast_load.sp spice/abetra.sp} {
         append deck [bench::include $file]
     }
     append deck ".options method=trap\n"

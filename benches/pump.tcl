@@ -87,12 +87,15 @@ proc common {title trim en {regulators on}} {
     return $deck
 }
 
-# Tune buffer on the filter node, each output into its tune filter beside a regulator
+# Tune buffer on the filter node, three outputs into tune filters beside regulators and the other 14
+# into tile legs
 proc tune_load {} {
-    set lines "xtunebuf out itune0 itune1 itune2 vdd vdd 0 tunebuf\n"
+    set lines [bench::include spice/broadcast_load.sp]
+    append lines [bench::tunebuf xtunebuf out vdd vdd 0]
     foreach k {0 1 2} {
         append lines "xtunefilt$k itune$k ring_tune$k vreg$k 0 tunefilt\n"
     }
+    append lines [bench::broadcast_load {0 1 2} vdd]
     return $lines
 }
 

@@ -35,11 +35,12 @@ proc expected_mhz {band tune} {
 }
 
 # Write the common part of a deck: bias, regulator, tune path, ring, level shifter and tile buffer.
-# The loop-filter node is a source; the tunebuf's other two outputs end in tile tune filters.
+# The loop-filter node is a source; the tunebuf's 16 tile outputs end in tile legs.
 proc deck_body {title band_source tune_source {temp ""}} {
     global vdd
     set text [bench::preamble $title]
     append text [bench::include spice/ring.sp]
+    append text [bench::include spice/broadcast_load.sp]
     if {$temp ne ""} {
         append text ".temp $temp\n"
     }
@@ -58,12 +59,9 @@ proc deck_body {title band_source tune_source {temp ""}} {
     append text "vmring vreg vring 0\n"
     append text "vmshift vreg vshift 0\n"
     append text "vloop loop 0 $tune_source\n"
-    append text "xtunebuf loop itune0 itune1 itune2 en vdd 0 tunebuf\n"
+    append text [bench::tunebuf xtunebuf loop en vdd 0]
     append text "xtunefilt itune0 tune vreg 0 tunefilt\n"
-    append text "xtile1 itune1 tile1_tune vdd 0 tunefilt\n"
-    append text "xtile2 itune2 tile2_tune vdd 0 tunefilt\n"
-    append text "xwitune1 itune1 0 cparasitic c=150f\n"
-    append text "xwitune2 itune2 0 cparasitic c=150f\n"
+    append text [bench::broadcast_load {0} vdd]
     foreach bit {0 1 2} {
         append text "vb$bit b${bit}_source 0 [lindex $band_source $bit]\n"
         append text "rb$bit b${bit}_source b$bit 1k\n"

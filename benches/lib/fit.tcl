@@ -298,16 +298,21 @@ proc bias_lines {psel0 psel1} {
     return $lines
 }
 
-# Tune broadcast with a tune filter on each output
+# Tune broadcast with a tune filter on three outputs and tile legs on the other 14
 # The first tile's filter has its 1 mm wire and the second's none, so that the wire's share of the
-# tile's lag shows.
+# tile's lag shows. The legs' lift comes from vdd.
 proc tune_lines {} {
-    set lines [instance xtunebuf tunebuf [dict create tune tune itune0 itune0 itune1 itune1 itune2 itune2 \
-        en vdd vdd vdd vss 0]]
+    set mapping [dict create tune tune en vdd vdd vdd vss 0]
+    foreach output [bench::tune_outputs] {
+        dict set mapping $output $output
+    }
+    set lines [bench::include spice/broadcast_load.sp]
+    append lines [instance xtunebuf tunebuf $mapping]
     foreach {name in out} {xtf0 itune0 ring_tune xtf1 itune1 tile1_tune xtf2 itune2 tile2_tune} {
         append lines [instance $name tunefilt [dict create in $in out $out vreg vreg vss 0]]
     }
     append lines "xw1 itune1 0 cparasitic c=150f\n"
+    append lines [bench::broadcast_load {0 1 2} vdd]
     return $lines
 }
 
