@@ -17,14 +17,19 @@ set at50 [expr {$step_time + 40e-9}]
 set settled [expr {$step_time + 150e-9}]
 set stop [expr {$settled + 50e-9}]
 
-# Tune path of the master: tunebuf with its two broadcast outputs loaded by tunefilt copies
-# The copies standing for the tiles' filters hang on the master's vreg, which puts 7 uA more on it.
+# Tune path of the master: tunebuf with every broadcast output loaded
+# Two tunefilt copies stand for tiles' filters on the master's vreg, which puts 7 uA more on it: itune1's
+# with its 1 mm wire and itune2's without, so that the wire's share of a tile's lag shows. The other 14
+# outputs end in tile legs whose lift comes from vdd, which holds their mirrors nearer the supply than a
+# tile's regulator would.
 proc tune_lines {tune supply} {
     set lines "vtune tune 0 $tune\n"
-    append lines "xtunebuf tune itune0 itune1 itune2 vdd vdd 0 tunebuf\n"
+    append lines [bench::tunebuf xtunebuf tune vdd vdd 0]
     append lines "xtunefilt itune0 ring_tune $supply 0 tunefilt\n"
     append lines "xtile1 itune1 tile_tune1 $supply 0 tunefilt\n"
+    append lines "xwtile1 itune1 0 cparasitic c=150f\n"
     append lines "xtile2 itune2 tile_tune2 $supply 0 tunefilt\n"
+    append lines [bench::broadcast_load {0 1 2} vdd]
     return $lines
 }
 
@@ -62,6 +67,7 @@ proc ring_frequency {band tune} {
     set name search_b${band}_[string map {. p} [format %.4f $tune]]
     set deck [bench::preamble "tune path and ring search, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
+    append deck [bench::include spice/broadcast_load.sp]
     append deck ".options method=trap\nvdd vdd 0 {vdd}\nvreg vreg 0 0.85\n"
     append deck [tune_lines $tune vreg]
     append deck [ring_lines $band vreg]
@@ -87,6 +93,7 @@ proc step_circuit {title band tune_source} {
     global tune
     set deck [bench::preamble $title]
     append deck [bench::include spice/ring.sp]
+    append deck [bench::include spice/broadcast_load.sp]
     append deck ".options method=trap reltol=2e-3\nvdd vdd 0 {vdd}\n"
     append deck [regulator::bias_lines vdd]
     append deck "xreg vdd iref vreg vdd 0 reg\n"
@@ -103,12 +110,15 @@ set initial [regulator::running_state tunestep_start [step_circuit "tune path st
 # end by its limit, with vreg and the ring's tune node averaged from its start to its end. Returns
 # each window's frequency, vreg and tune. The edges come from the written clock, since ngspice's
 # meas when ... td= can misplace an edge that falls between the first two time points after td.
-proc run_windows {name deck windows stop} {
+proc run_windows {name deck windows stop {tune_file ""}} {
     global half initial
     set clock_file [file join $bench::dir ${name}_clk.txt]
     append deck $initial
     append deck ".control\ntran 40p [format %.4g $stop] 0 40p\n"
     append deck "set numdgt=12\nset wr_vecnames\nset wr_singlescale\nwrdata $clock_file v(clk)\n"
+    if {$tune_file ne ""} {
+        append deck "wrdata $tune_file v(tune) v(ring_tune) v(tile_tune1) v(tile_tune2)\n"
+    }
     foreach {label from to cycles limit} $windows {
         append deck "meas tran vreg_$label avg v(vreg) from=[format %.4g $from] to=[format %.4g $to]\n"
         append deck "meas tran tune_$label avg v(ring_tune) from=[format %.4g $from] to=[format %.4g $to]\n"
@@ -144,7 +154,8 @@ set deck [step_circuit "tune step behind the regulator" $band \
 set windows [list before $start_wait $step_time 20 $step_time \
     at50 $at50 [expr {$at50 + 20e-9}] 10 $stop \
     settled $settled $stop 20 $stop]
-set measured [run_windows tunestep $deck $windows $stop]
+set tune_file [file join $bench::dir tunestep_tune.txt]
+set measured [run_windows tunestep $deck $windows $stop $tune_file]
 
 # Read the windows
 foreach label {before at50 settled} {
@@ -159,6 +170,21 @@ puts "bench: vreg [format %.2f [expr {($value(vreg_at50) - $value(vreg_before)) 
 set tune_share [measure::step_share $value(tune_before) $value(tune_at50) $value(tune_settled)]
 puts "bench: the ring's own tune node is at [format %.3f $tune_share] of its settled step 50 ns after the step"
 
+# Lag of the master ring's tune and of a tile's behind the loop's tune
+# The tile filters drive no ring, so a tile's lag is the master's with the difference that its wire makes.
+if {[catch {
+    set table [measure::read_table $tune_file]
+    set times [dict get $table time]
+    foreach {label column} {master v(ring_tune) wired v(tile_tune1) bare v(tile_tune2)} {
+        set lag($label) [measure::step_lag $times [dict get $table v(tune)] [dict get $table $column] \
+            $start_wait $step_time $settled $stop]
+    }
+} message]} {
+    bench::fail "tune lag: $message"
+}
+set lag(tile) [expr {$lag(master) + $lag(wired) - $lag(bare)}]
+puts "bench: tune lags [format %.2f [expr {$lag(master) * 1e9}]] ns to the master ring and [format %.2f [expr {$lag(tile) * 1e9}]] ns to a tile"
+
 # Report the figures
 bench::figure band $band %d
 bench::figure tune_v $tune %.4f
@@ -166,3 +192,5 @@ bench::figure freq_mhz [expr {$freq(before) / 1e6}]
 bench::figure share_50ns [measure::step_share $freq(before) $freq(at50) $freq(settled)]
 bench::figure tune_share_50ns $tune_share
 bench::figure kvco_mhz_v [expr {($freq(settled) - $freq(before)) / $step / 1e6}] %.1f
+bench::figure lag_master_ns [expr {$lag(master) * 1e9}] %.2f
+bench::figure lag_tile_ns [expr {$lag(tile) * 1e9}] %.2f
