@@ -1,4 +1,4 @@
-# Tune broadcast, tile clock and clock gate bench
+# Tune broadcast bench
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib regulator.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
@@ -12,17 +12,19 @@ set levels {0.30 0.425 0.55 0.675 0.80}
 set offsets {0 0.01 -0.01}
 
 # Shared broadcast netlist: tune through the loop filter's R1 into the
-# buffer, each output into a tunefilt and regulator against its own ground
+# buffer, three outputs into a tunefilt and regulator against its own ground
 # The regulators' nodes are set near their running values, because from zero
 # the first Newton step at slow meets a singular matrix in a reference resistor.
-set broadcast {
+# The other 14 outputs end in tile legs on the regulator of ground 0, which
+# gives them a tile's lift.
+set broadcast "[bench::include spice/broadcast_load.sp][bench::tunebuf xbuf tune en vtb 0][bench::broadcast_load {0 1 2} vreg0]"
+append broadcast {
 vdd vdd 0 {vdd}
 vtb vtb 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
 vtune source 0 dc 0.55 ac 1
 rtune source tune 12k
-xbuf tune itune0 itune1 itune2 en vtb 0 tunebuf
 xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias
 xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0
 vground0 ground0 0 0
@@ -68,6 +70,10 @@ let headroom = v(vtb) - v(itune1)
 let power = -i(vtb) * v(vtb)
 print copy0 copy1 copy2 rout shift current0 current1 current2 headroom power
 }
+    # Print each output mirror's drain voltage above its saturation voltage
+    for {set k 0} {$k <= 16} {incr k} {
+        append deck "let margin$k = @n.xbuf.xmp[expr {$k + 1}].nsg13_lv_pmos\[vsat\]\nprint margin$k\n"
+    }
     if {$bandwidth} {
         append deck {ac dec 20 100k 1g
 let response = mag(i(vsense0) / v(tune))
@@ -91,6 +97,11 @@ foreach level $levels {
     }
     set copy($level) [measure::worst_abs $errors]
     lappend copies $copy($level)
+    set margins {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend margins [bench::measure $section margin$k]
+    }
+    set margin($level) [measure::smallest $margins]
     set current($level) $currents
     set rout($level) [bench::measure $section rout]
     set shift($level) [bench::measure $section shift]
@@ -100,7 +111,8 @@ foreach level $levels {
         set bandwidth($level) [bench::measure $section bandwidth]
     }
     puts "bench: tune $level V copied to within [format %.2f [expr {1e3 * $copy($level)}]] mV,\
-        output resistance [format %.2f [expr {1e-6 * $rout($level)}]] MOhm at [format %.3f $headroom($level)] V across the mirror"
+        output resistance [format %.2f [expr {1e-6 * $rout($level)}]] MOhm at [format %.3f $headroom($level)] V across the mirror,\
+        [format %.3f $margin($level)] V above saturation at least"
 }
 
 # Disable the buffer
@@ -149,7 +161,7 @@ puts "bench: tune step of 30 mV"
 set log [bench::run tune_step $deck]
 set tau [bench::measure $log tau]
 
-# Ring alone at a fixed vreg, for the choice of band and tune
+# Ring alone at a fixed vreg, for the choice of band
 # Each run ends once its fourteenth rising edge is past, as far as the runs
 # before it bound the ring's frequency.
 set ring_runs [dict create]
@@ -212,181 +224,146 @@ for {set count 0} {$count < 7} {incr count} {
     set code $next
 }
 
-# Pick the nearest band, then one secant step
-set best_band -1
+# Pick the nearest band
+set band -1
 set best_distance 1e9
-dict for {band freq} $visited {
+dict for {code freq} $visited {
     set distance [expr {abs(log($freq / $ftarget))}]
     if {$distance < $best_distance} {
         set best_distance $distance
-        set best_band $band
-        set best_freq $freq
+        set band $code
     }
 }
-set band $best_band
-set tune_try [expr {$best_freq < $ftarget ? $tune_middle + 0.1 : $tune_middle - 0.1}]
-set freq_try [ring_frequency $band [ring_tune $tune_try]]
-set slope [expr {($freq_try - $best_freq) / ($tune_try - $tune_middle)}]
-if {$slope <= 0} {
-    bench::fail "band $band does not tune"
-}
-set tune_run [expr {$tune_middle + ($ftarget - $best_freq) / $slope}]
-set tune_run [expr {min(max($tune_run, 0.30), 0.80)}]
-puts "bench: tiles run in band $band at tune [format %.3f $tune_run] V"
+puts "bench: tiles run in band $band"
 
-# Tile buffer edges on a fine time step, driven through the open gate from
-# the level shifter and ring of the chosen band
-set deck [bench::preamble "tile buffer edges"]
-append deck [bench::include spice/ring.sp]
-append deck ".options method=trap\n"
-append deck "vdd vdd 0 {vdd}\nvreg vreg 0 $vreg\nvtune tune 0 [format %.4f [ring_tune $tune_run]]\n"
-foreach bit {0 1 2} {
-    append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
-}
-append deck "xring tune b0 b1 b2 outp outn vreg 0 ring\n"
-append deck "xlvlsh outp outn ring_clk vreg vdd 0 lvlsh\nxwring ring_clk 0 cparasitic c=5f\n"
-append deck "xgate ring_clk vdd gated vdd 0 clkgate\nxwgated gated 0 cparasitic c=3f\n"
-append deck "vbuf vbuf 0 {vdd}\nxbuf gated clk vbuf 0 tilebuf\nxload clk 0 cparasitic c=200f\n"
-append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
-append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
+# Four tiles on one broadcast at one loop tune: tile 0 on the master's ground, tiles 1 and 2 at +10
+# and -10 mV, and tile 3 on the master's ground again but started half a cycle apart, so that its
+# difference from tile 0 shows the run's own error. Tile 3 takes its iref from a second bias block,
+# since one has three outputs. Each tile's supply rides on its own ground, so the offset reaches the
+# ring only through the broadcast currents. The supply itself is held to the ripple row.
+# Take 20 ps steps. With 40 ps the tiles off the master's ground read 0.04% fast against tile 0 and
+# the shifts came out -0.032% and +0.073%, while 20, 10 and 5 ps (and 40 ps at a tenth of the relative
+# tolerance) agree within 0.01% at -0.10% and +0.09 to +0.10% (Design failures, Tune broadcast). Tiles 0
+# and 3 agreed within 0.003% at every one of these steps, so the sum of the two shifts is printed as
+# well, which caught the 40 ps error. Each run stops after 28 ns, 10 ns of start and about nine cycles.
+set tile_offsets {0 0.01 -0.01 0}
+set tile_step 20e-12
+set count_from 10e-9
+set tile_stop 28e-9
+proc tiles_deck {tune} {
+    global band vreg tile_offsets tile_step tile_stop
+    set deck [bench::preamble "tune broadcast into four tiles at $tune V"]
+    foreach file {spice/ring.sp spice/slave.sp spice/broadcast_load.sp} {
+        append deck [bench::include $file]
+    }
+    append deck ".options method=trap\n"
+    append deck "vdd vdd 0 {vdd}\n"
+    append deck "vtune source 0 $tune\nrtune source tune 12k\n"
+    append deck [bench::tunebuf xbuf tune vdd vdd 0]
+    append deck [bench::broadcast_load {0 1 2 3} vdd]
+    append deck "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
+    append deck "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    append deck "xbias3 vdd 0 0 vpreset3 icp3 iref3 spare1 spare2 vdd 0 bias\n"
+    append deck "xicp3 icp3 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    append deck "xspare1 spare1 0 0 rppd w=1u l=320.45u\nxspare2 spare2 0 0 rppd w=1u l=320.45u\n"
+    foreach bit {0 1 2} {
+        append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
+    }
+    set initial ".ic"
+    set guess ".nodeset"
+    foreach k {0 1 2 3} offset $tile_offsets {
+        append deck "vground$k ground$k 0 $offset\n"
+        append deck "vtile$k vdd$k ground$k {vdd}\n"
+        append deck "xtile$k itune$k iref$k b0 b1 b2 vdd vdd clk$k vdd$k ground$k slave\n"
+        append deck "xwitune$k itune$k 0 cparasitic c=150f\nxwiref$k iref$k 0 cparasitic c=150f\n"
+        append deck "xload$k clk$k ground$k cparasitic c=200f\n"
+        set high [format %.4f [expr {$vreg + $offset}]]
+        set low [format %.4f $offset]
+        if {$k == 3} {
+            lassign [list $high $low] low high
+        }
+        append guess " v(xtile$k.vreg)=[format %.4f [expr {$vreg + $offset}]]"
+        append initial " v(xtile$k.xring.p1)=$high v(xtile$k.xring.n1)=$low"
+        append initial " v(xtile$k.xring.p2)=$low v(xtile$k.xring.n2)=$high v(xtile$k.xring.p3)=$high"
+        append initial " v(xtile$k.xring.n3)=$low v(xtile$k.outp)=$low v(xtile$k.outn)=$high"
+    }
 
-# Time the sixth edges and average the power over five whole cycles before them
-# The sixth fall comes about 6.4 periods in, so the run ends at seven.
-append deck ".control\ntran 2p [expr {7.0 / $ftarget}] 0 2p\n"
-append deck "meas tran rise trig v(clk) val=[expr {0.1 * $vdd}] rise=6 targ v(clk) val=[expr {0.9 * $vdd}] rise=6\n"
-append deck "meas tran fall trig v(clk) val=[expr {0.9 * $vdd}] fall=6 targ v(clk) val=[expr {0.1 * $vdd}] fall=6\n"
-append deck "meas tran cycle_start when v(clk)=[expr {$vdd / 2.0}] rise=1\n"
-append deck "meas tran cycle_end when v(clk)=[expr {$vdd / 2.0}] rise=6\n"
-append deck "meas tran current avg i(vbuf) from=\$&cycle_start to=\$&cycle_end\n"
-append deck "let power = -current * [bench::vdd]\nprint rise fall power\n.endc\n.end\n"
-puts "bench: tile buffer edges into 200 fF"
-set log [bench::run tile_edges $deck]
-set rise [bench::measure $log rise]
-set fall [bench::measure $log fall]
-set tilebuf_power [bench::measure $log power]
-
-# Toggle times of the gated tile's clk_en, from a fixed-seed generator
-# Gaps of 2.2 to 2.6 ns are each longer than a clock period at every corner
-# and step the toggles through the clock's phase by 0.2 to 0.6 ns, so that
-# 26 toggles leave no phase gap larger than an eighth of a period.
-set gate_start 15e-9
-set seed 12345
-set toggles {}
-set time $gate_start
-set level 1
-set pwl "0 $vdd [format %.4g $time] $vdd"
-for {set count 0} {$count < 26} {incr count} {
-    set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-    set time [expr {$time + 2.2e-9 + 0.4e-9 * $seed / 2147483648.0}]
-    set level [expr {1 - $level}]
-    lappend toggles $time
-    append pwl " [format %.6g $time] [expr {$level ? 0 : $vdd}] [format %.6g [expr {$time + 100e-12}]] [expr {$level ? $vdd : 0}]"
-}
-set stop [expr {ceil(($time + 6e-9) * 1e9) / 1e9}]
-
-# Three tiles on one broadcast, tile 0 on the master's ground and tiles 1
-# and 2 at +10 and -10 mV. Tile 1's clock gate toggles.
-# Each tile's supply rides on its own ground, so the offset reaches the ring
-# only through the broadcast currents. The supply itself is held to the
-# ripple row.
-set deck [bench::preamble "tune broadcast into three tiles"]
-foreach file {spice/ring.sp spice/slave.sp} {
-    append deck [bench::include $file]
-}
-append deck ".options method=trap\n"
-append deck "vdd vdd 0 {vdd}\n"
-append deck "vtune source 0 $tune_run\nrtune source tune 12k\n"
-append deck "xbuf tune itune0 itune1 itune2 vdd vdd 0 tunebuf\n"
-append deck "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
-append deck "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
-foreach bit {0 1 2} {
-    append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
-}
-append deck "ven1 gate_source 0 pwl($pwl)\nrgate gate_source clk_en1 1k\n"
-append deck "xwgate clk_en1 0 cparasitic c=150f\n"
-set initial ".ic"
-set guess ".nodeset"
-foreach k {0 1 2} offset $offsets {
-    set enable [expr {$k == 1 ? "clk_en1" : "vdd"}]
-    append deck "vground$k ground$k 0 $offset\n"
-    append deck "vtile$k vdd$k ground$k {vdd}\n"
-    append deck "xtile$k itune$k iref$k b0 b1 b2 vdd $enable clk$k vdd$k ground$k slave\n"
-    append deck "xwitune$k itune$k 0 cparasitic c=150f\nxwiref$k iref$k 0 cparasitic c=150f\n"
-    append deck "xload$k clk$k ground$k cparasitic c=200f\n"
-    set high [format %.4f [expr {$vreg + $offset}]]
-    set low [format %.4f $offset]
-    append guess " v(xtile$k.vreg)=$high"
-    append initial " v(xtile$k.xring.p1)=$high v(xtile$k.xring.n1)=$low"
-    append initial " v(xtile$k.xring.p2)=$low v(xtile$k.xring.n2)=$high v(xtile$k.xring.p3)=$high"
-    append initial " v(xtile$k.xring.n3)=$low v(xtile$k.outp)=$low v(xtile$k.outn)=$high"
+    # Let each regulator find its own operating point
+    # Forcing vreg with .ic swings the pass gate at the start, which kicks the
+    # regulator's reference filter and leaves the tiles drifting for a microsecond.
+    append deck "$initial\n$guess\n"
+    set name tiles_[string map {. p} $tune]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append deck "tran $tile_step $tile_stop 0 $tile_step\n"
+    append deck "rusage all\n"
+    set waves [lmap k {0 1 2 3} {format v(xtile%d.ring_clk) $k}]
+    foreach k {0 1 2} {
+        lappend waves v(xtile$k.ring_tune) v(xtile$k.vreg)
+    }
+    append deck "wrdata [file join $bench::dir $name.txt] [join $waves]\n"
+    append deck ".endc\n.end\n"
+    return [list $name $deck]
 }
 
-# Let each regulator find its own operating point
-# Forcing vreg with .ic swings the pass gate at the start, which kicks the
-# regulator's reference filter and leaves the tiles drifting for a microsecond.
-append deck "$initial\n$guess\n"
-set waves {v(xtile0.ring_clk) v(xtile1.ring_clk) v(xtile2.ring_clk) v(clk0) v(clk1) i(vtile0)}
-append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-append deck "tran 40p [format %.4g $stop] 0 40p\n"
-append deck "rusage all\n"
-append deck "wrdata [file join $bench::dir tiles.txt] [join $waves]\n"
-append deck ".endc\n.end\n"
-puts "bench: three tiles for [format %.0f [expr {$stop * 1e9}]] ns, tile 1 gated at [llength $toggles] times"
-set log [bench::run tiles $deck]
-if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> tiles_cpu]} {
-    bench::fail "no analysis time in the tiles log"
-}
-
-# Ring frequency of each tile from its level shifter, on its own ground
-set table [measure::read_table [file join $bench::dir tiles.txt]]
-set times [dict get $table time]
+# Run the tiles at three loop tunes across the window
+set tile_tunes {0.35 0.55 0.75}
+set tiles_cpu 0.0
 set half [expr {$vdd / 2.0}]
-set from 35e-9
-foreach k {0 1 2} offset $offsets {
-    set edges [measure::crossings $times [dict get $table v(xtile$k.ring_clk)] [expr {$half + $offset}] rise]
-    set ring_freq($k) [measure::frequency [measure::window $edges $from $stop]]
+foreach tune $tile_tunes {
+    lassign [tiles_deck $tune] name deck
+    puts "bench: four tiles at $tune V for [format %.0f [expr {$tile_stop * 1e9}]] ns"
+    set log [bench::run $name $deck]
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        bench::fail "no analysis time in the $name log"
+    }
+    set tiles_cpu [expr {$tiles_cpu + $seconds}]
+
+    # Ring frequency of each tile from its level shifter, on its own ground, over one window
+    # The tiles still settle from their start, so every tile is timed over the same span up to the
+    # earliest last edge, from the phase between edges.
+    if {[catch {
+        set table [measure::read_table [file join $bench::dir $name.txt]]
+        set times [dict get $table time]
+        foreach k {0 1 2 3} offset $tile_offsets {
+            set edges($k) [measure::crossings $times [dict get $table v(xtile$k.ring_clk)] [expr {$half + $offset}] rise]
+        }
+        set count_to [tcl::mathfunc::min {*}[lmap k {0 1 2 3} {lindex $edges($k) end}]]
+        foreach k {0 1 2 3} {
+            set tile_freq($k) [measure::window_frequency $edges($k) $count_from $count_to]
+        }
+    } message]} {
+        bench::fail "$name: $message"
+    }
+    set shift_up($tune) [measure::freq_error_pct $tile_freq(1) $tile_freq(0)]
+    set shift_down($tune) [measure::freq_error_pct $tile_freq(2) $tile_freq(0)]
+    set agreement($tune) [measure::freq_error_pct $tile_freq(3) $tile_freq(0)]
+    set tile_mhz($tune) [expr {$tile_freq(0) / 1e6}]
+
+    # Split each offset tile's ring tune and vreg from tile 0's, each against its own ground
+    foreach k {0 1 2} offset [lrange $tile_offsets 0 2] {
+        foreach node {ring_tune vreg} {
+            set settled($k,$node) [expr {[measure::time_mean $times [dict get $table v(xtile$k.$node)] $count_from $count_to] - $offset}]
+        }
+    }
+    foreach k {1 2} {
+        puts [format "bench: at %s V tile %d's ring tune is %+.3f mV and its vreg %+.3f mV off tile 0's" $tune $k \
+            [expr {1e3 * ($settled($k,ring_tune) - $settled(0,ring_tune))}] [expr {1e3 * ($settled($k,vreg) - $settled(0,vreg))}]]
+    }
+    puts "bench: at $tune V the tiles run at [join [lmap k {0 1 2 3} {format %.3f [expr {$tile_freq($k) / 1e6}]}] {, }] MHz"
 }
-set shifts [list [measure::freq_error_pct $ring_freq(1) $ring_freq(0)] [measure::freq_error_pct $ring_freq(2) $ring_freq(0)]]
-puts "bench: tiles run at [format %.3f [expr {$ring_freq(0) / 1e6}]], [format %.3f [expr {$ring_freq(1) / 1e6}]]\
-    and [format %.3f [expr {$ring_freq(2) / 1e6}]] MHz"
-
-# Open gate: clk0 carries every ring cycle
-# Each clock edge trails its ring edge by less than a period, so the clock
-# edges are counted from the first ring edge to one period past the last.
-set ring_edges [measure::window [measure::crossings $times [dict get $table v(xtile0.ring_clk)] $half rise] $from [expr {$stop - 5e-9}]]
-set ring_period [expr {1.0 / [measure::frequency $ring_edges]}]
-set clock_edges [measure::window [measure::crossings $times [dict get $table v(clk0)] $half rise] \
-    [lindex $ring_edges 0] [expr {[lindex $ring_edges end] + $ring_period}]]
-set missing [expr {abs([llength $ring_edges] - [llength $clock_edges])}]
-set tile_freq [measure::frequency $clock_edges]
-set tile_power [measure::power $times [dict get $table i(vtile0)] $vdd $from $stop]
-
-# Gated tile: every pulse on clk1 against the ring's own high and low time
-set level1 [expr {$half + 0.01}]
-set ring_wave [dict get $table v(xtile1.ring_clk)]
-set ring_rises [measure::window [measure::crossings $times $ring_wave $level1 rise] $from $stop]
-set ring_falls [measure::window [measure::crossings $times $ring_wave $level1 fall] $from $stop]
-lassign [measure::pulse_widths $ring_rises $ring_falls] ring_highs ring_lows
-set clock_wave [dict get $table v(clk1)]
-set gated_rises [measure::window [measure::crossings $times $clock_wave $level1 rise] $gate_start $stop]
-set gated_falls [measure::window [measure::crossings $times $clock_wave $level1 fall] $gate_start $stop]
-lassign [measure::pulse_widths $gated_rises $gated_falls] gated_highs gated_lows
-set high_time [measure::mean $ring_highs]
-set low_time [measure::mean $ring_lows]
-# Allow 10% for the duty-cycle change of the gate and tile buffer
-set short_pulses [expr {[measure::count_below $gated_highs [expr {0.9 * $high_time}]]
-    + [measure::count_below $gated_lows [expr {0.9 * $low_time}]]}]
-set shortest [expr {min([measure::smallest $gated_highs] / $high_time, [measure::smallest $gated_lows] / $low_time)}]
-puts "bench: [llength $gated_highs] high and [llength $gated_lows] low pulses on the gated clock,\
-    ring high [format %.1f [expr {$high_time * 1e12}]] ps and low [format %.1f [expr {$low_time * 1e12}]] ps"
+set shifts [concat [lmap tune $tile_tunes {set shift_up($tune)}] [lmap tune $tile_tunes {set shift_down($tune)}]]
+set agreements [lmap tune $tile_tunes {set agreement($tune)}]
+set asymmetries [lmap tune $tile_tunes {expr {$shift_up($tune) + $shift_down($tune)}}]
 
 # Report
 foreach level $levels {
     bench::figure copy_error_mv_[string map {. p} $level] [expr {1e3 * $copy($level)}]
     bench::figure rout_mohm_[string map {. p} $level] [expr {1e-6 * $rout($level)}]
+    bench::figure mirror_margin_v_[string map {. p} $level] $margin($level) %.4f
 }
 bench::figure copy_error_mv [expr {1e3 * abs([measure::worst_abs $copies])}]
 bench::figure mirror_headroom_v $headroom(0.80) %.3f
+bench::figure mirror_margin_v [measure::smallest [lmap level $levels {set margin($level)}]] %.4f
 bench::figure itune_ua_high [expr {1e6 * [tcl::mathfunc::max {*}$current(0.80)]}]
 bench::figure mirror_spread_pct $spread
 bench::figure tunefilt_tau_ns [expr {1e9 * $tau}]
@@ -397,19 +374,14 @@ foreach level $bandwidth_levels {
 }
 bench::figure itune_off_na [expr {1e9 * $offcurrent}]
 bench::figure band $band %d
-bench::figure tile_tune_v $tune_run %.4f
-bench::figure ring_tune_v [ring_tune $tune_run] %.4f
-bench::figure tile_mhz [expr {$ring_freq(0) / 1e6}] %.3f
-bench::figure ground_shift_up_pct [lindex $shifts 0] %.4f
-bench::figure ground_shift_down_pct [lindex $shifts 1] %.4f
+foreach tune $tile_tunes {
+    set suffix [string map {. p} $tune]
+    bench::figure tile_mhz_$suffix $tile_mhz($tune) %.3f
+    bench::figure ground_shift_up_pct_$suffix $shift_up($tune) %.4f
+    bench::figure ground_shift_down_pct_$suffix $shift_down($tune) %.4f
+    bench::figure tile_agreement_pct_$suffix $agreement($tune) %.4f
+}
 bench::figure ground_shift_pct [expr {abs([measure::worst_abs $shifts])}] %.4f
-bench::figure tilebuf_rise_ps [expr {1e12 * $rise}] %.1f
-bench::figure tilebuf_fall_ps [expr {1e12 * $fall}] %.1f
-bench::figure tilebuf_power_uw [expr {1e6 * $tilebuf_power}] %.1f
-bench::figure tile_clock_mhz [expr {$tile_freq / 1e6}] %.3f
-bench::figure gate_missing_pulses $missing %d
-bench::figure tile_power_uw [expr {1e6 * $tile_power}] %.1f
-bench::figure gate_toggles [llength $toggles] %d
-bench::figure gate_short_pulses $short_pulses %d
-bench::figure gate_shortest_ratio $shortest %.3f
+bench::figure tile_agreement_pct [expr {abs([measure::worst_abs $agreements])}] %.4f
+bench::figure ground_shift_asymmetry_pct [expr {abs([measure::worst_abs $asymmetries])}] %.4f
 bench::figure tiles_cpu_s $tiles_cpu %.0f
