@@ -243,9 +243,11 @@ puts "bench: tiles run in band $band"
 # ring only through the broadcast currents. The supply itself is held to the ripple row.
 # Take 20 ps steps. With 40 ps the tiles off the master's ground read 0.04% fast against tile 0 and
 # the shifts came out -0.032% and +0.073%, while 20, 10 and 5 ps (and 40 ps at a tenth of the relative
-# tolerance) agree within 0.01% at -0.10% and +0.09 to +0.10% (Design failures, Tune broadcast). Tiles 0
-# and 3 agreed within 0.003% at every one of these steps, so the sum of the two shifts is printed as
-# well, which caught the 40 ps error. Each run stops after 28 ns, 10 ns of start and about nine cycles.
+# tolerance) agree within 0.01% at -0.10% and +0.09 to +0.10% (Design failures, Tune broadcast to 16
+# tiles). Tiles 0 and 3 agreed within 0.003% at every one of these steps, so the sum of the two shifts is
+# printed as well, which showed the 40 ps error. At slow the sum reads about 0.04% at 20 ps and at a
+# tenth of the tolerance alike, from the iref path's own curvature. Each run stops after 28 ns, 10 ns of
+# start and about nine cycles.
 set tile_offsets {0 0.01 -0.01 0}
 set tile_step 20e-12
 set count_from 10e-9
