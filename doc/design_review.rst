@@ -48,7 +48,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - Sixteen tile filters and the broadcast wire sit across C2 and take the phase margin down to 44 to 50 degrees.
      - medium
      - The tune buffer drives the tiles, so the loop filter sees only a gate.
-     - Built into the loop bench (tunebuf between filter and rings). The model bench measures the tune path's lag with a 150 fF wire per tile. The tunebuf cell has three outputs, so the amplifier's load from 16 tiles' mirrors is not in the fit.
+     - Built into the loop bench (tunebuf between filter and rings). The model bench measures the tune path's lag with a 150 fF wire per tile, with all 17 outputs of the tunebuf loaded, and the tune step bench prints the lag to the master ring and to a tile.
    * - R8
      - With the reference lost, the detector holds DN, tune rails within about 1 us, and every slave follows.
      - high

@@ -560,3 +560,33 @@ N steps with the Verilog-A tune copy
 Cold starts bounded at 82 us
    Every healthy start locks between 79.8 and 80.2 us after reset, the time that the sequencer's counts take. A lock after a failed lock window comes at least 20.5 us later, so a start that misses 80.2 us could not have locked inside the old bound of 100 us either, and the bound is now 82 us. With R1 bypassed the starts at N = 7 and 9 locked at typical and those at N = 5, 6, 8 and 10 did not, where the last CI run locked N = 5 to 8 with the old decks. A loop without phase margin locks or not by the detail of its time steps, and the fault is caught by the phase margin (-5.3 degrees at typical), not by the cold starts.
 
+
+Tune broadcast to 16 tiles
+--------------------------
+
+Sixteen unbuffered legs doubled the tune lag
+   With the three-output cell's mirror repeated for 16 tiles, the OTA's output carried 18 mirror gates of 0.29 pF each, its crossover fell about four times, and the lag from a 10 mV tune step grew from 17.9 to at least 38.2 ns at a tile and from 15.6 to at least 36.1 ns at the master. The tunebuf now has 17 outputs behind a PMOS source follower (400/0.25 um, 160 to 220 uA) that drives the 18 gates, and the OTA's dominant pole sits on CC (36 x 36 um) with RZ (2 x 24 um) in series. The tune step bench reads 16.97 ns to the master ring and 19.15 ns to a tile at typ (lock tune 0.414 V), 18.68 and 21.25 ns at slow (0.626 V) and 12.59 and 14.28 ns at fast (0.559 V), with every output loaded. The same bench with the three-output cell and no other load reads 15.45 and 17.62 ns at typ, 19.41 and 21.98 ns at slow and 11.69 and 13.38 ns at fast. The follower's loop is slowest at the bottom of the window, where MP0's gm is lowest, so the new cell is 1.5 ns slower at typ's lock tune and 0.7 ns faster at slow's.
+
+First follower loop rang at fast
+   The first follower (100/0.25 um, 100 uA) with CC alone kept the resistor-set bias of the OTA, whose crossover moved 5.3 times from slow to fast (10.9 to 58 MHz at 0.55 V), and at fast the loop had -1 to -4 degrees of phase margin at 0.55 and 0.80 V. The follower's pole (about 110 MHz) and MP0's drain pole (about 125 MHz, RTB and RS against the drain junction) both sit just above crossover there. The OTA's bias is now a beta multiplier in weak inversion, so the pair's gm follows 1/R like RTB does, which cut the spread of the crossover to 2.2 times, and RZ puts a zero under the two poles. Loop gain broken at the follower's gate gives at least 46.5 degrees at every corner and tune (hand runs with 17 tune filters on the outputs).
+
+Bias took a microsecond to start at slow
+   The follower's current source was 60 units of the 4/2 um bias device, which put about 5 pF on pb, and at slow the beta multiplier then took about 1 us to come up after en. The source is now 30 devices of 4/0.5 um, and the start-up branch kicks MNB harder. In hand runs with 17 tune filters on the outputs, the master's output reaches 90% of its current 0.57 and 0.92 us after en at typ (0.80 and 0.30 V), 0.62 us at slow (0.80 V) and 0.45 and 0.72 us at fast.
+
+Short wide outputs gave headroom but lost output resistance
+   Outputs of 100/0.45 um (W/L 220) put them 0.03 V above their saturation voltage at slow and 0.80 V tune and cut the gate load to 3.9 pF, but their output resistance at mid-window fell by a third: the copy error read 4.9 mV at typ (0.675 V) and the ground shift 0.227% at typ (0.75 V) against 0.208% with the 56/0.8 um devices. The outputs went back to 56/0.8 um.
+
+Copy error of 7.7 mV at slow
+   Behind the follower the OTA's output sits about 0.1 V below a1 at slow, where the first cut's output sat well above it, so the amplifier's offset turned from +1.4 to -1.5 mV at 0.80 V tune and the copy error at slow read 7.74 mV. MNM1 and MNM2 are now 3.5 um wide, which brings a1 down to amp, and RS is 0.19 of RTB instead of 0.18. The worst copy errors now read 2.90, 4.01 and 3.52 mV at typ, slow and fast.
+
+Output mirror margin out of reach at slow
+   At slow and 0.80 V tune each output drives its tunefilt at 0.947 V, the ring's tune with the filter's 0.15 V lift from vreg, which leaves 0.19 V below the 1.14 V supply, and the model's saturation voltage at 125 C does not fall below 0.14 V even deep in weak inversion (0.194 V at 56/0.8 um, 0.156 V at 224/0.8 um, 0.142 V at 896/0.8 um, hand operating points at 50 uA). The margin is therefore at most about 0.05 V there. Three versions were measured: 56/0.8 um reads -0.012 V at slow and 0.079 V at typ, 100/0.45 um 0.03 V at slow and 0.111 V at typ (kept out for its output resistance, above), and 112/1 um 0.014 V at slow (hand operating point). Only a lower output node, that is a smaller lift in the tune filter or a lower top of the window, gives 0.1 V at slow.
+
+Ground offset read below the run's error at 40 ps
+   The tiles' run took 40 ps steps, at which the tiles off the master's ground read about 0.04% fast against tile 0, so the shifts came out -0.032% and +0.073% at typ (0.35 V tune). Hand runs of the same deck gave -0.100 and +0.096% at 20 ps, -0.102 and +0.100% at 10 ps, -0.104 and +0.097% at 5 ps, and -0.098 and +0.089% at 40 ps with reltol 1e-4, so the error comes from the relative tolerance, which nodes 10 mV off ground meet more loosely than nodes at ground. A fourth tile on the master's ground, started half a cycle apart, agreed with tile 0 within 0.003% at every one of these steps, 40 ps included, so it cannot show this error. The sum of the two shifts can: 0.041% at 40 ps against 0.002 to 0.007% at the finer steps at typ. At slow the sum reads 0.040% at 20 ps and 0.044% with reltol 1e-4 (0.55 V, band 3), the curvature of the iref path, so it stands as a figure and not as a row. The runs take 20 ps steps.
+
+Identical tiles disagreed by 0.024% while settling
+   The tiles start from their .ic state, and their regulators take about 40 ns to settle, so a tile's period still moves by 1.8% over the first 30 ns. Counted edge by edge over one window, the tile started half a cycle late read 0.024% off tile 0 at typ, a sample of the settling and not of the run's error. Each tile is now timed over the same span from the phase between its edges (measurement window_frequency), which reads 0.001% between the two tiles over 12 to 34 ns of a 10 ps run at typ, and the shifts over that span lie within 0.01% of those over 40 to 68 ns.
+
+Tile ground offset at the top of the window
+   Judged at loop tunes of 0.35, 0.55 and 0.75 V, the shift grows with tune, because the output mirrors lose output resistance as their drain rises toward the supply: at 0.75 V a tile 10 mV up gets a ring tune 1.40 mV low at typ and 1.93 mV low at slow through the itune output, and a vreg 0.40 and 0.95 mV low through the iref broadcast. The row reads 0.208% at typ, 0.380% at slow and 0.195% at fast, each at 0.75 V. Outputs of 112/1 um (hand run at typ, 0.75 V) gave 0.193%, but their gate load of 12 pF and MP0's slower drain left the loop 40 degrees at fast with twice the follower's current, so they were not kept. The share through iref, 0.95 mV of vreg at slow at every tune, is beyond the tunebuf.

@@ -53,7 +53,7 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Frequency table
      - One run for each band, the ring behind its regulator and bias with tune through tunebuf and tunefilt, tune ramped from 0.28 to 0.82 V in 90 ns. Each cycle's frequency is paired with the loop tune that the tune path's DC map gives for the ring's tune at that cycle, so the tune filter's lag drops out. The ring's own lag behind its tune is then taken out with the fitted gain shape, and the five table points are interpolated from the pairs.
    * - Tune path gain and lag
-     - A DC sweep of tunebuf and its three tunefilts gives the map. On the ramp, the distance of each output behind the mapped loop tune, divided by the ramp rate, is its lag. The tile's lag is the master's plus the difference that its 1 mm wire (150 fF) makes. The tunebuf cell has three outputs, so the gate load that the mirrors of 16 tiles would put on its amplifier is not in the fit.
+     - A DC sweep of tunebuf and its three tunefilts gives the map. On the ramp, the distance of each output behind the mapped loop tune, divided by the ramp rate, is its lag. The tile's lag is the master's plus the difference that its 1 mm wire (150 fF) makes. The tunebuf's other 14 outputs end in tile legs (a tunefilt and 150 fF of wire each), so the fit carries the full broadcast's load.
    * - Gain shape
      - A 20 mV tune step on the band nearest 500 MHz at 0.55 V, after 120 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
    * - Pump
