@@ -589,4 +589,4 @@ Identical tiles disagreed by 0.024% while settling
    The tiles start from their .ic state, and their regulators take about 40 ns to settle, so a tile's period still moves by 1.8% over the first 30 ns. Counted edge by edge over one window, the tile started half a cycle late read 0.024% off tile 0 at typ, a sample of the settling and not of the run's error. Each tile is now timed over the same span from the phase between its edges (measurement window_frequency), which reads 0.001% between the two tiles over 12 to 34 ns of a 10 ps run at typ, and the shifts over that span lie within 0.01% of those over 40 to 68 ns.
 
 Tile ground offset at the top of the window
-   Judged at loop tunes of 0.35, 0.55 and 0.75 V, the shift grows with tune, because the output mirrors lose output resistance as their drain rises toward the supply: at 0.75 V a tile 10 mV up gets a ring tune 1.40 mV low at typ and 1.93 mV low at slow through the itune output, and a vreg 0.40 and 0.95 mV low through the iref broadcast. The row reads 0.208% at typ, 0.380% at slow and 0.195% at fast, each at 0.75 V. Outputs of 112/1 um (hand run at typ, 0.75 V) gave 0.193%, but their gate load of 12 pF and MP0's slower drain left the loop 40 degrees at fast with twice the follower's current, so they were not kept. The share through iref, 0.95 mV of vreg at slow at every tune, is beyond the tunebuf.
+   Judged at loop tunes of 0.35, 0.55 and 0.75 V, the shift grows with tune, because the output mirrors lose output resistance as their drain rises toward the supply: at 0.75 V a tile 10 mV up gets a ring tune 1.40 mV low at typ and 1.93 mV low at slow through the itune output, and a vreg 0.40 and 0.95 mV low through the iref broadcast. The row reads 0.208% at typ, 0.380% at slow and 0.195% at fast, each at 0.75 V. Outputs of 112/1 um (hand run at typ, 0.75 V) gave 0.193%, but their gate load of 12 pF and MP0's slower drain left the loop 40 degrees at fast with twice the follower's current, so they were not kept. A 260 Ohm source resistor under every mirror device (hand operating points) raised an output's early voltage at typ and 0.90 V from 4.93 to 5.58 V but lowered it at slow and 0.95 V from 1.56 to 1.37 V, where the copy error already reads 4.0 mV, so it was not used either. The share through iref, 0.95 mV of vreg at slow at every tune, is beyond the tunebuf.
