@@ -29,12 +29,15 @@ proc ring_lines {band tune supply} {
 
 # Find the ring's frequency on a fixed 0.85 V supply
 # Each run ends once its eleventh rising edge is past, as far as the runs
-# before it bound the ring's frequency.
+# before it bound the ring's frequency. The first run lasts 60 ns, because
+# band 2 at 0.55 V runs at 231 MHz at ss, 1.14 V and -40 C, where its
+# eleventh rising edge comes at 45.4 ns.
+set search_longest 60e-9
 set ring_runs [dict create]
 proc ring_frequency {band tune} {
     global ring_runs
     set name search_b${band}_[string map {. p} [format %.4f $tune]]
-    set stop [regulator::ring_stop $ring_runs $band $tune 11 45e-9]
+    set stop [regulator::ring_stop $ring_runs $band $tune 11 $::search_longest]
     set deck [bench::preamble "ring search, band $band, tune $tune"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 0.85\n"
@@ -61,7 +64,7 @@ puts "bench: regulator loaded by band $band at tune [format %.4f $tune] V"
 proc ring_current {band tune supply} {
     global ring_runs
     set name supply_b${band}_[string map {. p} [format %.3f $supply]]
-    set stop [regulator::ring_stop $ring_runs $band $tune 11 45e-9]
+    set stop [regulator::ring_stop $ring_runs $band $tune 11 $::search_longest]
     set deck [bench::preamble "ring supply current, band $band, supply $supply V"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 $supply\n"
@@ -185,6 +188,46 @@ foreach {label hertz} $tones {
     puts "bench: vreg ripple at $label MHz [format %.3f [expr {$amplitude * 1e3}]] mV amplitude"
 }
 
+# Step the tile supply by 50 mV at 40 ns with a 1 ns edge and follow vreg for 360 ns
+# vreg is averaged over each ring cycle, so that the ring's own ripple does not count. Its final
+# value is the mean of the last 40 ns, which must agree within 0.1 mV with the 40 ns that end 100 ns
+# earlier, or the run is too short to judge the settling.
+set supply_step 50e-3
+set supply_step_time 40e-9
+set supply_step_stop 400e-9
+set settle_band 0.2e-3
+set supply_high [expr {$vdd + $supply_step}]
+set supply "vdd vddr 0 pwl(0 $vdd $supply_step_time $vdd [expr {$supply_step_time + 1e-9}] $supply_high)"
+set deck [regulated_circuit "regulator after a tile supply step" $band $tune $supply]
+append deck $initial ".options trtol=14
+"
+append deck ".control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+"
+append deck "tran 80p $supply_step_stop 0 80p
+"
+append deck "wrdata [file join $bench::dir supply_step.txt] v(vreg) v(clk)
+.endc
+.end
+"
+bench::run reg_supply_step $deck
+set table [measure::read_table [file join $bench::dir supply_step.txt]]
+set times [dict get $table time]
+set edges [measure::crossings $times [dict get $table v(clk)] [expr {$vdd / 2.0}] rise]
+set means [regulator::cycle_means $times [dict get $table v(vreg)] $edges]
+set step_before [regulator::window_mean $means 0 $supply_step_time]
+set step_final [regulator::window_mean $means [expr {$supply_step_stop - 40e-9}] $supply_step_stop]
+set step_earlier [regulator::window_mean $means [expr {$supply_step_stop - 140e-9}] [expr {$supply_step_stop - 100e-9}]]
+if {abs($step_final - $step_earlier) > 0.5 * $settle_band} {
+    bench::fail "vreg still moves [format %.3f [expr {($step_final - $step_earlier) * 1e3}]] mV\
+        over the last 100 ns of the supply step run, too long a tail to judge"
+}
+set step_settle [regulator::settle_time $means $step_final $settle_band $supply_step_time]
+puts "bench: vreg [format %.5f $step_before] V before the supply step, [format %.5f $step_final] V after,\
+    within [format %.1f [expr {$settle_band * 1e3}]] mV [format %.1f [expr {$step_settle * 1e9}]] ns after the step"
+
 # Report the figures
 bench::figure band $band %d
 bench::figure tune_v $tune %.4f
@@ -198,4 +241,6 @@ bench::figure zout_ratio [measure::impedance_ratio [list $zout(01) $zout(1) $zou
 bench::figure psrr_5mhz_db $rejection(5)
 bench::figure psrr_20mhz_db $rejection(20)
 bench::figure psrr_50mhz_db $rejection(50)
+bench::figure step_settle_ns [expr {$step_settle * 1e9}]
+bench::figure step_shift_mv [expr {($step_final - $step_before) * 1e3}]
 bench::figure reg_power_uw [expr {$quiescent * $vdd * 1e6}]

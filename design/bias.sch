@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l5 lab=db}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {40 kOhm lifts the M1 drain toward the output voltage so Vds matches} 780 -90 0 0 0.2 0.2 {}
+T {10 kOhm lifts the M1 drain 50 mV above Vbe, toward the outputs' 0.65 V, and leaves the core saturated at ss, 1.14 V and -40 C, where Vbe is near 0.8 V} 780 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R6
 w=0.5u
-l=77u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 840 30 0 1 {name=l10 lab=na}
 T {matched to R6} 1200 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R7
 w=0.5u
-l=77u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
@@ -375,10 +375,10 @@ C {devices/lab_pin.sym} 2120 930 0 1 {name=l97 lab=ns}
 C {devices/lab_pin.sym} 2080 960 0 0 {name=l98 lab=vbg}
 C {devices/lab_pin.sym} 2120 990 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2120 960 0 1 {name=l100 lab=vss}
-T {start-up kick on the mirror gates} 2460 870 0 0 0.2 0.2 {}
+T {start-up kick on the mirror gates, 0.5/4 um so pg falls over about 1 us and the units' channel charge does not pull the core below ground at ss and -40 C} 2460 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 960 0 0 {name=M19
-l=0.5u
-w=1u
+l=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {vref = iref x 84 kOhm, 1 um wide for matching, 5 of 17 units} -60 -90 0 0 0.2 0.2 {}
+T {one unit above the tap puts the iref node near 0.65 V, the bias core's drain voltage at 27 C, and leaves the bias output 0.25 V above its saturation voltage at slow} -60 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1A
 w=1u
-l=94.25u
+l=18.85u
 model=rppd
 body=vss
 spiceprefix=X
@@ -16,7 +16,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=tap}
-T {12 of 17 units, tap at 0.6 V for the input pair} 360 -90 0 0 0.2 0.2 {}
+T {vref = iref x 59 kOhm, 12 units of 1 um for matching, tap at 0.6 V for the input pair} 360 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=R1B
 w=1u
 l=226.2u
@@ -28,7 +28,7 @@ m=1
 }
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l3 lab=tap}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l4 lab=vss}
-T {reference filter with C1 and R1B behind it, pole near 1 MHz} 780 -90 0 0 0.2 0.2 {}
+T {reference filter with C1 and R1B behind it, pole near 0.2 MHz} 780 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R2
 w=0.5u
 l=38u
@@ -40,16 +40,16 @@ m=1
 }
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l5 lab=tap}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l6 lab=vref}
-T {2 pF} 1200 -90 0 0 0.2 0.2 {}
+T {10 pF: a supply step moves the pass gate with vdd, and the input pair's gate capacitance then kicks vref by only 0.1 mV, which decays with 0.8 us} 1200 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=C1
 model=cap_cmim
-w=36u
-l=36u
+w=80u
+l=80u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l7 lab=vref}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l8 lab=vss}
-T {divider, same units as R1A and R1B so the ratio tracks} 1620 -90 0 0 0.2 0.2 {}
+T {divider, 5 and 12 units of the same kind as R1B, so vreg = vref x 17/12 tracks} 1620 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RD1
 w=1u
 l=94.25u
@@ -134,66 +134,31 @@ C {devices/lab_pin.sym} 860 290 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l28 lab=nd}
 C {devices/lab_pin.sym} 860 350 0 1 {name=l29 lab=pgate}
 C {devices/lab_pin.sym} 860 320 0 1 {name=l30 lab=vdd}
-T {tail, 12 units, about 100 uA for 1 mS per side} 1200 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 320 0 0 {name=M5
-l=2u
+T {tail resistor: vref, made from iref, less the pair's Vgs across 3 kOhm sets about 100 uA at every sign-off corner, with no path from the tile supply and no slow node} 1200 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 320 0 0 {name=RT
 w=2u
-ng=1
-m=12
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 lab=ntail}
-C {devices/lab_pin.sym} 1240 320 0 0 {name=l32 lab=nbias}
-C {devices/lab_pin.sym} 1280 350 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 1280 320 0 1 {name=l34 lab=vss}
-T {tail reference} 1620 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 320 0 0 {name=M6
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 290 0 1 {name=l35 lab=nbias}
-C {devices/lab_pin.sym} 1660 320 0 0 {name=l36 lab=nbias}
-C {devices/lab_pin.sym} 1700 350 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 1700 320 0 1 {name=l38 lab=vss}
-T {enable switch of the tail reference} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=M7
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 290 0 1 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 2080 320 0 0 {name=l40 lab=enb}
-C {devices/lab_pin.sym} 2120 350 0 1 {name=l41 lab=nsw}
-C {devices/lab_pin.sym} 2120 320 0 1 {name=l42 lab=vdd}
-T {83 kOhm sets about 8 uA, steadier over corners than a long PMOS} 2460 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 320 0 0 {name=RB
-w=0.5u
-l=160u
+l=23u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 2520 290 0 1 {name=l43 lab=nsw}
-C {devices/lab_pin.sym} 2520 350 0 1 {name=l44 lab=nbias}
-T {5.4 pF keeps supply ripple out of the tail} 2880 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2940 320 0 0 {name=CB
-model=cap_cmim
-w=60u
-l=60u
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l31 lab=ntail}
+C {devices/lab_pin.sym} 1260 350 0 1 {name=l32 lab=nsw}
+T {off: tail open, wide so it drops about 10 mV} 1620 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 320 0 0 {name=M5
+l=0.13u
+w=20u
+ng=1
 m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 2940 290 0 1 {name=l45 lab=nbias}
-C {devices/lab_pin.sym} 2940 350 0 1 {name=l46 lab=vss}
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 290 0 1 {name=l33 lab=nsw}
+C {devices/lab_pin.sym} 1660 320 0 0 {name=l34 lab=en}
+C {devices/lab_pin.sym} 1700 350 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1700 320 0 1 {name=l36 lab=vss}
 T {pass, 0.15 um for a small gate, in moderate inversion (Vsg near 0.5 V) so it stays saturated with 0.29 V at slow} -60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M8
 l=0.15u
@@ -267,45 +232,6 @@ C {devices/lab_pin.sym} 2120 610 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2080 640 0 0 {name=l64 lab=en}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l65 lab=pgate}
 C {devices/lab_pin.sym} 2120 640 0 1 {name=l66 lab=vdd}
-T {off: tail reference to vss} 2460 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 640 0 0 {name=M11
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2540 610 0 1 {name=l67 lab=nbias}
-C {devices/lab_pin.sym} 2500 640 0 0 {name=l68 lab=enb}
-C {devices/lab_pin.sym} 2540 670 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 2540 640 0 1 {name=l70 lab=vss}
-T {enable inverter, minimum size} 2880 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 640 0 0 {name=M12
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 610 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 2920 640 0 0 {name=l72 lab=en}
-C {devices/lab_pin.sym} 2960 670 0 1 {name=l73 lab=enb}
-C {devices/lab_pin.sym} 2960 640 0 1 {name=l74 lab=vdd}
-T {enable inverter, minimum size} -60 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M13
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=enb}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l76 lab=en}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l78 lab=vss}
 T {wire estimate} 360 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 960 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=vreg}

@@ -203,4 +203,102 @@ test ring-stop-garbled-band {a band that is not a number fails} -body {
     regulator::ring_stop [dict create] {} 0.70 14 60e-9
 } -returnCodes error -match glob -result {*band is not a number*}
 
+# Sampled ring ripple on a level that steps and decays
+# The ripple is a 2 ns sine of 5 mV, so one cycle's mean is the level alone. The times run in uneven
+# steps, as a transient's do.
+proc decaying {level step start tau time} {
+    set value [expr {$level + 5e-3 * sin(2.0 * acos(-1) * $time / 2e-9)}]
+    if {$time > $start} {
+        set value [expr {$value + $step * exp(-($time - $start) / $tau)}]
+    }
+    return $value
+}
+proc sampled {shape stop} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= $stop} {
+        lappend times $time
+        lappend values [{*}$shape $time]
+        set time [expr {$time + (($index % 3) ? 37e-12 : 91e-12)}]
+        incr index
+    }
+    return [list $times $values]
+}
+proc edges {first period stop} {
+    set result {}
+    for {set edge $first} {$edge <= $stop} {set edge [expr {$edge + $period}]} {
+        lappend result $edge
+    }
+    return $result
+}
+
+test cycle-means-level {cycles of a rippled 0.85 V level read 0.85 V within 5 uV} -body {
+    lassign [sampled {decaying 0.85 0 1 1e-9} 100e-9] times values
+    set worst 0.0
+    foreach {end mean} [regulator::cycle_means $times $values [edges 1.3e-9 2e-9 99e-9]] {
+        set worst [expr {max($worst, abs($mean - 0.85))}]
+    }
+    expr {$worst < 5e-6 ? "flat" : "off by $worst"}
+} -result flat
+
+test cycle-means-ramp {a ramp's cycle reads its middle, not its start or end} -body {
+    set times {0 10e-9}
+    set values {0.0 1.0}
+    lassign [regulator::cycle_means $times $values {2e-9 6e-9}] end mean
+    format "%.3g %.4f" $end $mean
+} -result {6e-09 0.4000}
+
+test cycle-means-outside {edges past the samples fail} -body {
+    regulator::cycle_means {0 1e-9 2e-9} {0 0 0} {0.5e-9 3e-9}
+} -returnCodes error -match glob -result {*outside the samples}
+
+test cycle-means-backward {edges that run backward fail} -body {
+    regulator::cycle_means {0 1e-9 2e-9} {0 0 0} {1.5e-9 0.5e-9}
+} -returnCodes error -match glob -result {*do not advance*}
+
+test cycle-means-garbled {an edge that is not a number fails} -body {
+    regulator::cycle_means {0 1e-9 2e-9} {0 0 0} {0.5e-9 late}
+} -returnCodes error -match glob -result {*not a number*}
+
+# A 1 mV step decaying with 50 ns is within 0.2 mV once exp(-t/50 ns) < 0.2, 80.5 ns after it
+proc settle_case {step tau {stop 400e-9}} {
+    lassign [sampled [list decaying 0.85 $step 40e-9 $tau] $stop] times values
+    set means [regulator::cycle_means $times $values [edges 1.3e-9 2e-9 [expr {$stop - 1e-9}]]]
+    set final [regulator::window_mean $means [expr {$stop - 40e-9}] $stop]
+    return [expr {[regulator::settle_time $means $final 0.2e-3 40e-9] * 1e9}]
+}
+
+test settle-decay {a 1 mV step with 50 ns settles within one cycle of 80.5 ns} -body {
+    set got [settle_case 1e-3 50e-9]
+    expr {$got > 79.0 && $got < 82.5 ? "match" : "read $got ns"}
+} -result match
+
+test settle-slower {a time constant twice as long, run long enough to settle, reads about twice the time} -body {
+    set got [settle_case 1e-3 100e-9 800e-9]
+    expr {$got > 159.0 && $got < 163.5 ? "match" : "read $got ns"}
+} -result match
+
+test settle-negative {a step down settles in the same time as a step up} -body {
+    set got [settle_case -1e-3 50e-9]
+    expr {$got > 79.0 && $got < 82.5 ? "match" : "read $got ns"}
+} -result match
+
+test settle-inside {a step inside the band reads zero} -body {
+    settle_case 0.1e-3 50e-9
+} -result 0.0
+
+test settle-no-cycle {cycles that all end before the step fail} -body {
+    regulator::settle_time {10e-9 0.85 12e-9 0.85} 0.85 0.2e-3 40e-9
+} -returnCodes error -match glob -result {*no cycle ends after*}
+
+test settle-garbled {a final value that is not a number fails} -body {
+    regulator::settle_time {50e-9 0.85} none 0.2e-3 40e-9
+} -returnCodes error -match glob -result {*final is not a number*}
+
+test window-mean-empty {a window with no cycle fails} -body {
+    regulator::window_mean {50e-9 0.85} 100e-9 140e-9
+} -returnCodes error -match glob -result {*no cycle ends*}
+
 cleanupTests

@@ -49,7 +49,7 @@ proc regulator::bias_lines {supply} {
 # Start values for the bias block
 # They steer the bandgap's operating point, since gmin stepping alone meets a singular matrix at slow.
 proc regulator::bias_start {} {
-    return ".nodeset v(iref)=0.84 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
+    return ".nodeset v(iref)=0.65 v(xbias.pg)=0.6 v(xbias.na)=0.6 v(xbias.nb)=0.6 v(xbias.nc)=0.53 v(xbias.vbg)=0.8 v(xbias.nd)=0.65 v(xbias.ntail)=0.3 v(xbias.nbias)=0.35\n"
 }
 
 # Length of a ring run that must hold a given number of rising edges
@@ -82,4 +82,108 @@ proc regulator::ring_stop {known band tune edges longest} {
     }
     set stop [expr {3e-9 + 1.1 * ($edges + 1) / $bound}]
     return [expr {min(ceil($stop * 1e9) / 1e9, $longest)}]
+}
+
+# Mean of a sampled waveform over each interval between successive edges
+# The trapezoid rule weighs each sample by its time step, and the ends are interpolated, so a run
+# with a variable step reads the same mean as a uniform one. Returns a flat list of each interval's
+# end and mean.
+proc regulator::cycle_means {times values edges} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "regulator::cycle_means: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $edges] < 2} {
+        error "regulator::cycle_means: needs at least two edges, got [llength $edges]"
+    }
+    foreach edge $edges {
+        if {![string is double -strict $edge]} {
+            error "regulator::cycle_means: edge is not a number: $edge"
+        }
+    }
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
+        error "regulator::cycle_means: edges run outside the samples"
+    }
+
+    # Walk the samples once, cutting the area at each edge
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        if {$stop <= $start} {
+            error "regulator::cycle_means: edges do not advance at $start"
+        }
+        while {$index < $count - 2 && [lindex $times $index+1] <= $start} {
+            incr index
+        }
+        set area 0.0
+        set from $start
+        set at $index
+        while {$from < $stop} {
+            set t0 [lindex $times $at]
+            set t1 [lindex $times $at+1]
+            set v0 [lindex $values $at]
+            set v1 [lindex $values $at+1]
+            if {$t1 <= $t0} {
+                error "regulator::cycle_means: time does not advance at $t0"
+            }
+            set to [expr {min($t1, $stop)}]
+            set va [expr {$v0 + ($v1 - $v0) * ($from - $t0) / ($t1 - $t0)}]
+            set vb [expr {$v0 + ($v1 - $v0) * ($to - $t0) / ($t1 - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($to - $from)}]
+            set from $to
+            if {$from < $stop} {
+                incr at
+            }
+        }
+        lappend result $stop [expr {$area / ($stop - $start)}]
+    }
+    return $result
+}
+
+# Time after start until every later cycle mean stays within band of final
+# means is a flat list of cycle ends and means. A cycle that ends after start and lies outside the
+# band sets the time to its end, so a run that never leaves the band reads 0.
+proc regulator::settle_time {means final band start} {
+    foreach name {final band start} {
+        if {![string is double -strict [set $name]]} {
+            error "regulator::settle_time: $name is not a number: [set $name]"
+        }
+    }
+    if {$band <= 0} {
+        error "regulator::settle_time: band must be positive, got $band"
+    }
+    if {[llength $means] < 2 || [llength $means] % 2} {
+        error "regulator::settle_time: garbled cycle means"
+    }
+    set last $start
+    set after 0
+    foreach {end mean} $means {
+        if {$end <= $start} {
+            continue
+        }
+        incr after
+        if {abs($mean - $final) > $band} {
+            set last $end
+        }
+    }
+    if {$after == 0} {
+        error "regulator::settle_time: no cycle ends after $start"
+    }
+    return [expr {$last - $start}]
+}
+
+# Mean of the cycle means that end inside a window
+proc regulator::window_mean {means t0 t1} {
+    set sum 0.0
+    set count 0
+    foreach {end mean} $means {
+        if {$end >= $t0 && $end <= $t1} {
+            set sum [expr {$sum + $mean}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "regulator::window_mean: no cycle ends between $t0 and $t1"
+    }
+    return [expr {$sum / $count}]
 }
