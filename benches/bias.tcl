@@ -48,7 +48,10 @@ meas tran iref0 avg i(vm0) from=9u to=10u
 meas tran iref1 avg i(vm1) from=9u to=10u
 meas tran iref2 avg i(vm2) from=9u to=10u
 meas tran icp avg i(vmc) from=9u to=10u
-meas tran vref avg v(i0) from=9u to=10u
+meas tran inode avg v(i0) from=9u to=10u
+meas tran vref avg v(xreg0.vref) from=9u to=10u
+meas tran vregmean avg v(vreg0) from=9u to=10u
+meas tran fbmean avg v(xreg0.fb) from=9u to=10u
 meas tran ibias avg i(vbias) from=9u to=10u
 meas tran vlow find v(lpf) at=9.99u
 meas tran vmid find v(lpf) at=19.99u
@@ -65,12 +68,18 @@ meas tran ioff avg i(vbias) from=31.8u to=32u
 
 # Run it
 set log [bench::run bias $deck]
-foreach name {vbg iref0 iref1 iref2 icp vref ibias vlow vmid vhigh start settled ioff} {
+foreach name {vbg iref0 iref1 iref2 icp inode vref vregmean fbmean ibias vlow vmid vhigh start settled ioff} {
     set value($name) [bench::measure $log $name]
 }
 set vdd [bench::vdd]
 puts "bench: vbg above 0.7 V [format %.2f [expr {($value(start) - 0.2e-6) * 1e6}]] us after enable"
 puts "bench: supply current with en low [format %.3f [expr {-$value(ioff) * 1e6}]] uA"
+
+# Refer the regulator's reference to vreg through its feedback divider
+set divider [expr {$value(vregmean) / $value(fbmean)}]
+set vref [expr {$value(vref) * $divider}]
+puts "bench: iref node [format %.4f $value(inode)] V, vref [format %.4f $value(vref)] V,\
+    [format %.4f $vref] V at vreg through the divider of [format %.4f $divider]"
 
 # Sweep temperature at this corner's process with the regulators unloaded
 set deck [bench::preamble "bias generator over temperature"]
@@ -85,10 +94,11 @@ xreg1 vddb iref1 vreg1 vddb 0 reg
 xreg2 vddb iref2 vreg2 vddb 0 reg
 vmc icp icpd 0
 xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5
+.nodeset v(iref0)=0.65 v(iref1)=0.65 v(iref2)=0.65 v(vreg0)=0.85 v(vreg1)=0.85 v(vreg2)=0.85
 .control
 dc temp -40 125 165
 let current = i(vm0)
-let voltage = v(i0)
+let voltage = v(xreg0.vref) * v(vreg0) / v(xreg0.fb)
 let cold_iref = current[0]
 let hot_iref = current[1]
 let cold_vref = voltage[0]
@@ -104,6 +114,54 @@ foreach name {cold_iref hot_iref cold_vref hot_vref} {
 puts "bench: iref [format %.3f [expr {$value(cold_iref) * 1e6}]] uA at -40 C, [format %.3f [expr {$value(hot_iref) * 1e6}]] uA at 125 C"
 puts "bench: vref [format %.4f $value(cold_vref)] V at -40 C, [format %.4f $value(hot_vref)] V at 125 C"
 
+# Read the iref outputs' headroom and output resistance from their operating points
+# The outputs feed enabled regulators, and each operating point is solved at -40 C, at the
+# corner's temperature and at 125 C. PSP reports vds and its saturation voltage vdss with the
+# device's own sign, so the margin takes both as magnitudes.
+set outputs {xm10 xm11 xm12}
+set temperatures [lsort -real -unique [list -40 $::env(SIGNOFF_TEMP) 125]]
+set deck [bench::preamble "bias outputs' operating points"]
+append deck {
+vbias vddb 0 {vdd}
+xbias vddb 0 0 vpreset icp iref0 iref1 iref2 vddb 0 bias
+xreg0 vddb iref0 vreg0 vddb 0 reg
+xreg1 vddb iref1 vreg1 vddb 0 reg
+xreg2 vddb iref2 vreg2 vddb 0 reg
+vmc icp icpd 0
+xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5
+.nodeset v(iref0)=0.65 v(iref1)=0.65 v(iref2)=0.65 v(vreg0)=0.85 v(vreg1)=0.85 v(vreg2)=0.85
+.control
+}
+foreach temperature $temperatures {
+    set label [string map {- m} [format %.0f $temperature]]
+    append deck "option temp=$temperature\nop\n"
+    foreach device $outputs {
+        set point "@n.xbias.$device.nsg13_lv_pmos"
+        append deck "let margin_${device}_$label = abs($point\[vds\]) - abs($point\[vdss\])\n"
+        append deck "let rout_${device}_$label = 1 / $point\[gds\]\n"
+        append deck "print margin_${device}_$label rout_${device}_$label\n"
+    }
+}
+append deck ".endc\n.end\n"
+set log [bench::run bias_outputs $deck]
+set margin_min ""
+set rout_min ""
+foreach temperature $temperatures {
+    set label [string map {- m} [format %.0f $temperature]]
+    foreach device $outputs {
+        set margin [bench::measure $log margin_${device}_$label]
+        set rout [bench::measure $log rout_${device}_$label]
+        puts "bench: iref output $device at $temperature C: [format %.3f $margin] V above saturation,\
+            [format %.2f [expr {$rout / 1e6}]] MOhm"
+        if {$margin_min eq "" || $margin < $margin_min} {
+            set margin_min $margin
+        }
+        if {$temperature == $::env(SIGNOFF_TEMP) && ($rout_min eq "" || $rout < $rout_min)} {
+            set rout_min $rout
+        }
+    }
+}
+
 # Report the figures
 bench::figure vbg_v $value(vbg)
 bench::figure iref0_ua [expr {$value(iref0) * 1e6}]
@@ -113,7 +171,10 @@ bench::figure icp_ua [expr {$value(icp) * 1e6}]
 bench::figure vtap_low_v $value(vlow)
 bench::figure vtap_mid_v $value(vmid)
 bench::figure vtap_high_v $value(vhigh)
-bench::figure vref_v $value(vref)
+bench::figure vref_v $vref
+bench::figure iref_node_v $value(inode)
+bench::figure iref_margin_v $margin_min
+bench::figure iref_rout_mohm [expr {$rout_min / 1e6}]
 bench::figure preset_settle_us [expr {($value(settled) - 20e-6) * 1e6}]
 bench::figure bias_power_uw [expr {-$value(ibias) * $vdd * 1e6}]
 bench::figure iref_slope_ppm_k [expr {($value(hot_iref) - $value(cold_iref)) / 165.0 / $value(iref0) * 1e6}]
