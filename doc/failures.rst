@@ -560,3 +560,24 @@ N steps with the Verilog-A tune copy
 Cold starts bounded at 82 us
    Every healthy start locks between 79.8 and 80.2 us after reset, the time that the sequencer's counts take. A lock after a failed lock window comes at least 20.5 us later, so a start that misses 80.2 us could not have locked inside the old bound of 100 us either, and the bound is now 82 us. With R1 bypassed the starts at N = 7 and 9 locked at typical and those at N = 5, 6, 8 and 10 did not, where the last CI run locked N = 5 to 8 with the old decks. A loop without phase margin locks or not by the detail of its time steps, and the fault is caught by the phase margin (-5.3 degrees at typical), not by the cold starts.
 
+
+Regulator and bias
+------------------
+
+Tail fed from the tile supply
+   The amplifier's tail reference was fed from vdd through an 83 kOhm rppd with 5.4 pF on its node, so a 50 mV tile supply step moved the tail current by about 7% over 0.45 us and vreg followed with a slow tail (Design review, finding 34). A mirror of iref inside the regulator cannot feed the tail without spoiling vref. Put in the return of the reference resistor, its diode adds a Vgs to vref. Put between the iref node and the resistor, it lifts the iref node by a Vgs and its copy needs a source at the resistor's voltage, above the pair's tail. Copying iref once more through a PMOS mirror on the tile supply, so that the first copy can feed the tail, moved the copy by 2 to 3% for 0.12 V of supply in hand runs at slow and typ with 10 to 20 um long devices. The tail is now a 3 kOhm rppd from the pair's sources, so vref, made from iref, less the pair's Vgs sets it. It carries 95 to 118 uA at the sign-off corners and 76 uA at ss, 1.14 V and -40 C in hand operating points, and no node of it reaches the tile supply. An NMOS switch on en opens it.
+
+Reference kicked by the pass gate
+   With the resistor tail and the 2 pF reference capacitor, vreg after a 50 mV supply step at typ still came within 0.2 mV of its final value only 288 ns after the step (a hand run of the bench's deck for 1 us). The pass gate follows vdd by about 53 mV, and the input pair's gate capacitance kicked vref by 0.59 mV, which decayed with the 158 ns of the reference filter (2 pF behind 79 kOhm, since iref is a current source). A 10 pF capacitor takes the kick to about 0.1 mV, and the bench now reads 30 to 50 ns at every corner and both temperatures. The rejection at 20 MHz fell from 35.7 to 30.2 dB at typ with it, and its lowest figure is 29.75 dB at slow and -40 C.
+
+Iref outputs at the edge of saturation at slow
+   The reference resistor of 17 units put the iref node at 0.85 V, so at slow the bias outputs had 0.30 V across them against 0.25 V of saturation and an output resistance of 0.91 MOhm (hand operating point). R1A is now one unit instead of five, so the iref node sits near 0.65 V, and the divider keeps its 5 and 12 units, so vreg = vref x 17/12 as before. The outputs keep 0.25 V above saturation at slow, at 125 and -40 C, and their output resistance at slow is 4.8 MOhm. The bias bench reads the margin from the devices' operating points (row bias_iref_headroom) and prints vref referred to vreg through the divider, since the iref node no longer carries vreg's value.
+
+Bandgap start stopped at slow and cold
+   At ss, 1.14 V and -40 C the bias bench's transient stopped with a time step too small in Q2 0.24 us after the start, because the 1/0.5 um start-up device pulled pg down within tens of ns and the mirror units' channel charge pulled na, nb and nc to -0.28 V. The 0.5/4 um start-up device of the earlier cascoded attempt keeps the core above -0.03 V. vbg passes 0.7 V 1.07 us after en at slow and cold, 2.59 us at slow and 0.80 us at fast.
+
+Core units in triode at slow and cold
+   R6 and R7 of 40 kOhm lifted the core drains to Vbe + 0.2 V, about 0.98 V at ss and -40 C, so the core units sat 9 mV below their saturation voltage (hand operating point) and let the outputs run above the core. vref was 0.876 V there. With 10 kOhm the core keeps 0.14 V above saturation at slow and cold, and vref is 0.8606 V there (bias bench, crossing slow_cold).
+
+High preset tap slow at slow and cold
+   At ss, 1.14 V and -40 C the high tap (0.68 V) reached only 0.6456 V through its switches into the bias bench's 42 pF after 10 us, and the preset settled in 10.5 us against 7.3 us at slow. The NMOS switch has 0.46 V of gate drive there and the PMOS switch about 0.68 V. No row holds the figure, and the switches were not changed.
