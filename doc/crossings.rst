@@ -45,25 +45,38 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
+   * - vbg above 0.7 V after en, us
+     - 1.07
+     - 2.98
+     - 2.83
+     - 1.04
    * - vbg, V
-     - no result
-     - 0.7916
-     - 0.7774
-     - 0.8211
+     - 0.8064
+     - 0.7797
+     - 0.7732
+     - 0.8155
    * - iref, uA
-     - no result
-     - 11.04
-     - 10.85
-     - 9.681
-   * - vref (row bias_vref, 0.833 to 0.867 V)
-     - no result
-     - 0.8361
-     - 0.8216 (missed)
-     - 0.8698 (missed)
+     - 9.579
+     - 10.98
+     - 10.89
+     - 9.672
+   * - vref referred to vreg (row bias_vref, 0.833 to 0.867 V)
+     - 0.8606
+     - 0.8312 (missed)
+     - 0.8242 (missed)
+     - 0.8689 (missed)
+   * - Smallest iref output headroom above saturation at -40 and 125 C (row bias_iref_headroom, at least 0.1 V)
+     - 0.2475
+     - 0.2464
+     - 0.2454
+     - 0.3621
+   * - iref output resistance at the crossing's temperature, MOhm
+     - 3.58
+     - 3.98
+     - 4.06
+     - 4.63
 
-At slow_cold the bias bench's transient stops with a time step too small in the bandgap's npn13G2 (xq2) 0.24 us after the start, so the bandgap's start-up at ss and -40 C is not shown to work. The regulator bench at the same crossing stops in its lock-point search before the regulator runs, because band 2 at 0.55 V tune gives fewer than eleven rising edges in the search's 45 ns run there, so it says nothing about the bias. A second run stopped at the same point. The ring runs there, at 231.3 MHz in a hand run of the same deck for 90 ns, and its eleventh rising edge comes at 45.41 ns, just after the run ends. With passives at the other extreme, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window both ways. Neither case is mended yet. Both are listed in ``signoff/pending``.
-
-A bias with a cascode half on every unit and a slower start-up device was also run at the crossings (Design failures, Bias). Its bandgap started at slow_cold (vref 0.8387 V), and vref was 0.8292 V at fast_hot_low, 0.8197 V at slow_fast_passives and 0.8701 V at fast_slow_passives, with the regulator's impedance and rejection held wherever it ran. That bias was taken back, because the model and loop benches' DC map of the tune path stopped at slow on it, so the tables above hold for the bias in use.
+The bandgap starts from en at every crossing. At slow_cold the bias bench's transient used to stop with a time step too small in the bandgap's npn13G2 0.24 us after the start, because the 1/0.5 um start-up device pulled the mirror gates down within tens of nanoseconds and the units' channel charge pulled the core's nodes to -0.28 V. The 0.5/4 um start-up device keeps them above -0.03 V. The core's drain resistors of 10 kOhm, against 40 kOhm before, keep the core units saturated at ss and -40 C, where Vbe is near 0.8 V, so vref no longer sits above its window there (0.876 V before). With passives and bipolars at the other extreme from the transistors, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window at three crossings. fast_hot_low moved from 0.8361 to 0.8312 V with the lower iref node, while slow and fast moved inside the window toward its centre. These misses are listed in ``signoff/pending``.
 
 .. list-table:: Divider bench
    :header-rows: 1
@@ -95,22 +108,27 @@ The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second
      - slow_fast_passives
      - fast_slow_passives
    * - vreg (row regulator_output, 0.833 to 0.867 V)
-     - no result
-     - 0.8364
-     - 0.8270 (missed)
-     - 0.8696 (missed)
+     - 0.8588
+     - 0.8351
+     - 0.8324 (missed)
+     - 0.8677 (missed)
    * - Output impedance over a tenth of the ring's resistance (at most 1)
-     - no result
-     - 0.593
-     - 0.519
-     - 0.514
+     - 0.396
+     - 0.547
+     - 0.501
+     - 0.323
    * - Rejection at 5, 20 and 50 MHz, dB (at least 26)
-     - no result
-     - 31.3, 36.8, 33.4
-     - 35.6, 37.9, 39.0
-     - 32.8, 35.1, 31.5
+     - 40.9, 29.8, 34.7
+     - 41.1, 31.4, 32.4
+     - 45.9, 33.1, 37.7
+     - 39.6, 29.9, 30.5
+   * - Settling within 0.2 mV after a 50 mV supply step, ns (at most 200)
+     - 40.7
+     - 33.8
+     - 41.0
+     - 33.7
 
-The regulator holds its impedance and rejection at every crossing it ran. Its output follows vref, so it leaves the 2% window wherever the bias block's vref does.
+Each crossing ran at its own temperature only (``--at temp=`` the crossing's). The regulator holds its impedance, rejection and settling at every crossing. Its output follows vref, so it leaves the 2% window where the bias block's vref does, by 0.6 and 0.7 mV with the ring's load. At slow_cold the bench's lock-point search now runs its first ring for 60 ns, so band 2's eleventh rising edge at 45.4 ns falls inside it.
 
 .. list-table:: Tune step bench
    :header-rows: 1
