@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=l17 lab=nc}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l18 lab=nc}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l20 lab=vss}
-T {PTAT leg, R1/R0 = 6.5 tilts iref x R by -0.13 mV/K against the ring's own drift, the most that keeps vref inside 0.833 to 0.867 V at slow and fast} 2460 -90 0 0 0.2 0.2 {}
+T {PTAT leg, R1/R0 = 6.4 tilts iref x R by -0.13 mV/K against the ring's own drift, the most that keeps vref inside 0.833 to 0.867 V at slow and fast} 2460 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=R0
 w=0.5u
-l=60u
+l=60.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -86,10 +86,10 @@ m=1
 }
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l21 lab=nb}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l22 lab=nc}
-T {CTAT leg, 201 kOhm for a 5 uA core} 2880 -90 0 0 0.2 0.2 {}
+T {CTAT leg, 200 kOhm for a 5 uA core} 2880 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=R1A
 w=0.5u
-l=390u
+l=388.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2940 30 0 1 {name=l24 lab=vss}
 T {matched to R1A} -60 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R1B
 w=0.5u
-l=390u
+l=388.5u
 model=rppd
 body=vss
 spiceprefix=X

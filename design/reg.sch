@@ -146,7 +146,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l31 lab=ntail}
 C {devices/lab_pin.sym} 1260 350 0 1 {name=l32 lab=nsw}
-T {off: tail open, wide so it drops about 10 mV} 1620 230 0 0 0.2 0.2 {}
+T {off: tail open, wide so it drops under 5 mV} 1620 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 320 0 0 {name=M5
 l=0.13u
 w=20u

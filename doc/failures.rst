@@ -565,7 +565,7 @@ Regulator and bias
 ------------------
 
 Tail fed from the tile supply
-   The amplifier's tail reference was fed from vdd through an 83 kOhm rppd with 5.4 pF on its node, so a 50 mV tile supply step moved the tail current by about 7% over 0.45 us and vreg followed with a slow tail (Design review, finding 34). A mirror of iref inside the regulator cannot feed the tail without spoiling vref. Put in the return of the reference resistor, its diode adds a Vgs to vref. Put between the iref node and the resistor, it lifts the iref node by a Vgs and its copy needs a source at the resistor's voltage, above the pair's tail. Copying iref once more through a PMOS mirror on the tile supply, so that the first copy can feed the tail, moved the copy by 2 to 3% for 0.12 V of supply in hand runs at slow and typ with 10 to 20 um long devices. The tail is now a 3 kOhm rppd from the pair's sources, so vref, made from iref, less the pair's Vgs sets it. It carries 95 to 118 uA at the sign-off corners and 76 uA at ss, 1.14 V and -40 C in hand operating points, and no node of it reaches the tile supply. An NMOS switch on en opens it.
+   The amplifier's tail reference was fed from vdd through an 83 kOhm rppd with 5.4 pF on its node, so a 50 mV tile supply step moved the tail current by about 7% over 0.45 us and vreg followed with a slow tail (Design review, finding 34). A mirror of iref inside the regulator cannot feed the tail without spoiling vref. Put in the return of the reference resistor, its diode adds a Vgs to vref. Put between the iref node and the resistor, it lifts the iref node by a Vgs and its copy needs a source at the resistor's voltage, above the pair's tail. Copying iref once more through a PMOS mirror on the tile supply, so that the first copy can feed the tail, moved the copy by 2 to 3% for 0.12 V of supply in hand runs at slow and typ with 10 to 20 um long devices. The tail is now a 3 kOhm rppd from the pair's sources, so vref, made from iref, less the pair's Vgs sets it. It carries 95 to 118 uA at the sign-off corners and 72 uA at ss, 1.14 V and -40 C in hand operating points, and no node of it reaches the tile supply. An NMOS switch on en opens it.
 
 Reference kicked by the pass gate
    With the resistor tail and the 2 pF reference capacitor, vreg after a 50 mV supply step at typ still came within 0.2 mV of its final value only 288 ns after the step (a hand run of the bench's deck for 1 us). The pass gate follows vdd by about 53 mV, and the input pair's gate capacitance kicked vref by 0.59 mV, which decayed with the 158 ns of the reference filter (2 pF behind 79 kOhm, since iref is a current source). A 10 pF capacitor takes the kick to about 0.1 mV, and the bench now reads 30 to 50 ns at every corner and both temperatures. The rejection at 20 MHz fell from 35.7 to 30.2 dB at typ with it, and its lowest figure is 29.75 dB at slow and -40 C.
