@@ -47,36 +47,36 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - fast_slow_passives
    * - vbg above 0.7 V after en, us
      - 1.07
-     - 2.98
-     - 2.83
+     - 3.00
+     - 2.86
      - 1.04
    * - vbg, V
-     - 0.8064
-     - 0.7797
-     - 0.7732
-     - 0.8155
+     - 0.8061
+     - 0.7771
+     - 0.7707
+     - 0.8152
    * - iref, uA
-     - 9.579
-     - 10.98
-     - 10.89
-     - 9.672
+     - 9.576
+     - 10.94
+     - 10.85
+     - 9.668
    * - vref referred to vreg (row bias_vref, 0.833 to 0.867 V)
-     - 0.8606
-     - 0.8312 (missed)
-     - 0.8242 (missed)
-     - 0.8689 (missed)
+     - 0.8603
+     - 0.8284 (missed)
+     - 0.8214 (missed)
+     - 0.8686 (missed)
    * - Smallest iref output headroom above saturation at -40 and 125 C (row bias_iref_headroom, at least 0.1 V)
-     - 0.2475
-     - 0.2464
-     - 0.2454
-     - 0.3621
+     - 0.2499
+     - 0.2489
+     - 0.2478
+     - 0.3646
    * - iref output resistance at the crossing's temperature, MOhm
      - 3.58
-     - 3.98
-     - 4.06
+     - 4.03
+     - 4.11
      - 4.63
 
-The bandgap starts from en at every crossing. At slow_cold the bias bench's transient used to stop with a time step too small in the bandgap's npn13G2 0.24 us after the start, because the 1/0.5 um start-up device pulled the mirror gates down within tens of nanoseconds and the units' channel charge pulled the core's nodes to -0.28 V. The 0.5/4 um start-up device keeps them above -0.03 V. The core's drain resistors of 10 kOhm, against 40 kOhm before, keep the core units saturated at ss and -40 C, where Vbe is near 0.8 V, so vref no longer sits above its window there (0.876 V before). With passives and bipolars at the other extreme from the transistors, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window at three crossings. fast_hot_low moved from 0.8361 to 0.8312 V with the lower iref node, while slow and fast moved inside the window toward its centre. These misses are listed in ``signoff/pending``.
+The bandgap starts from en at every crossing. At slow_cold the bias bench's transient used to stop with a time step too small in the bandgap's npn13G2 0.24 us after the start, because the 1/0.5 um start-up device pulled the mirror gates down within tens of nanoseconds and the units' channel charge pulled the core's nodes to -0.28 V. The 0.5/4 um start-up device keeps them above -0.03 V. The core's drain resistors of 10 kOhm, against 40 kOhm before, keep the core units saturated at ss and -40 C, where Vbe is near 0.8 V, so vref no longer sits above its window there (0.876 V before). With passives and bipolars at the other extreme from the transistors, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window at three crossings. fast_hot_low moved from 0.8361 to 0.8284 V with the lower iref node and the core's shorter drain resistors, while slow_cold came inside. These misses are listed in ``signoff/pending``.
 
 .. list-table:: Divider bench
    :header-rows: 1
@@ -108,27 +108,27 @@ The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second
      - slow_fast_passives
      - fast_slow_passives
    * - vreg (row regulator_output, 0.833 to 0.867 V)
-     - 0.8588
-     - 0.8351
+     - 0.8586
      - 0.8324 (missed)
-     - 0.8677 (missed)
+     - 0.8297 (missed)
+     - 0.8674 (missed)
    * - Output impedance over a tenth of the ring's resistance (at most 1)
      - 0.396
-     - 0.547
-     - 0.501
-     - 0.323
+     - 0.549
+     - 0.504
+     - 0.327
    * - Rejection at 5, 20 and 50 MHz, dB (at least 26)
-     - 40.9, 29.8, 34.7
-     - 41.1, 31.4, 32.4
-     - 45.9, 33.1, 37.7
-     - 39.6, 29.9, 30.5
+     - 41.0, 29.4, 34.6
+     - 41.3, 31.4, 32.5
+     - 44.8, 32.9, 38.0
+     - 39.4, 30.0, 30.7
    * - Settling within 0.2 mV after a 50 mV supply step, ns (at most 200)
-     - 40.7
-     - 33.8
-     - 41.0
+     - 40.8
+     - 34.3
+     - 41.8
      - 33.7
 
-Each crossing ran at its own temperature only (``--at temp=`` the crossing's). The regulator holds its impedance, rejection and settling at every crossing. Its output follows vref, so it leaves the 2% window where the bias block's vref does, by 0.6 and 0.7 mV with the ring's load. At slow_cold the bench's lock-point search now runs its first ring for 60 ns, so band 2's eleventh rising edge at 45.4 ns falls inside it.
+Each crossing ran at its own temperature only (``--at temp=`` the crossing's). The regulator holds its impedance, rejection and settling at every crossing. Its output follows vref, so it leaves the 2% window where the bias block's vref does, by 0.6 to 3.3 mV with the ring's load. At slow_cold the bench's lock-point search now runs its first ring for 60 ns, so band 2's eleventh rising edge at 45.4 ns falls inside it.
 
 .. list-table:: Tune step bench
    :header-rows: 1

@@ -581,3 +581,12 @@ Core units in triode at slow and cold
 
 High preset tap slow at slow and cold
    At ss, 1.14 V and -40 C the high tap (0.68 V) reached only 0.6456 V through its switches into the bias bench's 42 pF after 10 us, and the preset settled in 10.5 us against 7.3 us at slow. The NMOS switch has 0.46 V of gate drive there and the PMOS switch about 0.68 V. No row holds the figure, and the switches were not changed.
+
+Reference slope fell with the lower iref node
+   With the iref node at 0.65 V and the core's drain resistors at 10 kOhm, the reference's temperature slope, referred to vreg, fell from -127 to -112 uV/K at typ (hand sweeps from -40 to 125 C), which would give back part of the drift correction (row ring_drift). R0 went from 60 to 60.7 um and R1A and R1B from 390 to 388.5 um, which brings it back to -127.3 uV/K at typ, with vref at 0.8507, 0.8382 and 0.8585 V at typ, slow and fast against 0.8515, 0.8381 and 0.8597 V before.
+
+Tune copy error over 5 mV at slow again
+   With the iref outputs at 4.8 MOhm, a tile whose ground sits 10 mV up keeps its vreg, as it did with the cascoded bias, and its itune mirror, which is in triode at slow and 0.80 V (0.182 V across it, 49 kOhm), copies 5.18 mV low against at most 5 (tune bench with its iref start values at 0.65 V, see below). Before, that tile's falling iref lowered its vreg and the tune filter's lift, which hid part of the mirror's error (4.90 mV). The bench's regulators run without their rings, so they sit near 0.87 V, against 0.844 V with the ring at slow. The mirror's headroom is the tune buffer's, and it was not changed.
+
+Tune bench start values for the old iref node
+   The tune bench's static decks give the iref nodes start values of 0.83 to 0.85 V. With the iref node near 0.65 V the deck at 0.425 V tune met a singular matrix in the bandgap's Q2 at slow, while with start values of 0.64 to 0.66 V, or none, the same deck converged, and a copy of the bench with those values ran at typ, slow and fast (tile ground offset 0.007, 0.055 and 0.072%). The bench itself was not changed.
