@@ -574,10 +574,10 @@ Iref outputs at the edge of saturation at slow
    The reference resistor of 17 units put the iref node at 0.85 V, so at slow the bias outputs had 0.30 V across them against 0.25 V of saturation and an output resistance of 0.91 MOhm (hand operating point). R1A is now one unit instead of five, so the iref node sits near 0.65 V, and the divider keeps its 5 and 12 units, so vreg = vref x 17/12 as before. The outputs keep 0.25 V above saturation at slow, at 125 and -40 C, and their output resistance at slow is 4.8 MOhm. The bias bench reads the margin from the devices' operating points (row bias_iref_headroom) and prints vref referred to vreg through the divider, since the iref node no longer carries vreg's value.
 
 Bandgap start stopped at slow and cold
-   At ss, 1.14 V and -40 C the bias bench's transient stopped with a time step too small in Q2 0.24 us after the start, because the 1/0.5 um start-up device pulled pg down within tens of ns and the mirror units' channel charge pulled na, nb and nc to -0.28 V. The 0.5/4 um start-up device of the earlier cascoded attempt keeps the core above -0.03 V. vbg passes 0.7 V 1.07 us after en at slow and cold, 2.59 us at slow and 0.80 us at fast.
+   At ss, 1.14 V and -40 C the bias bench's transient stopped with a time step too small in Q2 0.24 us after the start, because the 1/0.5 um start-up device pulled pg down within tens of ns and the mirror units' channel charge pulled na, nb and nc to -0.28 V. The 0.5/4 um start-up device of the earlier cascoded attempt keeps the core above -0.03 V. vbg passes 0.7 V 1.07 us after en at slow and cold, 1.28 us at typ, 2.61 us at slow and 0.80 us at fast.
 
 Core units in triode at slow and cold
-   R6 and R7 of 40 kOhm lifted the core drains to Vbe + 0.2 V, about 0.98 V at ss and -40 C, so the core units sat 9 mV below their saturation voltage (hand operating point) and let the outputs run above the core. vref was 0.876 V there. With 10 kOhm the core keeps 0.14 V above saturation at slow and cold, and vref is 0.8606 V there (bias bench, crossing slow_cold).
+   R6 and R7 of 40 kOhm lifted the core drains to Vbe + 0.2 V, about 0.98 V at ss and -40 C, so the core units sat 9 mV below their saturation voltage (hand operating point) and let the outputs run above the core. vref was 0.876 V there. With 10 kOhm the core keeps 0.14 V above saturation at slow and cold, and vref is 0.8603 V there (bias bench, crossing slow_cold).
 
 High preset tap slow at slow and cold
    At ss, 1.14 V and -40 C the high tap (0.68 V) reached only 0.6456 V through its switches into the bias bench's 42 pF after 10 us, and the preset settled in 10.5 us against 7.3 us at slow. The NMOS switch has 0.46 V of gate drive there and the PMOS switch about 0.68 V. No row holds the figure, and the switches were not changed.
