@@ -42,7 +42,7 @@ xfilt2 in2 out2 vreg2 ground2 tunefilt
 xring0 out0 ground0 cparasitic C=20f
 xring1 out1 ground1 cparasitic C=20f
 xring2 out2 ground2 cparasitic C=20f
-.nodeset v(iref0)=0.84 v(iref1)=0.85 v(iref2)=0.83 v(vreg0)=0.85 v(vreg1)=0.86 v(vreg2)=0.84
+.nodeset v(iref0)=0.65 v(iref1)=0.66 v(iref2)=0.64 v(vreg0)=0.85 v(vreg1)=0.86 v(vreg2)=0.84
 }
 
 # Run each static point and the disabled state in a deck of its own, with

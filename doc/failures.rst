@@ -590,3 +590,33 @@ Identical tiles disagreed by 0.024% while settling
 
 Tile ground offset at the top of the window
    Judged at loop tunes of 0.35, 0.55 and 0.75 V, the shift grows with tune, because the output mirrors lose output resistance as their drain rises toward the supply: at 0.75 V a tile 10 mV up gets a ring tune 1.40 mV low at typ and 1.93 mV low at slow through the itune output, and a vreg 0.40 and 0.95 mV low through the iref broadcast. The row reads 0.208% at typ, 0.380% at slow and 0.195% at fast, each at 0.75 V. Outputs of 112/1 um (hand run at typ, 0.75 V) gave 0.193%, but their gate load of 12 pF and MP0's slower drain left the loop 40 degrees at fast with twice the follower's current, so they were not kept. A 260 Ohm source resistor under every mirror device (hand operating points) raised an output's early voltage at typ and 0.90 V from 4.93 to 5.58 V but lowered it at slow and 0.95 V from 1.56 to 1.37 V, where the copy error already reads 4.0 mV, so it was not used either. The share through iref, 0.95 mV of vreg at slow at every tune, is beyond the tunebuf.
+
+Regulator and bias
+------------------
+
+Tail fed from the tile supply
+   The amplifier's tail reference was fed from vdd through an 83 kOhm rppd with 5.4 pF on its node, so a 50 mV tile supply step moved the tail current by about 7% over 0.45 us and vreg followed with a slow tail (Design review, finding 34). A mirror of iref inside the regulator cannot feed the tail without spoiling vref. Put in the return of the reference resistor, its diode adds a Vgs to vref. Put between the iref node and the resistor, it lifts the iref node by a Vgs and its copy needs a source at the resistor's voltage, above the pair's tail. Copying iref once more through a PMOS mirror on the tile supply, so that the first copy can feed the tail, moved the copy by 2 to 3% for 0.12 V of supply in hand runs at slow and typ with 10 to 20 um long devices. The tail is now a 3 kOhm rppd from the pair's sources, so vref, made from iref, less the pair's Vgs sets it. It carries 95 to 118 uA at the sign-off corners and 72 uA at ss, 1.14 V and -40 C in hand operating points, and no node of it reaches the tile supply. An NMOS switch on en opens it.
+
+Reference kicked by the pass gate
+   With the resistor tail and the 2 pF reference capacitor, vreg after a 50 mV supply step at typ still came within 0.2 mV of its final value only 288 ns after the step (a hand run of the bench's deck for 1 us). The pass gate follows vdd by about 53 mV, and the input pair's gate capacitance kicked vref by 0.59 mV, which decayed with the 158 ns of the reference filter (2 pF behind 79 kOhm, since iref is a current source). A 10 pF capacitor takes the kick to about 0.1 mV, and the bench now reads 30 to 50 ns at every corner and both temperatures. The rejection at 20 MHz fell from 35.7 to 30.2 dB at typ with it, and its lowest figure is 29.75 dB at slow and -40 C.
+
+Iref outputs at the edge of saturation at slow
+   The reference resistor of 17 units put the iref node at 0.85 V, so at slow the bias outputs had 0.30 V across them against 0.25 V of saturation and an output resistance of 0.91 MOhm (hand operating point). R1A is now one unit instead of five, so the iref node sits near 0.65 V, and the divider keeps its 5 and 12 units, so vreg = vref x 17/12 as before. The outputs keep 0.25 V above saturation at slow, at 125 and -40 C, and their output resistance at slow is 4.8 MOhm. The bias bench reads the margin from the devices' operating points (row bias_iref_headroom) and prints vref referred to vreg through the divider, since the iref node no longer carries vreg's value.
+
+Bandgap start stopped at slow and cold
+   At ss, 1.14 V and -40 C the bias bench's transient stopped with a time step too small in Q2 0.24 us after the start, because the 1/0.5 um start-up device pulled pg down within tens of ns and the mirror units' channel charge pulled na, nb and nc to -0.28 V. The 0.5/4 um start-up device of the earlier cascoded attempt keeps the core above -0.03 V. vbg passes 0.7 V 1.07 us after en at slow and cold, 1.28 us at typ, 2.61 us at slow and 0.80 us at fast.
+
+Core units in triode at slow and cold
+   R6 and R7 of 40 kOhm lifted the core drains to Vbe + 0.2 V, about 0.98 V at ss and -40 C, so the core units sat 9 mV below their saturation voltage (hand operating point) and let the outputs run above the core. vref was 0.876 V there. With 10 kOhm the core keeps 0.14 V above saturation at slow and cold, and vref is 0.8603 V there (bias bench, crossing slow_cold).
+
+High preset tap slow at slow and cold
+   At ss, 1.14 V and -40 C the high tap (0.68 V) reached only 0.6456 V through its switches into the bias bench's 42 pF after 10 us, and the preset settled in 10.5 us against 7.3 us at slow. The NMOS switch has 0.46 V of gate drive there and the PMOS switch about 0.68 V. No row holds the figure, and the switches were not changed.
+
+Reference slope fell with the lower iref node
+   With the iref node at 0.65 V and the core's drain resistors at 10 kOhm, the reference's temperature slope, referred to vreg, fell from -127 to -112 uV/K at typ (hand sweeps from -40 to 125 C), which would give back part of the drift correction (row ring_drift). R0 went from 60 to 60.7 um and R1A and R1B from 390 to 388.5 um, which brings it back to -127.3 uV/K at typ, with vref at 0.8507, 0.8382 and 0.8585 V at typ, slow and fast against 0.8515, 0.8381 and 0.8597 V before.
+
+Tune copy error over 5 mV at slow again
+   With the iref outputs at 4.8 MOhm, a tile whose ground sits 10 mV up keeps its vreg, as it did with the cascoded bias, and its itune mirror, which is in triode at slow and 0.80 V (0.182 V across it, 49 kOhm), copies 5.18 mV low against at most 5 (tune bench with its iref start values at 0.65 V, see below). Before, that tile's falling iref lowered its vreg and the tune filter's lift, which hid part of the mirror's error (4.90 mV). The bench's regulators run without their rings, so they sit near 0.87 V, against 0.844 V with the ring at slow. The mirror's headroom is the tune buffer's, and it was not changed.
+
+Tune bench start values for the old iref node
+   The tune bench's static decks give the iref nodes start values of 0.83 to 0.85 V. With the iref node near 0.65 V the deck at 0.425 V tune met a singular matrix in the bandgap's Q2 at slow, while with start values of 0.64 to 0.66 V, or none, the same deck converged, and a copy of the bench with those values ran at typ, slow and fast (tile ground offset 0.007, 0.055 and 0.072%). The bench itself was not changed.
