@@ -590,3 +590,20 @@ Identical tiles disagreed by 0.024% while settling
 
 Tile ground offset at the top of the window
    Judged at loop tunes of 0.35, 0.55 and 0.75 V, the shift grows with tune, because the output mirrors lose output resistance as their drain rises toward the supply: at 0.75 V a tile 10 mV up gets a ring tune 1.40 mV low at typ and 1.93 mV low at slow through the itune output, and a vreg 0.40 and 0.95 mV low through the iref broadcast. The row reads 0.208% at typ, 0.380% at slow and 0.195% at fast, each at 0.75 V. Outputs of 112/1 um (hand run at typ, 0.75 V) gave 0.193%, but their gate load of 12 pF and MP0's slower drain left the loop 40 degrees at fast with twice the follower's current, so they were not kept. A 260 Ohm source resistor under every mirror device (hand operating points) raised an output's early voltage at typ and 0.90 V from 4.93 to 5.58 V but lowered it at slow and 0.95 V from 1.56 to 1.37 V, where the copy error already reads 4.0 mV, so it was not used either. The share through iref, 0.95 mV of vreg at slow at every tune, is beyond the tunebuf.
+
+
+Tune filter and the broadcast mirrors' headroom
+-----------------------------------------------
+
+Filter input cannot sit below the ring's tune
+   The ring's tune gates draw no current, so a filter of resistors and capacitors between in, vreg and vss settles its output at a weighted mean of its input and vreg. The output can then rise above vreg only while the input lies above the output. At 0.80 V of loop tune the ring's tune is 0.947 V at slow (0.953 V in the tune bench's static deck, whose unloaded regulators sit at 0.87 to 0.88 V), above the 0.85 V of vreg, so no such filter puts the tunebuf's output below the ring's tune, and today's filter already puts it there. That ring tune is what takes band 0 to 700 MHz at slow (701.8 MHz in the ring bench at slow). With 1.14 V and a saturation voltage that stays above 0.14 V at 125 C at any width (Output mirror margin out of reach at slow, under Tune broadcast to 16 tiles), tune_mirror_margin cannot reach 0.1 V at slow with any filter on these four ports. Three filters were tried, below, and the filter was kept as it is.
+   Today's filter gave tune_mirror_margin -0.0122 V at slow, 0.0787 V at typ and 0.1588 V at fast, and tile_ground_offset 0.380%, 0.208% and 0.195%, each at 0.75 V (tune bench). The tune step share is 0.949 at slow, 0.960 at typ and 0.985 at fast, with a lag to the master ring of 18.68, 16.97 and 12.59 ns (tune step bench).
+
+Upper resistor with the lift from vreg
+   The filter resistor was split into RF (211 um) from in to vss and RU (174 um, one RTB) from in to out, with ROFF (1798 um) from vreg to out and a cap_cmim across RU. The sizes keep the gain at one and the lift at 0.15 V from 0.85 V. In hand operating points of the tune bench's static deck at slow the ring's tune was lifted by 0.151, 0.150 and 0.149 V at 0.30, 0.55 and 0.80 V of loop tune. The tunebuf output sat 40 mV below the ring's tune at 0.30 V, 16 mV below at 0.55 V and 8 mV above at 0.80 V (0.957 against 0.949 V), because the lift current reverses where the ring's tune passes vreg, near 0.70 V of loop tune. The margin of the output on the master's ground at 0.80 V read -0.011 V at slow, 0.081 V at typ and 0.161 V at fast, against -0.007, 0.086 and 0.167 V for today's filter in the same decks. It was not kept.
+
+Upper resistor of three RTB
+   With RU at three RTB (522 um) and ROFF at 3422 um, the filter's input resistance is 1.15 times its gain, so a ground step changes an output's current a little less. In the static deck at typ and 0.75 V a tile 10 mV up had its ring tune 1.44 mV low against 1.54 mV for today's filter. In the tune bench at typ the tiles' run read 1.41 mV low, as before, and the row 0.2086% against 0.2082%, while the mirror margin fell to 0.0693 V and the copy error rose to 4.00 mV. With a 30 um cap_cmim across RU the tune step bench at typ read a share of 0.733 and a lag to the master ring of 37.8 ns, because RU with the ring's tune gates leaves a slow doublet that the cap does not cover. It was not kept.
+
+Lower gain with the lift held at the bottom
+   RF of 182 um and ROFF of 535 um pass 0.78 V for each volt of loop tune and keep the 0.15 V lift at 0.30 V, which brings the ring's tune at 0.80 V down to 0.865 V at slow. The tune bench at slow read a margin of 0.0725 V and a ground offset of 0.317%, and the copy error rose to 27.0 mV at 0.80 V, because the tunebuf's RS holds its reference drain where today's filter puts the outputs. The ring bench at slow read band 0 topping at 664.5 MHz against 700 (701.8 MHz with today's filter), the smallest overlap 2.63% against 5 (9.60%) and the smallest gain 142.8 MHz/V against 150 (168.4). A lower top of the ring's tune needs a faster band 0 at slow first. It was not kept.
