@@ -607,3 +607,6 @@ Upper resistor of three RTB
 
 Lower gain with the lift held at the bottom
    RF of 182 um and ROFF of 535 um pass 0.78 V for each volt of loop tune and keep the 0.15 V lift at 0.30 V, which brings the ring's tune at 0.80 V down to 0.865 V at slow. The tune bench at slow read a margin of 0.0725 V and a ground offset of 0.317%, and the copy error rose to 27.0 mV at 0.80 V, because the tunebuf's RS holds its reference drain where today's filter puts the outputs. The ring bench at slow read band 0 topping at 664.5 MHz against 700 (701.8 MHz with today's filter), the smallest overlap 2.63% against 5 (9.60%) and the smallest gain 142.8 MHz/V against 150 (168.4). A lower top of the ring's tune needs a faster band 0 at slow first. It was not kept.
+
+Ground offset split between the two broadcasts
+   At 0.75 V of loop tune a tile 10 mV up reads its ring tune 1.40 mV low at typ and 1.93 mV low at slow through its itune output, and its vreg 0.40 and 0.95 mV low through iref. Band 1, where the tiles run, gains about 500 MHz/V at typ and 394 MHz/V at slow between 0.675 and 0.80 V of loop tune (ring bench), about 0.075%/mV at 0.75 V at both corners. The itune share is then about 0.105% at typ and 0.144% at slow, and iref leaves about 0.103% and 0.236% of the 0.208% and 0.380%. The iref share alone misses the row at slow, and at typ the itune share has to fall by about a tenth, which needs more output resistance in the tunebuf's outputs near the top of the window, since the filter cannot lower their drains.
