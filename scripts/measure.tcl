@@ -682,3 +682,219 @@ proc measure::step_share {before at settled} {
     }
     return [expr {($at - $before) / double($settled - $before)}]
 }
+
+# Difference of two sampled signals, sample by sample
+proc measure::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "measure::difference: [llength $a] samples against [llength $b]"
+    }
+    check_numbers difference a $a
+    check_numbers difference b $b
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+# Check a list of edges in time order
+proc measure::check_order {caller name edges} {
+    check_numbers $caller $name $edges
+    set previous ""
+    foreach edge $edges {
+        if {$previous ne "" && $edge <= $previous} {
+            error "measure::$caller: $name do not increase at $edge"
+        }
+        set previous $edge
+    }
+}
+
+proc measure::check_period {caller period} {
+    check_number $caller period $period
+    if {$period <= 0} {
+        error "measure::$caller: period must be positive, got $period"
+    }
+}
+
+# Delay from each edge to the first later edge of another signal
+# Every from edge up to the last to edge must find its to edge within one
+# period. From edges after the last to edge have nothing to pair with and are
+# left out.
+proc measure::edge_delays {from to period} {
+    check_order edge_delays from $from
+    check_order edge_delays to $to
+    check_period edge_delays $period
+    if {[llength $to] == 0} {
+        error "measure::edge_delays: no edges to reach"
+    }
+    set last [lindex $to end]
+    set delays {}
+    set index 0
+    set count [llength $to]
+    foreach edge $from {
+        if {$edge >= $last} {
+            break
+        }
+        while {$index < $count && [lindex $to $index] <= $edge} {
+            incr index
+        }
+        set delay [expr {[lindex $to $index] - $edge}]
+        if {$delay >= $period} {
+            error "measure::edge_delays: the edge at $edge has no later edge within $period"
+        }
+        lappend delays $delay
+    }
+    if {[llength $delays] == 0} {
+        error "measure::edge_delays: no edge precedes the last edge at $last"
+    }
+    return $delays
+}
+
+# Share of the period that a clock spends high, in percent
+proc measure::duty_pct {rises falls} {
+    lassign [pulse_widths $rises $falls] highs lows
+    if {[llength $highs] == 0 || [llength $lows] == 0} {
+        error "measure::duty_pct: needs a whole high and a whole low pulse, got [llength $highs] and [llength $lows]"
+    }
+    set high [mean $highs]
+    set low [mean $lows]
+    return [expr {100.0 * $high / ($high + $low)}]
+}
+
+# Delay change for a supply step, in seconds a volt
+proc measure::supply_sensitivity {delay_high delay_low step} {
+    foreach name {delay_high delay_low step} {
+        if {[llength [set $name]] != 1} {
+            error "measure::supply_sensitivity: $name holds a value that is not a number: [set $name]"
+        }
+        check_numbers supply_sensitivity $name [set $name]
+    }
+    if {$step <= 0} {
+        error "measure::supply_sensitivity: the supply step must be positive, got $step"
+    }
+    return [expr {($delay_high - $delay_low) / double($step)}]
+}
+
+# Ring edge that each gated edge came from: the last ring edge at or before it
+# A gated edge with no ring edge within one period before it fails, since no
+# ring cycle can then have made it.
+proc measure::gated_sources {ring gated period} {
+    check_order gated_sources ring $ring
+    check_order gated_sources gated $gated
+    check_period gated_sources $period
+    set sources {}
+    set index -1
+    set count [llength $ring]
+    foreach edge $gated {
+        while {$index + 1 < $count && [lindex $ring $index+1] <= $edge} {
+            incr index
+        }
+        if {$index < 0 || $edge - [lindex $ring $index] >= $period} {
+            error "measure::gated_sources: the gated edge at $edge has no ring edge within $period before it"
+        }
+        lappend sources [lindex $ring $index]
+    }
+    return $sources
+}
+
+# Levels of an enable between its crossings, from start to stop
+# Returns a list of {level t0 t1} with the levels alternating. initial is the
+# level at start, and the first crossing inside the span must leave it.
+proc measure::enable_intervals {rises falls initial start stop} {
+    check_order enable_intervals rises $rises
+    check_order enable_intervals falls $falls
+    check_number enable_intervals start $start
+    check_number enable_intervals stop $stop
+    if {$initial ni {0 1}} {
+        error "measure::enable_intervals: initial level must be 0 or 1, got \"$initial\""
+    }
+    if {$stop <= $start} {
+        error "measure::enable_intervals: stop $stop is not after start $start"
+    }
+    set crossings {}
+    foreach time [window $rises $start $stop] {
+        lappend crossings [list $time 1]
+    }
+    foreach time [window $falls $start $stop] {
+        lappend crossings [list $time 0]
+    }
+    set level $initial
+    set from $start
+    set intervals {}
+    foreach crossing [lsort -real -index 0 $crossings] {
+        lassign $crossing time next
+        if {$next == $level} {
+            error "measure::enable_intervals: a [expr {$next ? "rise" : "fall"}] at $time while the enable is already [expr {$level ? "high" : "low"}]"
+        }
+        lappend intervals [list $level $from $time]
+        set level $next
+        set from $time
+    }
+    lappend intervals [list $level $from $stop]
+    return $intervals
+}
+
+proc measure::check_intervals {caller intervals} {
+    if {[llength $intervals] == 0} {
+        error "measure::$caller: no intervals"
+    }
+    foreach interval $intervals {
+        if {[llength $interval] != 3} {
+            error "measure::$caller: interval \"$interval\" is not a level, a start and an end"
+        }
+        lassign $interval level t0 t1
+        check_numbers $caller interval [list $t0 $t1]
+        if {$level ni {0 1} || $t1 < $t0} {
+            error "measure::$caller: garbled interval \"$interval\""
+        }
+    }
+}
+
+# Edges in the span after t0 up to t1
+proc measure::count_between {edges t0 t1} {
+    set count 0
+    foreach edge $edges {
+        if {$edge > $t0 && $edge <= $t1} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Ring cycles lost or gained by the gate while the enable is high
+# In each high interval the gated clock must carry the ring's count of edges
+# within one, since the latch takes up a change of the enable at the next
+# window. sources are the ring edges that the gated edges came from. Returns
+# the sum over the high intervals of each count's error beyond that one.
+proc measure::gate_pass_errors {ring sources intervals} {
+    check_order gate_pass_errors ring $ring
+    check_numbers gate_pass_errors sources $sources
+    check_intervals gate_pass_errors $intervals
+    set errors 0
+    foreach interval $intervals {
+        lassign $interval level t0 t1
+        if {$level != 1} {
+            continue
+        }
+        set missed [expr {abs([count_between $sources $t0 $t1] - [count_between $ring $t0 $t1])}]
+        if {$missed > 1} {
+            incr errors [expr {$missed - 1}]
+        }
+    }
+    return $errors
+}
+
+# Gated edges from ring edges more than one period after the enable fell
+proc measure::gate_stray_edges {sources intervals period} {
+    check_numbers gate_stray_edges sources $sources
+    check_intervals gate_stray_edges $intervals
+    check_period gate_stray_edges $period
+    set stray 0
+    foreach interval $intervals {
+        lassign $interval level t0 t1
+        if {$level == 0 && $t1 > $t0 + $period} {
+            incr stray [count_between $sources [expr {$t0 + $period}] $t1]
+        }
+    }
+    return $stray
+}

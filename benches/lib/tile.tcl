@@ -1,0 +1,144 @@
+# Tile decks
+
+namespace eval tile {
+    variable runs [dict create]
+}
+
+# Band code as three sources
+proc tile::band_lines {band} {
+    set lines ""
+    foreach bit {0 1 2} {
+        append lines "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
+    }
+    return $lines
+}
+
+# Start values of a running ring, inside instance prefix, on a ground of offset volts
+proc tile::ring_start {prefix outp outn vreg {offset 0}} {
+    set high [format %.4f [expr {$vreg + $offset}]]
+    set low [format %.4f $offset]
+    set line ""
+    append line " v($prefix.p1)=$high v($prefix.n1)=$low v($prefix.p2)=$low v($prefix.n2)=$high"
+    append line " v($prefix.p3)=$high v($prefix.n3)=$low v($outp)=$low v($outn)=$high"
+    return $line
+}
+
+# Start values of an open clock gate's latch
+# A static latch holds either state at the operating point, and one that
+# starts closed swallows the first ring cycle.
+proc tile::gate_open {prefix} {
+    set high [format %.4f [bench::vdd]]
+    return " v($prefix.d)=$high v($prefix.q)=$high v($prefix.qb)=0"
+}
+
+# Tune path of a tile: the loop's tune through tunebuf and tunefilt
+# The tunebuf's other two outputs end in tunefilts, as the other tiles' filters.
+proc tile::tune_path_lines {tune} {
+    set lines "vtune tune 0 $tune\n"
+    append lines "xtunebuf tune itune0 itune1 itune2 vdd vdd 0 tunebuf\n"
+    append lines "xtunefilt itune0 ring_tune vreg 0 tunefilt\n"
+    append lines "xfilt1 itune1 tune1 vreg 0 tunefilt\nxfilt2 itune2 tune2 vreg 0 tunefilt\n"
+    append lines "xwitune1 itune1 0 cparasitic c=150f\nxwitune2 itune2 0 cparasitic c=150f\n"
+    return $lines
+}
+
+# A tile ring behind its regulator, bias and tune path, with its level shifter
+proc tile::ring_lines {band tune} {
+    set lines "vdd vdd 0 {vdd}\n"
+    append lines [regulator::bias_lines vdd]
+    append lines "xreg vdd iref vreg vdd 0 reg\n"
+    append lines [tile::tune_path_lines $tune]
+    append lines [tile::band_lines $band]
+    append lines "xring ring_tune b0 b1 b2 outp outn vreg 0 ring\n"
+    append lines "xlvlsh outp outn ring_clk vreg vdd 0 lvlsh\nxwring ring_clk 0 cparasitic c=5f\n"
+    append lines [regulator::bias_start]
+    append lines ".nodeset v(vreg)=0.85\n.ic[tile::ring_start xring outp outn 0.85]"
+    return $lines
+}
+
+# Frequency of a tile ring behind its regulator and tune path
+# Each run ends once its eleventh rising edge is past, as far as the runs
+# before it bound the ring's frequency.
+proc tile::ring_frequency {band tune} {
+    variable runs
+    set half [expr {[bench::vdd] / 2.0}]
+    set name search_b${band}_[string map {. p} [format %.4f $tune]]
+    set stop [regulator::ring_stop $runs $band $tune 11 45e-9]
+    set deck [bench::preamble "tile ring search, band $band, tune $tune"]
+    append deck [bench::include spice/ring.sp]
+    append deck ".options method=trap\n"
+    append deck "[tile::ring_lines $band $tune]\n"
+    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
+    append deck "meas tran t_first when v(ring_clk)=$half rise=3\n"
+    append deck "meas tran t_last when v(ring_clk)=$half rise=11\n"
+    append deck "let freq = 8 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
+    set freq [bench::measure [bench::run $name $deck] freq]
+    dict set runs [list $band $tune] $freq
+    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
+        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
+    return $freq
+}
+
+# Times at which a tile's clk_en toggles, from a fixed-seed generator
+# Each gap is 2.2 to 2.6 ns, plus a whole number of steps of extra from 0 to
+# extras - 1. The first part steps the toggles through the clock's phase, and
+# the extra makes some levels last several periods.
+proc tile::toggles {start count seed extra extras} {
+    set toggles {}
+    set time $start
+    for {set index 0} {$index < $count} {incr index} {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set fraction [expr {$seed / 2147483648.0}]
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set steps [expr {($seed >> 16) % $extras}]
+        set time [expr {$time + 2.2e-9 + 0.4e-9 * $fraction + $steps * $extra}]
+        lappend toggles $time
+    }
+    return $toggles
+}
+
+# Source of a clk_en that starts at level (0 or 1) and toggles at the given
+# times with 100 ps edges, through 1 kOhm and 150 fF of wire
+proc tile::enable_lines {name node level toggles} {
+    set vdd [bench::vdd]
+    set pwl "0 [expr {$level ? $vdd : 0}]"
+    foreach time $toggles {
+        append pwl " [format %.6g $time] [expr {$level ? $vdd : 0}]"
+        set level [expr {1 - $level}]
+        append pwl " [format %.6g [expr {$time + 100e-12}]] [expr {$level ? $vdd : 0}]"
+    }
+    set lines "v$name ${name}_source 0 pwl($pwl)\n"
+    append lines "r$name ${name}_source $node 1k\n"
+    append lines "xw$name $node 0 cparasitic c=150f\n"
+    return $lines
+}
+
+# Broadcast of tune and iref to three tiles from the tunebuf and bias block
+# tune stands at the loop filter's node behind R1.
+proc tile::broadcast_lines {tune} {
+    set lines "vdd vdd 0 {vdd}\n"
+    append lines "vtune source 0 $tune\nrtune source tune 12k\n"
+    append lines "xbuf tune itune0 itune1 itune2 vdd vdd 0 tunebuf\n"
+    append lines "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
+    append lines "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    return $lines
+}
+
+# One slave tile k on its own supply and ground, its clock into 200 fF
+proc tile::slave_lines {k supply ground enable} {
+    set lines "vtile$k vdd$k $ground $supply\n"
+    append lines "xtile$k itune$k iref$k b0 b1 b2 vdd $enable clk$k vdd$k $ground slave\n"
+    append lines "xwitune$k itune$k 0 cparasitic c=150f\nxwiref$k iref$k 0 cparasitic c=150f\n"
+    append lines "xload$k clk$k $ground cparasitic c=200f\n"
+    return $lines
+}
+
+# Start values of slave k: its ring running and its vreg near its running value
+# Returns an .ic part and a .nodeset part. Each regulator then finds its own
+# operating point, since forcing vreg with .ic swings the pass gate at the
+# start, which kicks the regulator's reference filter.
+proc tile::slave_start {k vreg {offset 0}} {
+    set ic [tile::ring_start xtile$k.xring xtile$k.outp xtile$k.outn $vreg $offset]
+    set nodeset " v(xtile$k.vreg)=[format %.4f [expr {$vreg + $offset}]]"
+    return [list $ic $nodeset]
+}
