@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=w1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
-T {delay line of five inverters, the three inner ones long, so the window lasts about three gate delays of 0.13 um devices and more} 60 180 0 0 0.2 0.2 {}
+T {delay line of five small inverters, the inner three 0.3 um long. The window opens about 0.1 ns after in falls and lasts 0.17 to 0.36 ns over the corners, so it has closed long before in rises} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN1
 l=0.13u
 w=0.3u

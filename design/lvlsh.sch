@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 1620 470 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 1620 530 0 1 {name=l59 lab=out}
 C {devices/lab_pin.sym} 1620 500 0 1 {name=l60 lab=vdd}
-T {output pull-up with about 0.7 V of gate drive at any vdd, wide for it} 1660 480 0 0 0.2 0.2 {}
+T {output pull-up. Its gate drive is a fixed 0.6 to 0.7 V at any vdd, so it is wide} 1660 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M16
 l=0.13u
 w=4u
