@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2820 200 0 1 {name=l32 lab=vss}
 T {as M5} 2860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 200 0 0 {name=M9
 l=0.13u
-w=5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 3620 200 0 1 {name=l40 lab=vss}
 T {first driver pull-down} 3660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M11
 l=0.13u
-w=5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 420 500 0 1 {name=l48 lab=vss}
 T {as M10} 460 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M13
 l=0.13u
-w=16u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 820 500 0 1 {name=l52 lab=vreg}
 T {drives M16 and C1 with sharp edges from the regulated supply, wide enough for a full swing at 1.2 GHz at slow} 860 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M14
 l=0.13u
-w=12u
-ng=3
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 1220 500 0 1 {name=l56 lab=vss}
 T {strong, so that c falls early and out rises early. This evens the duty cycle against the rise of out through C1, which is slower than its fall} 1260 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M15
 l=0.13u
-w=28u
-ng=6
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 1620 500 0 1 {name=l60 lab=vdd}
 T {output pull-up. Its gate drive is a fixed 0.6 to 0.7 V at any vdd, so it is wide} 1660 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M16
 l=0.13u
-w=4u
+w=2.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -223,8 +223,8 @@ C {devices/lab_pin.sym} 2020 500 0 1 {name=l64 lab=vss}
 T {output pull-down, gate on vreg levels. Its ratio to M15 sets the duty cycle} 2060 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 500 0 0 {name=C1
 model=cap_cmim
-w=12u
-l=12u
+w=10u
+l=10u
 m=1
 spiceprefix=X
 }
@@ -313,7 +313,7 @@ C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=C2 model=cparasitic C=3f spicepre
 C {devices/lab_pin.sym} 1200 770 0 1 {name=l91 lab=out}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=l92 lab=vss}
 T {output wire} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C3 model=cparasitic C=11f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l93 lab=c}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l94 lab=vss}
 T {C1's bottom plate, a twentieth of its value} 1640 780 0 0 0.2 0.2 {}
