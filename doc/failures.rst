@@ -565,26 +565,38 @@ Tile clock path
 ---------------
 
 Tile clock delay followed the tile supply
-   On the tile bench at typ the second cut's path from the ring to the tile clock moved by 1.06 ps a mV on its rising edge and 1.23 ps a mV on its falling edge, and the tile clock was high 62.1% of its period. The path ran about 600 ps of gates on the tile supply: the level shifter's latch, eight inverters before the gate's NAND, the NAND and its inverter, and four buffer stages. Each of those stages speeds up with vdd. The clock now passes the gate through one transmission gate, the gate's delay line times only the latch window, and two inverters drive the 200 fF. The level shifter does its buffering on vreg, and its output stage draws both currents from sources that do not follow vdd. The pull-down takes its gate from vreg, and the pull-up's gate is driven through a cap_cmim, so its drive is a fixed step below vdd. The output's delay then grows a little with vdd, which offsets part of what the three stages on vdd lose. The bench reads 0.096, 0.206 and 0.045 ps a mV at typ, slow and fast, with the worst edge rising at each corner.
+   On the tile bench at typ the second cut's path from the ring to the tile clock moved by 1.06 ps a mV on its rising edge and 1.23 ps a mV on its falling edge, and the tile clock was high 62.1% of its period. The path ran about 600 ps of gates on the tile supply: the level shifter's latch, eight inverters before the gate's NAND, the NAND and its inverter, and four buffer stages. Each of those stages speeds up with vdd. The clock now passes the gate through one transmission gate, the gate's delay line times only the latch window, and two inverters drive the 200 fF. The level shifter does its buffering on vreg, and its output stage draws both currents from sources that do not follow vdd. The pull-down takes its gate from vreg, and the pull-up's gate is driven through a cap_cmim, so its drive is a fixed step below vdd. The output's delay then grows a little with vdd, which offsets part of what the three stages on vdd lose. The bench reads 0.091, 0.190 and 0.028 ps a mV at typ, slow and fast, the rising edge the worse of the two at each corner.
    Hand decks with one ring on a fixed vreg and two copies of the path on 1.2 V +-15 mV gave these attempts at slow, rising edge first. An inverter on vdd driven from vreg in place of the latch, the pass gate and the two-stage buffer gave -0.39 and -0.07 ps a mV. A larger buffer behind it gave -0.37 and -0.09. An inverter behind the same output stage, so that the rising tile clock came from the pull-down, gave -0.25 and -0.46. The output stage with its pull-up driven through the capacitor gave -0.08 and -0.13, and it was kept.
 
 Level shifter's duty cycle of 62%
-   The ring's outputs fall fast and rise slowly, and at 500 MHz one output is still below 0.2 V when the other falls. The old latch took one edge of out from the fast fall of inn and the other from the cross-coupled pull-up, one latch delay after the fast fall of inp, and its output stage added its own difference. A weak cross-coupled pair between the two input inverters now makes both sides change on the first input to move, and the output stage is sized for equal delays. The tile clock is high 50.2, 51.3 and 49.2% of its period at typ, slow and fast, and the level shifter's output 49.5, 50.0 and 48.9%.
+   The ring's outputs fall fast and rise slowly, and at 500 MHz one output is still below 0.2 V when the other falls. The old latch took one edge of out from the fast fall of inn and the other from the cross-coupled pull-up, one latch delay after the fast fall of inp, and its output stage added its own difference. A weak cross-coupled pair between the two input inverters now makes both sides change on the first input to move, and the output stage is sized for equal delays. The tile clock is high 49.6, 50.8 and 48.6% of its period at typ, slow and fast, and the level shifter's output 48.7, 49.1 and 48.2%.
 
 Duty cycle drifting with the coupling capacitor's charge
    The first keeper on the pull-up's gate was a 0.3/0.5 um PMOS gated by out. It fought each fall of the gate node until out rose, and it returned the node to vdd only slowly, so the node settled 90 mV above vdd over about 40 ns, and the duty cycle fell from 50.5 to 48.4% over the first 60 ns of the tile run. A keeper gated by the driver's input b settled within a few cycles at 500 MHz. At 1.5 GHz it still let the node climb 0.13 V above vdd, because it turned on a gate delay before the capacitor lifted the node and fed it charge each cycle, and the level shifter's output then faded within ten cycles. The keeper is now two PMOS in series, gated by b and by out, so it conducts only after the capacitor has lifted the node and stops before the capacitor pulls it down.
 
 Divider speed with the new level shifter
-   The first sizing divided right at 1200 MHz at typ but not at slow (900 MHz). Its latency at slow was 0.78 ns, so the bench's run ended before the divider's third output edge. With wider drivers alone the first output pulse was only 100 ps wide, and the divider took every cycle as a reload. A weaker cross-coupled pair (0.3 um), wider drivers on vreg and a strong pull-down in the last driver shortened the first pulse's delay and widened it to 250 ps. divider_speed now reads 1200, 1200 and 1500 MHz at typ, slow and fast, against 1500, 1200 and 2500 MHz with the old level shifter. The row holds, and the fast figure is still above the 1361 MHz that the fastest ring asks for, but the level shifter is the divider's limit at typ and fast now.
+   The divider bench runs each N for a fixed number of input cycles from a reloaded start and judges the first three output edges, so it reads the level shifter's first cycles too. At slow and 1200 MHz the level shifter's drivers on vreg work near their speed, and a first edge that leaves the rails late narrows the first pulse. The attempts, all at slow and 1200 MHz with N = 5:
+
+   ===============================================================  =====================================================================
+   Sizing                                                           Result
+   ===============================================================  =====================================================================
+   pair 0.5 um, last driver 8/4 um, pull-up 28 um, C1 12 um         latency 0.78 ns, the run ended before the third output edge (900 MHz)
+   last driver 16/8 um                                              first pulse 100 ps, the divider reloaded every cycle
+   as above, pair 0.3 um, output pull-down 3 um                     first interval 4.915 cycles, 0.015 inside the bench's 0.1
+   as above, last driver's pull-down 12 um                          first interval 4.85 cycles, failed (900 MHz)
+   pull-up 20 um, C1 10 um, last driver 12/8 um, pull-down 2.75 um  intervals 4.998 and 5.026 cycles, kept
+   ===============================================================  =====================================================================
+
+   divider_speed reads 1500, 1200 and 1500 MHz at typ, slow and fast, against 1500, 1200 and 2500 MHz with the old level shifter. The row holds, and the fast figure is still above the 1361 MHz that the fastest ring asks for, but the level shifter now sets the divider's limit at fast.
 
 Ring's top band at slow
-   The level shifter's drivers on vreg draw more current from the regulator, and band 0 at slow tops at 700.4 MHz against 701.5 MHz before (ring bench, slow). ring_top_band still holds, with 0.06% to spare. The regulator bench at slow reads vreg 0.8407 V and an impedance ratio of 0.568 (0.8413 V and 0.548 before).
+   The level shifter's drivers on vreg draw more current from the regulator, and band 0 at slow tops at 700.5 MHz against 701.5 MHz before (ring bench, slow). ring_top_band still holds, with 0.07% to spare. The regulator bench at slow, run with the wider drivers of the fourth row above, read vreg 0.8407 V and an impedance ratio of 0.568 (0.8413 V and 0.548 before).
 
 Tile frequency from a search on a fixed vreg
-   The first tile bench found its band and tune with the ring on a fixed 0.85 V, as the tune bench does. Behind their own regulators the tiles then ran at 480 MHz at slow and 509 and 513 MHz at typ and fast. The search now runs each ring behind its bias, regulator and tune path, and the tiles run at 505.6, 498.2 and 497.6 MHz.
+   The first tile bench found its band and tune with the ring on a fixed 0.85 V, as the tune bench does. Behind their own regulators the tiles then ran at 480 MHz at slow and 509 and 513 MHz at typ and fast. The search now runs each ring behind its bias, regulator and tune path, and the tiles run at 505.7, 498.2 and 497.6 MHz.
 
 Time step of the tile run
-   The tile run keeps the 40 ps step of the tune bench's tile run. At slow the sensitivity of the rising edge read -0.205 ps a mV at 40 ps, -0.206 at 20 ps and -0.202 at 10 ps, and the falling edge -0.170, -0.192 and -0.193. The row takes the larger of the two, here the rising edge, which 40 ps gives within 0.004 ps a mV. The falling edge reads about 0.02 ps a mV low at 40 ps. A 20 ps step would cost about 20 s more at each corner.
+   The tile run keeps the 40 ps step of the tune bench's tile run. With an earlier sizing of the level shifter at slow, the sensitivity of the rising edge read -0.205 ps a mV at 40 ps, -0.206 at 20 ps and -0.202 at 10 ps, and that of the falling edge -0.170, -0.192 and -0.193. With the final sizing at slow it read -0.190 and -0.146 at 40 ps against -0.176 and -0.172 at 10 ps. The row takes the larger of the two edges, 0.190 ps a mV at 40 ps against 0.176 at 10 ps, so the coarser step errs by less than 0.03 ps a mV on either edge and reads the row's figure high. A 10 ps step would cost about three times the run's 33 to 60 s.
 
 Clock gate faults
    With the gate's latch fed from vdd in place of en (a gate stuck open), the tile bench at typ read 5 tile clock edges more than one ring period after clk_en fell, and clock_gate_stop failed. With the latch fed from vss (a gate stuck closed), no edge reached a tile clock, the bench stopped at the tile buffer's edge run, and every row of the bench failed as not measured. The measurement tests count 4 missing edges for a gate stuck closed and 7 stray edges for one stuck open on a test signal.
