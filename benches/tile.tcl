@@ -125,7 +125,7 @@ if {[catch {
         set sensitivity($edge) [measure::supply_sensitivity $path(0,$edge) $path(1,$edge) [expr {2 * $step}]]
         puts "bench: the ring's ${edge} reaches the tile clock after [format %.1f [expr {$path(0,$edge) * 1e12}]] ps\
             with the supply 15 mV up and [format %.1f [expr {$path(1,$edge) * 1e12}]] ps 15 mV down\
-            (level shifter [format %.1f [expr {$shifter(1,$edge) * 1e12}]] ps, gate and buffer [format %.1f [expr {$buffer(1,$edge) * 1e12}]] ps)"
+            (level shifter [format %.1f [expr {$shifter(1,$edge) * 1e12}]] ps, gate and buffer [format %.1f [expr {$buffer(1,$edge) * 1e12}]] ps down)"
     }
     set worst [measure::worst_abs [list $sensitivity(rise) $sensitivity(fall)]]
 } message]} {
@@ -173,7 +173,7 @@ if {[catch {
     bench::fail "gate counts: $message"
 }
 puts "bench: [llength $gated_rises] gated edges from [measure::count_between $ring_rises $start $finish] ring edges over [llength $intervals] levels of clk_en,\
-    $low_edges of them in the first period of $lows low levels"
+    $low_edges of them in $lows low levels and $stray of those later than a ring period after clk_en fell"
 
 # Every pulse of the gated clock against the ring's own high and low time
 # Allow 10% for the duty-cycle change of the gate and tile buffer.
@@ -205,10 +205,11 @@ bench::figure tile_tune_v $tune %.4f
 foreach k {0 1 2} {
     bench::figure tile${k}_mhz [expr {1e-6 / $period($k)}] %.3f
 }
-bench::figure path_rise_ps [expr {1e12 * $path(1,rise)}] %.1f
-bench::figure path_fall_ps [expr {1e12 * $path(1,fall)}] %.1f
-bench::figure shifter_rise_ps [expr {1e12 * $shifter(1,rise)}] %.1f
-bench::figure buffer_rise_ps [expr {1e12 * $buffer(1,rise)}] %.1f
+foreach edge {rise fall} {
+    bench::figure path_${edge}_ps [expr {0.5e12 * ($path(0,$edge) + $path(1,$edge))}] %.1f
+    bench::figure shifter_${edge}_ps [expr {0.5e12 * ($shifter(0,$edge) + $shifter(1,$edge))}] %.1f
+    bench::figure buffer_${edge}_ps [expr {0.5e12 * ($buffer(0,$edge) + $buffer(1,$edge))}] %.1f
+}
 bench::figure supply_rise_ps_mv [expr {1e9 * $sensitivity(rise)}] %.4f
 bench::figure supply_fall_ps_mv [expr {1e9 * $sensitivity(fall)}] %.4f
 bench::figure supply_ps_mv [expr {1e9 * abs($worst)}] %.4f
