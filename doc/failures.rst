@@ -678,4 +678,4 @@ Time step of the tile run
    The tile run keeps the 40 ps step of the tune bench's tile run. With an earlier sizing of the level shifter at slow, the sensitivity of the rising edge read -0.205 ps a mV at 40 ps, -0.206 at 20 ps and -0.202 at 10 ps, and that of the falling edge -0.170, -0.192 and -0.193. With the final sizing at slow it read -0.190 and -0.146 at 40 ps against -0.176 and -0.172 at 10 ps. The row takes the larger of the two edges, 0.190 ps a mV at 40 ps against 0.176 at 10 ps, so the coarser step errs by less than 0.03 ps a mV on either edge and reads the row's figure high. A 10 ps step would cost about three times the run's 33 to 60 s.
 
 Clock gate faults
-   With the gate's latch fed from vdd in place of en (a gate stuck open), the tile bench at typ read 5 tile clock edges more than one ring period after clk_en fell, and clock_gate_stop failed. With the latch fed from vss (a gate stuck closed), no edge reached a tile clock, the bench stopped at the tile buffer's edge run, and every row of the bench failed as not measured. The measurement tests count 4 missing edges for a gate stuck closed and 7 stray edges for one stuck open on a test signal.
+   With the gate's latch fed from vdd in place of en (a gate stuck open), the tile bench at typ read 5 tile clock edges more than one ring period after clk_en fell, and clock_gate_stop failed. With the latch fed from vss (a gate stuck closed), no edge reached a tile clock, the bench stopped at the tile buffer's edge run, and every row of the bench failed as not measured. A stop is no catch by count, so only the gate stuck open is planted, as the fault gate_stuck_open on clock_gate_stop. The measurement tests count 4 missing edges for a gate stuck closed and 7 stray edges for one stuck open on a test signal.
