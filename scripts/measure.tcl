@@ -682,3 +682,51 @@ proc measure::step_share {before at settled} {
     }
     return [expr {($at - $before) / double($settled - $before)}]
 }
+
+# Quality factor of a switched capacitor from the cell's admittance with the switch on and off,
+# each a list of real and imaginary part at one frequency. The difference is the switched unit:
+# its resistance gives the real part and its capacitor the imaginary part.
+proc measure::switch_q {admittance_off admittance_on} {
+    foreach name {admittance_off admittance_on} {
+        if {[llength [set $name]] != 2} {
+            error "measure::switch_q: $name must hold a real and an imaginary part"
+        }
+        check_numbers switch_q $name [set $name]
+    }
+    lassign $admittance_off real_off imag_off
+    lassign $admittance_on real_on imag_on
+    set real [expr {$real_on - $real_off}]
+    set imag [expr {$imag_on - $imag_off}]
+    if {$imag <= 0} {
+        error "measure::switch_q: the switch adds no capacitance"
+    }
+    if {$real <= 0} {
+        error "measure::switch_q: the switch adds no loss"
+    }
+    return [expr {$imag / $real}]
+}
+
+# Largest drift in percent over matching points: each point's change from cold to hot over its
+# frequency at the reference temperature. Returns the largest size and its point's index.
+proc measure::largest_drift {colds hots references} {
+    check_numbers largest_drift colds $colds
+    check_numbers largest_drift hots $hots
+    check_numbers largest_drift references $references
+    if {[llength $colds] == 0 || [llength $colds] != [llength $hots] || [llength $colds] != [llength $references]} {
+        error "measure::largest_drift: need one or more points, each with a cold, a hot and a reference frequency"
+    }
+    set largest ""
+    set index 0
+    foreach cold $colds hot $hots reference $references {
+        if {$reference <= 0} {
+            error "measure::largest_drift: a reference frequency must be positive"
+        }
+        set drift [expr {100.0 * abs($hot - $cold) / $reference}]
+        if {$largest eq "" || $drift > $largest} {
+            set largest $drift
+            set where $index
+        }
+        incr index
+    }
+    return [list $largest $where]
+}

@@ -95,4 +95,65 @@ test overlap-garbled {a garbled frequency fails} -body {
     measure::band_overlap {500 x} {800 550}
 } -returnCodes error -match glob -result {*not a number: x}
 
+# Switch quality factor
+# A 100 Ohm switch in series with 100 fF at 700 MHz has a Q of 1 / (w R C), with the cell's
+# off admittance under both.
+set omega [expr {2.0 * acos(-1) * 700e6}]
+set x [expr {$omega * 100.0 * 100e-15}]
+set unit_real [expr {$omega * $x * 100e-15 / (1.0 + $x * $x)}]
+set unit_imag [expr {$omega * 100e-15 / (1.0 + $x * $x)}]
+set off {1e-6 2e-4}
+set on [list [expr {1e-6 + $unit_real}] [expr {2e-4 + $unit_imag}]]
+
+test q-known {a series 100 Ohm and 100 fF give 1 / (w R C) at 700 MHz} -body {
+    measure::switch_q $off $on
+} -match numbers -result [expr {1.0 / $x}]
+
+test q-resistance {twice the resistance halves the Q, not the same} -body {
+    set x2 [expr {2.0 * $x}]
+    set on2 [list [expr {1e-6 + $omega * $x2 * 100e-15 / (1.0 + $x2 * $x2)}] [expr {2e-4 + $omega * 100e-15 / (1.0 + $x2 * $x2)}]]
+    format %.4f [expr {[measure::switch_q $off $on] / [measure::switch_q $off $on2]}]
+} -result 2.0000
+
+test q-swapped {on and off exchanged fail} -body {
+    measure::switch_q $on $off
+} -returnCodes error -match glob -result {*adds no capacitance}
+
+test q-lossless {a switch with no loss fails} -body {
+    measure::switch_q $off [list 1e-6 [lindex $on 1]]
+} -returnCodes error -match glob -result {*adds no loss}
+
+test q-missing {an admittance without its imaginary part fails} -body {
+    measure::switch_q $off [lindex $on 0]
+} -returnCodes error -match glob -result {*real and an imaginary part}
+
+test q-garbled {a garbled admittance fails} -body {
+    measure::switch_q $off {nan 3e-4}
+} -returnCodes error -match glob -result {*not a number: nan}
+
+# Largest drift
+test drift-known {drifts of 10% and 5% give 10 at the first point} -body {
+    measure::largest_drift {100 200} {110 210} {100 200}
+} -match numbers -result {10 0}
+
+test drift-order {the largest drift is found in either position} -body {
+    measure::largest_drift {200 100} {210 110} {200 100}
+} -match numbers -result {10 1}
+
+test drift-falling {a band that slows when hot counts by its size} -body {
+    measure::largest_drift {100 200} {104 180} {100 200}
+} -match numbers -result {10 1}
+
+test drift-reference {the reference frequency, not the cold one, scales the drift} -body {
+    measure::largest_drift {100} {110} {50}
+} -match numbers -result {20 0}
+
+test drift-missing {a point without its hot frequency fails} -body {
+    measure::largest_drift {100 200} {110} {100 200}
+} -returnCodes error -match glob -result {*each with a cold, a hot and a reference*}
+
+test drift-garbled {a garbled frequency fails} -body {
+    measure::largest_drift {100 200} {110 x} {100 200}
+} -returnCodes error -match glob -result {*not a number: x}
+
 cleanupTests
