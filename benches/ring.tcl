@@ -247,9 +247,13 @@ proc sweep_deck {title points temp {stretch 1.0}} {
     global probes charges cycles skip nodesets
     lassign [lindex $points 0] band tune
     set text [deck_body $title [band_levels $band] $tune $temp]
-    # Points at another temperature take the 27 C start values of their tune. At 125 C these take
-    # each operating point from about 550 iterations to 30, and at -40 C they cost nothing.
-    append text $nodesets(,$tune)
+    # Points at another temperature take start values solved at that temperature where there are
+    # some. The 27 C values alone left the new ring's operating point at -40 C singular at times.
+    if {[info exists nodesets($temp,$tune)]} {
+        append text $nodesets($temp,$tune)
+    } else {
+        append text $nodesets(,$tune)
+    }
     append text [start_state]
     append text ".control\n$probes"
     set index 0
@@ -387,25 +391,30 @@ proc latch_name {band tune stop} {
     return latch_band${band}_tune[string map {. p} $tune]_${stop}ns
 }
 
-# Solve the operating points at 27 C. The drift points at -40 and 125 C get no start values of
-# their own, which took a run of their own for two points each and at 125 C still left about 400
-# iterations a point.
+# Solve the operating points at 27 C, and at typical also at -40 and 125 C for the drift points
 set drift_temps {-40 125}
-solve_nodesets [dict create "" $tunes]
+set drift_tunes {0.30 0.425 0.675 0.80}
+set cases [dict create "" $tunes]
+if {$corner eq "typ"} {
+    foreach temp $drift_temps {
+        dict set cases $temp $drift_tunes
+    }
+}
+solve_nodesets $cases
 
-# Sweep every band at each tune, slowest band first, with the drift points at typical only, in
-# the middle of the window
+# Sweep every band at each tune, slowest band first
 set sweeps {}
 set sweep_bands [lsort -integer -decreasing $bands]
 foreach tune $tunes {
     dict set sweeps tune[string map {. p} $tune] [list "ring bands 7 to 0 at tune $tune V" [lmap band $sweep_bands {list $band $tune}] ""]
 }
 
-# Drift grows steadily from band 0 to band 7, so the fastest and the slowest band stand for all eight
-set drift_bands {7 0}
+# Sweep every band at the trim taps and the window's ends at -40 and 125 C, at typical only
 if {$corner eq "typ"} {
     foreach temp $drift_temps {
-        dict set sweeps drift_temp$temp [list "ring bands [join $drift_bands { and }] at 0.55 V and $temp C" [lmap band $drift_bands {list $band 0.55}] $temp]
+        foreach tune $drift_tunes {
+            dict set sweeps drift_temp${temp}_tune[string map {. p} $tune] [list "ring bands 7 to 0 at tune $tune V and $temp C" [lmap band $sweep_bands {list $band $tune}] $temp]
+        }
     }
 }
 run_sweeps $sweeps
@@ -519,10 +528,33 @@ append text "meas tran v_before avg v(vring) from=[format %.4g $before_from] to=
 append text "meas tran i_after avg i(vmring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text "meas tran v_after avg v(vring) from=[format %.4g $after_from] to=[format %.4g $tstop]\n"
 append text ".endc\n.end\n"
+set supply_deck $text
+
+# Measure the bank's switched units at 700 MHz, the top band's speed. The cell's admittance with
+# one band bit on is taken against all bits off, so the difference is that bit's capacitors in
+# series with their switches. vg sits at vss, which holds the drift shares off.
+set q_freq 700e6
+set text [bench::preamble "band bank admittance at 700 MHz"]
+append text "vnode node 0 dc [format %.4g [expr {$vdd / 2.0}]] ac 1\n"
+foreach bit {0 1 2} {
+    append text "vb$bit b$bit 0 0\n"
+}
+append text "xbank node b0 b1 b2 0 0 band_bank\n"
+append text ".control\n"
+foreach state {off 0 1 2} {
+    foreach bit {0 1 2} {
+        append text "alter vb$bit dc = [expr {$state eq $bit ? $vdd : 0.0}]\n"
+    }
+    append text "ac lin 1 $q_freq $q_freq\n"
+    append text "let yre_$state = real(-vnode#branch)\nlet yim_$state = imag(-vnode#branch)\n"
+    append text "print yre_$state yim_$state\n"
+}
+append text ".endc\n.end\n"
+set q_deck $text
 
 # Run the supply step beside the short latched starts
-set names [list supply]
-set decks [list $text]
+set names [list supply bank_q]
+set decks [list $supply_deck $q_deck]
 foreach {band tune} $latch_cases {
     lappend names [latch_name $band $tune 20]
     lappend decks [latch_deck $band $tune 20]
@@ -542,6 +574,18 @@ if {$delta_i == 0} {
 }
 set supply_resistance [expr {$delta_v / $delta_i}]
 puts "bench: ring supply resistance [format %.0f $supply_resistance] Ohm from [format %.2f [expr {$delta_v * 1e3}]] mV and [format %.1f [expr {$delta_i * 1e6}]] uA"
+
+# Read the bank's quality factor, the smallest of the three band bits
+set log [dict get $logs bank_q]
+set admittance_off [list [bench::measure $log yre_off] [bench::measure $log yim_off]]
+set q_min ""
+foreach bit {0 1 2} {
+    set q [measure::switch_q $admittance_off [list [bench::measure $log yre_$bit] [bench::measure $log yim_$bit]]]
+    puts "bench: band bit $bit switch Q [format %.2f $q] at [format %.0f [expr {$q_freq / 1e6}]] MHz"
+    if {$q_min eq "" || $q < $q_min} {
+        set q_min $q
+    }
+}
 
 # Run the whole 40 ns for every start still latched at 20 ns
 set names {}
@@ -579,19 +623,26 @@ foreach {band tune} $latch_cases {
     }
 }
 
-# Read the drift: each band's largest change from -40 to 125 C at fixed tune, against 27 C
+# Read the drift: each point's change from -40 to 125 C at fixed tune, against 27 C
 if {$corner eq "typ"} {
-    set drift_max ""
-    foreach band $drift_bands {
-        foreach temp $drift_temps {
-            set drift_freq($temp) [dict get $measured($band,0.55,$temp) freq]
-        }
-        set drift [expr {100.0 * abs($drift_freq(125) - $drift_freq(-40)) / $freq($band,0.55)}]
-        puts "bench: band $band at 0.55 V runs at [format %.1f $drift_freq(-40)] MHz at -40 C and [format %.1f $drift_freq(125)] MHz at 125 C, drift [format %.1f $drift]%"
-        if {$drift_max eq "" || $drift > $drift_max} {
-            set drift_max $drift
+    set points {}
+    set colds {}
+    set hots {}
+    set references {}
+    foreach band $bands {
+        foreach tune $drift_tunes {
+            set cold [dict get $measured($band,$tune,-40) freq]
+            set hot [dict get $measured($band,$tune,125) freq]
+            lappend points [list $band $tune]
+            lappend colds $cold
+            lappend hots $hot
+            lappend references $freq($band,$tune)
+            puts "bench: band $band at $tune V runs at [format %.1f $cold] MHz at -40 C and [format %.1f $hot] MHz at 125 C, drift [format %.1f [expr {100.0 * ($hot - $cold) / $freq($band,$tune)}]]%"
         }
     }
+    lassign [measure::largest_drift $colds $hots $references] drift_max where
+    lassign [lindex $points $where] drift_band drift_tune
+    puts "bench: largest drift [format %.1f $drift_max]% in band $drift_band at $drift_tune V"
 }
 
 # Write the band table
@@ -622,6 +673,7 @@ bench::figure ring_power_freq_mhz $freq($power_band,$power_tune)
 bench::figure lvlsh_power_uw [expr {$shift($power_band,$power_tune) * 1e6}]
 bench::figure supply_resistance_ohm $supply_resistance
 bench::figure latch_start_failures $failures %d
+bench::figure bank_q_min $q_min
 if {$corner eq "typ"} {
     bench::figure drift_max_pct $drift_max
 }
