@@ -13,17 +13,17 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vg}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1
 model=cap_cmim
-w=6.3u
-l=6.3u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l1 lab=node}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 lab=mid0}
-T {weight 1, about 0.8 of a weight-2 unit: band 0 tunes least, so its step to band 1 is cut} 40 -220 0 0 0.2 0.2 {}
+T {weight 1, about 0.85 of a weight-2 unit: band 0 tunes least, so its step to band 1 is cut} 40 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M1
 l=0.13u
-w=3.4u
+w=4.1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 0 -100 0 1 {name=l6 lab=vss}
 T {wide for a Q of at least 10 at 700 MHz at slow, counted with its off capacitance in band 0; two fingers share the drain} 40 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2
 model=cap_cmim
-w=6.6u
-l=6.6u
+w=7.6u
+l=7.6u
 m=2
 spiceprefix=X
 }
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 400 -170 0 1 {name=l8 lab=mid1}
 T {weight 2} 440 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M2
 l=0.13u
-w=4u
+w=4.8u
 ng=2
 m=2
 model=sg13_lv_nmos
@@ -59,17 +59,17 @@ C {devices/lab_pin.sym} 400 -100 0 1 {name=l12 lab=vss}
 T {as M1, for the larger unit} 440 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C3
 model=cap_cmim
-w=7.1u
-l=7.1u
+w=7.9u
+l=7.9u
 m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l13 lab=node}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l14 lab=mid2}
-T {weight 4, larger than binary, so band 7 reaches 250 MHz at fast while the steps that add it keep their overlap} 840 -220 0 0 0.2 0.2 {}
+T {weight 4, a little over binary, so band 7 reaches 250 MHz at fast while the step from band 3 to 4 keeps its overlap} 840 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=M3
 l=0.13u
-w=4u
+w=5.2u
 ng=2
 m=4
 model=sg13_lv_nmos
@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} 800 -100 0 1 {name=l18 lab=vss}
 T {as M2} 840 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C4
 model=cap_cmim
-w=5.8u
-l=5.8u
+w=4.1u
+l=4.1u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 70 0 1 {name=l19 lab=node}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l20 lab=dm0}
-T {drift share of weight 1, switched with the band: the bank adds load when hot in proportion to its own, so the slow bands lose their drift as band 0 does} 40 80 0 0 0.2 0.2 {}
+T {drift share of weight 1, switched with the band: the bank adds load when hot in proportion to its own, so the slow bands lose their drift as band 0 does. About a quarter of the weight, since the bias already slows vreg when hot} 40 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M4
 l=0.13u
 w=1u
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 0 200 0 1 {name=l24 lab=vss}
 T {band switch of the drift share; its resistance adds to that of M7} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 350 0 0 {name=M7
 l=0.13u
-w=5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 0 350 0 1 {name=l28 lab=vss}
 T {gate at vg, near threshold, so the share couples more when hot} 40 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C5
 model=cap_cmim
-w=6.6u
-l=6.6u
+w=4.7u
+l=4.7u
 m=2
 spiceprefix=X
 }
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 400 200 0 1 {name=l34 lab=vss}
 T {as M4} 440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 350 0 0 {name=M8
 l=0.13u
-w=7u
+w=3.5u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -154,14 +154,14 @@ C {devices/lab_pin.sym} 400 350 0 1 {name=l38 lab=vss}
 T {as M7} 440 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C6
 model=cap_cmim
-w=7.1u
-l=7.1u
+w=5.7u
+l=5.7u
 m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 70 0 1 {name=l39 lab=node}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l40 lab=dm2}
-T {drift share of weight 4} 840 80 0 0 0.2 0.2 {}
+T {drift share of weight 4, about a third of it, since the slow bands drift most} 840 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M6
 l=0.13u
 w=1u
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 800 200 0 1 {name=l44 lab=vss}
 T {as M4} 840 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 350 0 0 {name=M9
 l=0.13u
-w=7.3u
+w=4.7u
 ng=1
 m=4
 model=sg13_lv_nmos

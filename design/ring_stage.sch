@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l5 lab=xp}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=tune}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
-T {tuned half of the gate, twice minimum length against flicker} 60 -170 0 0 0.2 0.2 {}
+T {tuned half of the gate, twice minimum length against flicker; wider loads the output more than it speeds the top band} 60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3
 l=0.26u
 w=5u
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=xp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=outp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vreg}
-T {fixed half of the gate, always on; narrow, so the NMOS half keeps the tuning that the wide cross-coupled pull-up takes away} 60 -20 0 0 0.2 0.2 {}
+T {fixed half of the gate, always on; as narrow as keeps its share of a rising edge above 10% at the top of band 0, for tuning} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M4
 l=0.13u
 w=35u
