@@ -13,18 +13,17 @@ set supply_periods 3
 
 # Scale typical speed to the corner
 # A corner outside the sign-off three (a crossing of the corner ranges) takes the scale of the
-# sign-off corner with its transistors, moved by the ring's drift of about 0.11%/K at fixed tune.
+# sign-off corner with its transistors. The ring's drift over temperature is small enough to leave out.
 proc corner_scale {} {
     set known {typ 1.0 slow 0.80 fast 1.35}
     if {[dict exists $known [bench::corner]]} {
         return [dict get $known [bench::corner]]
     }
-    set reference {tt {1.0 27} ss {0.80 125} ff {1.35 -40}}
+    set reference {tt 1.0 ss 0.80 ff 1.35}
     if {![dict exists $reference $::env(SIGNOFF_PROCESS)]} {
         bench::fail "no speed estimate for process $::env(SIGNOFF_PROCESS)"
     }
-    lassign [dict get $reference $::env(SIGNOFF_PROCESS)] scale temp
-    return [expr {$scale * (1.0 + 0.0011 * ($::env(SIGNOFF_TEMP) - $temp))}]
+    return [dict get $reference $::env(SIGNOFF_PROCESS)]
 }
 
 # Estimate the frequency in MHz, which sizes time steps and run lengths only

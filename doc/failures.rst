@@ -560,3 +560,30 @@ N steps with the Verilog-A tune copy
 Cold starts bounded at 82 us
    Every healthy start locks between 79.8 and 80.2 us after reset, the time that the sequencer's counts take. A lock after a failed lock window comes at least 20.5 us later, so a start that misses 80.2 us could not have locked inside the old bound of 100 us either, and the bound is now 82 us. With R1 bypassed the starts at N = 7 and 9 locked at typical and those at N = 5, 6, 8 and 10 did not, where the last CI run locked N = 5 to 8 with the old decks. A loop without phase margin locks or not by the detail of its time steps, and the fault is caught by the phase margin (-5.3 degrees at typical), not by the cold starts.
 
+
+Ring oscillator, repair of the second cut
+-----------------------------------------
+
+Bank switches hid their capacitors
+   The 1.2/0.13 um bank switch gave the bank a Q of 4.7 at typical and 3.0 at slow at 700 MHz, so the band steps moved with the switches' corner. The switches are now 4.1, 4.8 and 5.2 um wide for weights 1, 2 and 4, each with two fingers on a shared drain, and the ring bench measures the Q from the bank cell's admittance with one bit on against all bits off: at least 18.9 at typical, 12.5 at slow and 24.8 at fast. Their off capacitance slows band 0. In hand runs at fixed 0.85 V vreg and 0.70 V ring tune, 4 um switches with two fingers took band 0 from 732.2 to 698.9 MHz at typical. As a remedy for the drift they did little: band 7 drifted 28.0% against 29.6% from -40 to 125 C, and band 0 23.0% against 22.6%.
+
+Stage drift traced to the pull-down's threshold
+   Hand runs at fixed 0.85 V vreg and 0.70 V ring tune at typical heated one group of devices at a time with the models' trise, the rest at 27 C. From -40 to 125 C band 0 drifted 22.6% and band 7 29.6%, of which the pull-down NMOS gave 13.6 and 17.2 points, the gate's NMOS half 5.6 and 8.0, the cross-coupled pair 3.9 and 3.1, the bank switches 0.1 and 1.0, the pull-up 0.1 and 0.1, and the gate's PMOS half -0.9 and -0.8. Each rising edge is slow, and the next stage's pull-down starts to conduct once it passes that device's threshold, which falls when hot, so every stage trips earlier.
+
+MOS capacitor on the stage outputs
+   An sg13_lv_nmos with its gate on each output and its source and drain on vss (10, 20 and 40 um at 0.5 um, and 20 um at 1 um) left the drift at 22.5 to 22.8% in band 0 and 28.2 to 29.1% in band 7 while the ring ran 18 to 40% slower. Its channel forms above threshold, after the next stage has already tripped, so it was not kept.
+
+Resistors with a temperature coefficient in the stage
+   rsil (3100 ppm/K) of 100 Ohm in each pull-down's source gave 8.5% and 13.2% of drift in bands 0 and 7 with the ring 32% slower. 300 Ohm in each pull-up's source gave 11.3% and 19.2%, 21% slower, and band 0 then tuned only 1.02 times over the window. rsil of 500 to 2000 Ohm across the gate gave 8.6 to 14.3% and 12.1 to 19.3% but cut band 0's tuning to 1.08 to 1.20 times. None was kept.
+
+Drift loads through near-threshold switches
+   The kept remedy hangs a capacitor on each stage output through an NMOS whose gate sits at vg, 0.575 of vreg (0.49 V at typical), near its threshold. Its conductance rises as its threshold falls, so the capacitor loads the output more when hot or at a fast corner, which also narrows the spread from ss to ff. In each bank weight a drift share switched by the band bit does the same for the slower bands. In hand runs at fixed vreg the first version, with shares about half of each weight, drifted 9 to 12% in band 0 and -5 to 3% in band 7 over the window, but in the ring bench, where the bias also lowers vreg when hot, bands 2 to 7 came out overcorrected by up to -8.5% (band 4 at 0.80 V). With the shares cut to a quarter to a third of each weight the largest drift is 3.13% at typical (band 4 at 0.80 V), within the row.
+
+Stage resized for the top band cold and hot
+   With the drift loads and a first resize (cross-coupled pull-up 34 um, gate halves 28 and 6 um), band 0 reached 693.0 MHz at -40 C and 688.1 MHz at 125 C at ss and 1.14 V (top band deck). The cross-coupled pull-up went to 26 um and the cross-coupled pull-down to 4 um, which runs faster but takes tuning from the gate, and the gate's NMOS half went to 20 um, since a wider one loads the output more than it speeds the top band. The gate's PMOS half is 5 um, the narrowest that keeps its share of a rising edge above 10% at the top of band 0 (4 um gave 7.0%). Band 0 then reaches 712.5 MHz at -40 C and 708.5 MHz at 125 C at ss and 1.14 V, and the largest gain inside 250 to 500 MHz is 413.6 MHz/V at fast.
+
+Drift decks singular when cold
+   The drift sweeps at -40 C stopped twice on a singular matrix. Once it was the drift share's node, which floats at DC while its band switch is off, and a 0.15/4 um leaker from that node to vss with its gate at vg now gives it a path. Once it was a node inside the regulator's resistor, with the operating point started from the 27 C values, and the bench now solves start values at -40 and 125 C as well.
+
+Regulator bench stopped at slow
+   With this ring the regulator bench at slow stops in its output impedance run: the first Newton attempt of the operating point reports a singular matrix at the bandgap's npn13G2 before gmin stepping, which the bench's log check fails. The ring also draws more current and moves more with vreg: its incremental supply resistance at slow is about 109 Ohm (from 1.831 and 2.014 mA at 0.84 and 0.86 V in that bench), against 186 Ohm before, which raises regulator_impedance's ratio. Not mended here, since the regulator and its bench belong to that block.

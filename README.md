@@ -137,8 +137,8 @@ Leaf cells are xschem schematics in `design/`. The levels above them are hand-wr
 | lpf | tune preset vpreset vss | R1 9.5 kOhm rppd in series with C1 100 pF, C2 0.5 pF, preset switch |
 | tunebuf | tune itune0..itune2 en vdd vss | Amplifier forces tune across an rppd, mirrored to one current per ring |
 | tunefilt | in out vreg vss | Matched rppd pair and a small cap_cmim, turns itune back into tune with a 0.15 V lift from vreg |
-| ring_stage | inp inn outp outn tune vreg vss | Delay stage with a transmission gate between pull-up and output, cross-coupled pair |
-| band_bank | node b0 b1 b2 vss | Binary cap_cmim bank switched by NMOS |
+| ring_stage | inp inn outp outn tune vreg vss vg | Delay stage with a transmission gate between pull-up and output, cross-coupled pair, a drift load on each output through a switch biased at vg, and the divider that makes vg from vreg |
+| band_bank | node b0 b1 b2 vss vg | Binary cap_cmim bank switched by NMOS, each weight with a drift share that couples through a switch biased at vg |
 | lvlsh | inp inn out vreg vdd vss | Restores the ring's swing to vdd |
 | clkgate | in en out vdd vss | Glitch-free tile clock gate, latch closed while in or its delayed copy is high |
 | tspc_dff, tspc_cnt, tspc_and4 | see the schematics | TSPC flip-flop, counter bit and flag flip-flop of the divider |
@@ -160,7 +160,8 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 
 | Bench | What it runs | CPU a corner, single runs on a shared machine |
 |---|---|---|
-| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, and at typ the drift from -40 to 125 C | 2.5 min (two decks at once) |
+| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 1.5 min at slow and fast, 5 min at typ (two decks at once) |
+| ring_top | Band 0 at the top of the tune window behind its bias, regulator, tunebuf and tunefilt, at -40 and 125 C (a plain deck) | 10 s a run |
 | tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change 50 ns after the step, Kvco behind the regulator | 2 min |
 | reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz | 2.5 to 3.5 min |
 | bias | Bandgap, reference currents and their temperature slope, preset taps, a regulator's vref | under 1 min |
