@@ -247,7 +247,7 @@ proc sweep_deck {title points temp {stretch 1.0}} {
     lassign [lindex $points 0] band tune
     set text [deck_body $title [band_levels $band] $tune $temp]
     # Points at another temperature take start values solved at that temperature where there are
-    # some. The 27 C values alone left the new ring's operating point at -40 C singular at times.
+    # some. The 27 C values alone left the operating point at -40 C singular at times.
     if {[info exists nodesets($temp,$tune)]} {
         append text $nodesets($temp,$tune)
     } else {
@@ -390,14 +390,14 @@ proc latch_name {band tune stop} {
     return latch_band${band}_tune[string map {. p} $tune]_${stop}ns
 }
 
-# Solve the operating points at 27 C, and at typical also at -40 and 125 C for the drift points
+# Solve the operating points at 27 C, and at typical also at -40 C for the cold drift points. The
+# hot drift points start from the 27 C values, which took them half the time of values solved at
+# 125 C.
 set drift_temps {-40 125}
 set drift_tunes {0.30 0.425 0.675 0.80}
 set cases [dict create "" $tunes]
 if {$corner eq "typ"} {
-    foreach temp $drift_temps {
-        dict set cases $temp $drift_tunes
-    }
+    dict set cases -40 $drift_tunes
 }
 solve_nodesets $cases
 

@@ -36,11 +36,12 @@ xtileload clk_tile 0 cparasitic c=200f
 
 * Time ten cycles once the regulator has taken the ring's running current
 .control
-save clk
+save clk vreg
 tran 10p 30n 0 20p
 meas tran ta when v(clk)=0.6 rise=8
 meas tran tb when v(clk)=0.6 rise=18
 let top_band_mhz = 10 / (tb - ta) / 1e6
 print top_band_mhz
+meas tran vreg_v avg v(vreg) from=$&ta to=$&tb
 .endc
 .end
