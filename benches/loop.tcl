@@ -30,7 +30,7 @@ set ports [dict merge $ports [read_ports [file join $bench::root spice/abetra.sp
 set divide 10
 set ftarget [expr {$divide * $fref}]
 set start_error 2e-9
-set start_time 32e-9
+set start_time 72e-9
 set freq_tolerance 0.02
 set most_corrections 2
 set window_cycles 10
@@ -264,9 +264,9 @@ proc run_statistic {log name} {
 # frequency at slow. Either the start tune is then moved and the run started again, or the reference and
 # the enable are set and the same run goes on as the closed loop. Hold the regulators' inner nodes at
 # their running values for the operating point, and where Newton's method then fails, take those values
-# as a guess only. At slow the master
-# ring still starts 1% fast and settles over about 40 ns, so the loop starts at the third feedback edge,
-# near 49 ns.
+# as a guess only. The ring's drift loads are capacitors behind NMOS devices whose coupled nodes find
+# their running level over the first 50 to 60 ns, while the ring speeds up by about 0.3% at slow, so the
+# first pause comes at 72 ns and the loop starts near 89 ns.
 proc loop_to_enable {title tune start} {
     global band trim start_time start_error divide run_bound vdd
     set session [session_open $title [loop_deck $title $band $trim $tune $start]]
