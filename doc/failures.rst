@@ -706,3 +706,9 @@ Drift decks singular when cold
 
 Regulator bench stopped at slow
    With this ring the regulator bench at slow stops in its output impedance run: the first Newton attempt of the operating point reports a singular matrix at the bandgap's npn13G2 before gmin stepping, which the bench's log check fails. The ring also draws more current and moves more with vreg: its incremental supply resistance at slow is about 109 Ohm (from 1.831 and 2.014 mA at 0.84 and 0.86 V in that bench), against 186 Ohm before, which raises regulator_impedance's ratio. Not mended here, since the regulator and its bench belong to that block.
+
+Loop bench on the repaired ring
+-------------------------------
+
+Lock run started before the drift loads settled
+   With the ring's drift loads in place, the loop bench at slow read lock_frequency 0.133% against 0.1 and one correction-sign error. Over the ten lock cycles the phase error fell from +150 ps by about 40 ps a cycle to -113 ps, the trace of a ring about 0.2% fast, although the probe in the pause had read it 0.002% slow. The whole loop run open to 300 ns from the same start read the master ring at 499.3 MHz over 20 to 40 ns and at 500.8 to 500.9 MHz from 60 ns on, with vref, vreg and the loop's tune flat, because each drift load's coupled node finds its running level over the first 50 to 60 ns. The first pause now comes at 72 ns instead of 32 ns, so the probe reads the settled ring. The loop bench at slow then gave 0.044% and no sign error, with the phase error going from +150 to +70 ps over the ten cycles, for about 100 s more CPU a corner. Note that the ring and top band benches time cycles within the first 40 ns, so their frequencies read up to about 0.3% under the settled ring at slow.

@@ -3,7 +3,7 @@
 ABETRA is a clock generator for the compute tiles of a many-tile accelerator on IHP SG13G2 at 1.2 V. A master charge-pump PLL locks a four-stage pseudo-differential ring oscillator to a 50 MHz reference at N x 50 MHz, with N from 5 to 10 (250 to 500 MHz). The master broadcasts its tune, as a current, and its 3-bit band code to identical slave rings, one in each tile. Each tile turns the tune current back into a voltage against its own ground and runs its ring from its own PMOS-pass regulator, so it makes its clock locally without a clock spine. This is master-slave replica tuning, after the compensation scheme of Vornicu, Carmona-Galán and Rodríguez-Vázquez, "Compensation of PVT Variations in ToF Imagers with In-Pixel TDC" (Sensors, 2017), Sections 2 and 3. Each ring stage is tuned by a transmission-gate variable resistor placed as in that paper's delay cell (Section 2.2).
 
 ```
- ref 50 MHz ─►┌─────┐ up/dn ┌────┐      ┌─────┐ tune ┌─────────┐  itune (one per ring)
+ ref 50 MHz ─►┌─────┐ up/dn ┌────┐      ┌─────┐ tune ┌─────────┐  itune0..16 (master, 16 tiles)
               │ pfd ├──┬───►│ cp ├─────►│ lpf ├─────►│ tunebuf ├──┬──────────────────────► to each tile
          ┌───►└─────┘  │    └────┘      └─────┘      └─────────┘  ▼
          │             │                                   ┌──────────┐   ┌──────────┐   ┌──────────┐
@@ -135,24 +135,24 @@ Leaf cells are xschem schematics in `design/`. The levels above them are hand-wr
 | pfd | ref fb up upb dn dnb vdd vss | Tri-state detector of dynamic flip-flops, 150 to 300 ps reset pulse |
 | cp | up upb dn dnb trim0..trim5 en icp out vdd vss | Current-steering pump, 1 uA x trim, amplifier holds the dummy node at out, en gates the switch drives |
 | lpf | tune preset vpreset vss | R1 9.5 kOhm rppd in series with C1 100 pF, C2 0.5 pF, preset switch |
-| tunebuf | tune itune0..itune2 en vdd vss | Amplifier forces tune across an rppd, mirrored to one current per ring |
+| tunebuf | tune itune0..itune16 en vdd vss | Amplifier forces tune across an rppd, and a source follower drives the mirror gates of one current output for each ring, the master and 16 tiles |
 | tunefilt | in out vreg vss | Matched rppd pair and a small cap_cmim, turns itune back into tune with a 0.15 V lift from vreg |
 | ring_stage | inp inn outp outn tune vreg vss vg | Delay stage with a transmission gate between pull-up and output, cross-coupled pair, a drift load on each output through a switch biased at vg, and the divider that makes vg from vreg |
 | band_bank | node b0 b1 b2 vss vg | Binary cap_cmim bank switched by NMOS, each weight with a drift share that couples through a switch biased at vg |
-| lvlsh | inp inn out vreg vdd vss | Restores the ring's swing to vdd |
-| clkgate | in en out vdd vss | Glitch-free tile clock gate, latch closed while in or its delayed copy is high |
+| lvlsh | inp inn out vreg vdd vss | Restores the ring's swing to vdd with a balanced duty cycle, only its output stage on the tile supply |
+| clkgate | in en out vdd vss | Glitch-free tile clock gate, the clock through one transmission gate, a short delay line timing only the latch window |
 | tspc_dff, tspc_cnt, tspc_and4 | see the schematics | TSPC flip-flop, counter bit and flag flip-flop of the divider |
 | bias | en psel0 psel1 vpreset icp iref0..iref2 vdd vss | npn13G2 bandgap, reference currents with a temperature slope, preset taps |
-| reg | en iref vreg vdd vss | PMOS-pass regulator, vref = iref x rppd against its own vss |
-| tilebuf | in out vdd vss | Inverter chain for the 200 fF tile clock |
+| reg | en iref vreg vdd vss | PMOS-pass regulator, vref = iref x rppd against its own vss, its amplifier's tail a resistor below the input pair |
+| tilebuf | in out vdd vss | Two inverters for the 200 fF tile clock |
 | ring | tune b0 b1 b2 outp outn vreg vss | Four stages crossed at the wrap, one bank on each output |
 | div | clk n0..n3 out vdd vss | Divide by 5 to 10, TSPC only |
-| master | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en cp_en fb tune itune1 itune2 iref1 iref2 vdd vss | The PLL around the master ring, with bias and tune broadcast |
+| master | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en cp_en fb tune itune1..itune16 iref1 iref2 vdd vss | The PLL around the master ring, with bias and tune broadcast |
 | slave | itune iref b0 b1 b2 en clk_en clk vdd vss | One tile's clock, gated by clk_en |
-| abetra | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en clk_en cp_en fb tune clk_tile vdd vss | Master with one tile and a dummy load for a second |
+| abetra | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en clk_en cp_en fb tune clk_tile vdd vss | Master with one tile, the other 15 tune outputs on tile legs (a tunefilt and 150 fF of wire each) |
 | abetra_ctrl | rst_n clk_ref clk_fb clk_bus up dn bus_* bias_en psel preset cp_en band trim ndiv clk_en locked | Sequencer, band search, trim, lock detection, reference-loss detection, registers |
 
-The master has more ports than its first plan: `cp_en` enables the pump apart from the bias, and `itune1`, `itune2`, `iref1` and `iref2` carry the broadcast to the tiles.
+The master has more ports than its first plan: `cp_en` enables the pump apart from the bias, and `itune1` to `itune16`, `iref1` and `iref2` carry the broadcast to the tiles.
 
 ## Benches
 
@@ -167,7 +167,8 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | bias | Bandgap start, reference currents and their temperature slope, preset taps, a regulator's vref referred to vreg, and the iref outputs' headroom and output resistance from their operating points at -40 C, the corner's temperature and 125 C | under 10 s |
 | pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
 | div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
-| tune | Copy error of the broadcast, three tiles on one broadcast with a tile's ground 10 mV off, the tile clock gate toggled at pseudo-random times, tile buffer edges from the real ring | 3 to 4 min |
+| tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 2 to 3 min |
+| tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 2 min |
 | model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 13 to 17 min (two decks at once, more on idle cores, 5 min wall with four) |
 | loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 10 to 12 min (8 min wall with four decks at once) |
 | logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
