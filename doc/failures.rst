@@ -706,3 +706,57 @@ Drift decks singular when cold
 
 Regulator bench stopped at slow
    With this ring the regulator bench at slow stops in its output impedance run: the first Newton attempt of the operating point reports a singular matrix at the bandgap's npn13G2 before gmin stepping, which the bench's log check fails. The ring also draws more current and moves more with vreg: its incremental supply resistance at slow is about 109 Ohm (from 1.831 and 2.014 mA at 0.84 and 0.86 V in that bench), against 186 Ohm before, which raises regulator_impedance's ratio. Not mended here, since the regulator and its bench belong to that block.
+
+Top band at slow and cold
+-------------------------
+
+Band 0 misses 705 MHz at ss and -40 C
+   With the repaired bias, vreg is 0.858 V at ss, 1.14 V and -40 C and 0.838 V at 125 C. Band 0 at the top of the tune window then reads 665.5 MHz at -40 C and 710.9 MHz at 125 C (top band deck at slow). The stage was sized for 712.5 and 708.5 MHz while vref still sat 24 mV high when cold. The row stays missed at 665.5 MHz, and the schematics are left as they were. The table gives single changes to the present ring, each applied to both halves of every stage and run on the top band deck at slow.
+
+   ==========================================================  ===========  ===========
+   Change                                                      -40 C, MHz   125 C, MHz
+   ==========================================================  ===========  ===========
+   none                                                        665.5        710.9
+   drift load's NMOS 12 um instead of 8 um                     650.0        661.3
+   drift load's NMOS in two fingers                            672.3        726.2
+   drift load's NMOS 4 um with a 12 by 12 um capacitor         678.2        752.4
+   vg at 0.543 of vreg instead of 0.575                        670.3        729.1
+   cross-coupled pull-down 2 um instead of 4 um                683.6        730.3
+   cross-coupled pull-down 1 um                                no output    no output
+   gate's NMOS half 26 um instead of 20 um                     651.5        697.9
+   gate's NMOS half 16 um                                      671.0        713.6
+   pull-down 45 um instead of 35 um                            677.9        734.7
+   pull-up 32 um instead of 26 um                              657.2        710.0
+   pull-up 22 um                                               664.6        703.8
+   cross-coupled pull-up 32 um in two fingers                  666.0        709.2
+   cross-coupled pull-up 26 um in four fingers                 675.3        721.3
+   cross-coupled pull-up 34 um in four fingers                 701.7        736.7
+   cross-coupled pull-up 38 um in four fingers                 708.0        737.8
+   bank switches at 0.8 of their width                         675.8        721.4
+   ==========================================================  ===========  ===========
+
+   More drift load costs the cold band about a third of what it takes from the hot one, because the drift load's NMOS still conducts at ss and -40 C. It cannot buy speed at -40 C, so the cold figure needs a faster stage. With a cross-coupled pull-down of 1 um the clock gave no edge within the deck's 30 ns. At 2 um its eighth edge came 1.6 ns later at 125 C, and with the pull-down also at 50 um it gave no edge at 125 C, so the cross-coupled pull-down stays at 4 um.
+
+Kit PMOS wider than about 16 um a finger
+   In a hand deck at ss and -40 C, with 0.858 V of gate drive and 0.43 V on the drain, an sg13_lv_pmos of 40 um in two fingers draws 0.99 mA, the same as 26 um in two fingers (1.01 mA), while 40 um in four fingers draws 1.56 mA. One finger of 16 um draws 0.57 mA, so the model stops adding current somewhere between 16 and 20 um a finger. With the pull-down at 50 um, the gate's NMOS half at 16 um, the drift load's NMOS in two fingers and the bank switches at 0.85 of their width, a cross-coupled pull-up of 40 um in two fingers gave 625.0 and 708.9 MHz against 766.4 and 815.2 MHz in four fingers. Keep every PMOS finger below 16 um. The present cross-coupled pull-up, 13 um a finger, draws what four fingers of the same width draw.
+
+Candidates run on the ring bench
+   Each candidate below passed or came near the top band deck at slow, and the ring bench then ran at fast and slow, and at typical for the third.
+
+   ===  ===========================================================  ==============  =========================================================================
+   No.  Change from the present ring                                 Band 0, MHz     Ring bench
+   ===  ===========================================================  ==============  =========================================================================
+   1    cross-coupled pull-up 38 um in four fingers                  708.0, 737.8    range_low 270.5 MHz at fast, gate share 8.42% at fast and 8.31% at slow
+   2    cross-coupled pull-up 32 um in four fingers, gate halves     713.0, 747.0    range_low 264.1 MHz at fast, band_overlap 4.13% at slow, bank Q 10.6
+        16 um (NMOS) and 6 um (PMOS), bank switches 3.5, 4.1 and
+        4.4 um
+   3    cross-coupled pull-up 26 um in four fingers, drift load's    690.5, 745.4    every row met at fast and slow (range_low 245.6 MHz, band_overlap 5.35%
+        NMOS in two fingers, bank switches 3.5, 4.1 and 4.4 um                       at slow, bank Q 10.6 at slow, Kvco 431.7 MHz/V at fast), but ring_drift
+                                                                                     4.40% at typical (band 0 at 0.425 V)
+   4    as 3 with the drift load's NMOS in one finger                683.6, 729.7    not run, since band 0 misses by more than 3%
+   ===  ===========================================================  ==============  =========================================================================
+
+   Band 0 is given at -40 and 125 C at ss and 1.14 V. None was kept.
+
+Why the top band stays short
+   Band 0 at ss and -40 C and band 7 at ff and -40 C move together under every change that speeds the stage, and the stage's drives moved band 7 at fast as much or more. Candidate 1 took band 0 up 6.4% and band 7 at fast up 11.8%. Band 0 alone gains only from less fixed load on the stage outputs. Less switch off-capacitance narrows the step from band 0 to band 1 and the bank's Q, and less drift load raises the drift at typical above 4%. The present ring has 3.3% left on range_low at fast and needs 5.9% more at ss and -40 C, so the plan needs about 2.6% more span from band 7 at fast to band 0 at slow and cold. With the present tuning per band, the overlaps at slow (6.66%) leave no room for a wider bank to take it.
