@@ -738,7 +738,7 @@ Band 0 misses 705 MHz at ss and -40 C
    More drift load costs the cold band about a third of what it takes from the hot one, because the drift load's NMOS still conducts at ss and -40 C. It cannot buy speed at -40 C, so the cold figure needs a faster stage. With a cross-coupled pull-down of 1 um the clock gave no edge within the deck's 30 ns. At 2 um its eighth edge came 1.6 ns later at 125 C, and with the pull-down also at 50 um it gave no edge at 125 C, so the cross-coupled pull-down stays at 4 um.
 
 Kit PMOS wider than about 16 um a finger
-   In a hand deck at ss and -40 C, with 0.858 V of gate drive and 0.43 V on the drain, an sg13_lv_pmos of 40 um in two fingers draws 0.99 mA, the same as 26 um in two fingers (1.01 mA), while 40 um in four fingers draws 1.56 mA. One finger of 16 um draws 0.57 mA, so the model stops adding current somewhere between 16 and 20 um a finger. With the pull-down at 50 um, the gate's NMOS half at 16 um, the drift load's NMOS in two fingers and the bank switches at 0.85 of their width, a cross-coupled pull-up of 40 um in two fingers gave 625.0 and 708.9 MHz against 766.4 and 815.2 MHz in four fingers. Keep every PMOS finger below 16 um. The present cross-coupled pull-up, 13 um a finger, draws what four fingers of the same width draw.
+   In a hand deck at ss and -40 C, with 0.858 V of gate drive and 0.43 V on the drain, an sg13_lv_pmos of 40 um in two fingers draws 0.99 mA, the same as 26 um in two fingers (1.01 mA), while 40 um in four fingers draws 1.56 mA. One finger of 16 um draws 0.57 mA, so the model stops adding current somewhere between 16 and 20 um a finger. With the pull-down at 50 um, the gate's NMOS half at 16 um, the drift load's NMOS in two fingers and the bank switches at 0.85 of their width, a cross-coupled pull-up of 40 um in two fingers gave 625.0 and 708.9 MHz against 766.4 and 815.2 MHz in four fingers. Keep every PMOS finger below 16 um. The present cross-coupled pull-up, 13 um a finger, draws within 1% of what four fingers of the same width draw.
 
 Candidates run on the ring bench
    Each candidate below passed or came near the top band deck at slow, and the ring bench then ran at fast and slow, and at typical for the third.
