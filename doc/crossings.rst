@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The three sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high one. The crossings that the specification's ranges also allow are run outside CI with ``make -j2 crossings``, which runs each block's shortest bench through ``signoff/crossings/crossings.toml``. That configuration adds four corners to the sign-off configuration and changes nothing else.
+The three sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high one. The crossings that the specification's ranges also allow are run outside CI with ``make -j3 crossings``, which runs nine benches through ``signoff/crossings/crossings.toml``, three benches at a time and each with two decks at once. That configuration adds four corners to the sign-off configuration and changes nothing else.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -35,7 +35,7 @@ The three sign-off corners pair slow transistors with a hot, low supply and fast
 Results
 -------
 
-All figures are from the schematic, one ``signoff sim`` run of each bench at each crossing, except where a hand run is named. Every block's shortest bench has been run. The divider and the pump meet every row at every crossing, and so does the tune path behind the regulator, once a misread measure at fast_slow_passives is set aside. The bias, regulator, ring and tune broadcast miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
+All figures are from the schematic and from one ``signoff sim`` run of each bench at each crossing, outside CI. The cause of the divider's miss also comes from a hand rerun of its bench at slow_cold. The pump and the tune step meet every row at every crossing. The bias, regulator, divider, ring, top band deck, tune broadcast and tile clock path miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
 
 .. list-table:: Bias bench
    :header-rows: 1
@@ -45,11 +45,6 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - vbg above 0.7 V after en, us
-     - 1.07
-     - 3.00
-     - 2.86
-     - 1.04
    * - vbg, V
      - 0.8061
      - 0.7771
@@ -60,6 +55,11 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - 10.94
      - 10.85
      - 9.668
+   * - iref slope from -40 to 125 C, ppm/K
+     - -323.3
+     - -376.6
+     - -389.2
+     - -286.0
    * - vref referred to vreg (row bias_vref, 0.833 to 0.867 V)
      - 0.8603
      - 0.8284 (missed)
@@ -76,7 +76,7 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
      - 4.11
      - 4.63
 
-The bandgap starts from en at every crossing. At slow_cold the bias bench's transient used to stop with a time step too small in the bandgap's npn13G2 0.24 us after the start, because the 1/0.5 um start-up device pulled the mirror gates down within tens of nanoseconds and the units' channel charge pulled the core's nodes to -0.28 V. The 0.5/4 um start-up device keeps them above -0.03 V. The core's drain resistors of 10 kOhm, against 40 kOhm before, keep the core units saturated at ss and -40 C, where Vbe is near 0.8 V, so vref no longer sits above its window there (0.876 V before). With passives and bipolars at the other extreme from the transistors, vbg moves with the bipolars' corner while the resistor ratio holds, and vref leaves its 2% window at three crossings. fast_hot_low moved from 0.8361 to 0.8284 V with the lower iref node and the core's shorter drain resistors, while slow_cold came inside. These misses are listed in ``signoff/pending``.
+The bench starts the bandgap from en in its transient, and it starts at every crossing. iref keeps its headroom everywhere. vref referred to vreg leaves its 2% window at three crossings, because iref's slope of about -327 ppm/K, which is kept for the ring's drift, adds to the bipolars' corner at these crossings. fast_hot_low left the window with the lower iref node and the core's 10 kOhm drain resistors. Only slow_cold lies inside, at 0.8603 V.
 
 .. list-table:: Divider bench
    :header-rows: 1
@@ -86,18 +86,18 @@ The bandgap starts from en at every crossing. At slow_cold the bias bench's tran
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - Highest input frequency, MHz
-     - 1200
+   * - Highest input frequency that divides right (row divider_speed, at least 1183 MHz)
+     - 900 (missed)
      - 2000
      - 1200
-     - 2000
+     - 1500
    * - Every N from 5 to 10 divides right
-     - yes
+     - yes (N = 8 reads 7.999)
      - yes
      - yes
      - yes
 
-The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second cut's fastest ring asks for 1.2 x 876 = 1051 MHz at typ, 844 MHz at slow and 1364 MHz at fast, and the divider gives 1500, 1200 and 2500 MHz at those corners.
+The row's 1183 MHz is 1.2 times the first cut's fastest ring. The divider meets it at three crossings and misses it at slow_cold. A hand rerun of the bench there showed that the level shifter that drives each divider does not toggle at 1200, 1500, 2000 MHz and above, while 900 MHz divides right, so the figure reads 900 MHz. The balanced level shifter's input stage is slower at slow_cold than the first cut's, which met the row. The fastest ring there reaches 665.5 MHz in the top band deck, and the divider follows it.
 
 .. list-table:: Regulator bench
    :header-rows: 1
@@ -107,28 +107,38 @@ The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The second
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - vreg (row regulator_output, 0.833 to 0.867 V)
-     - 0.8586
-     - 0.8324 (missed)
-     - 0.8297 (missed)
-     - 0.8674 (missed)
-   * - Output impedance over a tenth of the ring's resistance (at most 1)
-     - 0.396
-     - 0.549
-     - 0.504
-     - 0.327
-   * - Rejection at 5, 20 and 50 MHz, dB (at least 26)
-     - 41.0, 29.4, 34.6
-     - 41.3, 31.4, 32.5
-     - 44.8, 32.9, 38.0
-     - 39.4, 30.0, 30.7
-   * - Settling within 0.2 mV after a 50 mV supply step, ns (at most 200)
-     - 40.8
-     - 34.3
-     - 41.8
-     - 33.7
+   * - Band and loop tune of the lock point at the crossing's temperature, V
+     - 0, 0.5835
+     - 3, 0.5695
+     - 1, 0.7229
+     - 2, 0.5745
+   * - vreg at the crossing's temperature (row regulator_output, 0.833 to 0.867 V)
+     - 0.8572
+     - 0.8284 (missed)
+     - 0.8240 (missed)
+     - 0.8650
+   * - vreg at the other end of -40 and 125 C, V
+     - 0.8382
+     - 0.8514
+     - 0.8476
+     - 0.8502
+   * - Output impedance over a tenth of the ring's resistance (row regulator_impedance, at most 1)
+     - 0.450
+     - 0.628
+     - 0.671
+     - 0.423
+   * - Worst rejection of -40 and 125 C at 5, 20 and 50 MHz, dB (at least 26)
+     - 40.4, 29.3, 33.3
+     - 37.2, 32.7, 28.7
+     - 39.6, 31.7, 33.4
+     - 38.9, 29.4, 28.4
+   * - Settling within 0.2 mV after a 50 mV supply step, ns (row regulator_step_settle, at most 200)
+     - 39.7
+     - 33.4
+     - 38.8
+     - 31.3
 
-Each crossing ran at its own temperature only (``--at temp=`` the crossing's). The regulator holds its impedance, rejection and settling at every crossing. Its output follows vref, so it leaves the 2% window where the bias block's vref does, by 0.6 to 3.3 mV with the ring's load. At slow_cold the bench's lock-point search now runs its first ring for 60 ns, so band 2's eleventh rising edge at 45.4 ns falls inside it.
+The regulator bench ran at -40 and 125 C at each crossing. The rejection rows take the worse of the two, and the other rows take the crossing's own temperature. The regulator holds its impedance, rejection and settling at every crossing. Its output follows vref, so it leaves the 2% window where the bias block's vref does, at fast_hot_low and slow_fast_passives with the ring's load. At fast_slow_passives vref reads 0.8686 V in the bias bench, but vreg with the ring stays inside at 0.8650 V.
 
 .. list-table:: Tune step bench
    :header-rows: 1
@@ -139,39 +149,39 @@ Each crossing ran at its own temperature only (``--at temp=`` the crossing's). T
      - slow_fast_passives
      - fast_slow_passives
    * - Band and loop tune of the step, V
-     - 0, 0.5997
-     - 5, 0.5914
-     - 1, 0.5736
-     - 2, 0.4776
+     - 0, 0.4483
+     - 3, 0.4254
+     - 1, 0.5631
+     - 3, 0.6178
    * - Ring before the step, MHz
-     - 550.3
-     - 481.7
-     - 460.7
-     - 531.1
+     - 520.8
+     - 478.4
+     - 469.0
+     - 521.3
    * - Share of the settled change 50 ns after the step (row tune_step_share, at least 0.9)
-     - 0.955
-     - 0.970
-     - 0.961
-     - -1.383 as printed (missed), 0.957 from the same run's waveform
-   * - The ring's own tune node 50 ns after the step, share
-     - 0.971
+     - 0.960
+     - 0.993
+     - 0.990
      - 0.983
-     - 0.972
-     - 0.975
-   * - Share 300 ns after the step
-     - 0.982
-     - 0.995
-     - 0.996
-     - 1.014
+   * - The ring's own tune node 50 ns after the step, share
+     - 0.974
+     - 0.994
+     - 1.004
+     - 0.988
    * - Gain at the step, MHz/V
-     - 421.8
-     - 512.1
-     - 392.1
-     - 458.9
+     - 319.2
+     - 335.6
+     - 388.7
+     - 478.3
+   * - Lag of the master ring's tune and of a tile's, ns
+     - 17.34, 19.91
+     - 13.83, 15.64
+     - 14.23, 15.99
+     - 13.11, 15.60
 
-The tune path and the regulator follow a tune step at every crossing. At fast_slow_passives the bench printed a share of -1.383, which is a fault of the measurement, not of the block. The window 50 ns after the step starts at 140 ns, and a rising edge of the level shifter's output crossed its midpoint at 140.015 ns, between the first and second time points after that start. ngspice's ``meas ... when ... rise=1 td=`` does not count a crossing there. It takes the crossing as found at the second point and then interpolates between the second and third points, both of which lie above the midpoint, so it returned 139.633 ns. The ten cycles then read 524.8 MHz, below the 531.1 MHz before the step. The same deck was run again by hand with the clock and tune written out. It gave the same edges (158.689 ns for the window's last edge), and the ten cycles from the edge at 140.015 ns run at 535.50 MHz, which is a share of 0.957. A window whose first edge falls between the first and second time points after its start (one window in about fifty here, a 40 ps time step in a 1.9 ns period) is read wrong in the same way at any corner, and the other windows of the bench and the pump's edge measures use the same form. The bench now times its windows from the written clock with the measurement scripts' crossings, and a rerun at fast_slow_passives gave a share of 0.950. Its settled window now lies 150 ns after the step and the bench no longer prints the share 300 ns after it. The pump bench's reset-pulse edges and the fit library's detector and divider delays still use the old form.
+The tune path and the regulator follow a tune step at every crossing. The bench takes its settled window 150 ns after the step and times its windows from the written clock with the measurement scripts' crossings.
 
-The running vreg that the bench finds before the step is 0.8742 V at slow_cold, 0.8356 V at fast_hot_low (from a second run, which gave the same figures), 0.8252 V at slow_fast_passives and 0.8690 V at fast_slow_passives. That is the bias's operating point, reached with the bench's start values and not from a start-up, so it does not show that the bandgap starts at slow_cold. It does show that vref at slow_cold would lie above its window even once started, as at fast_slow_passives.
+Do not time an edge with ngspice's ``meas ... when ... rise=1 td=`` where the edge may fall between the first and second time points after td. ngspice takes the crossing as found at the second point and then interpolates between the second and third points, which both lie past the threshold, so it returns a time before the edge. An earlier form of this bench read a share of -1.383 at fast_slow_passives in that way, where the same run's waveform gave 0.957. The pump bench's reset-pulse edges and the fit library's detector and divider delays still use that form.
 
 .. list-table:: Pump bench
    :header-rows: 1
@@ -182,92 +192,32 @@ The running vreg that the bench finds before the step is 0.8742 V at slow_cold, 
      - slow_fast_passives
      - fast_slow_passives
    * - Largest mismatch over trims 10 to 58 and the tune window (row pump_mismatch, at most 10%)
-     - 4.50 (trim 23, 0.425 V)
-     - 6.19 (trim 10, 0.30 V)
-     - 4.48 (trim 47, 0.30 V)
-     - 2.99 (trim 10, 0.30 V)
+     - 4.58 (trim 23, 0.425 V)
+     - 6.01 (trim 10, 0.30 V)
+     - 4.57 (trim 47, 0.30 V)
+     - 3.00 (trim 10, 0.30 V)
    * - Reset pulse (row detector_reset, 150 to 300 ps)
      - 280.9
      - 196.5
      - 281.4
      - 166.4
    * - Charge after en falls (row pump_disable, at most 2 ns)
-     - 0.60
      - 0.63
+     - 0.64
      - 0.56
      - 0.72
    * - Up and dn at trim 23 and 0.55 V, uA
-     - 22.07, 23.02
-     - 25.85, 25.88
-     - 24.45, 25.28
-     - 22.90, 22.96
+     - 21.48, 22.40
+     - 25.38, 25.39
+     - 24.26, 25.09
+     - 22.74, 22.80
    * - Static offset at 0.55 V, ps
-     - -78.3
-     - -53.9
+     - -78.2
+     - -53.6
      - -88.1
-     - -35.0
-   * - Preset tap and preset tune, V
-     - 0.5559, 0.5519
-     - 0.5421, 0.5420
-     - 0.5317, 0.5314
-     - 0.5559, 0.5556
+     - -34.9
 
-The pump, detector and filter meet every row at every crossing. Every deck starts the bias block from its DC operating point, so the pump's currents say nothing about the bandgap's start at slow_cold.
-
-.. list-table:: Tune bench
-   :header-rows: 1
-
-   * - Figure
-     - slow_cold
-     - fast_hot_low
-     - slow_fast_passives
-     - fast_slow_passives
-   * - Copy error (row tune_copy_error, at most 5 mV)
-     - 5.52 at 0.80 V (missed)
-     - 5.12 at 0.30 V (missed)
-     - 4.27 at 0.80 V
-     - 3.43 at 0.675 V
-   * - Copy error at 0.30, 0.425, 0.55, 0.675 and 0.80 V, mV
-     - 1.70, -3.38, -4.42, -5.16, -5.52
-     - 5.12, 2.78, 1.71, 1.40, -3.71
-     - 2.55, 0.65, -0.96, -1.89, -4.27
-     - -1.57, -2.69, -3.29, -3.43, -2.68
-   * - Tile ring shift for 10 mV of ground offset (row tile_ground_offset, at most 0.2%)
-     - 0.381 (missed)
-     - 0.230 (missed)
-     - 0.297 (missed)
-     - 0.026
-   * - Tile clock glitches and missing pulses (rows clock_gate_glitch and clock_gate_pass)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - Tile band, loop tune and frequency
-     - 0, 0.6015 V, 552.6 MHz
-     - 5, 0.5910 V, 481.3 MHz
-     - 1, 0.5774 V, 461.8 MHz
-     - 2, 0.4706 V, 528.6 MHz
-   * - Tunebuf bandwidth at 0.30, 0.55 and 0.80 V, MHz
-     - 6.2, 55.3, 56.9
-     - 31.2, 42.3, 25.8
-     - 16.2, 30.2, 15.8
-     - 80.9, 110.7, 116.3
-   * - Mirror headroom at 0.80 V, V
-     - 0.180
-     - 0.182
-     - 0.185
-     - 0.298
-   * - Tile buffer rise and fall into 200 fF, ps
-     - 66.7, 61.3
-     - 47.5, 47.0
-     - 67.8, 63.0
-     - 39.7, 37.6
-
-The tile clock gate passes every pulse and cuts none at every crossing. The copy error misses its row at two crossings, for two different causes, both found with hand operating points on the bench's own static decks. At slow_cold the unloaded regulators of the bench sit at 0.888 V, and each tune filter takes its lift from that vreg, so the outputs of the tunebuf sit higher than the reference branch and each carries less current. With the filters' lift taken from a fixed 0.85 V instead, the worst copy error at slow_cold falls from 5.52 to 3.65 mV, so this miss follows from vref lying above its window at slow and cold (see the tune step bench). At fast_hot_low the error is common to all three outputs at the bottom of the window, and the tunebuf's amplifier is the cause: its offset at tune 0.30 V is 6.48 mV there, against 1.85 mV at typ, 3.22 mV at slow and 1.22 mV at fast. The bias block plays no part in that one.
-
-The tile ground offset misses wherever the transistors are slow or hot, for the cause given for the row at slow. A tile whose ground sits 10 mV up gets a vreg 1.09 mV low at fast_hot_low (0.55 V of tune) through the iref broadcast, against 0.8 mV at slow, and its itune copy is 0.52 mV low. At slow_cold, the iref outputs have only 0.255 to 0.273 V across them, because the iref nodes sit at 0.876 V, and that tile's vreg is 0.78 mV low while its itune copy is 1.31 mV low at 0.675 V. The ring in band 0 at slow_cold turns these into 0.38%.
-
-At slow_cold the tunebuf's bandwidth at tune 0.30 V is 6.2 MHz, against 18.3 MHz at slow. No row holds it, but the tune path lags more at the bottom of the window there than at any sign-off corner.
+The pump, detector and filter meet every row at every crossing.
 
 .. list-table:: Ring bench
    :header-rows: 1
@@ -278,53 +228,188 @@ At slow_cold the tunebuf's bandwidth at tune 0.30 V is 6.2 MHz, against 18.3 MHz
      - slow_fast_passives
      - fast_slow_passives
    * - Lowest frequency of the slowest band (row range_low, at most 250 MHz)
-     - 114.1
-     - 292.0 (missed)
-     - 139.6
-     - 220.5
-   * - Highest frequency of band 0 (rows range_high, at least 500 MHz, and ring_top_band, at least 700 MHz)
-     - 627.3 (top band missed)
-     - 1290
-     - 675.8 (top band missed)
-     - 1159
+     - 125.2
+     - 248.3
+     - 136.3
+     - 213.9
+   * - Highest frequency of band 0 (row range_high, at least 500 MHz)
+     - 658.4
+     - 1110
+     - 672.6
+     - 1192
    * - Smallest overlap of adjacent bands (row band_overlap, at least 5%)
-     - 1.62 (missed)
-     - 20.33
-     - 13.76
-     - 9.75
+     - 7.30
+     - 10.38
+     - 10.69
+     - 8.56
    * - Latched starts still latched at 40 ns (row ring_latch_start, 0)
      - 0
-     - 2 (missed)
+     - 0
      - 0
      - 0
    * - Smallest share of a gate half (row ring_gate_share, at least 10%)
-     - 9.79 (missed)
-     - 14.94
-     - 17.72
-     - 18.84
+     - 10.41
+     - 9.95 (missed)
+     - 10.80
+     - 11.05
    * - Largest gain inside 250 to 500 MHz (row ring_kvco, at most 450 MHz/V)
-     - 342.8
-     - 556 (missed)
-     - 384.5
-     - 479.6 (missed)
+     - 350.7
+     - 358.8
+     - 358.9
+     - 450.0
    * - Smallest gain inside 250 to 500 MHz (row ring_kvco_low, at least 150 MHz/V)
-     - 103.9 (missed)
-     - 254.8
-     - 177.0
-     - 172.3
+     - 131.2 (missed)
+     - 178.9
+     - 174.7
+     - 161.4
    * - Largest gain ratio within a band (row ring_gain_ratio, at most 3)
-     - 3.22 (missed)
-     - 2.04
-     - 2.11
-     - 2.34
-   * - Supply resistance near 500 MHz, Ohm
-     - 149
-     - not run
-     - 153
-     - 88
+     - 1.95
+     - 1.51
+     - 1.65
+     - 1.68
+   * - Smallest Q of a band bit at 700 MHz (row ring_bank_q, at least 10)
+     - 13.85
+     - 16.60
+     - 15.20
+     - 20.43
+   * - Drift from -40 to 125 C (row ring_drift)
+     - not measured
+     - not measured
+     - not measured
+     - not measured
 
-The ring bench first stopped at every crossing before any ring ran, because its estimate of the ring's speed, which sizes time steps and run lengths only, was looked up by the corner's name and knew only the three sign-off corners. The bench now takes a corner it does not know from the sign-off corner with the same transistors, moved by 0.11%/K from that corner's temperature (0.65 of typical at slow_cold, 1.60 at fast_hot_low, 0.80 at slow_fast_passives and 1.35 at fast_slow_passives). The measured speed at slow_cold was 0.63 to 0.75 of typical at the ends of bands 0 and 7, and 1.46 to 1.71 at fast_hot_low at 0.30 V. The sign-off corners keep their values. The row ring_drift is taken at typ alone, so it has no figure at a crossing.
+Every band runs at every crossing, and 250 to 500 MHz is covered. At slow_cold the smallest gain inside 250 to 500 MHz is 131.2 MHz/V against the stretch row's 150, since the gate's NMOS half sits near its threshold at the bottom of the window. Band 0 tops at 658.4 MHz there, which meets range_high but not the 705 MHz that the top band deck asks for. At fast_hot_low the gate's PMOS half carries 9.95% of a rising edge at one end of the window against 10%, and band 7 starts at 248.3 MHz, inside range_low by 0.7%. At fast_slow_passives the largest gain reads 450 MHz/V, on the row's limit. Every other ring row holds at every crossing.
 
-At slow_cold every band still runs, and 250 to 500 MHz is covered, but only barely. The NMOS half of each gate works close to its threshold at ss and -40 C, so every band tunes least at the bottom of the window (54 to 160 MHz/V from 0.30 to 0.425 V), the gain ratio of the slow bands passes 3, band 0 overlaps band 1 by only 1.6%, and the NMOS half carries 9.8% of a rising edge in band 7 at 0.30 V. Band 0 tops at 627.3 MHz, so a drawn ring at 0.71 of that speed would no longer reach 500 MHz. This is the cause of the ring's drift (row ring_drift) seen at the cold end, and the bias takes no part in it, since vreg sat at 0.874 to 0.878 V there, above its window, which runs the ring faster rather than slower. At slow_fast_passives band 0 tops at 675.8 MHz against 702.0 MHz at slow, because vreg sits at 0.823 V there against 0.837 V at slow, and the ring moves about 0.3% for each millivolt of vreg. That miss follows from vref leaving its window with the passives crossed. At fast_slow_passives the largest gain is 479.6 MHz/V, close to the 496.9 MHz/V at fast for which ring_kvco is already listed.
+The row ring_drift is taken at typ only, so the bench prints it as not measured at every crossing, and ``signoff sim`` reports the bench as failed at each crossing for that reason. At slow_fast_passives and fast_slow_passives it is the only reason.
 
-At fast_hot_low the ring runs fastest of all: band 7 starts at 292.0 MHz at 0.30 V, so no band reaches 250 MHz (N = 5), and the top segment of band 6 reaches 556 MHz/V. The latched starts at 0.80 V in band 0 and band 7 were still latched at 40 ns (a swing of 3.2 uV and 2.2 nV from 30 to 40 ns). A hand run of the band 0 deck for 200 ns showed that the ring does leave the latched state there, but slowly: the swing grew about 30 times every 10 ns and was full from about 65 ns on. The same slow start stopped the bench. At 0.80 V each sweep deck started its first point from the common-mode state, which took about 6 ns to swing, and every later point in the deck, whose run is sized from the previous point's period with a 10% margin, ended before its last edge. Three reruns stretch only a deck's first point, so bands 4 to 0 at 0.80 V were never measured and the bench stopped. The figures in the table for fast_hot_low come from the logs of that run (every band at 0.30 to 0.675 V, and bands 7, 6 and 5 at 0.80 V) and from a hand run of its last 0.80 V deck in which every point ran 2.5 times its expected length (bands 5 to 0, band 5 again at 601.9 MHz as in the bench), taken through the bench's own measurement procedures. The supply step was not run there.
+.. list-table:: Top band deck
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - Band 0 at the top of the tune window at -40 C (row ring_top_band, at least 705 MHz)
+     - 665.5 (missed)
+     - 1157.4
+     - 640.7 (missed)
+     - 1203.2
+   * - The same at 125 C, MHz
+     - 710.9
+     - 1132.8
+     - 684.3 (missed)
+     - 1183.4
+   * - vreg at -40 and 125 C, V
+     - 0.8578, 0.8381
+     - 0.8535, 0.8275
+     - 0.8478, 0.8240
+     - 0.8684, 0.8528
+
+The top band deck runs band 0 at the top of the tune window behind the real bias, regulator and tunebuf. It is a plain deck and runs at -40 and 125 C at every corner. The row asks for 705 MHz so that the drawn ring still reaches 500 MHz at 0.71 of that speed. Band 0 misses it at slow_cold at -40 C and at slow_fast_passives at both temperatures. At slow_cold vreg is 0.858 V at ss, 1.14 V and -40 C, where the stage's thresholds are highest. Every way of speeding the stage found so far raises band 7 at the fast corners as much or more, and band 7 has little room to rise, as its 248.3 MHz at fast_hot_low shows. At slow_fast_passives the ring falls short as it does at slow. Band 0 meets the row with room at both fast crossings.
+
+.. list-table:: Tune bench
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - Copy error (row tune_copy_error, at most 5 mV)
+     - 9.13 at 0.30 V (missed)
+     - 6.74 at 0.80 V (missed)
+     - 5.59 at 0.80 V (missed)
+     - 3.82 at 0.80 V
+   * - Copy error at 0.30, 0.425, 0.55, 0.675 and 0.80 V, mV
+     - -9.13, -5.17, -5.92, -6.11, -4.82
+     - 2.66, 1.65, 1.19, 1.51, 6.74
+     - -4.57, -4.23, -4.78, -5.23, -5.59
+     - 2.18, 1.05, 0.73, 1.32, 3.82
+   * - Smallest output mirror margin, at 0.80 V (row tune_mirror_margin, at least 0.1 V)
+     - 0.050 (missed)
+     - -0.021 (missed)
+     - -0.018 (missed)
+     - 0.165
+   * - Mirror headroom at 0.80 V, V
+     - 0.182
+     - 0.179
+     - 0.186
+     - 0.295
+   * - Tile ring shift for 10 mV of ground offset (row tile_ground_offset, at most 0.2%)
+     - 0.219 (missed)
+     - 0.155
+     - 0.176
+     - 0.129
+   * - Difference between two identical tiles (row tile_agreement, at most 0.02%)
+     - 0.0336 (missed)
+     - 0.0045
+     - 0.0126
+     - 0.0038
+   * - Tile band and frequency at 0.35 V, MHz
+     - 0, 481.5
+     - 3, 451.8
+     - 1, 393.9
+     - 3, 412.6
+   * - Tunebuf bandwidth at 0.30, 0.55 and 0.80 V, MHz
+     - 2.97, 70.5, 78.9
+     - 27.5, 70.1, 56.3
+     - 14.0, 27.1, 25.7
+     - 65.6, 86.4, 92.9
+
+The bench drives the 17-output tunebuf. The copy error misses its row at three crossings. At fast_hot_low and slow_fast_passives the worst error is at 0.80 V, where the output mirrors sit below their saturation voltage. At slow_cold the worst error is at 0.30 V and is the tunebuf amplifier's, whose input pair runs in weak inversion near the bottom of its range when cold. The error there also stays above 5 mV from 0.425 to 0.675 V, and the tunebuf's bandwidth at 0.30 V falls to 2.97 MHz, which no row holds.
+
+The mirror margin misses at the same three crossings, as it does at slow and typ. Every tunebuf output drives its tile's tune filter at the ring's lifted tune, and the filter cannot hold its input below its output while the output lies above vreg. ``signoff/pending`` lists this row with its attempts.
+
+The tile ground offset misses only at slow_cold, by 0.019%. Two identical tiles there also disagree by 0.0336% against the 0.02% that tile_agreement allows, so the figure is not above the bench's error. The other crossings meet both rows.
+
+.. list-table:: Tile bench
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - Band, tile tune and tile frequency
+     - 0, 0.4251 V, 509.8 MHz
+     - 3, 0.4942 V, 502.3 MHz
+     - 1, 0.6581 V, 502.9 MHz
+     - 3, 0.5816 V, 504.4 MHz
+   * - Delay from the ring to the tile clock, rise and fall, ps
+     - 1214, 1224
+     - 629, 648
+     - 1113, 1130
+     - 667, 692
+   * - The level shifter's part of it, rise and fall, ps
+     - 934, 934
+     - 505, 510
+     - 884, 882
+     - 548, 557
+   * - Delay change per mV of tile supply, rise and fall, ps/mV (row tile_clock_supply, at most 0.3 on the larger)
+     - -0.353, -0.190 (missed)
+     - -0.014, -0.021
+     - -0.076, -0.110
+     - -0.029, -0.046
+   * - Tile clock duty at 500 MHz into 200 fF (row tile_clock_duty, 45 to 55%)
+     - 50.39
+     - 50.99
+     - 50.69
+     - 51.18
+   * - Tile buffer rise and fall into 200 fF, ps
+     - 76.1, 71.3
+     - 50.2, 56.0
+     - 77.4, 75.7
+     - 43.6, 45.8
+   * - Short pulses, pass errors and stray edges over 20 toggles of clk_en (rows clock_gate_glitch, clock_gate_pass and clock_gate_stop)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Shortest tile clock pulse over the ring's high or low time
+     - 0.971
+     - 0.968
+     - 0.965
+     - 0.966
+
+The tile bench checks the tile clock path from the ring through the level shifter, the clock gate and the two-stage tile buffer. The clock gate passes every pulse, cuts none short and makes no stray edge at every crossing, and the duty stays between 50.4 and 51.2%. The supply sensitivity misses at slow_cold, 0.353 ps/mV against 0.3. The level shifter's delay is 934 ps there against about 300 ps at typ, and its rising edge moves most with the tile supply. Every other crossing meets the row.
