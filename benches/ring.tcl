@@ -191,23 +191,6 @@ proc start_state {} {
     return "$text\n"
 }
 
-# Guess the drift loads' coupled nodes at vss
-# Those nodes reach vss only through devices biased near their threshold, so at -40 C the first
-# Newton step of an operating point can meet a singular matrix there, depending on the order in
-# which the netlist names its nodes.
-proc drift_guess {} {
-    set text ".nodeset"
-    foreach stage {1 2 3 4} {
-        append text " v(xring.x$stage.dp)=0 v(xring.x$stage.dn)=0"
-    }
-    foreach bank {1p 1n 2p 2n 3p 3n 4p 4n} {
-        foreach weight {0 1 2} {
-            append text " v(xring.xbank$bank.dm$weight)=0 v(xring.xbank$bank.dx$weight)=0"
-        }
-    }
-    return "$text\n"
-}
-
 # Name a temperature, with the empty one at 27 C
 proc temp_name {temp} {
     return [expr {$temp eq "" ? 27 : $temp}]
@@ -225,7 +208,6 @@ proc solve_nodesets {cases} {
     dict for {temp levels} $cases {
         set text [deck_body "ring operating points at [temp_name $temp] C" [band_levels 0] [lindex $levels 0] $temp]
         append text [start_state]
-        append text [drift_guess]
         append text ".control\nsave vring\n"
         foreach tune $levels {
             append text "alter vloop dc = $tune\necho operating point at tune $tune\ntran 1p 1p\n"
