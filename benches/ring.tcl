@@ -201,6 +201,9 @@ proc temp_name {temp} {
 # .nodeset lines, which take each transient's operating point from about 540 Newton iterations
 # to about ten. They only guide Newton's method, so every deck still solves its own operating
 # point. A nodeset from another tune does not converge, so each tune has its own.
+# The operating points go straight to gmin stepping. At -40 C the drift loads' coupled nodes reach
+# vss only through devices near their threshold, and a plain first Newton step there met a singular
+# matrix or not depending on the order in which the netlist names its nodes.
 proc solve_nodesets {cases} {
     global nodesets ring_nodes
     set names {}
@@ -208,6 +211,7 @@ proc solve_nodesets {cases} {
     dict for {temp levels} $cases {
         set text [deck_body "ring operating points at [temp_name $temp] C" [band_levels 0] [lindex $levels 0] $temp]
         append text [start_state]
+        append text ".options noopiter\n"
         append text ".control\nsave vring\n"
         foreach tune $levels {
             append text "alter vloop dc = $tune\necho operating point at tune $tune\ntran 1p 1p\n"
