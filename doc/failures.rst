@@ -713,6 +713,9 @@ Loop bench on the repaired ring
 Lock run started before the drift loads settled
    With the ring's drift loads in place, the loop bench at slow read lock_frequency 0.133% against 0.1 and one correction-sign error. Over the ten lock cycles the phase error fell from +150 ps by about 40 ps a cycle to -113 ps, the trace of a ring about 0.2% fast, although the probe in the pause had read it 0.002% slow. The whole loop run open to 300 ns from the same start read the master ring at 499.3 MHz over 20 to 40 ns and at 500.8 to 500.9 MHz from 60 ns on, with vref, vreg and the loop's tune flat, because each drift load's coupled node finds its running level over the first 50 to 60 ns. The first pause now comes at 72 ns instead of 32 ns, so the probe reads the settled ring. The loop bench at slow then gave 0.044% and no sign error, with the phase error going from +150 to +70 ps over the ten cycles, for about 100 s more CPU a corner. Note that the ring and top band benches time cycles within the first 40 ns, so their frequencies read up to about 0.3% under the settled ring at slow.
 
+Planted band bit swap stopped the ring bench at typ
+   With band bits 1 and 2 exchanged at every bank (the planted fault band_bits_swapped), the ring bench at typ stopped in its operating points at -40 C, because ngspice reported a singular matrix at a bank switch's gate node on its first Newton step, and the bench fails on that report. The same deck gave the same operating point without the fault, where the netlist names its nodes in another order. The fault then failed band_overlap only at slow and fast, and a stop is no catch. A guess of 0 V on the drift loads' nodes moved the report to a node of the tunebuf's resistor. The operating-point decks now go straight to gmin stepping (``.options noopiter``), which gave the same node voltages to the printed digit on the faulty and the healthy deck. The ring bench at typ then read band_overlap -28.9% with the fault and 9.62% without it, and every figure of the healthy run was unchanged.
+
 Top band at slow and cold
 -------------------------
 
