@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vreg}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=xp}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vreg}
-T {pull-up, sized with the pull-down so band 0 reaches 705 MHz at ss with 1.14 V, cold and hot} 60 -320 0 0 0.2 0.2 {}
+T {pull-up, sized with the pull-down for band 0's top speed at ss with 1.14 V, hot and cold} 60 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M2
 l=0.26u
 w=20u
