@@ -191,10 +191,10 @@ Start-up
 
 1. The fits above, with the lock band's ramp only. The lock tune is where the table gives 500 MHz, and trim follows the calibration rule.
 2. The model from the 2 ns step (below), beside the transistor run.
-3. The whole loop in one ngspice process in pipe mode, with the reference held low and the pump disabled. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The run pauses at 32 ns, where one reference edge clears the detector's down flag that the free-running feedback edges have set, and again 1.5 ns before the start edge, the first feedback edge after that less the start error. The master ring's frequency over the last divider period before the second pause is compared with 500 MHz. The window spans a whole divider period because the ring's cycle lengths repeat a pattern of about 4 ps every ten cycles, which a window of another length reads as up to 0.03% of frequency at slow. Where the frequency is off by 0.02% or more, the start tune is moved by the step's gain and the run started again, at most twice, the second time by the slope that the two runs measured.
+3. The whole loop in one ngspice process in pipe mode, with the reference held low and the pump disabled. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The run pauses at 72 ns, where one reference edge clears the detector's down flag that the free-running feedback edges have set, and again 1.5 ns before the start edge, the first feedback edge after that less the start error. The master ring's frequency over the last divider period before the second pause is compared with 500 MHz. The window spans a whole divider period because the ring's cycle lengths repeat a pattern of about 4 ps every ten cycles, which a window of another length reads as up to 0.03% of frequency at slow. Where the frequency is off by 0.02% or more, the start tune is moved by the step's gain and the run started again, at most twice, the second time by the slope that the two runs measured.
 4. Otherwise the same run goes on as the closed loop. The reference is set so that one of its edges leads the start edge by the start error, and the pump is enabled 0.5 ns before that edge.
 
-Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring at slow starts 1% fast and settles over about 40 ns, while its own tune behind the tune filter falls by 8 mV and vreg holds within 0.2 mV, so the loop starts at the third feedback edge, near 49 ns. The tolerance of 0.02% is tight because that much frequency error moves the feedback edge by 40 ps over the ten cycles, a fifth of the start error. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
+Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring's drift loads find their running level only over the first 50 to 60 ns, in which the ring at slow speeds up by about 0.3% while vreg and its tune hold, so the first pause comes at 72 ns and the loop starts near 89 ns. The tolerance of 0.02% is tight because that much frequency error moves the feedback edge by 40 ps over the ten cycles, a fifth of the start error. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
 
 Ten cycles from lock
 ~~~~~~~~~~~~~~~~~~~~
