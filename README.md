@@ -39,7 +39,7 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
-| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.93 | 11.09 | 10.88 | ring bench, schematic |
+| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.87 | 11.09 | 10.88 | ring bench, schematic |
 | ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 394.2 | 361.4 | 418.1 | ring bench, schematic |
 | ring_kvco_low (own, stretch), smallest gain inside 250 to 500 MHz | at least 150 MHz/V | 165.3 | 161.1 | 172.2 | ring bench, schematic |
 | ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 1.69 | 1.72 | 1.65 | ring bench, schematic |
@@ -184,7 +184,7 @@ The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond
 
 ### CI time
 
-The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 27.9 minutes, within the 30 minutes that CI aims at. Its spec group took 1132 s and the planted faults' reruns 520 s, and the whole run used about 11,700 s of CPU (user and system). The benches' runs were shortened to what their measurements need, each cut checked at every corner against the figures before it (Design failures, Bench run time): the model's cold starts leave out the slave and mark the reference's edges, the loop bench picks the lock band from short steady runs and steers one paused run of the whole loop instead of separate open-loop probes, the ring points measure two cycles, and the pump's gain points run in one ngspice process. The model and loop benches run their decks on every idle core. On a machine with 2 cores the same CPU time needs at least 98 minutes, against the 100 that CI allows there. A run of the same commit held to 2 cores (`taskset -c 0,1 bash .ci/run`) took 99.8 minutes (spec group 4239 s, planted faults 1722 s), which meets that bound with no margin, so any bench that grows must give the time back.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 1848 s (30.8 minutes), 48 s over the 30 minutes that CI aims at. Its spec group took 1222 s and the planted faults' reruns 617 s, and `.ci/run` printed a CPU total of 13,041 s (user and system) for every process that it waited for. Both groups are bound by CPU on 8 cores. Against the run before these repairs (27.9 minutes, about 11,700 s of CPU), the CPU grew with the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the fifth planted fault. The faults' wall time is set by the bypassed R1's model bench at typ and then at fast. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
 
 ## Measurement scripts
 
