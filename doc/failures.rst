@@ -769,3 +769,7 @@ Candidates run on the ring bench
 
 Why the top band stays short
    Band 0 at ss and -40 C and band 7 at ff and -40 C move together under every change that speeds the stage, and the stage's drives moved band 7 at fast as much or more. Candidate 1 took band 0 up 6.4% and band 7 at fast up 11.8%. Band 0 alone gains only from less fixed load on the stage outputs. Less switch off-capacitance narrows the step from band 0 to band 1 and the bank's Q, and less drift load raises the drift at typical above 4%. The present ring has 3.3% left on range_low at fast and needs 5.9% more at ss and -40 C, so the plan needs about 2.6% more span from band 7 at fast to band 0 at slow and cold. With the present tuning per band, the overlaps at slow (6.66%) leave no room for a wider bank to take it.
+
+CI over its aim after the repairs
+   The CI run on a clean clone after the repairs of ring, regulator, tile path and broadcast (commit 7f454d0, 8 cores, empty HOME) took 1848 s, 48 s over the 30 minutes that CI aims at, with a spec group of 1222 s, planted faults of 617 s and a CPU total of 13,041 s. The run before the repairs took 27.9 minutes and about 11,700 s. The extra CPU comes from the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the planted gate stuck open. The faults' wall time ends with the bypassed R1's model bench at fast, which waits for its run at typ. Not mended yet.
+
