@@ -24,7 +24,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mnref
 l=8u
 w=1u
 ng=1
-m=5
+m=13
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=icp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=icp}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=nsref}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {five units, so one unit carries 1 uA; long channel for output resistance} 40 240 0 0 0.2 0.2 {}
+T {13 units, so one unit carries about 0.4 uA of the bias's 5 uA and Icp x R1 holds with the filter's 23.4 kOhm; long channel for output resistance} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mnrefs
 l=0.13u
 w=1u
 ng=1
-m=5
+m=13
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1300 170 0 1 {name=l17 lab=psref}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l18 lab=pbias}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l19 lab=pbias}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l20 lab=vdd}
-T {pmos diode, five units} 1320 240 0 0 0.2 0.2 {}
+T {pmos diode, five units, fed five nmos units' current} 1320 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=Mprefs
 l=0.13u
 w=2u
@@ -615,7 +615,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1520 0 0 {name=Mota1
 l=8u
 w=1u
 ng=1
-m=12
+m=31
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -623,12 +623,12 @@ C {devices/lab_pin.sym} 1940 1490 0 1 {name=l217 lab=ontail}
 C {devices/lab_pin.sym} 1900 1520 0 0 {name=l218 lab=icp}
 C {devices/lab_pin.sym} 1940 1550 0 1 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 1940 1520 0 1 {name=l220 lab=vss}
-T {fixed part of the nmos half tail, 12 units so the dummy settles within a reference cycle} 1960 1560 0 0 0.2 0.2 {}
+T {fixed part of the nmos half tail, 31 units (12 uA) so the dummy settles within a reference cycle} 1960 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1520 0 0 {name=Mota6
 l=4u
 w=8u
 ng=1
-m=12
+m=31
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -636,7 +636,7 @@ C {devices/lab_pin.sym} 2260 1490 0 1 {name=l221 lab=vdd}
 C {devices/lab_pin.sym} 2220 1520 0 0 {name=l222 lab=pbias}
 C {devices/lab_pin.sym} 2260 1550 0 1 {name=l223 lab=optail}
 C {devices/lab_pin.sym} 2260 1520 0 1 {name=l224 lab=vdd}
-T {fixed part of the pmos half tail, 12 units as the nmos half} 2280 1560 0 0 0.2 0.2 {}
+T {fixed part of the pmos half tail, 31 units as the nmos half} 2280 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1740 0 0 {name=Mtn0
 l=8u
 w=1u

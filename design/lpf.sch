@@ -11,7 +11,7 @@ C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=vss}
 T {loop filter with preset switch} -300 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1
 w=0.5u
-l=18.2u
+l=45.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -20,7 +20,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 170 0 1 {name=l1 lab=tune}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l2 lab=zero}
-T {R1 9.5 kOhm, 0.5 um wide as the bias resistors that set the pump current, so Icp x R1 holds over corners} 40 240 0 0 0.2 0.2 {}
+T {R1 23.4 kOhm against a pump unit 2.5 times smaller than the first filter's, so Icp x R1 holds and the zero sits about 23 times below crossover at the same C1; 0.5 um wide as the bias resistors that set the pump current, so Icp x R1 holds over corners} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1
 model=cap_cmim
 w=129.1u
@@ -38,7 +38,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l5 lab=tune}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l6 lab=vss}
-T {C2 0.5 pF, the pump, buffer and wire add about 0.15 pF} 840 240 0 0 0.2 0.2 {}
+T {C2 0.5 pF, the pump, buffer and wire add about 0.15 pF; less lets the pump's pulses move single ring cycles by over 1% while an N step's phase error decays} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=Mpre
 l=0.13u
 w=4u
