@@ -24,7 +24,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mnref
 l=8u
 w=1u
 ng=1
-m=13
+m=14
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=icp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=icp}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=nsref}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {13 units, so one unit carries about 0.4 uA of the bias's 5 uA and Icp x R1 holds with the filter's 23.4 kOhm; long channel for output resistance} 40 240 0 0 0.2 0.2 {}
+T {14 units, so one unit carries about 0.39 uA of the bias's 5 uA, which with the filter's 23.4 kOhm centres the trimmed bandwidth between 1 and 3 MHz; long channel for output resistance} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mnrefs
 l=0.13u
 w=1u
 ng=1
-m=13
+m=14
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -20,7 +20,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 170 0 1 {name=l1 lab=tune}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l2 lab=zero}
-T {R1 23.4 kOhm against a pump unit 2.5 times smaller than the first filter's, so Icp x R1 holds and the zero sits about 23 times below crossover at the same C1; 0.5 um wide as the bias resistors that set the pump current, so Icp x R1 holds over corners} 40 240 0 0 0.2 0.2 {}
+T {R1 23.4 kOhm with the pump's 0.39 uA unit, so the zero sits about 22 times below crossover with C1 kept at 100 pF; 0.5 um wide as the bias resistors that set the pump current, so Icp x R1 holds over corners} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1
 model=cap_cmim
 w=129.1u
