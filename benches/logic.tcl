@@ -351,9 +351,9 @@ if {$vvp ne "" && $inside ne "" && [dict exists $lock_us [lindex $inside 0]]} {
     lassign $inside n_first n_second band
     set n_outside [expr {$n_first >= 8 ? 5 : 10}]
     # Stop at 130 us at most, which holds a calibration that steps two bands, to bound the run's time.
-    set stop_us [expr {min(130, ceil([dict get $lock_us $n_first]) + 7)}]
+    set stop_us [expr {min(130, ceil([dict get $lock_us $n_first]) + 8)}]
     set script [list [list 200 w 1 $n_first] {200000 l} {1000 r 5} [list 1500 w 1 $n_second] {3500 r 5} \
-        [list 4500 w 1 $n_outside] {5500 r 5}]
+        [list 5000 w 1 $n_outside] {6000 r 5}]
     set result [run_cosim cold_start $script $stop_us]
     if {$result ne ""} {
         lassign $result log changes
@@ -379,7 +379,8 @@ if {$vvp ne "" && $inside ne "" && [dict exists $lock_us [lindex $inside 0]]} {
                 check cold_start.inside_settle_$ring [expr {abs($error) < 1}] \
                     "[format %.3f $error] % from $n_second x fref 2 us after the write"
             }
-            # Pump boost after the N change inside the band: twice the trim, then the calibrated trim again
+            # Pump boost after the N change inside the band: twice the trim, then stepped down to the
+            # calibrated trim within 3 us
             set calibrated [trim_at $changes [expr {$t_write - 1e-9}]]
             set codes {}
             foreach bit {0 1 2 3 4 5} {
@@ -391,10 +392,10 @@ if {$vvp ne "" && $inside ne "" && [dict exists $lock_us [lindex $inside 0]]} {
                 }
             }
             set highest [expr {[llength $codes] ? [tcl::mathfunc::max {*}$codes] : ""}]
-            set after [trim_at $changes [expr {$t_write + 2e-6}]]
+            set after [trim_at $changes [expr {$t_write + 3e-6}]]
             check cold_start.inside_boost [expr {$calibrated ne "" && $highest ne "" &&
                 $highest == min(2 * $calibrated, 63) && $after == $calibrated}] \
-                "trim $calibrated, highest $highest within 1 us of the write, $after 2 us after it"
+                "trim $calibrated, highest $highest within 1 us of the write, $after 3 us after it"
             set status [status_after $log [expr {$t_write + 1e-6}]]
             check cold_start.inside_requalify [expr {[bit $status 0] eq "0" && [bit $status 1] eq "0"}] \
                 "STATUS $status"

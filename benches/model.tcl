@@ -26,8 +26,27 @@ source [file join $here lib fit.tcl]
 
 # Take the pump boost after an N change from the control logic's sequencer
 set sequencer [file join $bench::root rtl abetra_seq.sv]
-if {![regexp {BOOST_CYCLES\s*=\s*([0-9]+)} [bench::slurp $sequencer] -> boost_cycles]} {
-    bench::fail "no BOOST_CYCLES in $sequencer"
+set sequencer_text [bench::slurp $sequencer]
+foreach {name variable} {BOOST_CYCLES boost_cycles STEP_CYCLES step_cycles} {
+    if {![regexp "$name\\s*=\\s*(\[0-9\]+)" $sequencer_text -> $variable]} {
+        bench::fail "no $name in $sequencer"
+    }
+}
+
+# Trim schedule of an N change at time start, as the sequencer applies it
+# The trim is doubled, held to 63, for boost_cycles and then stepped down by one every step_cycles, until
+# the schedule's end.
+proc boost_schedule {trim start end} {
+    global boost_cycles step_cycles tref
+    set extra [expr {$trim >= 32 ? 63 - $trim : $trim}]
+    set schedule [list $start [expr {$trim + $extra}]]
+    set time [expr {$start + $boost_cycles * $tref}]
+    while {$extra > 0 && $time < $end} {
+        incr extra -1
+        lappend schedule $time [expr {$trim + $extra}]
+        set time [expr {$time + $step_cycles * $tref}]
+    }
+    return $schedule
 }
 
 # Linear loop over every band and N that the band reaches
@@ -112,11 +131,9 @@ foreach n [lrange $divides 0 end-1] {
     set schedule [list 0 $n $nstep_lock $next [expr {$nstep_lock + $nstep_run}] $n]
     set stop [expr {$nstep_lock + 2 * $nstep_run}]
 
-    # Double the trim after each change of N, as the sequencer does when it applies an N inside the band
-    set boosted [expr {min(2 * $trim, 63)}]
-    set boost_time [expr {$boost_cycles * $tref}]
-    set trims [list 0 $trim $nstep_lock $boosted [expr {$nstep_lock + $boost_time}] $trim \
-        [expr {$nstep_lock + $nstep_run}] $boosted [expr {$nstep_lock + $nstep_run + $boost_time}] $trim]
+    # Boost the trim after each change of N, as the sequencer does when it applies an N inside the band
+    set trims [concat [list 0 $trim] [boost_schedule $trim $nstep_lock [expr {$nstep_lock + $nstep_run}]] \
+        [boost_schedule $trim [expr {$nstep_lock + $nstep_run}] $stop]]
     set deck [model_deck nstep_$n $band $tune $trims $schedule $stop 6e-9 0 5e-9 $nstep_steps]
 
     # Integrate the N steps with gear
@@ -157,9 +174,10 @@ proc cold_deck {name n vvp osdi_lines} {
 }
 
 # Bound the cold starts just past the lock that the sequencer's counts give
-# Every start locked between 79.8 and 80.2 us at every corner and N. A later lock needs at least one
-# more lock window of 1024 reference cycles (20.5 us), so it would also have failed a bound of 100 us.
-set cold_stop 82e-6
+# Calibration takes about 36 us, acquisition 384 reference cycles and lock qualification two windows of 1024,
+# so a start locks near 85.3 us. A later lock needs at least one more lock window of 1024 reference cycles
+# (20.5 us), so it would also have failed a bound of 100 us.
+set cold_stop 88e-6
 set start_failures ""
 set cold_decks {}
 source [file join $here lib ctrl_loop.tcl]

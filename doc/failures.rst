@@ -773,3 +773,18 @@ Why the top band stays short
 CI over its aim after the repairs
    The CI run on a clean clone after the repairs of ring, regulator, tile path and broadcast (commit 7f454d0, 8 cores, empty HOME) took 1848 s, 48 s over the 30 minutes that CI aims at, with a spec group of 1222 s, planted faults of 617 s and a CPU total of 13,041 s. The run before the repairs took 27.9 minutes and about 11,700 s. The extra CPU comes from the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the planted gate stuck open. The faults' wall time ends with the bypassed R1's model bench at fast, which waits for its run at typ. Not mended yet.
 
+
+Loop filter with its zero far below crossover
+---------------------------------------------
+
+N step at fast with the first lower-zero filter
+   R1 went from 9.4 to 24.2 kOhm and the pump's unit from 1.04 to 0.42 uA, with C1 at 100 pF and C2 cut to 0.2 pF so that R1 x C2 stayed near the first filter's. The model bench then gave 2.38 us for the step from N = 5 to 6 at typical, the whole run, against 2 us. After an N step the phase error stands at 8 to 14 ns and decays at R1 x C1 (2.3 us), so each reference cycle's pump pulse moved single ring cycles by more than 1%. With C2 back at 0.5 pF the step took 0.72 us at typical. The decay does not depend on the pump current, so boosts of 2, 3 and 3.3 times held for 25 to 100 cycles all left the step at 2.38 us with C2 at 0.22 pF.
+
+Highest bandwidth near 3 MHz
+   With the pump's unit at 0.42 uA and R1 at 24.2 kOhm, Icp x R1 was 3.5% above the first filter's, and the lower zero adds some peaking, so ``bandwidth_high`` read 2.961 MHz at typical. R1 is now 23.4 kOhm and the unit 0.39 uA (14 reference units), which centres the trimmed spread between 1 and 3 MHz again.
+
+Boost end with a standing phase error
+   With C2 at 0.5 pF the steps from N = 5 to 6 still missed 2 us at slow (2.149 us) and at fast (the whole 2.4 us run). At slow, halving the trim at the boost's end while the phase error stood near 14 ns cut the pump's share of the tune by about 0.12 V, the ring fell about 5% and slipped cycles for 1.5 us. At fast the pulses of the standing error moved single ring cycles by 1.1%. The sequencer now holds twice the trim for 40 reference cycles and then steps it down by one every 3 cycles, and C2 is 0.75 pF. In hand runs of the model's N-step decks, holds of 25 to 80 cycles with steps every 1 to 3 cycles and C2 of 0.5 to 1.0 pF gave 0.3 to 2.4 us. Only the 40-cycle hold with a step every 3 cycles settled every step at every corner, at both 0.75 and 0.85 pF, within 0.86 us.
+
+Cold start at N = 5 at slow
+   With the lower zero the cold start at N = 5 at slow did not lock within the bench's 82 us. The preset reached C1 through R1, 2.9 us at slow against the 0.64 us that the sequencer holds it at the middle tap, so the loop was released from 0.66 V and slewed to its lock tune of 0.37 V until about 10 us after the release. The first 1024-cycle window, 2.56 us after the release, counted the slewing, and lock needed two more windows. The preset switch now closes onto C1, the pump boost of an N change is also applied at the release, and acquisition waits 384 reference cycles before the first window.

@@ -71,7 +71,7 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - KTRIM
      - The reset value of KTRIM in the control logic (``rtl/abetra_regs.sv``)
    * - Pump boost
-     - ``BOOST_CYCLES`` of the sequencer (``rtl/abetra_seq.sv``), the reference cycles for which the trim is doubled after a new N inside the band
+     - ``BOOST_CYCLES`` and ``STEP_CYCLES`` of the sequencer (``rtl/abetra_seq.sv``): the trim is doubled, held to 63, for ``BOOST_CYCLES`` reference cycles after a new N inside the band, and then stepped down by one every ``STEP_CYCLES``
 
 Calibration is reproduced from the table: the feedback counts over 512 reference cycles at the low and high taps give dC, and trim = round(KTRIM / dC), held to 1 to 63.
 
@@ -80,7 +80,7 @@ Rows from the model
 
 Bandwidth and phase margin come from the linear phase-domain loop at every band and N from 5 to 10 that the band reaches inside the tune window, after trim. Kvco is the table's slope at the lock tune. The loop gain carries the filter, the tune path's lag as a pole, the gain shape, and a delay of half a reference period plus the detector's delay for the detector's sampling. The pump enters at its DC current, so the linear loop leaves out the share of each pulse that the switch nodes take (Pump charge above), which the model decks do carry.
 
-For the N steps, a model with the real-detector XSPICE model, the master ring and one tile locks at N for 0.6 us, steps to N + 1 and runs 2.4 us, then steps back. For each pair N, N + 1 the band is the one calibration keeps (middle of the band nearest the target) if it reaches both. After each change of N the trim is doubled, held to 63, for ``BOOST_CYCLES`` reference cycles, as the sequencer does when it applies a new N inside the band. The settling time runs from the change of the divider's code until every later tile cycle is within 1% of the new frequency. A run that never settles counts as 2.4 us.
+For the N steps, a model with the real-detector XSPICE model, the master ring and one tile locks at N for 0.6 us, steps to N + 1 and runs 2.4 us, then steps back. For each pair N, N + 1 the band is the one calibration keeps (middle of the band nearest the target) if it reaches both. After each change of N the trim follows the sequencer's boost (Pump boost above) until the next change. The settling time runs from the change of the divider's code until every later tile cycle is within 1% of the new frequency. A run that never settles counts as 2.4 us.
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
@@ -172,7 +172,7 @@ The lowest bandwidth sits at the low end of a band, where the ring's slope is ab
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
 
-For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 4 steps a cycle, near its edge too, which is enough for the counters, and the slave is left out, since no figure of the cold start reads it. The reference's ramps are written as a function of time, with one time point just after each crossing of the middle level, because each corner of a pulse source breaks the time step and costs about ten points. cp_en gates the pump's switch drives before the bridge, and the tune copy and the preset taps are SPICE elements with the equations of their Verilog-A models, because ngspice enters an OpenMP region for every Verilog-A device type at every Newton iteration, even with one thread. The cold starts and the N steps run in one batch, the cold starts first, and the N steps integrate with gear. Each run stops when the logic asserts ``locked``. Calibration takes about 36 us and lock qualification another 44 us, so every start locks between 79.8 and 80.2 us, and a run still unlocked 82 us after reset counts as a failed start (a later lock would need at least one more lock window of 20.5 us). Each start takes 25 to 39 s of CPU at typical.
+For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 4 steps a cycle, near its edge too, which is enough for the counters, and the slave is left out, since no figure of the cold start reads it. The reference's ramps are written as a function of time, with one time point just after each crossing of the middle level, because each corner of a pulse source breaks the time step and costs about ten points. cp_en gates the pump's switch drives before the bridge, and the tune copy and the preset taps are SPICE elements with the equations of their Verilog-A models, because ngspice enters an OpenMP region for every Verilog-A device type at every Newton iteration, even with one thread. The cold starts and the N steps run in one batch, the cold starts first, and the N steps integrate with gear. Each run stops when the logic asserts ``locked``. Calibration takes about 36 us, acquisition 384 reference cycles (7.7 us) and lock qualification two windows of 1024 cycles, so every start locks near 85.2 us, and a run still unlocked 88 us after reset counts as a failed start (a later lock would need at least one more lock window of 20.5 us). Each start takes 25 to 39 s of CPU at typical.
 
 At typical the whole model bench takes about 880 to 900 s of CPU (user and system). Of that, the ring runs (the band choice runs, eight ramps and the gain-shape run) take most of the fits' 500 to 580 s, the N steps about 60 s and the cold starts about 200 s. Every accepted time step of a cold start passes through d_cosim to Icarus and back, so a cold start costs about as much as the ring's time points, however little the logic does, and its wall time grows with the machine's load while its CPU time does not. The ramps were not shortened, because a 60 ns ramp moves the tune path's lag by 0.7 ns. Under the planted bypassed R1 the bench takes no more CPU than without it, because the N steps run with gear. The charge fit then reads the fault's R1 and gives the pump's switch nodes about 200 pF, on which trap rang and crept.
 

@@ -22,8 +22,8 @@ module lpf_model(tune, preset, vpreset, vss);
         I(zero, vss) <+ ddt(c1*V(zero, vss));
         I(tune, vss) <+ ddt(c2*V(tune, vss));
 
-        // Close the preset switch while preset is high
+        // Close the preset switch onto C1 while preset is high
         closed = 0.5*(1 + tanh(20*(V(preset, vss)/vlogic - 0.5)));
-        I(tune, vpreset) <+ V(tune, vpreset)*(closed/ron + (1 - closed)/roff);
+        I(zero, vpreset) <+ V(zero, vpreset)*(closed/ron + (1 - closed)/roff);
     end
 endmodule

@@ -4,8 +4,9 @@ module abetra_seq #(
     parameter int SETTLE_CYCLES  = 128,
     parameter int PRESET_CYCLES  = 32,
     parameter int BAND_CYCLES    = 4,
-    parameter int ACQUIRE_CYCLES = 128,
-    parameter int BOOST_CYCLES   = 25
+    parameter int ACQUIRE_CYCLES = 384,
+    parameter int BOOST_CYCLES   = 40,
+    parameter int STEP_CYCLES    = 3
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -92,7 +93,9 @@ module abetra_seq #(
     logic        in_band;
     logic [17:0] span_low, span_high, target_new;
     logic [5:0]  trim_set;
-    logic [4:0]  boost;
+    logic [5:0]  boost;
+    logic [5:0]  extra;
+    logic [1:0]  step_timer;
 
     function automatic logic [12:0] gray_to_binary(input logic [12:0] gray);
         for (int i = 0; i < 13; i++) gray_to_binary[i] = ^(gray >> i);
@@ -123,11 +126,12 @@ module abetra_seq #(
 
     assign busy = !(state == OFF || state == LOCKED || state == FAIL);
 
-    // Double the pump current for a while after an N change inside the band
-    // A step of N by one at N = 5 is a 20% frequency step, which at a bandwidth near 1 MHz is limited by
-    // the pump's slew into C1. Twice the current for BOOST_CYCLES halves that slew, and the loop keeps
-    // over 40 degrees of margin at twice the current.
-    assign trim = (boost == 0) ? trim_set : (trim_set[5] ? 6'd63 : {trim_set[4:0], 1'b0});
+    // Raise the pump current for a while after the preset's release and after an N change inside the band
+    // Both start with a frequency error of up to 20%, limited by the pump's slew into C1. The trim is
+    // doubled, held to 63, for BOOST_CYCLES and then stepped down by one every STEP_CYCLES, because a
+    // halving while the phase error still stands at several ns kicks the ring by several percent and can
+    // slip a cycle. The loop keeps over 40 degrees of margin at twice the current.
+    assign trim = 6'(7'(trim_set) + 7'(extra));
 
     // Halve the reference for the loss detector
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -170,6 +174,8 @@ module abetra_seq #(
             band        <= 3'd4;
             trim_set    <= 6'd1;
             boost       <= '0;
+            extra       <= '0;
+            step_timer  <= '0;
             clk_en      <= 1'b0;
             watch       <= 1'b0;
             arm         <= 1'b0;
@@ -179,7 +185,16 @@ module abetra_seq #(
             dcount      <= '0;
         end else begin
             if (timer != 0) timer <= timer - 11'd1;
-            if (boost != 0) boost <= boost - 5'd1;
+            if (boost != 0) begin
+                boost <= boost - 6'd1;
+            end else if (extra != 0) begin
+                if (step_timer == 0) begin
+                    extra      <= extra - 6'd1;
+                    step_timer <= 2'(STEP_CYCLES - 1);
+                end else begin
+                    step_timer <= step_timer - 2'd1;
+                end
+            end
 
             if (!enable) begin
                 // Switch everything off
@@ -193,6 +208,7 @@ module abetra_seq #(
                 arm      <= 1'b0;
                 locked   <= 1'b0;
                 boost    <= '0;
+                extra    <= '0;
                 start_seen <= start;
             end else if (start != start_seen ||
                          (ndiv != n_out && state != RETUNE && state != GATE &&
@@ -200,6 +216,7 @@ module abetra_seq #(
                 // Recalibrate on request or on a new N outside the band
                 start_seen <= start;
                 boost    <= '0;
+                extra    <= '0;
                 state    <= GATE;
                 timer    <= 11'd4;
                 pump_on  <= 1'b0;
@@ -361,6 +378,9 @@ module abetra_seq #(
                     RELEASE: if (timer == 0) begin
                         preset   <= 1'b0;
                         pump_on  <= 1'b1;
+                        boost    <= override ? '0 : 6'(BOOST_CYCLES);
+                        extra    <= override ? '0 : (trim_set[5] ? 6'd63 - trim_set : trim_set);
+                        step_timer <= 2'(STEP_CYCLES - 1);
                         state    <= ACQUIRE;
                         timer    <= 11'(ACQUIRE_CYCLES);
                         counting <= 1'b0;
@@ -448,7 +468,9 @@ module abetra_seq #(
                     RETUNE: if (timer == 0) begin
                         if (n_out != ndiv) begin
                             n_out <= ndiv;
-                            boost <= override ? '0 : 5'(BOOST_CYCLES);
+                            boost <= override ? '0 : 6'(BOOST_CYCLES);
+                            extra <= override ? '0 : (trim_set[5] ? 6'd63 - trim_set : trim_set);
+                            step_timer <= 2'(STEP_CYCLES - 1);
                         end else if (!n_busy) begin
                             state    <= ACQUIRE;
                             timer    <= 11'(ACQUIRE_CYCLES);

@@ -108,9 +108,9 @@ bash .ci/run
 
 ## Operation
 
-After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
+After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump with the trim boosted as after an N change (below), waits 384 reference cycles for the loop to acquire and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. The preset switch acts on C1 directly, so the preset does not wait on R1 x C1. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
 
-In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. After a new N inside the band the trim is doubled, held to 63, for 25 reference cycles (0.5 us), so a 20% step from N = 5 to 6 settles without slipping for long. A new N outside the band starts calibration again. The reference-loss watch is armed at the first 1024-cycle lock window, not at the release of the preset.
+In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. After a new N inside the band the trim is doubled, held to 63, for 40 reference cycles (0.8 us) and then stepped down by one every 3 reference cycles, so a 20% step from N = 5 to 6 settles without slipping for long and the pump's current never halves while the phase error still stands at several ns. A new N outside the band starts calibration again. The reference-loss watch is armed at the first 1024-cycle lock window, not at the release of the preset.
 
 The ring's gain is positive: a higher tune runs the ring faster, so the detector drives the pump without exchange. Band code 0 is the fastest band.
 
@@ -138,8 +138,8 @@ Leaf cells are xschem schematics in `design/`. The levels above them are hand-wr
 | Cell | Ports | Function |
 |---|---|---|
 | pfd | ref fb up upb dn dnb vdd vss | Tri-state detector of dynamic flip-flops, 150 to 300 ps reset pulse |
-| cp | up upb dn dnb trim0..trim5 en icp out vdd vss | Current-steering pump, 1 uA x trim, amplifier holds the dummy node at out, en gates the switch drives |
-| lpf | tune preset vpreset vss | R1 9.5 kOhm rppd in series with C1 100 pF, C2 0.5 pF, preset switch |
+| cp | up upb dn dnb trim0..trim5 en icp out vdd vss | Current-steering pump, 0.39 uA x trim, amplifier holds the dummy node at out, en gates the switch drives |
+| lpf | tune preset vpreset vss | R1 23.4 kOhm rppd in series with C1 100 pF, C2 0.75 pF, preset switch onto C1 |
 | tunebuf | tune itune0..itune16 en vdd vss | Amplifier forces tune across an rppd, and a source follower drives the mirror gates of one current output for each ring, the master and 16 tiles |
 | tunefilt | in out vreg vss | Matched rppd pair and a small cap_cmim, turns itune back into tune with a 0.15 V lift from vreg |
 | ring_stage | inp inn outp outn tune vreg vss vg | Delay stage with a transmission gate between pull-up and output, cross-coupled pair, a drift load on each output through a switch biased at vg, and the divider that makes vg from vreg |
