@@ -84,7 +84,7 @@ For the N steps, a model with the real-detector XSPICE model, the master ring an
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
-The tables below give the rows and fits from the model bench of the CI run on a clean clone (``signoff run signoff/abetra.toml``), which gave the same figures as single ``signoff sim`` runs at each corner, model fitted on the schematic, with the second-cut ring, regulator, tune path and filter, KTRIM 2200, the pump boost, and the reference-loss watch armed at the first lock window. The fitted parameters are the same as in the CI run before KTRIM changed, since no block has changed since.
+The tables below give the rows and fits from single ``signoff sim`` runs of the model bench at each corner, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -96,31 +96,31 @@ The tables below give the rows and fits from the model bench of the CI run on a 
      - fast
    * - bandwidth_low, MHz
      - at least 1
-     - 1.176
-     - 1.388
-     - 1.069
+     - 1.152
+     - 1.364
+     - 1.109
    * - bandwidth_high, MHz
      - at most 3
-     - 2.700
-     - 2.757
-     - 2.666
+     - 2.804
+     - 2.759
+     - 2.674
    * - phase_margin, deg
      - at least 50
-     - 64.9
-     - 62.5
-     - 67.2
+     - 63.8
+     - 60.0
+     - 66.1
    * - n_step_settling, us
      - at most 2
-     - 1.558
-     - 1.680
-     - 1.834
+     - 0.321
+     - 0.355
+     - 0.840
    * - cold_start, failed N
      - 0
      - 0
      - 0
      - 0
 
-.. list-table:: Fitted parameters, same run
+.. list-table:: Fitted parameters, same runs
    :header-rows: 1
 
    * - Parameter
@@ -128,49 +128,53 @@ The tables below give the rows and fits from the model bench of the CI run on a 
      - slow
      - fast
    * - pump unit, uA
-     - 1.048
-     - 0.911
-     - 1.206
+     - 0.390
+     - 0.339
+     - 0.450
    * - R1, C1, C2
-     - 9.38 kOhm, 100.1 pF, 0.52 pF
-     - 10.50 kOhm, 110.1 pF, 0.57 pF
-     - 8.39 kOhm, 90.1 pF, 0.47 pF
+     - 23.35 kOhm, 100.1 pF, 0.77 pF
+     - 26.18 kOhm, 110.1 pF, 0.84 pF
+     - 20.84 kOhm, 90.1 pF, 0.69 pF
    * - lowest and highest tap, V
-     - 0.427, 0.679
-     - 0.421, 0.667
-     - 0.432, 0.687
+     - 0.424, 0.674
+     - 0.417, 0.662
+     - 0.429, 0.682
    * - tune path DC slope
-     - 0.998
-     - 0.995
+     - 1.001
      - 0.999
+     - 1.000
    * - tune path lag, master and tile, ns
-     - 16.3, 18.4
-     - 22.0, 24.7
-     - 11.4, 13.1
+     - 13.8, 16.0
+     - 19.8, 22.6
+     - 12.2, 14.0
    * - detector delay, reset overlap, ps
      - 272, 204
      - 374, 278
      - 205, 156
    * - divider delay, ps
-     - 440
-     - 577
-     - 330
+     - 644
+     - 794
+     - 511
    * - step gain, MHz/V
-     - 317
-     - 425
-     - 437
+     - 392
+     - 416
+     - 446
    * - gain shape: share, time constant
-     - 0.12, 2 ns
-     - no lag found (0 with 2 ns)
-     - 0.90, 3 ns
+     - 0.52, 2 ns
+     - 0.24, 2 ns
+     - 0.98, 600 ns
    * - KTRIM
      - 2200
      - 2200
      - 2200
 
-The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.0 to 2.5 times, the ring's gain ratio within a band, and KTRIM 2200 centres it between 1 and 3 MHz. The step from N = 5 to 6, a 20% frequency step, is the slowest N step at every corner. Without the pump boost it is limited by the pump's slew into C1, and at fast it took 2.174 us. Every N locks from reset at every corner, about 80 us after reset. The fitted gain shape has no slow part at any corner (its time constant is 2 to 3 ns), which agrees with the regulator's output impedance staying flat to 10 MHz.
+The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.0 to 2.5 times, the ring's gain ratio within a band, and KTRIM 2200 centres it between 1 and 3 MHz. The step from N = 5 to 6, a 20% frequency step, is the slowest N step at every corner. Every N locks from reset at every corner, near 85.2 us after reset.
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
+
+The filter's zero sits about 22 times below crossover at typical (R1 x C1 is 2.3 us). A 2 ns phase step then swings back by only a few tens of ps, so the loop settles within 100 ps in a few hundred ns, where the first filter's zero, 9.4 times below crossover, swung back by about 300 ps and took 1.7 us. C1 keeps its 100 pF, and R1 and the pump's unit moved by about 2.5 times each, so Icp x R1 and the crossover stayed near the first filter's. R1's thermal noise, 4kT x 23.4 kOhm, reaches the ring through the loop's high-pass, and integrated over all frequencies with Kvco at 380 MHz/V and a crossover near 1.5 MHz it gives about 2.4 ps rms at 500 MHz (an estimate from R1's noise alone, against the 4 ps that the budget gives the pump and R1 together, and 1.5 ps with the first filter's R1). The noise bench that will combine every source is not built yet.
+
+The lower zero makes the integrator slower to follow a frequency step. After an N step the phase error stands at several ns while C1 catches up, and that error decays at R1 x C1 whatever the pump's current. Two things keep the N step within its row. C2 is 0.75 pF, so each reference cycle's pump pulse moves single ring cycles by well under 1%. The boost after an N change is held for 40 reference cycles and then stepped down by one trim step every 3 cycles, because halving the trim while the error still stood near 14 ns cut the pump's share of tune by about 0.12 V and slipped cycles at slow (Design failures, Loop filter with its zero far below crossover). The same boost runs after the preset's release, and the sequencer waits 384 reference cycles before its first lock window, since the loop can take about 10 us to slew from the middle tap at slow.
 
 For the cold start, the control logic runs in Icarus through d_cosim around the same fitted model (``benches/lib/ctrl_loop.tcl``), from reset with N written 200 ns in. The master ring model takes 4 steps a cycle, near its edge too, which is enough for the counters, and the slave is left out, since no figure of the cold start reads it. The reference's ramps are written as a function of time, with one time point just after each crossing of the middle level, because each corner of a pulse source breaks the time step and costs about ten points. cp_en gates the pump's switch drives before the bridge, and the tune copy and the preset taps are SPICE elements with the equations of their Verilog-A models, because ngspice enters an OpenMP region for every Verilog-A device type at every Newton iteration, even with one thread. The cold starts and the N steps run in one batch, the cold starts first, and the N steps integrate with gear. Each run stops when the logic asserts ``locked``. Calibration takes about 36 us, acquisition 384 reference cycles (7.7 us) and lock qualification two windows of 1024 cycles, so every start locks near 85.2 us, and a run still unlocked 88 us after reset counts as a failed start (a later lock would need at least one more lock window of 20.5 us). Each start takes 25 to 39 s of CPU at typical.
 
