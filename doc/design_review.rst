@@ -173,7 +173,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - On transistors at typ the preset reaches the low tap with a time constant of 1.24 us and the high tap with 2.2 us, against a hold of 32 reference cycles (0.64 us), so dC reads about 22% low and the trim about 28% high.
      - high
      - Buffer the taps or hold the preset for at least five of its measured time constants, and fit the preset path at each corner.
-     - Not covered yet. The repair of the control logic and the model's preset fit will cover it (pending ``preset_settling``).
+     - Not covered yet. The preset switch now charges C1 directly, so R1 x C1 no longer adds to the taps' own time constants, but neither a preset step on transistors nor a fit of the preset path has been run (pending ``preset_settling``).
    * - R33
      - A second N write while the first change settles is applied without the band check (N = 9 to 10, then 10 to 5 0.1 us later, ran the tiles ungated at 296 MHz against 250), and acquisition never times out.
      - high
@@ -262,8 +262,8 @@ The last column names the bench or run that covers the finding today. Where noth
    * - R50
      - The boost ends while the phase error is still 5.4 ns, which reopens the error by 0.9 ns and takes the ring from +0.66% to -1.02%.
      - medium
-     - End the boost once the detector's pulses stay under about 1 ns, or step the trim down in stages.
-     - Not covered yet (pending ``boost_end``).
+     - Step the trim down in stages: after 40 reference cycles at twice the trim, one step every 3 cycles.
+     - Model bench, row ``n_step_settling`` on the stepped boost (0.32 to 0.84 us). The frequency step on transistors has not been run on it (pending ``boost_end``).
    * - R51
      - The model's tune path never clips, so at the boost's end it kicks 2.4 times harder than the transistors.
      - medium
