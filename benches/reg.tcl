@@ -10,51 +10,8 @@ set tune_middle 0.55
 set tune_low 0.30
 set tune_high 0.80
 
-# Ring with its level shifter on a given supply net
-# Tune comes straight from a source standing for the tune filter's output.
-proc ring_lines {band tune supply} {
-    set lines "vtune tune 0 $tune\n"
-    foreach bit {0 1 2} {
-        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
-        append lines "vb$bit b$bit 0 $level\n"
-    }
-    append lines "xring tune b0 b1 b2 outp outn $supply 0 ring\n"
-    append lines "vmshift vddr vddshift 0\n"
-    append lines "xlvlsh outp outn clk $supply vddshift 0 lvlsh\n"
-    append lines "xload clk 0 cparasitic c=5f\n"
-    append lines ".ic v(xring.p1)=0.85 v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=0.85"
-    append lines " v(xring.p3)=0.85 v(xring.n3)=0 v(outp)=0 v(outn)=0.85\n"
-    return $lines
-}
-
-# Find the ring's frequency on a fixed 0.85 V supply
-# Each run ends once its eleventh rising edge is past, as far as the runs
-# before it bound the ring's frequency. The first run lasts 60 ns, because
-# band 2 at 0.55 V runs at 231 MHz at ss, 1.14 V and -40 C, where its
-# eleventh rising edge comes at 45.4 ns.
-set search_longest 60e-9
-set ring_runs [dict create]
-proc ring_frequency {band tune} {
-    global ring_runs
-    set name search_b${band}_[string map {. p} [format %.4f $tune]]
-    set stop [regulator::ring_stop $ring_runs $band $tune 11 $::search_longest]
-    set deck [bench::preamble "ring search, band $band, tune $tune"]
-    append deck [bench::include spice/ring.sp]
-    append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 0.85\n"
-    append deck [ring_lines $band $tune vreg]
-    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
-    append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=3\n"
-    append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=11\n"
-    append deck "let freq = 8 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
-    set freq [bench::measure [bench::run $name $deck] freq]
-    dict set ring_runs [list $band $tune] $freq
-    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
-        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
-    return $freq
-}
-
 # Find the lock point near 500 MHz
-lassign [bench::lock_point ring_frequency $ftarget $tune_middle $tune_low $tune_high] band tune
+lassign [bench::lock_point regulator::fixed_frequency $ftarget $tune_middle $tune_low $tune_high] band tune
 puts "bench: regulator loaded by band $band at tune [format %.4f $tune] V"
 
 # Measure the ring's mean supply current on a fixed supply
@@ -62,13 +19,12 @@ puts "bench: regulator loaded by band $band at tune [format %.4f $tune] V"
 # The searches on 0.85 V bound the run's length, which leaves room for the
 # 1 to 2% that 10 mV of supply moves the ring.
 proc ring_current {band tune supply} {
-    global ring_runs
     set name supply_b${band}_[string map {. p} [format %.3f $supply]]
-    set stop [regulator::ring_stop $ring_runs $band $tune 11 $::search_longest]
+    set stop [regulator::ring_stop $regulator::runs $band $tune 11 $regulator::search_longest]
     set deck [bench::preamble "ring supply current, band $band, supply $supply V"]
     append deck [bench::include spice/ring.sp]
     append deck ".options method=trap\nvdd vddr 0 {vdd}\nvreg vreg 0 $supply\n"
-    append deck [ring_lines $band $tune vreg]
+    append deck [regulator::ring_lines $band $tune vreg]
     append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
     append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=3\n"
     append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=11\n"
@@ -86,23 +42,9 @@ set ring_resistance [measure::supply_resistance $supply_low [ring_current $band 
     $supply_high [ring_current $band $tune $supply_high]]
 puts "bench: ring incremental supply resistance [format %.1f $ring_resistance] Ohm"
 
-# Regulator fed by the bias block, the ring and level shifter behind a current meter
-proc regulated_circuit {title band tune supply_line} {
-    set deck [bench::preamble $title]
-    append deck [bench::include spice/ring.sp]
-    append deck ".options method=trap\n"
-    append deck "vbias vddb 0 {vdd}\n$supply_line\n"
-    append deck [regulator::bias_lines vddb]
-    append deck "xreg vddb iref vreg vddr 0 reg\n"
-    append deck "vmload vreg vring 0\n"
-    append deck [ring_lines $band $tune vring]
-    append deck [regulator::bias_start]
-    return $deck
-}
-
 # Start vreg and the pass gate at their running values
 set initial [regulator::running_state reg_start \
-    [regulated_circuit "regulator start with the ring running" $band $tune "vdd vddr 0 {vdd}"] {vreg vring}]
+    [regulator::regulated_circuit "regulator start with the ring running" $band $tune "vdd vddr 0 {vdd}"] {vreg vring}]
 
 # Step 200 uA out of vreg at 40 ns and follow it for 200 ns
 # The step kicks the reference filter too. vreg recovers from that with 150
@@ -115,7 +57,7 @@ set step_current 200e-6
 set step_time 40e-9
 set step_stop 240e-9
 set before "from=[expr {$step_time - 20e-9}] to=$step_time"
-set deck [regulated_circuit "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}"]
+set deck [regulator::regulated_circuit "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}"]
 append deck $initial
 append deck "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 40p $step_stop 0 40p\n"
 append deck "meas tran vbefore avg v(vreg) $before\n"
@@ -149,43 +91,12 @@ set quiescent [expr {-$value(isupply) - $value(iring) - $value(ishift)}]
 puts "bench: ring and level shifter draw [format %.3f [expr {$value(iring) * 1e3}]] mA"
 puts "bench: vreg moves [format %.2f [expr {$settled * 1e3}]] mV for the [format %.0f [expr {$step_current * 1e6}]] uA step"
 
-# Put 10 mV tones at 5, 20 and 50 MHz on the tile supply from 20 ns
-# The window holds whole periods of every tone and starts 40 ns after them.
-# The window's mean comes off first, so that no part of the 0.85 V level
-# leaks into the sums. The sums average the ripple over many ring cycles,
-# so the run takes 80 ps steps and trtol 14 instead of 40 ps and 7, which
-# moved the rejection by at most 0.2 dB at typ in three quarters of the time.
-set ripple 10e-3
-set tone_start 20e-9
-set tones {5 5e6 20 2e7 50 5e7}
-set sources ""
-set index 0
-foreach {label hertz} $tones {
-    append sources "vripple$label vtone$index vtone[expr {$index + 1}] sin(0 $ripple $hertz $tone_start 0 0)\n"
-    incr index
-}
-set supply "vdd vtone0 0 {vdd}\n$sources"
-set supply [string map [list "vtone$index " "vddr "] $supply]
-set window_start 60e-9
-set window_stop 260e-9
-set deck [regulated_circuit "regulator rejection with the ring running" $band $tune $supply]
-append deck $initial ".options trtol=14\n"
-append deck ".control\ntran 80p $window_stop 0 80p\n"
-append deck "meas tran vmean avg v(vreg) from=$window_start to=$window_stop\n"
-foreach {label hertz} $tones {
-    set omega [expr {2.0 * acos(-1) * $hertz}]
-    append deck "let rc$label = (v(vreg) - vmean) * cos($omega * (time - $tone_start))\n"
-    append deck "let rs$label = (v(vreg) - vmean) * sin($omega * (time - $tone_start))\n"
-    append deck "meas tran ripc$label integ rc$label from=$window_start to=$window_stop\n"
-    append deck "meas tran rips$label integ rs$label from=$window_start to=$window_stop\n"
-}
-append deck ".endc\n.end\n"
-set log [bench::run reg_ripple $deck]
-set window [expr {$window_stop - $window_start}]
-foreach {label hertz} $tones {
-    set amplitude [measure::tone_amplitude [bench::measure $log ripc$label] [bench::measure $log rips$label] $window]
-    set rejection($label) [expr {20.0 * log10($ripple / $amplitude)}]
-    puts "bench: vreg ripple at $label MHz [format %.3f [expr {$amplitude * 1e3}]] mV amplitude"
+# Put 10 mV tones on the tile supply where the rejection bench does not
+# The rejection bench judges -40 and 125 C at every corner, which are the
+# slow and fast corners' own temperatures.
+set rejection [dict create]
+if {$::env(SIGNOFF_TEMP) != -40 && $::env(SIGNOFF_TEMP) != 125} {
+    set rejection [regulator::rejection $band $tune $initial]
 }
 
 # Step the tile supply by 50 mV at 40 ns with a 1 ns edge and follow vreg for 360 ns
@@ -198,20 +109,11 @@ set supply_step_stop 400e-9
 set settle_band 0.2e-3
 set supply_high [expr {$vdd + $supply_step}]
 set supply "vdd vddr 0 pwl(0 $vdd $supply_step_time $vdd [expr {$supply_step_time + 1e-9}] $supply_high)"
-set deck [regulated_circuit "regulator after a tile supply step" $band $tune $supply]
-append deck $initial ".options trtol=14
-"
-append deck ".control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-"
-append deck "tran 80p $supply_step_stop 0 80p
-"
-append deck "wrdata [file join $bench::dir supply_step.txt] v(vreg) v(clk)
-.endc
-.end
-"
+set deck [regulator::regulated_circuit "regulator after a tile supply step" $band $tune $supply]
+append deck $initial ".options trtol=14\n"
+append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+append deck "tran 80p $supply_step_stop 0 80p\n"
+append deck "wrdata [file join $bench::dir supply_step.txt] v(vreg) v(clk)\n.endc\n.end\n"
 bench::run reg_supply_step $deck
 set table [measure::read_table [file join $bench::dir supply_step.txt]]
 set times [dict get $table time]
@@ -238,9 +140,12 @@ bench::figure zout_1mhz_ohm $zout(1)
 bench::figure zout_10mhz_ohm $zout(10)
 bench::figure ring_rinc_ohm $ring_resistance
 bench::figure zout_ratio [measure::impedance_ratio [list $zout(01) $zout(1) $zout(10)] $ring_resistance 0.1]
-bench::figure psrr_5mhz_db $rejection(5)
-bench::figure psrr_20mhz_db $rejection(20)
-bench::figure psrr_50mhz_db $rejection(50)
+if {[dict size $rejection] > 0} {
+    dict for {label decibels} $rejection {
+        bench::figure psrr_${label}mhz_db $decibels
+    }
+    bench::figure psrr_min_db [tcl::mathfunc::min {*}[dict values $rejection]]
+}
 bench::figure step_settle_ns [expr {$step_settle * 1e9}]
 bench::figure step_shift_mv [expr {($step_final - $step_before) * 1e3}]
 bench::figure reg_power_uw [expr {$quiescent * $vdd * 1e6}]

@@ -162,34 +162,12 @@ set log [bench::run tune_step $deck]
 set tau [bench::measure $log tau]
 
 # Ring alone at a fixed vreg, for the choice of band
-# Each run ends once its fourteenth rising edge is past, as far as the runs
-# before it bound the ring's frequency.
-set ring_runs [dict create]
+# Each run lasts at most 60 ns and ends once its fourteenth rising edge is past.
 proc ring_frequency {band tune} {
-    global vreg ring_runs
-    set name ring_b${band}_[string map {. p} [format %.4f $tune]]
-    set stop [regulator::ring_stop $ring_runs $band $tune 14 60e-9]
-    set deck [bench::preamble "ring, band $band, tune $tune"]
-    append deck [bench::include spice/ring.sp]
-    append deck ".options method=trap\n"
-    append deck "vdd vdd 0 {vdd}\nvreg vreg 0 $vreg\nvtune tune 0 $tune\n"
-    foreach bit {0 1 2} {
-        append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
-    }
-    append deck "xring tune b0 b1 b2 outp outn vreg 0 ring\n"
-    append deck "xlvlsh outp outn clk vreg vdd 0 lvlsh\n"
-    append deck "xload clk 0 cparasitic c=5f\n"
-    append deck ".ic v(xring.p1)=$vreg v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=$vreg"
-    append deck " v(xring.p3)=$vreg v(xring.n3)=0 v(outp)=0 v(outn)=$vreg\n"
-    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
-    append deck "meas tran t_first when v(clk)=[expr {[bench::vdd] / 2.0}] rise=4\n"
-    append deck "meas tran t_last when v(clk)=[expr {[bench::vdd] / 2.0}] rise=14\n"
-    append deck "let freq = 10 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
-    set freq [bench::measure [bench::run $name $deck] freq]
-    dict set ring_runs [list $band $tune] $freq
-    puts "bench: band $band at tune [format %.3f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
-        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
-    return $freq
+    global vreg
+    set circuit "vdd vddr 0 {vdd}\nvreg vreg 0 $vreg\n[regulator::ring_lines $band $tune vreg]"
+    return [regulator::ring_frequency ring_b${band}_[string map {. p} [format %.4f $tune]] \
+        "ring, band $band, tune $tune" $circuit clk 4 14 60e-9 $band $tune]
 }
 
 # Tune that the ring sees for a tune of the loop, from the tunefilt's own shift

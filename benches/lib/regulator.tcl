@@ -1,6 +1,118 @@
-# Regulator start state
+# Regulator and ring decks
 
-namespace eval regulator {}
+namespace eval regulator {
+    variable runs [dict create]
+    variable search_longest 60e-9
+}
+
+# Ring with its level shifter on a given supply net
+# Tune comes straight from a source standing for the tune filter's output. The level shifter's
+# upper supply is the net vddr, behind the current meter vmshift.
+proc regulator::ring_lines {band tune supply} {
+    set lines "vtune tune 0 $tune\n"
+    foreach bit {0 1 2} {
+        set level [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]
+        append lines "vb$bit b$bit 0 $level\n"
+    }
+    append lines "xring tune b0 b1 b2 outp outn $supply 0 ring\n"
+    append lines "vmshift vddr vddshift 0\n"
+    append lines "xlvlsh outp outn clk $supply vddshift 0 lvlsh\n"
+    append lines "xload clk 0 cparasitic c=5f\n"
+    append lines ".ic v(xring.p1)=0.85 v(xring.n1)=0 v(xring.p2)=0 v(xring.n2)=0.85"
+    append lines " v(xring.p3)=0.85 v(xring.n3)=0 v(outp)=0 v(outn)=0.85\n"
+    return $lines
+}
+
+# Frequency of a ring from its rising clock edges first to last
+# circuit holds every line of the deck but the ring's own file. Each run ends once the last edge
+# is past, as far as the runs before it bound the ring's frequency, and lasts at most longest.
+# Every frequency found goes into runs, keyed by band and tune.
+proc regulator::ring_frequency {name title circuit clock first last longest band tune} {
+    variable runs
+    set half [expr {[bench::vdd] / 2.0}]
+    set stop [regulator::ring_stop $runs $band $tune $last $longest]
+    set deck [bench::preamble $title]
+    append deck [bench::include spice/ring.sp]
+    append deck ".options method=trap\n$circuit"
+    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
+    append deck "meas tran t_first when v($clock)=$half rise=$first\n"
+    append deck "meas tran t_last when v($clock)=$half rise=$last\n"
+    append deck "let freq = [expr {$last - $first}] / (t_last - t_first)\nprint freq\n.endc\n.end\n"
+    set freq [bench::measure [bench::run $name $deck] freq]
+    dict set runs [list $band $tune] $freq
+    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
+        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
+    return $freq
+}
+
+# Frequency of a ring and its level shifter on a fixed 0.85 V supply
+# The eleventh rising edge ends the run. A run lasts at most 60 ns, because band 2 at 0.55 V runs at
+# 231 MHz at ss, 1.14 V and -40 C, where its eleventh rising edge comes at 45.4 ns.
+proc regulator::fixed_frequency {band tune} {
+    variable search_longest
+    set circuit "vdd vddr 0 {vdd}\nvreg vreg 0 0.85\n[regulator::ring_lines $band $tune vreg]"
+    return [regulator::ring_frequency search_b${band}_[string map {. p} [format %.4f $tune]] \
+        "ring search, band $band, tune $tune" $circuit clk 3 11 $search_longest $band $tune]
+}
+
+# Regulator fed by the bias block, the ring and level shifter behind a current meter
+proc regulator::regulated_circuit {title band tune supply_line} {
+    set deck [bench::preamble $title]
+    append deck [bench::include spice/ring.sp]
+    append deck ".options method=trap\n"
+    append deck "vbias vddb 0 {vdd}\n$supply_line\n"
+    append deck [regulator::bias_lines vddb]
+    append deck "xreg vddb iref vreg vddr 0 reg\n"
+    append deck "vmload vreg vring 0\n"
+    append deck [regulator::ring_lines $band $tune vring]
+    append deck [regulator::bias_start]
+    return $deck
+}
+
+# Rejection of 10 mV tones at 5, 20 and 50 MHz on the tile supply from 20 ns
+# The window holds whole periods of every tone and starts 40 ns after them.
+# The window's mean comes off first, so that no part of the 0.85 V level
+# leaks into the sums. The sums average the ripple over many ring cycles,
+# so the run takes 80 ps steps and trtol 14 instead of 40 ps and 7, which
+# moved the rejection by at most 0.2 dB at typ in three quarters of the time.
+# initial is the running state's .ic line. Returns each tone's frequency in
+# MHz with its rejection in dB.
+proc regulator::rejection {band tune initial} {
+    set ripple 10e-3
+    set tone_start 20e-9
+    set tones {5 5e6 20 2e7 50 5e7}
+    set sources ""
+    set index 0
+    foreach {label hertz} $tones {
+        append sources "vripple$label vtone$index vtone[expr {$index + 1}] sin(0 $ripple $hertz $tone_start 0 0)\n"
+        incr index
+    }
+    set supply "vdd vtone0 0 {vdd}\n$sources"
+    set supply [string map [list "vtone$index " "vddr "] $supply]
+    set window_start 60e-9
+    set window_stop 260e-9
+    set deck [regulator::regulated_circuit "regulator rejection with the ring running" $band $tune $supply]
+    append deck $initial ".options trtol=14\n"
+    append deck ".control\ntran 80p $window_stop 0 80p\n"
+    append deck "meas tran vmean avg v(vreg) from=$window_start to=$window_stop\n"
+    foreach {label hertz} $tones {
+        set omega [expr {2.0 * acos(-1) * $hertz}]
+        append deck "let rc$label = (v(vreg) - vmean) * cos($omega * (time - $tone_start))\n"
+        append deck "let rs$label = (v(vreg) - vmean) * sin($omega * (time - $tone_start))\n"
+        append deck "meas tran ripc$label integ rc$label from=$window_start to=$window_stop\n"
+        append deck "meas tran rips$label integ rs$label from=$window_start to=$window_stop\n"
+    }
+    append deck ".endc\n.end\n"
+    set log [bench::run reg_ripple $deck]
+    set window [expr {$window_stop - $window_start}]
+    set rejection [dict create]
+    foreach {label hertz} $tones {
+        set amplitude [measure::tone_amplitude [bench::measure $log ripc$label] [bench::measure $log rips$label] $window]
+        dict set rejection $label [expr {20.0 * log10($ripple / $amplitude)}]
+        puts "bench: vreg ripple at $label MHz [format %.3f [expr {$amplitude * 1e3}]] mV amplitude"
+    }
+    return $rejection
+}
 
 # Find the running state of a regulator and its ring from a short run
 # A ring started from its .ic state draws a different current than it does

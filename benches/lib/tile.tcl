@@ -1,8 +1,6 @@
 # Tile decks
 
-namespace eval tile {
-    variable runs [dict create]
-}
+namespace eval tile {}
 
 # Band code as three sources
 proc tile::band_lines {band} {
@@ -57,26 +55,10 @@ proc tile::ring_lines {band tune} {
 }
 
 # Frequency of a tile ring behind its regulator and tune path
-# Each run ends once its eleventh rising edge is past, as far as the runs
-# before it bound the ring's frequency.
+# Each run lasts at most 45 ns and ends once its eleventh rising edge is past.
 proc tile::ring_frequency {band tune} {
-    variable runs
-    set half [expr {[bench::vdd] / 2.0}]
-    set name search_b${band}_[string map {. p} [format %.4f $tune]]
-    set stop [regulator::ring_stop $runs $band $tune 11 45e-9]
-    set deck [bench::preamble "tile ring search, band $band, tune $tune"]
-    append deck [bench::include spice/ring.sp]
-    append deck ".options method=trap\n"
-    append deck "[tile::ring_lines $band $tune]\n"
-    append deck ".control\ntran 20p [format %.4g $stop] 0 20p\n"
-    append deck "meas tran t_first when v(ring_clk)=$half rise=3\n"
-    append deck "meas tran t_last when v(ring_clk)=$half rise=11\n"
-    append deck "let freq = 8 / (t_last - t_first)\nprint freq\n.endc\n.end\n"
-    set freq [bench::measure [bench::run $name $deck] freq]
-    dict set runs [list $band $tune] $freq
-    puts "bench: band $band at tune [format %.4f $tune] V runs at [format %.1f [expr {$freq / 1e6}]] MHz\
-        in a run of [format %.0f [expr {$stop * 1e9}]] ns"
-    return $freq
+    return [regulator::ring_frequency search_b${band}_[string map {. p} [format %.4f $tune]] \
+        "tile ring search, band $band, tune $tune" "[tile::ring_lines $band $tune]\n" ring_clk 3 11 45e-9 $band $tune]
 }
 
 # Times at which a tile's clk_en toggles, from a fixed-seed generator
