@@ -52,14 +52,16 @@ set initial [regulator::running_state reg_start \
 # reads a few percent high. From the running state vreg's mean over 20 to
 # 40 ns and over 20 to 60 ns agree to 5 uV. The supply current still
 # settles before 20 ns, which reads the regulator's own current 2% low at
-# typ over 10 to 30 ns.
+# typ over 10 to 30 ns. The run takes 80 ps steps and trtol 14 instead of
+# 40 ps and 7, which moved the impedances by at most 1.0% and the
+# regulator's power by 1.3% at typ in two thirds of the time.
 set step_current 200e-6
 set step_time 40e-9
 set step_stop 240e-9
 set before "from=[expr {$step_time - 20e-9}] to=$step_time"
 set deck [regulator::regulated_circuit "regulator output impedance with the ring running" $band $tune "vdd vddr 0 {vdd}"]
-append deck $initial
-append deck "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 40p $step_stop 0 40p\n"
+append deck $initial ".options trtol=14\n"
+append deck "istep vreg 0 pulse(0 $step_current $step_time 1n 1n 2u 4u)\n.control\ntran 80p $step_stop 0 80p\n"
 append deck "meas tran vbefore avg v(vreg) $before\n"
 append deck "meas tran vafter avg v(vreg) from=[expr {$step_stop - 50e-9}] to=$step_stop\n"
 append deck "meas tran iring avg i(vmload) $before\n"
