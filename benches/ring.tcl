@@ -1,5 +1,6 @@
 # Ring oscillator bench
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib regulator.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 bench::setup
@@ -51,8 +52,7 @@ proc deck_body {title band_source tune_source {temp ""}} {
     append text "ven en_source 0 $vdd\n"
     append text "ren en_source en 1k\n"
     append text "xbias en 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
-    append text "xspare1 iref1 0 0 rppd w=0.5u l=163u\n"
-    append text "xspare2 iref2 0 0 rppd w=0.5u l=163u\n"
+    append text [regulator::spare_loads {iref1 iref2}]
     append text "xpump icp icp 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
     append text "xreg en iref0 vreg vdd 0 reg\n"
     append text "vmring vreg vring 0\n"

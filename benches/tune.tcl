@@ -245,7 +245,7 @@ proc tiles_deck {tune} {
     append deck "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
     append deck "xbias3 vdd 0 0 vpreset3 icp3 iref3 spare1 spare2 vdd 0 bias\n"
     append deck "xicp3 icp3 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
-    append deck "xspare1 spare1 0 0 rppd w=1u l=320.45u\nxspare2 spare2 0 0 rppd w=1u l=320.45u\n"
+    append deck [regulator::spare_loads {spare1 spare2}]
     foreach bit {0 1 2} {
         append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"
     }

@@ -149,11 +149,23 @@ proc regulator::running_state {name deck nets} {
     return $line
 }
 
+# Loads on the bias block's spare iref outputs
+# Each is the regulator's reference string, R1A and R1B in series, so that
+# a spare output sits where a regulator holds its iref node.
+proc regulator::spare_loads {outputs} {
+    set lines ""
+    set index 1
+    foreach output $outputs {
+        append lines "xspare$index $output 0 0 rppd w=1u l=245.05u\n"
+        incr index
+    }
+    return $lines
+}
+
 # Bias block feeding iref, with its spare outputs and the pump's icp loaded
 proc regulator::bias_lines {supply} {
     set lines "xbias $supply 0 0 vpreset icp iref iref1 iref2 $supply 0 bias\n"
-    append lines "xspare1 iref1 0 0 rppd w=1u l=320.45u\n"
-    append lines "xspare2 iref2 0 0 rppd w=1u l=320.45u\n"
+    append lines [regulator::spare_loads {iref1 iref2}]
     append lines "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
     return $lines
 }
