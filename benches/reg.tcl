@@ -93,13 +93,9 @@ set quiescent [expr {-$value(isupply) - $value(iring) - $value(ishift)}]
 puts "bench: ring and level shifter draw [format %.3f [expr {$value(iring) * 1e3}]] mA"
 puts "bench: vreg moves [format %.2f [expr {$settled * 1e3}]] mV for the [format %.0f [expr {$step_current * 1e6}]] uA step"
 
-# Put 10 mV tones on the tile supply where the rejection bench does not
-# The rejection bench judges -40 and 125 C at every corner, which are the
-# slow and fast corners' own temperatures.
-set rejection [dict create]
-if {$::env(SIGNOFF_TEMP) != -40 && $::env(SIGNOFF_TEMP) != 125} {
-    set rejection [regulator::rejection $band $tune $initial]
-}
+# Put 10 mV tones on the tile supply at the corner's own temperature
+# The rejection bench judges -40 and 125 C at every corner, which leaves 27 C at typ.
+set rejection [regulator::rejection $band $tune $initial]
 
 # Step the tile supply by 50 mV at 40 ns with a 1 ns edge and follow vreg for 360 ns
 # vreg is averaged over each ring cycle, so that the ring's own ripple does not count. Its final
@@ -142,12 +138,10 @@ bench::figure zout_1mhz_ohm $zout(1)
 bench::figure zout_10mhz_ohm $zout(10)
 bench::figure ring_rinc_ohm $ring_resistance
 bench::figure zout_ratio [measure::impedance_ratio [list $zout(01) $zout(1) $zout(10)] $ring_resistance 0.1]
-if {[dict size $rejection] > 0} {
-    dict for {label decibels} $rejection {
-        bench::figure psrr_${label}mhz_db $decibels
-    }
-    bench::figure psrr_min_db [tcl::mathfunc::min {*}[dict values $rejection]]
+dict for {label decibels} $rejection {
+    bench::figure psrr_${label}mhz_db $decibels
 }
+bench::figure psrr_min_db [tcl::mathfunc::min {*}[dict values $rejection]]
 bench::figure step_settle_ns [expr {$step_settle * 1e9}]
 bench::figure step_shift_mv [expr {($step_final - $step_before) * 1e3}]
 bench::figure reg_power_uw [expr {$quiescent * $vdd * 1e6}]
