@@ -301,4 +301,12 @@ test window-mean-empty {a window with no cycle fails} -body {
     regulator::window_mean {50e-9 0.85} 100e-9 140e-9
 } -returnCodes error -match glob -result {*no cycle ends*}
 
+test spare-loads {each spare output ends in the regulator's reference string, R1A and R1B in series} -body {
+    regulator::spare_loads {iref1 iref2}
+} -result "xspare1 iref1 0 0 rppd w=1u l=245.05u\nxspare2 iref2 0 0 rppd w=1u l=245.05u\n"
+
+test spare-loads-none {no spare outputs place no loads} -body {
+    regulator::spare_loads {}
+} -result {}
+
 cleanupTests

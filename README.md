@@ -168,7 +168,8 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 1.5 min at slow and fast, 5 min at typ (two decks at once) |
 | ring_top | Band 0 at the top of the tune window behind its bias, regulator, tunebuf and tunefilt, at -40 and 125 C (a plain deck) | 10 s a run |
 | tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change 50 ns after the step, Kvco behind the regulator | 2 min |
-| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz, and vreg's settling after a 50 mV tile supply step; the rejection rows run at -40 and 125 C at every corner, so the bench runs three times a corner | 1.3 to 1.6 min a run, 4 to 5 min a corner |
+| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz at the corner's own temperature, and vreg's settling after a 50 mV tile supply step | 3.2 min at typ |
+| rejection | The regulator bench's lock point, running start and rejection at 5, 20 and 50 MHz alone, at -40 and 125 C at every corner | 1.3 min a run at typ, 2.6 min a corner |
 | bias | Bandgap start, reference currents and their temperature slope, preset taps, a regulator's vref referred to vreg, and the iref outputs' headroom and output resistance from their operating points at -40 C, the corner's temperature and 125 C | under 10 s |
 | pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
 | div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
