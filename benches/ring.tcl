@@ -240,12 +240,17 @@ proc solve_nodesets {cases} {
     }
 }
 
+# Speed of each band against band 0 at typ and 0.80 V, which sizes the later points' runs only
+# The estimate's band steps erred by up to 13% (band 4 to band 3), and its step from band 1 to band 0
+# was 6% too large at 0.80 V, which cut band 0's run short in every sweep at that tune at typ. At
+# 0.30 V each of these steps is as large or at most 0.1% smaller.
+set band_speed {1.0 0.7959 0.6136 0.5246 0.3973 0.3548 0.3068 0.2810}
+
 # Write a deck that runs its points one after another, each with a transient of its own. The
 # first point runs for the estimate with a margin. Each later point runs for the previous point's
-# measured period scaled by the estimate's ratio, which errs by at most 8% from one band to the
-# next.
+# measured period scaled by the ratio of the two bands' speeds, with 10% to spare.
 proc sweep_deck {title points temp {stretch 1.0}} {
-    global probes charges cycles skip nodesets
+    global probes charges cycles skip nodesets band_speed
     lassign [lindex $points 0] band tune
     set text [deck_body $title [band_levels $band] $tune $temp]
     # Points at another temperature take start values solved at that temperature where there are
@@ -274,7 +279,7 @@ proc sweep_deck {title points temp {stretch 1.0}} {
             if {$tune != $last_tune} {
                 append text "alter vloop dc = $tune\n"
             }
-            set ratio [format %.4f [expr {$expected / $last_expected}]]
+            set ratio [format %.4f [expr {[lindex $band_speed $band] / [lindex $band_speed $last_band]}]]
             append text "let stop$index = 1.1 * $periods / (freq[expr {$index - 1}] * $ratio) / 1e6\n"
             set tstop "\$&stop$index"
         }
@@ -283,7 +288,6 @@ proc sweep_deck {title points temp {stretch 1.0}} {
         append text [point_measures $index]
         set last_band $band
         set last_tune $tune
-        set last_expected $expected
         incr index
     }
     append text ".endc\n.end\n"
