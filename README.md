@@ -165,7 +165,7 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 
 | Bench | What it runs | CPU a corner, single runs on a shared machine |
 |---|---|---|
-| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 1.5 min at slow and fast, 5 min at typ (two decks at once) |
+| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 2.7 min at slow, 1.8 min at fast, 4.3 to 5.4 min at typ (two decks at once) |
 | ring_top | Band 0 at the top of the tune window behind its bias, regulator, tunebuf and tunefilt, at -40 and 125 C (a plain deck) | 10 s a run |
 | tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change 50 ns after the step, Kvco behind the regulator | 2 min |
 | reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz at the corner's own temperature, and vreg's settling after a 50 mV tile supply step | 3.2 min at typ |
@@ -173,8 +173,8 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | bias | Bandgap start, reference currents and their temperature slope, preset taps, a regulator's vref referred to vreg, and the iref outputs' headroom and output resistance from their operating points at -40 C, the corner's temperature and 125 C | under 10 s |
 | pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
 | div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
-| tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 2 to 3 min |
-| tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 2 min |
+| tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 4.3 to 4.7 min at typ |
+| tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 3.2 to 3.6 min at typ |
 | model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 13 to 17 min (two decks at once, more on idle cores, 5 min wall with four) |
 | loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 10 to 12 min (8 min wall with four decks at once) |
 | logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
