@@ -242,8 +242,8 @@ proc solve_nodesets {cases} {
 
 # Speed of each band against band 0 at typ and 0.80 V, which sizes the later points' runs only
 # The estimate's band steps erred by up to 13% (band 4 to band 3), and its step from band 1 to band 0
-# was 6% too large at 0.80 V, which cut band 0's run short in every sweep at that tune at typ. At
-# 0.30 V each of these steps is as large or at most 0.1% smaller.
+# was 6% too large at 0.80 V, which cut band 0's run short at that tune at typ and fast, so that it ran
+# again in a deck of its own. At 0.30 V each of these steps is as large or at most 0.1% smaller.
 set band_speed {1.0 0.7959 0.6136 0.5246 0.3973 0.3548 0.3068 0.2810}
 
 # Write a deck that runs its points one after another, each with a transient of its own. The
