@@ -51,6 +51,7 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8382 | 0.8563 | reg bench, schematic |
 | regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.511 | 0.662 | 0.417 | reg bench, schematic |
 | regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.6, 30.5, 31.0 | 40.4, 29.3, 33.3 | 38.8, 31.2, 28.3 | reg bench, schematic |
+| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.6 | 30.3 | 28.3 | reg bench, schematic, single-bench runs outside CI with the spare iref loads of the regulator's reference string |
 | regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 34.0 | 45.5 | 26.6 | reg bench, schematic |
 | tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.988 | 0.963 | 1.001 | tunestep bench, schematic |
 | pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.06 | 4.85 | 2.31 | pump bench, schematic |
