@@ -51,6 +51,7 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8382 | 0.8563 | reg bench, schematic |
 | regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.511 | 0.662 | 0.417 | reg bench, schematic |
 | regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.6, 30.5, 31.0 | 40.4, 29.3, 33.3 | 38.8, 31.2, 28.3 | reg bench, schematic |
+| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.6 | 30.3 | 28.3 | reg bench, schematic, single-bench runs outside CI with the spare iref loads of the regulator's reference string |
 | regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 34.0 | 45.5 | 26.6 | reg bench, schematic |
 | tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.988 | 0.963 | 1.001 | tunestep bench, schematic |
 | pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.06 | 4.85 | 2.31 | pump bench, schematic |
@@ -165,15 +166,16 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 
 | Bench | What it runs | CPU a corner, single runs on a shared machine |
 |---|---|---|
-| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 1.5 min at slow and fast, 5 min at typ (two decks at once) |
+| ring | Every band at five tunes (one deck a tune level, stepping through the bands), the ring behind its regulator and bias, tuned from the loop-filter node through tunebuf and tunefilt, loaded by its level shifter and the tile buffer; the gate halves' charge, the gain, the supply resistance, latched starts, the bank's Q at 700 MHz, and at typ the drift of every band from -40 to 125 C at the trim taps and the window's ends | 2.7 min at slow, 1.8 min at fast, 4.3 to 5.4 min at typ (two decks at once) |
 | ring_top | Band 0 at the top of the tune window behind its bias, regulator, tunebuf and tunefilt, at -40 and 125 C (a plain deck) | 10 s a run |
 | tunestep | A 10 mV step at the loop-filter node through tunebuf and tunefilt into the ring behind its regulator and bias: share of the settled change 50 ns after the step, Kvco behind the regulator | 2 min |
-| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz, and vreg's settling after a 50 mV tile supply step; the rejection rows run at -40 and 125 C at every corner, so the bench runs three times a corner | 1.3 to 1.6 min a run, 4 to 5 min a corner |
+| reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz at the corner's own temperature, and vreg's settling after a 50 mV tile supply step | 3.2 min at typ |
+| rejection | The regulator bench's lock point, running start and rejection at 5, 20 and 50 MHz alone, at -40 and 125 C at every corner | 1.3 min a run at typ, 2.6 min a corner |
 | bias | Bandgap start, reference currents and their temperature slope, preset taps, a regulator's vref referred to vreg, and the iref outputs' headroom and output resistance from their operating points at -40 C, the corner's temperature and 125 C | under 10 s |
 | pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
 | div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
-| tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 2 to 3 min |
-| tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 2 min |
+| tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 4.3 to 4.7 min at typ |
+| tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 3.2 to 3.6 min at typ |
 | model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 13 to 17 min (two decks at once, more on idle cores, 5 min wall with four) |
 | loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 10 to 12 min (8 min wall with four decks at once) |
 | logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
