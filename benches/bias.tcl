@@ -34,7 +34,7 @@ xreg2 en iref2 vreg2 vddr 0 reg
 
 * icp into a copy of the pump's input diode
 vmc icp icpd 0
-xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5
+xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=14
 
 * vpreset through a copy of the filter's preset switch into 42 pF
 vsw preset 0 {vdd}
@@ -93,7 +93,7 @@ xreg0 vddb iref0 vreg0 vddb 0 reg
 xreg1 vddb iref1 vreg1 vddb 0 reg
 xreg2 vddb iref2 vreg2 vddb 0 reg
 vmc icp icpd 0
-xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5
+xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=14
 .nodeset v(iref0)=0.65 v(iref1)=0.65 v(iref2)=0.65 v(vreg0)=0.85 v(vreg1)=0.85 v(vreg2)=0.85
 .control
 dc temp -40 125 165
@@ -128,7 +128,7 @@ xreg0 vddb iref0 vreg0 vddb 0 reg
 xreg1 vddb iref1 vreg1 vddb 0 reg
 xreg2 vddb iref2 vreg2 vddb 0 reg
 vmc icp icpd 0
-xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5
+xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=14
 .nodeset v(iref0)=0.65 v(iref1)=0.65 v(iref2)=0.65 v(vreg0)=0.85 v(vreg1)=0.85 v(vreg2)=0.85
 .control
 }

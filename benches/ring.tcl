@@ -53,7 +53,7 @@ proc deck_body {title band_source tune_source {temp ""}} {
     append text "ren en_source en 1k\n"
     append text "xbias en 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
     append text [regulator::spare_loads {iref1 iref2}]
-    append text "xpump icp icp 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
+    append text "xpump icp icp 0 0 sg13_lv_nmos w=1u l=8u m=14\n"
     append text "xreg en iref0 vreg vdd 0 reg\n"
     append text "vmring vreg vring 0\n"
     append text "vmshift vreg vshift 0\n"

@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
 xbias en 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias
-xspare1 iref1 0 0 rppd w=0.5u l=163u
-xspare2 iref2 0 0 rppd w=0.5u l=163u
-xpump icp icp 0 0 sg13_lv_nmos w=1u l=8u m=5
+xspare1 iref1 0 0 rppd w=1u l=245.05u
+xspare2 iref2 0 0 rppd w=1u l=245.05u
+xpump icp icp 0 0 sg13_lv_nmos w=1u l=8u m=14
 xreg en iref0 vreg vdd 0 reg
 
 * tune path from the loop-filter node at the top of the window, the other outputs on tile legs

@@ -31,7 +31,9 @@ xleg13 itune13 vdd vss tile_leg
 xleg14 itune14 vdd vss tile_leg
 xleg15 itune15 vdd vss tile_leg
 xleg16 itune16 vdd vss tile_leg
-xdummyref iref2 vss vss rppd w=0.5e-6 l=163e-6 b=0
+
+* Spare reference output, loaded as a tile regulator's reference string
+xdummyref iref2 vss vss rppd w=1e-6 l=245.05e-6 b=0
 
 * Broadcast wires to the tiles, about 1 mm of minimum-width metal each
 xwitune1 itune1 vss cparasitic c=150f

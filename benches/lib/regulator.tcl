@@ -166,7 +166,7 @@ proc regulator::spare_loads {outputs} {
 proc regulator::bias_lines {supply} {
     set lines "xbias $supply 0 0 vpreset icp iref iref1 iref2 $supply 0 bias\n"
     append lines [regulator::spare_loads {iref1 iref2}]
-    append lines "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=5\n"
+    append lines "vmc icp icpd 0\nxpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=14\n"
     return $lines
 }
 
