@@ -50,13 +50,11 @@ sim: netlists models
 loop: netlists models
 	signoff sim signoff/abetra.toml loop --corner typ
 
-# Direct settling run on transistors: make loop-settle CORNER=typ
-# It takes close to an hour a corner, so it runs from a copy of the configuration whose loop bench is
-# allowed 150 minutes, and never in CI.
+# Settling run of the whole transistor loop at one corner, as CI runs it: make loop-settle CORNER=typ
+# LOOP_BENCH=loop_low runs it at N = 5.
+LOOP_BENCH ?= loop
 loop-settle: netlists models
-	@mkdir -p build/loop-settle
-	sed '/^name = "loop"$$/,/^minutes/ s/^minutes = .*/minutes = 150/' signoff/abetra.toml > build/loop-settle/abetra_settle.toml
-	ABETRA_LOOP_FORM=settle signoff sim build/loop-settle/abetra_settle.toml loop --corner $(CORNER)
+	signoff sim signoff/abetra.toml $(LOOP_BENCH) --corner $(CORNER)
 
 # Measurement tests
 tests:

@@ -4,46 +4,60 @@ source [file join $here lib bench.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts loop_linear.tcl]
 
+# Read N from the command line
+set divide 10
+if {[llength $argv] > 1} {
+    bench::fail "usage: tclsh benches/loop.tcl ?N?"
+}
+if {[llength $argv] == 1} {
+    set divide [lindex $argv 0]
+}
+if {![string is integer -strict $divide] || $divide < 5 || $divide > 10} {
+    bench::fail "N must be a whole number from 5 to 10, not '$divide'"
+}
+
 bench::setup
 set vdd [bench::vdd]
 set half [expr {$vdd / 2.0}]
 set vreg 0.85
 
 # Pick the form of the run
-# The direct settling run on transistors takes close to an hour a corner, so by default the settling is
-# judged on the model and the transistor loop runs ten reference cycles from lock.
-set form lock
+# The settling run is the default. ABETRA_LOOP_FORM=lock asks for the two-run form, which a corner also
+# falls back to where its settling run would pass most_cpu seconds.
+set form settle
 if {[info exists ::env(ABETRA_LOOP_FORM)]} {
     set form $::env(ABETRA_LOOP_FORM)
 }
 if {$form ni {lock settle}} {
     bench::fail "ABETRA_LOOP_FORM must be lock or settle, not '$form'"
 }
-puts "bench: $form form"
+puts "bench: N = $divide, $form form asked"
 
-# Fit the model at this corner in the bands that the lock band is picked from
+# Fit the model at this corner for the target, in the bands that the lock band is picked from
 set fit_bands {}
+set target_frequency [expr {$divide * 50e6}]
+set fit_divide $divide
 source [file join $here lib fit.tcl]
 set ports [dict merge $ports [read_ports [file join $bench::root spice/abetra.sp]]]
+if {abs($target_frequency - $divide * $fref) > 1.0} {
+    bench::fail "the target [expr {$target_frequency / 1e6}] MHz is not N times the reference"
+}
 
 # Loop settings
-set divide 10
-set ftarget [expr {$divide * $fref}]
-set start_error 2e-9
+set ftarget $target_frequency
+set settle_error 2e-9
+set lock_error 200e-12
 set start_time 72e-9
 set freq_tolerance 0.02
 set most_corrections 2
 set window_cycles 10
+set sign_cycles 5
 set settle_band 100e-12
 set model_cycles 110
-set most_cycles 110
-set least_cycles 40
-set lock_error 200e-12
-
-# Tell the run's length in reference cycles, for a timing run
-if {[info exists ::env(ABETRA_LOOP_CYCLES)]} {
-    set most_cycles $::env(ABETRA_LOOP_CYCLES)
-}
+set least_cycles 25
+set extra_cycles 10
+set most_cpu 1800
+set reference_rise 100e-12
 
 # Lock point and trim as calibration sets them
 set band $step_band
@@ -61,30 +75,40 @@ bench::figure tune_lock_v $tune_lock %.4f
 bench::figure kvco_mhz_v [expr {$kvco / 1e6}] %.1f
 bench::figure count_difference [dict get $calibration difference] %d
 bench::figure trim $trim %d
+bench::figure charge_trim $charge_trim %d
 bench::figure vreg_v [dict get $regulator_state vreg] %.4f
 
-# Step response of the phase error at the reference edges
-# A reference edge with no feedback edge near it (a cycle slip) counts as outside the band.
-proc step_response {ref_edges fb_edges} {
-    global settle_band
-    set errors {}
-    for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
-        set pair [lrange $ref_edges $index [expr {$index + 1}]]
-        if {[catch {lindex [measure::phase_errors $pair $fb_edges] 0} error]} {
-            set error 1.0
-        }
-        lappend errors $error
-    }
-    return [loop_linear::step_response [lrange $ref_edges 0 end-1] $errors $settle_band]
+# Static phase error at which the pump's charge per cycle is zero
+if {[catch {loop_linear::static_error $charges} pump_static]} {
+    bench::fail "pump charge: $pump_static"
+}
+bench::figure pump_static_ps [expr {$pump_static * 1e12}] %.1f
+
+# Phase error at each reference edge but the last, with its edge times
+# The last edge of a run may come before its feedback edge, so it is left out.
+proc edge_errors {ref_edges fb_edges} {
+    set times [lrange $ref_edges 0 end-1]
+    return [list $times [measure::phase_errors $times $fb_edges]]
 }
 
-# Model on the same start, which also bounds the transistor run
-# The reference's first edge comes at 5 ns, the first feedback edge 2 ns after it, and the pump is
-# enabled 0.5 ns before that reference edge, as in the transistor run.
-# It runs beside the transistor loop, unless ABETRA_JOBS asks for one run at a time.
-set model_stop [expr {5e-9 + $model_cycles * $tref + 1e-9}]
+# Step response of the first count errors
+proc step_response {times errors count} {
+    global settle_band window_cycles pump_static
+    if {[llength $errors] < $count} {
+        error "[llength $errors] reference cycles, not $count"
+    }
+    return [loop_linear::step_response [lrange $times 0 $count-1] [lrange $errors 0 $count-1] $settle_band \
+        $window_cycles $pump_static]
+}
+
+# Model from the 2 ns step, which also sets the transistor run's length
+# The reference crosses mid-supply at 5 ns, the first feedback edge comes 2 ns after it, and the pump is
+# enabled 0.5 ns before that reference edge, as in the transistor run. The model runs beside the
+# transistor loop, unless ABETRA_JOBS asks for one run at a time.
+set model_edge 5e-9
+set model_stop [expr {$model_edge + $model_cycles * $tref + 1e-9}]
 set model_text [model_deck model_step $band $tune_lock $trim [list 0 $divide] $model_stop \
-    [expr {5e-9 + $start_error}] 4.5e-9]
+    [expr {$model_edge + $settle_error}] [expr {$model_edge - 500e-12}] [expr {$model_edge - $reference_rise / 2.0}]]
 set model_job ""
 if {[deck_limit] > 1} {
     set model_job [launch model_step $model_text]
@@ -257,18 +281,19 @@ proc run_statistic {log name} {
 }
 
 # Run the whole loop open until just before the pump is enabled
-# The run pauses twice. At the first pause, at start_time, one reference edge clears the detector's down
-# flag, which the feedback edges have set with the reference off. The second pause comes just before
-# the pump's enable, where the free-running frequency is read over the last divider period, whose ring
-# cycles repeat a pattern of about 4 ps that a window of another length reads as up to 0.03% of
-# frequency at slow. Either the start tune is then moved and the run started again, or the reference and
-# the enable are set and the same run goes on as the closed loop. Hold the regulators' inner nodes at
-# their running values for the operating point, and where Newton's method then fails, take those values
-# as a guess only. The ring's drift loads are capacitors behind NMOS devices whose coupled nodes find
-# their running level over the first 50 to 60 ns, while the ring speeds up by about 0.3% at slow, so the
-# first pause comes at 72 ns and the loop starts near 89 ns.
+# The run pauses twice. At the first pause, at start_time or just after a feedback edge that came too
+# soon after it, one reference edge clears the detector's down flag, which the feedback edges have set
+# with the reference off. The second pause comes just before the pump's enable, where the free-running
+# frequency is read over the last divider period, whose ring cycles repeat a pattern of about 4 ps that a
+# window of another length reads as up to 0.03% of frequency at slow. Either the start tune is then moved
+# and the run started again, or the reference and the enable are set and the same run goes on as the
+# closed loop. Hold the regulators' inner nodes at their running values for the operating point, and
+# where Newton's method then fails, take those values as a guess only. The ring's drift loads are
+# capacitors behind NMOS devices whose coupled nodes find their running level over the first 50 to 60 ns,
+# while the ring speeds up by about 0.3% at slow, so the first pause comes at 72 ns and the loop starts
+# near 89 ns.
 proc loop_to_enable {title tune start} {
-    global band trim start_time start_error divide run_bound vdd
+    global band trim start_time settle_error divide run_bound vdd
     set session [session_open $title [loop_deck $title $band $trim $tune $start]]
     if {[catch {
         foreach command {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"} {
@@ -278,33 +303,40 @@ proc loop_to_enable {title tune start} {
         session_command $session "tran 20p $run_bound 0 40p"
         lassign [paused_edges $session [file join $bench::dir ${title}_first.txt]] fb clock paused
 
-        # Clear the down flag and pause again before the enable
+        # Go on past a feedback edge that leaves no room for the clearing edge and the start error
+        # Its divider period depends on the ring's speed, so at a target other than 500 MHz the next edge
+        # can fall anywhere after the pause.
         set next [lock_start::next_feedback $fb $clock $divide]
-        if {$next < $paused + 3e-9} {
-            error [format "the feedback edge at %.3f ns comes too soon after the pause at %.3f ns" \
-                [expr {$next * 1e9}] [expr {$paused * 1e9}]]
+        for {set wait 0} {$next < $paused + $settle_error + 3e-9} {incr wait} {
+            if {$wait == 2} {
+                error [format "the feedback edge at %.3f ns still comes too soon after the pause at %.3f ns" \
+                    [expr {$next * 1e9}] [expr {$paused * 1e9}]]
+            }
+            session_command $session "delete all"
+            session_command $session [format "stop when time > %.6g" [expr {$next + 0.5e-9}]]
+            session_command $session resume
+            lassign [paused_edges $session [file join $bench::dir ${title}_first.txt]] fb clock paused
+            set next [lock_start::next_feedback $fb $clock $divide]
         }
+
+        # Clear the down flag and pause again before the enable
         session_command $session [format {alter @vclear[pulse] = [ 0 %s %.6g 100p 100p 1n 2 ]} $vdd \
             [expr {$paused + 300e-12}]]
         session_command $session "delete all"
-        session_command $session [format "stop when time > %.6g" [expr {$next - $start_error - 1.5e-9}]]
+        session_command $session [format "stop when time > %.6g" [expr {$next - $settle_error - 1.5e-9}]]
         session_command $session resume
         lassign [paused_edges $session [file join $bench::dir ${title}_second.txt]] fb clock paused
+        set usage [session_command $session "rusage all"]
     } message]} {
         catch {session_close $session}
         return [list $message]
     }
-    return [list ok $session $fb $clock $paused]
+    return [list ok $session $fb $clock $paused $usage]
 }
 
 set start hold
 set probes {}
-if {$form eq "lock"} {
-    set start_error $lock_error
-    set run_bound [expr {$start_time + ($window_cycles + 2) * $tref}]
-} else {
-    set run_bound [expr {$start_time + ($most_cycles + 2) * $tref}]
-}
+set run_bound 2e-6
 
 # Start from the gain-shape run's steady point
 # The ramp tables run about 1.5% off the steady ring at typical, while the gain-shape run holds the
@@ -327,7 +359,7 @@ for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
         set start guess
         set result [loop_to_enable $title $tune_start $start]
     }
-    lassign $result status session fb_edges master_edges paused
+    lassign $result status session fb_edges master_edges paused usage
     if {$status ne "ok"} {
         bench::fail $status
     }
@@ -337,9 +369,9 @@ for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
     lappend probes $tune_start $probe_freq
 
     # Move the start tune onto the target frequency
-    # The tolerance is tight because 0.02% of frequency error moves the feedback edge by 40 ps over the
-    # ten cycles, a fifth of the start error, which the sign check must see fall. The correction takes
-    # the gain-shape run's slope, and once two runs exist, the measured one.
+    # The tolerance is tight because 0.02% of frequency error moves the feedback edge by 40 ps over ten
+    # cycles, a fifth of the lock form's start error, which the sign check must see fall. The correction
+    # takes the gain-shape run's slope, and once two runs exist, the measured one.
     if {abs($offset) < $freq_tolerance || $attempt == $most_corrections} {
         break
     }
@@ -352,37 +384,63 @@ for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
     }
     set tune_start [expr {$tune_start + ($ftarget - $probe_freq) / $slope}]
 }
+bench::figure tune_start_v $tune_start %.4f
+bench::figure probe_freq_error_pct $offset %.4f
 
-# Model's settling
+# CPU of the open run so far, and its rate per simulated ns
+set open_cpu [run_statistic $usage {Transient analysis time}]
+set cpu_rate [expr {$open_cpu / $paused}]
+puts [format "bench: open run %.1f ns in %.0f s of CPU, %.2f s a simulated ns" [expr {$paused * 1e9}] $open_cpu \
+    [expr {$cpu_rate * 1e-9}]]
+
+# Model's settling against its own last ten cycles
 if {$model_job ne ""} {
     finish_deck $model_job
 }
 set data [measure::read_table [file join $bench::dir model_step.txt]]
-set ref_edges [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
-set fb_model [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
-if {[catch {step_response $ref_edges $fb_model} model]} {
-    bench::fail "model phase step: $model"
+set model_refs [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
+set model_fbs [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
+if {[catch {edge_errors $model_refs $model_fbs} result]} {
+    bench::fail "model phase step: $result"
 }
-puts [format "bench: model settles within %.0f ps after %.0f ns, overshoot %.0f ps" \
-    [expr {$settle_band * 1e12}] [expr {[dict get $model settle] * 1e9}] [expr {[dict get $model overshoot] * 1e12}]]
-bench::figure model_settle_ns [expr {[dict get $model settle] * 1e9}] %.0f
-bench::figure model_overshoot_ps [expr {[dict get $model overshoot] * 1e12}] %.0f
-if {$form eq "settle"} {
-    set lock_cycles [expr {min($most_cycles, max($least_cycles, int(ceil(1.5 * [dict get $model settle] / $tref)) + $window_cycles + 5))}]
-} else {
-    set lock_cycles $window_cycles
+lassign $result model_times model_errors
+if {[catch {step_response $model_times $model_errors [llength $model_errors]} model_long]} {
+    bench::fail "model phase step: $model_long"
 }
-puts "bench: the transistor loop runs $lock_cycles reference cycles"
-bench::figure tune_start_v $tune_start %.4f
-bench::figure probe_freq_error_pct $offset %.4f
+puts [format "bench: model over %d cycles settles within %.0f ps of %.1f ps after %.0f ns, swings back farthest at %.0f ns" \
+    [llength $model_errors] [expr {$settle_band * 1e12}] [expr {[dict get $model_long level] * 1e12}] \
+    [expr {[dict get $model_long settle] * 1e9}] [expr {[dict get $model_long extreme] * 1e9}]]
 
-# Set the reference so that an edge leads the next feedback edge by the start error, and enable the pump
-# just before it
+# Length of the settling run, within the CPU bound
+# The run holds the model's settling with a margin and then ten cycles, and also the model's farthest
+# swing-back with ten cycles after it, since the overshoot is read there.
+set run_cycles [expr {max($least_cycles, int(ceil(1.3 * [dict get $model_long settle] / $tref)) + $window_cycles + 3,
+    int(ceil([dict get $model_long extreme] / $tref)) + $window_cycles)}]
+set most_cycles [expr {int(($most_cpu - $open_cpu) / ($cpu_rate * $tref))}]
+set estimate [expr {$open_cpu + $cpu_rate * ($run_cycles * $tref + 1e-9)}]
+bench::figure loop_cpu_estimate_s $estimate %.0f
+if {$form eq "settle" && $run_cycles > $most_cycles} {
+    puts [format "bench: the settling run of %d cycles would take about %.0f s of CPU, over %d s, so this corner keeps the lock form" \
+        $run_cycles $estimate $most_cpu]
+    set form lock
+}
+if {$form eq "lock"} {
+    set run_cycles $window_cycles
+    set start_error $lock_error
+} else {
+    set start_error $settle_error
+}
+bench::figure settle_form [expr {$form eq "settle"}] %d
+puts "bench: the transistor loop runs $run_cycles reference cycles in the $form form"
+
+# Set the reference so that its mid-supply crossing leads the next feedback edge by the start error, and
+# enable the pump just before it
+# The pulse crosses mid-supply half its rise after its start.
 if {[catch {lock_start::next_feedback $fb_edges $master_edges $divide} next]} {
     bench::fail "start edge: $next"
 }
 set start_edge [expr {$next - $start_error}]
-set ref_delay [expr {fmod($start_edge, $tref)}]
+set ref_delay [expr {fmod($start_edge - $reference_rise / 2.0, $tref)}]
 set enable_delay [expr {$start_edge - 500e-12}]
 if {$enable_delay <= $paused || $start_edge - $paused > 5e-9} {
     bench::fail [format "the pause at %.3f ns does not lie just before the pump's enable at %.3f ns" \
@@ -390,18 +448,47 @@ if {$enable_delay <= $paused || $start_edge - $paused > 5e-9} {
 }
 puts "bench: pump enabled at [format %.3f [expr {$enable_delay * 1e9}]] ns"
 
+# Read the closed run up to its pause: reference edges from the start edge, their errors and the run's edges
+proc read_closed {stop} {
+    global half start_edge
+    set run [measure::read_table [file join $bench::dir loop.txt]]
+    set times [dict get $run time]
+    set refs [measure::window [measure::crossings $times [dict get $run v(ref)] $half rise] \
+        [expr {$start_edge - 1e-9}] $stop]
+    set fbs [measure::crossings $times [dict get $run v(fb)] $half rise]
+    return [list $run $times $refs $fbs]
+}
+
 # Run the closed loop on from the pause
-set stop [expr {$start_edge + $lock_cycles * $tref + 1e-9}]
+# A transistor loop that has not settled before its last ten cycles runs on by extra_cycles, as long as
+# the CPU bound allows.
+set stop [expr {$start_edge + $run_cycles * $tref + 1e-9}]
 set high [expr {$tref / 2.0 - 100e-12}]
 set vectors "v(ref) v(fb) v(xtop.xmaster.clk) v(clk_tile) i(vdd) v(tune)"
 if {[catch {
     session_command $session [format {alter @vref[pulse] = [ 0 %s %.9g 100p 100p %.9g %.9g ]} $vdd $ref_delay \
         $high $tref]
     session_command $session [format {alter @ven[pulse] = [ 0 %s %.9g 100p 100p 1 2 ]} $vdd $enable_delay]
-    session_command $session "delete all"
-    session_command $session [format "stop when time > %.9g" $stop]
-    session_command $session resume
-    session_command $session "wrdata [file join $bench::dir loop.txt] $vectors"
+    while 1 {
+        session_command $session "delete all"
+        session_command $session [format "stop when time > %.9g" $stop]
+        session_command $session resume
+        session_command $session "wrdata [file join $bench::dir loop.txt] $vectors"
+        if {$form eq "lock"} {
+            break
+        }
+        lassign [read_closed $stop] run times ref_edges fb_edges
+        lassign [edge_errors $ref_edges $fb_edges] transistor_times transistor_errors
+        if {![catch {step_response $transistor_times $transistor_errors $run_cycles} transistor]} {
+            break
+        }
+        if {$run_cycles + $extra_cycles > $most_cycles} {
+            error "transistor loop after $run_cycles cycles: $transistor"
+        }
+        puts "bench: the transistor loop has not settled after $run_cycles cycles ($transistor), so it runs on"
+        incr run_cycles $extra_cycles
+        set stop [expr {$start_edge + $run_cycles * $tref + 1e-9}]
+    }
     session_command $session "rusage all"
     session_command $session "print length(time)"
     set seconds [session_close $session]
@@ -414,85 +501,45 @@ if {$problem ne ""} {
     bench::fail $problem
 }
 puts "bench: $title took [format %.1f $seconds] s"
-set run [read_run loop]
-set times [dict get $run time]
-set ref_edges [measure::crossings $times [dict get $run v(ref)] $half rise]
-set ref_edges [measure::window $ref_edges [expr {$start_edge - 1e-9}] $stop]
-set fb_edges [measure::crossings $times [dict get $run v(fb)] $half rise]
+lassign [read_closed $stop] run times ref_edges fb_edges
 set master_edges [measure::crossings $times [dict get $run v(xtop.xmaster.clk)] $half rise]
 set tile_edges [measure::crossings $times [dict get $run v(clk_tile)] $half rise]
-
-# Ten cycles from lock
-if {$form eq "lock"} {
-    set window_start [expr {$start_edge - 0.5e-9}]
-    set window_end [expr {$start_edge + ($window_cycles - 1) * $tref + 0.5e-9}]
-    set cycle_end [expr {$start_edge + $window_cycles * $tref}]
-    set errors [measure::phase_errors [measure::window $ref_edges $window_start $window_end] $fb_edges]
-    if {[llength $errors] != $window_cycles} {
-        bench::fail "[llength $errors] reference edges in the lock run, not $window_cycles"
-    }
-    set phase_error [measure::worst_abs $errors]
-    set static_phase [measure::mean $errors]
-    set master_freq [measure::frequency [measure::window $master_edges $start_edge $cycle_end]]
-    set tile_freq [measure::frequency [measure::window $tile_edges $start_edge $cycle_end]]
-    set power [measure::power $times [dict get $run i(vdd)] $vdd $start_edge $cycle_end]
-
-    # Count feedback edges and check the correction's sign
-    set count_error [measure::count_error $fb_edges [expr {$start_edge - $tref / 2.0}] \
-        [expr {$start_edge + ($window_cycles - 0.5) * $tref}] $window_cycles]
-    set tune_before [measure::sample_mean $times [dict get $run v(tune)] [expr {$enable_delay - 1e-9}] $enable_delay]
-    # Take the tune in the quiet nanosecond before the eleventh reference edge, where C2 has settled onto
-    # C1. A mean over the whole tenth cycle holds R1's drop during that cycle's pulse, which follows the
-    # last error against the pump's own offset, not the correction stored since the start.
-    set tune_after [measure::sample_mean $times [dict get $run v(tune)] [expr {$cycle_end - 1.5e-9}] \
-        [expr {$cycle_end - 0.5e-9}]]
-    set sign_errors [measure::correction_sign_errors $errors $tune_before $tune_after $kvco]
-    puts [format "bench: phase error %.0f ps at the first edge, %.0f ps at the tenth, tune moved %.2f mV" \
-        [expr {[lindex $errors 0] * 1e12}] [expr {[lindex $errors end] * 1e12}] \
-        [expr {($tune_after - $tune_before) * 1e3}]]
-
-    bench::figure regulator_start_held [expr {$start eq "hold"}] %d
-    bench::figure phase_error_ps [expr {abs($phase_error) * 1e12}] %.1f
-    bench::figure freq_error_pct [expr {abs([measure::freq_error_pct $master_freq $ftarget])}] %.4f
-    bench::figure static_phase_ps [expr {abs($static_phase) * 1e12}] %.1f
-    bench::figure slave_error_pct [measure::freq_error_pct $tile_freq $master_freq] %.4f
-    bench::figure power_mw [expr {$power * 1e3}] %.3f
-    bench::figure start_error_ps [expr {[lindex $errors 0] * 1e12}] %.0f
-    bench::figure end_error_ps [expr {[lindex $errors end] * 1e12}] %.0f
-    bench::figure tune_change_mv [expr {($tune_after - $tune_before) * 1e3}] %.3f
-    bench::figure count_error $count_error %d
-    bench::figure correction_sign_errors $sign_errors %d
-    bench::figure loop_cpu_s [run_statistic $log {Total analysis time \(seconds\)}] %.0f
-    bench::figure points_per_cycle [expr {[run_statistic $log {Accepted timepoints}] * $tref / $divide / $stop}] %.0f
-    return
+if {[catch {edge_errors $ref_edges $fb_edges} result]} {
+    bench::fail "closed loop: $result"
 }
+lassign $result transistor_times transistor_errors
+if {[llength $transistor_errors] != $run_cycles} {
+    bench::fail "[llength $transistor_errors] reference edges in the closed run, not $run_cycles"
+}
+set seconds [run_statistic $log {Total analysis time \(seconds\)}]
+set points [run_statistic $log {Accepted timepoints}]
 
-# Last ten reference cycles
+# Lock figures over the last ten cycles
+set window_errors [lrange $transistor_errors end-[expr {$window_cycles - 1}] end]
+set window_start [lindex $ref_edges end-$window_cycles]
 set window_end [lindex $ref_edges end]
-set window_start [expr {$window_end - $window_cycles * $tref + 0.5e-9}]
-set errors [measure::phase_errors [measure::window $ref_edges $window_start $window_end] $fb_edges]
-set phase_error [measure::worst_abs $errors]
-set static_phase [measure::mean $errors]
+set phase_error [measure::worst_abs $window_errors]
+set static_phase [measure::mean $window_errors]
 set master_freq [measure::frequency [measure::window $master_edges $window_start $window_end]]
 set tile_freq [measure::frequency [measure::window $tile_edges $window_start $window_end]]
 set power [measure::power $times [dict get $run i(vdd)] $vdd $window_start $window_end]
 
-# Settling and overshoot against the model
-if {[catch {step_response $ref_edges $fb_edges} transistor]} {
-    bench::fail "transistor loop: $transistor"
-}
-set settled_at [expr {[lindex $ref_edges 0] + [dict get $transistor settle]}]
-if {$settled_at > $window_start} {
-    bench::fail [format "the transistor loop settles only at %.0f ns, inside the last ten cycles" \
-        [expr {[dict get $transistor settle] * 1e9}]]
-}
-foreach name {settle overshoot} {
-    set measured [dict get $transistor $name]
-    if {$measured <= 0} {
-        bench::fail "the transistor loop's $name is zero, so the model cannot be compared with it"
-    }
-    set difference($name) [expr {100.0 * abs([dict get $model $name] - $measured) / $measured}]
-}
+# Count the feedback edges of the last ten cycles, and check the correction's sign over the first cycles
+# Take the tune in the quiet nanosecond before the reference edge that ends the checked cycles, where C2
+# has settled onto C1. A mean over the whole cycle holds R1's drop during that cycle's pulse, which
+# follows the last error against the pump's own offset, not the correction stored since the start.
+set count_error [measure::count_error $fb_edges [expr {$window_start - $tref / 2.0}] \
+    [expr {$window_start + ($window_cycles - 0.5) * $tref}] $window_cycles]
+set checked [expr {$form eq "lock" ? $window_cycles : $sign_cycles}]
+set check_end [lindex $ref_edges $checked]
+set tune_before [measure::sample_mean $times [dict get $run v(tune)] [expr {$enable_delay - 1e-9}] $enable_delay]
+set tune_after [measure::sample_mean $times [dict get $run v(tune)] [expr {$check_end - 1.5e-9}] \
+    [expr {$check_end - 0.5e-9}]]
+set sign_errors [measure::correction_sign_errors [lrange $transistor_errors 0 $checked-1] $tune_before \
+    $tune_after $kvco]
+puts [format "bench: phase error %.0f ps at the first edge, %.0f ps at edge %d, tune moved %.2f mV by then" \
+    [expr {[lindex $transistor_errors 0] * 1e12}] [expr {[lindex $transistor_errors $checked-1] * 1e12}] \
+    $checked [expr {($tune_after - $tune_before) * 1e3}]]
 
 bench::figure regulator_start_held [expr {$start eq "hold"}] %d
 bench::figure phase_error_ps [expr {abs($phase_error) * 1e12}] %.1f
@@ -500,12 +547,41 @@ bench::figure freq_error_pct [expr {abs([measure::freq_error_pct $master_freq $f
 bench::figure static_phase_ps [expr {abs($static_phase) * 1e12}] %.1f
 bench::figure slave_error_pct [measure::freq_error_pct $tile_freq $master_freq] %.4f
 bench::figure power_mw [expr {$power * 1e3}] %.3f
-bench::figure start_error_ps [expr {[dict get $transistor first] * 1e12}] %.0f
-bench::figure settle_ns [expr {[dict get $transistor settle] * 1e9}] %.0f
-bench::figure overshoot_ps [expr {[dict get $transistor overshoot] * 1e12}] %.0f
-bench::figure settle_error_pct $difference(settle) %.1f
-bench::figure overshoot_error_pct $difference(overshoot) %.1f
-set seconds [run_statistic $log {Total analysis time \(seconds\)}]
-set points [run_statistic $log {Accepted timepoints}]
+bench::figure start_error_ps [expr {[lindex $transistor_errors 0] * 1e12}] %.0f
+bench::figure tune_change_mv [expr {($tune_after - $tune_before) * 1e3}] %.3f
+bench::figure count_error $count_error %d
+bench::figure correction_sign_errors $sign_errors %d
 bench::figure loop_cpu_s $seconds %.0f
 bench::figure points_per_cycle [expr {$points * $tref / $divide / $stop}] %.0f
+bench::figure model_settle_long_ns [expr {[dict get $model_long settle] * 1e9}] %.0f
+bench::figure model_overshoot_long_ps [expr {[dict get $model_long overshoot] * 1e12}] %.1f
+if {$form eq "lock"} {
+    bench::figure end_error_ps [expr {[lindex $transistor_errors end] * 1e12}] %.0f
+    puts "bench: lock form, so the model is not compared with the transistors"
+    return
+}
+
+# Settling and overshoot against the model over the same reference cycles
+if {[catch {step_response $model_times $model_errors $run_cycles} model]} {
+    bench::fail "model over $run_cycles cycles: $model"
+}
+foreach {name scale unit} {first 1e12 ps level 1e12 ps settle 1e9 ns overshoot 1e12 ps swing 1e12 ps extreme 1e9 ns} {
+    puts [format "bench: %-9s transistors %8.1f %s, model %8.1f %s" $name \
+        [expr {[dict get $transistor $name] * $scale}] $unit [expr {[dict get $model $name] * $scale}] $unit]
+}
+bench::figure settle_ns [expr {[dict get $transistor settle] * 1e9}] %.0f
+bench::figure overshoot_ps [expr {[dict get $transistor overshoot] * 1e12}] %.1f
+bench::figure settled_level_ps [expr {[dict get $transistor level] * 1e12}] %.1f
+bench::figure swing_ps [expr {[dict get $transistor swing] * 1e12}] %.1f
+bench::figure model_settle_ns [expr {[dict get $model settle] * 1e9}] %.0f
+bench::figure model_overshoot_ps [expr {[dict get $model overshoot] * 1e12}] %.1f
+bench::figure model_level_ps [expr {[dict get $model level] * 1e12}] %.1f
+bench::figure model_swing_ps [expr {[dict get $model swing] * 1e12}] %.1f
+foreach name {settle overshoot} {
+    set measured [dict get $transistor $name]
+    if {$measured <= 0} {
+        puts "bench: the transistor loop's $name is not above zero, so the model cannot be compared with it"
+        continue
+    }
+    bench::figure ${name}_error_pct [expr {100.0 * abs([dict get $model $name] - $measured) / $measured}] %.1f
+}

@@ -1,7 +1,7 @@
 Loop model and closed loop
 ==========================
 
-The loop's dynamics are judged on a behavioural model whose every parameter is measured from the transistor blocks at the corner being run. The model bench (``benches/model.tcl``) fits the blocks and then prints the bandwidth, phase margin and N-step rows. The loop bench (``benches/loop.tcl``) makes the same fits, settles the model from a 2 ns phase step and runs ten reference cycles of the whole transistor loop from lock. The fits live in ``benches/lib/fit.tcl``, which both benches source, so the two never read each other's results.
+The loop's dynamics are judged on a behavioural model whose every parameter is measured from the transistor blocks at the corner being run. The model bench (``benches/model.tcl``) fits the blocks and then prints the bandwidth, phase margin and N-step rows. The loop bench (``benches/loop.tcl``) makes the same fits for its N and lets both the model and the whole transistor loop settle from a 2 ns phase step. The fits live in ``benches/lib/fit.tcl``, which both benches source, so the two never read each other's results.
 
 Model
 -----
@@ -41,7 +41,7 @@ The programmable divider counts down and reloads its code when it reaches 1, so 
 Fits
 ----
 
-Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The bench keeps two ngspice processes running, and more while the machine has idle cores, and starts the next deck as soon as one ends. ``ABETRA_JOBS`` caps the number of processes (``ABETRA_JOBS=1`` runs one deck at a time). Bands 0 to 3 first run for 50 ns each at 0.55 V, and the band nearest 500 MHz over the last 20 ns is the lock band, as calibration picks it at the middle tap. Band 4 runs below 430 MHz at 0.55 V at every corner, so the lock band is always among bands 0 to 3. The lock band is ramped first, and the gain-shape run starts as soon as that ramp has ended, beside the ramps of the other bands. The model bench ramps every band and checks the pick against their tables (it repeats the gain-shape run on a nearer band if one turns up), and the loop bench ramps the lock band alone.
+Every fit runs on the schematic at the bench's corner, with each block fed by its real neighbour. The bench keeps two ngspice processes running, and more while the machine has idle cores, and starts the next deck as soon as one ends. ``ABETRA_JOBS`` caps the number of processes (``ABETRA_JOBS=1`` runs one deck at a time). Bands 0 to 3 first run for 50 ns each at 0.55 V, and the band nearest the target over the last 20 ns is the lock band, as calibration picks it at the middle tap. The target is 500 MHz unless the bench sets another before it sources the fits (the loop bench sets N times 50 MHz). Band 4 runs below 430 MHz at 0.55 V at every corner, so a target from 430 MHz up is always among bands 0 to 3, and a lower target runs all eight bands, bands 4 to 7 for 80 ns each with the frequency read from 30 ns, since 20 ns holds only four cycles below 200 MHz. The lock band is ramped first, and the gain-shape run starts as soon as that ramp has ended, beside the ramps of the other bands. The model bench ramps every band and checks the pick against their tables (it repeats the gain-shape run on a nearer band if one turns up), and the loop bench ramps the lock band alone.
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +55,11 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Tune path gain and lag
      - A DC sweep of tunebuf and its three tunefilts gives the map. On the ramp, the distance of each output behind the mapped loop tune, divided by the ramp rate, is its lag. The tile's lag is the master's plus the difference that its 1 mm wire (150 fF) makes. The tunebuf's other 14 outputs end in tile legs (a tunefilt and 150 fF of wire each), so the fit carries the full broadcast's load.
    * - Gain shape
-     - A 20 mV tune step on the band nearest 500 MHz at 0.55 V, after 120 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
+     - A 20 mV tune step on the lock band at the tune that its table gives for the target, after 120 ns at the lock tune in which the regulator settles from band 1's load. The frequency change is fitted as gain x (share x Δtune + (1 - share) x lag(Δtune)) with a first-order lag of time constant ``treg``, Δtune being the loop tune that the ring's tune shows.
    * - Pump
      - Up and dn currents at DC at trims 1, 2, 4, 8, 16, 32 and 63 from the bias block's icp, out held at 0.55 V. ``unit`` is the line through zero.
    * - Pump charge
-     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at N = 10, beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
+     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at the bench's N (N = 10 in the model bench), beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
    * - Taps
      - vpreset at DC for each psel code. The trim counts use the lowest and highest.
    * - Filter

@@ -588,38 +588,99 @@ proc loop_linear::gain_shape {samples {fastest 2e-9} {slowest 2e-6}} {
 }
 
 # Settling time and overshoot of a phase error sampled at the reference edges
-# settle runs from the first edge to the edge after the last error outside the band, and overshoot is the
-# largest error of the sign opposite to the first one. A run whose last error lies outside the band has
-# not settled and is an error.
-proc loop_linear::step_response {times errors band} {
-    if {[llength $times] != [llength $errors] || [llength $times] < 3} {
-        error "loop_linear::step_response: needs as many times as errors, at least three"
+# The settled level is the mean of the last window errors. settle runs from the first edge to the edge
+# after the last error that lies more than band from that level, and a run with such an error among its
+# last window edges has not settled and is an error. overshoot is the largest distance past base on the
+# side opposite to the first error, and swing the same past the settled level. Neither is below zero.
+# extreme is the time from the first edge to the error farthest to that side.
+proc loop_linear::step_response {times errors band window base} {
+    if {[llength $times] != [llength $errors]} {
+        error "loop_linear::step_response: needs as many times as errors"
     }
-    foreach value [concat $times $errors] {
+    foreach value [concat $times $errors [list $band $base]] {
         if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
             error "loop_linear::step_response: not a number: \"$value\""
         }
     }
-    set first [lindex $errors 0]
-    if {abs($first) <= $band} {
-        error "loop_linear::step_response: the first error $first lies inside the band"
+    if {![string is integer -strict $window] || $window < 1} {
+        error "loop_linear::step_response: the window must be a whole number of edges from 1, got \"$window\""
     }
-    set sign [expr {$first > 0 ? 1.0 : -1.0}]
+    if {[llength $errors] < $window + 2} {
+        error "loop_linear::step_response: needs at least [expr {$window + 2}] errors, got [llength $errors]"
+    }
+    if {$band <= 0} {
+        error "loop_linear::step_response: the band must be above zero, got $band"
+    }
+
+    # Settled level
+    set sum 0.0
+    foreach error [lrange $errors end-[expr {$window - 1}] end] {
+        set sum [expr {$sum + $error}]
+    }
+    set level [expr {$sum / $window}]
+
+    # Last error outside the band, and the extremes opposite to the first error
+    set first [lindex $errors 0]
+    if {abs($first - $level) <= $band} {
+        error "loop_linear::step_response: the first error $first lies inside the band around $level"
+    }
+    set sign [expr {$first > $level ? 1.0 : -1.0}]
     set overshoot 0.0
+    set swing 0.0
     set last 0
+    set farthest 0
     set index 0
     foreach error $errors {
-        set overshoot [expr {max($overshoot, -$sign * $error)}]
-        if {abs($error) > $band} {
+        set overshoot [expr {max($overshoot, -$sign * ($error - $base))}]
+        set swing [expr {max($swing, -$sign * ($error - $level))}]
+        if {-$sign * $error > -$sign * [lindex $errors $farthest]} {
+            set farthest $index
+        }
+        if {abs($error - $level) > $band} {
             set last $index
         }
         incr index
     }
-    if {$last == [llength $errors] - 1} {
-        error "loop_linear::step_response: the error is still outside [expr {$band * 1e12}] ps at the last edge"
+    if {$last >= [llength $errors] - $window} {
+        error [format "loop_linear::step_response: an error lies %.4g outside the band around %.4g in the last %d edges" \
+            [expr {abs([lindex $errors $last] - $level) - $band}] $level $window]
     }
     set settle [expr {[lindex $times $last+1] - [lindex $times 0]}]
-    return [dict create first $first settle $settle overshoot $overshoot]
+    set extreme [expr {[lindex $times $farthest] - [lindex $times 0]}]
+    return [dict create first $first level $level settle $settle overshoot $overshoot swing $swing extreme $extreme]
+}
+
+# Phase error at which the pump's charge per reference cycle is zero
+# charges maps each held error to the charge of one cycle, as pump_share takes them. The charge must rise
+# with the error and change sign once, and the error is interpolated between the two errors around it.
+proc loop_linear::static_error {charges} {
+    if {[llength $charges] < 4 || [llength $charges] % 2} {
+        error "loop_linear::static_error: needs at least two (error, charge) pairs, got \"$charges\""
+    }
+    foreach value $charges {
+        if {![string is double -strict $value] || [catch {expr {$value * 0.0 == 0.0}} finite] || !$finite} {
+            error "loop_linear::static_error: not a number: \"$value\""
+        }
+    }
+    set errors [lsort -real -unique [dict keys $charges]]
+    if {[llength $errors] != [dict size $charges]} {
+        error "loop_linear::static_error: an error is given twice"
+    }
+    set found {}
+    foreach low [lrange $errors 0 end-1] high [lrange $errors 1 end] {
+        set q_low [dict get $charges $low]
+        set q_high [dict get $charges $high]
+        if {$q_high <= $q_low} {
+            error "loop_linear::static_error: the charge does not rise from error $low to $high"
+        }
+        if {$q_low <= 0 && $q_high > 0} {
+            lappend found [expr {$low - $q_low * ($high - $low) / ($q_high - $q_low)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "loop_linear::static_error: the charge does not change sign inside the errors given"
+    }
+    return [lindex $found 0]
 }
 
 # Pump's charge into the loop filter, from charges per reference cycle at held phase errors

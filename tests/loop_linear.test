@@ -244,14 +244,14 @@ test loop_linear-8.4 {edges out of order are refused} -body {
     loop_linear::settle_time {1e-9 3e-9 2e-9 4e-9} 0 500e6 0.01
 } -returnCodes error -match glob -result {*do not rise in time*}
 
-# Phase-step response of a second-order loop, sampled every 20 ns
-proc ringing_errors {start} {
+# Phase-step response of a second-order loop, sampled every 20 ns for 5 us, settling onto an offset
+proc ringing_errors {start {offset 0}} {
     set times {}
     set errors {}
-    for {set k 0} {$k < 150} {incr k} {
+    for {set k 0} {$k < 250} {incr k} {
         set time [expr {$k * 20e-9}]
         lappend times $time
-        lappend errors [expr {$start * exp(-$time / 400e-9) * cos(2 * acos(-1) * $time / 1.6e-6)}]
+        lappend errors [expr {$offset + $start * exp(-$time / 400e-9) * cos(2 * acos(-1) * $time / 1.6e-6)}]
     }
     return [list $times $errors]
 }
@@ -261,37 +261,120 @@ set omega [expr {2 * acos(-1) / 1.6e-6}]
 set lobe_time [expr {(acos(-1) - atan(1.0 / ($omega * 400e-9))) / $omega}]
 set lobe [expr {-2e-9 * exp(-$lobe_time / 400e-9) * cos($omega * $lobe_time)}]
 
-test loop_linear-9.1 {overshoot of a ringing step is the first opposite lobe} -body {
-    lassign [ringing_errors 2e-9] times errors
-    set result [loop_linear::step_response $times $errors 100e-12]
-    near [dict get $result overshoot] $lobe 0.02
-} -result $lobe
+puts "loop_linear.test: step response"
+
+test loop_linear-9.1 {overshoot past the base is the first opposite lobe} -body {
+    lassign [ringing_errors 2e-9 80e-12] times errors
+    set result [loop_linear::step_response $times $errors 100e-12 10 80e-12]
+    list [near [dict get $result overshoot] $lobe 0.02] [near [dict get $result swing] $lobe 0.02] \
+        [near [dict get $result level] 80e-12 0.001]
+} -result [list $lobe $lobe 80e-12]
 
 test loop_linear-9.2 {a negative step gives the same settling and overshoot} -body {
     lassign [ringing_errors 2e-9] times errors
-    set positive [loop_linear::step_response $times $errors 100e-12]
+    set positive [loop_linear::step_response $times $errors 100e-12 10 0]
     lassign [ringing_errors -2e-9] times errors
-    set negative [loop_linear::step_response $times $errors 100e-12]
+    set negative [loop_linear::step_response $times $errors 100e-12 10 0]
     list [expr {[dict get $positive settle] == [dict get $negative settle]}] \
         [expr {[dict get $positive overshoot] == [dict get $negative overshoot]}] \
         [format %.3g [dict get $negative first]]
 } -result {1 1 -2e-09}
 
-test loop_linear-9.3 {settling ends after the last lobe above 100 ps} -body {
+test loop_linear-9.3 {settling ends after the last lobe more than 100 ps from the level} -body {
     lassign [ringing_errors 2e-9] times errors
-    set settle [dict get [loop_linear::step_response $times $errors 100e-12] settle]
+    set settle [dict get [loop_linear::step_response $times $errors 100e-12 10 0] settle]
     expr {$settle > 0.9e-6 && $settle < 1.3e-6}
 } -result 1
 
-test loop_linear-9.4 {a run that ends outside the band is an error} -body {
+test loop_linear-9.4 {an offset of 80 ps moves neither the settling time nor the swing} -body {
     lassign [ringing_errors 2e-9] times errors
-    loop_linear::step_response [lrange $times 0 25] [lrange $errors 0 25] 100e-12
-} -returnCodes error -match glob -result {*still outside*}
+    set bare [loop_linear::step_response $times $errors 100e-12 10 0]
+    lassign [ringing_errors 2e-9 80e-12] times errors
+    set offset [loop_linear::step_response $times $errors 100e-12 10 80e-12]
+    list [expr {[dict get $offset settle] == [dict get $bare settle]}] \
+        [expr {abs([dict get $offset swing] - [dict get $bare swing]) < 1e-15}]
+} -result {1 1}
 
-test loop_linear-9.5 {a garbled error is refused} -body {
+test loop_linear-9.5 {the overshoot follows the base on either side of the level} -body {
+    lassign [ringing_errors 2e-9 80e-12] times errors
+    set above [loop_linear::step_response $times $errors 100e-12 10 110e-12]
+    set below [loop_linear::step_response $times $errors 100e-12 10 50e-12]
+    list [near [expr {[dict get $above overshoot] - [dict get $above swing]}] 30e-12 0.01] \
+        [near [expr {[dict get $below swing] - [dict get $below overshoot]}] 30e-12 0.01]
+} -result {30e-12 30e-12}
+
+test loop_linear-9.11 {the extreme lies at the opposite lobe's sample, for either sign} -body {
     lassign [ringing_errors 2e-9] times errors
-    loop_linear::step_response $times [lreplace $errors 3 3 nan] 100e-12
+    set positive [loop_linear::step_response $times $errors 100e-12 10 0]
+    lassign [ringing_errors -2e-9] times errors
+    set negative [loop_linear::step_response $times $errors 100e-12 10 0]
+    list [expr {abs([dict get $positive extreme] - $lobe_time) <= 10e-9}] \
+        [expr {[dict get $positive extreme] == [dict get $negative extreme]}]
+} -result {1 1}
+
+test loop_linear-9.6 {a base beyond the lobe gives no overshoot rather than a negative one} -body {
+    lassign [ringing_errors 2e-9] times errors
+    dict get [loop_linear::step_response $times $errors 100e-12 10 -1e-9] overshoot
+} -result 0.0
+
+test loop_linear-9.7 {a run that is still outside the band in its last ten edges is an error} -body {
+    lassign [ringing_errors 2e-9] times errors
+    loop_linear::step_response [lrange $times 0 25] [lrange $errors 0 25] 100e-12 10 0
+} -returnCodes error -match glob -result {*outside the band*in the last 10 edges}
+
+test loop_linear-9.8 {a garbled error is refused} -body {
+    lassign [ringing_errors 2e-9] times errors
+    loop_linear::step_response $times [lreplace $errors 3 3 nan] 100e-12 10 0
 } -returnCodes error -match glob -result {*not a number*}
+
+test loop_linear-9.9 {a missing error is refused} -body {
+    lassign [ringing_errors 2e-9] times errors
+    loop_linear::step_response $times [lrange $errors 1 end] 100e-12 10 0
+} -returnCodes error -match glob -result {*as many times as errors*}
+
+test loop_linear-9.10 {a run shorter than its window is refused} -body {
+    loop_linear::step_response {0 1 2} {2e-9 1e-9 0} 100e-12 10 0
+} -returnCodes error -match glob -result {*needs at least 12 errors*}
+
+# Charges of a pump whose net charge is zero at a known error
+proc offset_charges {static} {
+    set charges [dict create]
+    foreach error {2e-9 0.5e-9 0 -0.5e-9 -2e-9} {
+        dict set charges $error [expr {4e-6 * ($error - $static)}]
+    }
+    return $charges
+}
+
+puts "loop_linear.test: static error"
+
+test loop_linear-10.1 {a late static error is read between 0 and 0.5 ns} -body {
+    near [loop_linear::static_error [offset_charges 79e-12]] 79e-12 1e-6
+} -result 79e-12
+
+test loop_linear-10.2 {an early static error is read below zero} -body {
+    near [loop_linear::static_error [offset_charges -300e-12]] -300e-12 1e-6
+} -result -300e-12
+
+test loop_linear-10.3 {the order of the pairs does not change the result} -body {
+    set charges [offset_charges 120e-12]
+    set reversed [dict create]
+    foreach error [lreverse [dict keys $charges]] {
+        dict set reversed $error [dict get $charges $error]
+    }
+    expr {[loop_linear::static_error $charges] == [loop_linear::static_error $reversed]}
+} -result 1
+
+test loop_linear-10.4 {a charge that never changes sign is an error} -body {
+    loop_linear::static_error [offset_charges -3e-9]
+} -returnCodes error -match glob -result {*does not change sign*}
+
+test loop_linear-10.5 {a charge that falls with the error is an error} -body {
+    loop_linear::static_error {-5e-10 1e-15 0 -1e-15 5e-10 -3e-15}
+} -returnCodes error -match glob -result {*does not rise*}
+
+test loop_linear-10.6 {a garbled or missing charge is refused} -body {
+    list [catch {loop_linear::static_error {-5e-10 x 5e-10 1e-15}} one] [catch {loop_linear::static_error {0 1e-15 5e-10}} two]
+} -result {1 1}
 
 # Gain shape behind a regulator, from a synthetic step with a 30 ns tune lag
 proc shaped_step {share treg} {

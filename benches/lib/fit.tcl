@@ -7,6 +7,15 @@ set tref [expr {1.0 / $fref}]
 set divides {5 6 7 8 9 10}
 set trim_cycles 512
 
+# Target of the lock band, and the N whose trim the pump's charge run takes
+# A bench may set either before it sources this file. The model bench keeps 500 MHz and N = 10.
+if {![info exists target_frequency]} {
+    set target_frequency 500e6
+}
+if {![info exists fit_divide]} {
+    set fit_divide [lindex $divides end]
+}
+
 # Take the trim constant from the control logic's KTRIM register at reset
 set ktrim [bench::ktrim $bench::root]
 
@@ -21,10 +30,19 @@ set ramp_tail 25e-9
 # Band runs at 0.55 V, from the latched ring
 # Each band's frequency is read over the last 20 ns of a 50 ns run, within 0.5% of a 200 ns run, which is
 # enough to pick the lock band. Band 1's regulator state there starts every later ring run, and lies up
-# to 1.6 mV from its value after 200 ns (at fast), which the holds of the later runs take out.
+# to 1.6 mV from its value after 200 ns (at fast), which the holds of the later runs take out. Band 4
+# runs below 430 MHz at 0.55 V at every corner, so bands 0 to 3 serve a target from 430 MHz up, and a
+# lower target runs every band. Bands 4 to 7 run for 80 ns, since 20 ns holds only four cycles below
+# 200 MHz.
 set choice_tune 0.55
 set choice_time 50e-9
 set choice_from 30e-9
+set choice_slow_time 80e-9
+if {$target_frequency >= 430e6} {
+    set choice_bands {0 1 2 3}
+} else {
+    set choice_bands {0 1 2 3 4 5 6 7}
+}
 
 # Regulator nodes that every ring run leaves to its operating point
 # The reference divider and its filter follow iref at DC. Copied from a run in which they had not yet
@@ -32,7 +50,7 @@ set choice_from 30e-9
 # correct as if it were a disturbance.
 set reference_nodes {tap vref}
 
-# Gain-shape run: a tune step on the band nearest 500 MHz, held first while the regulator settles from
+# Gain-shape run: a tune step on the band nearest the target, held first while the regulator settles from
 # band 1's load
 # The ring settles within 50 ns at fast, and its frequency before the step is read from 60 to 110 ns.
 # The run after the step is not shortened, because with the time constant at the fit's 2 ns floor the
@@ -568,17 +586,22 @@ proc choice_deck {band} {
     if {$band == 1} {
         set measures [state_measures $choice_from $choice_time]
     }
-    return [list choice_b$band [ring_deck choice_b$band $band $choice_tune $choice_time $measures]]
+    return [list choice_b$band [ring_deck choice_b$band $band $choice_tune [choice_stop $band] $measures]]
+}
+
+proc choice_stop {band} {
+    global choice_time choice_slow_time
+    return [expr {$band < 4 ? $choice_time : $choice_slow_time}]
 }
 
 # Steady frequency of a band run over its last cycles
-proc choice_frequency {name} {
-    global choice_from choice_time half
-    set table [measure::read_table [file join $bench::dir $name.txt]]
+proc choice_frequency {band} {
+    global choice_from half
+    set table [measure::read_table [file join $bench::dir choice_b$band.txt]]
     set edges [measure::crossings [dict get $table time] [dict get $table v(clk)] $half rise]
-    set edges [measure::window $edges $choice_from $choice_time]
+    set edges [measure::window $edges $choice_from [choice_stop $band]]
     if {[llength $edges] < 4} {
-        bench::fail "$name: only [llength $edges] clk edges after [expr {$choice_from * 1e9}] ns"
+        bench::fail "choice_b$band: only [llength $edges] clk edges after [expr {$choice_from * 1e9}] ns"
     }
     return [measure::frequency $edges]
 }
@@ -640,7 +663,7 @@ proc cycles {name from} {
 # Fitted blocks at this corner
 puts "bench: fitting the blocks at corner [bench::corner]"
 set trims {1 2 4 8 16 32 63}
-set decks [lmap band {0 1 2 3} {choice_deck $band}]
+set decks [lmap band $choice_bands {choice_deck $band}]
 lappend decks [list pump [pump_deck $trims]] [list detector [detector_deck]] [list filter [filter_deck]] \
     [list divider [divider_deck]] [list map [map_deck]]
 set logs [run_decks $decks]
@@ -781,20 +804,21 @@ proc ramp_lag {name} {
     return [list $lag [expr {$lag + [measure::mean $wired] - [measure::mean $bare]}]]
 }
 
-# Pick the band nearest 500 MHz at the middle tap's tune for the gain-shape run, as calibration picks it
-# Band 4 runs below 430 MHz at 0.55 V at every corner, so the pick is made from bands 0 to 3, and checked
-# against the tables of the slower bands where they are fitted.
+# Pick the band nearest the target at the middle tap's tune for the gain-shape run, as calibration picks it
+# The pick is checked against the tables of the bands that were not run at 0.55 V, where they are fitted.
 set choices [dict create]
-foreach band {0 1 2 3} {
-    dict set choices $band [choice_frequency choice_b$band]
+foreach band $choice_bands {
+    dict set choices $band [choice_frequency $band]
 }
-set step_band [lock_start::nearest_band $choices 500e6]
-puts "bench: bands 0 to 3 at $choice_tune V: [join [lmap band {0 1 2 3} {format %.1f \
-    [expr {[dict get $choices $band] / 1e6}]}] { }] MHz, band $step_band nearest 500 MHz"
+set step_band [lock_start::nearest_band $choices $target_frequency]
+puts [format "bench: bands %s at %s V: %s MHz, band %d nearest %.0f MHz" [join $choice_bands {, }] $choice_tune \
+    [join [lmap band $choice_bands {format %.1f [expr {[dict get $choices $band] / 1e6}]}] { }] $step_band \
+    [expr {$target_frequency / 1e6}]]
 
-# Ramp the lock band alone where the slower bands are not fitted
+# Ramp the lock band alone where the other bands are not fitted
 if {[llength $fit_bands] > 0} {
-    set ramp_bands [concat $step_band [lsearch -all -inline -not [concat {0 1 2 3} $fit_bands] $step_band]]
+    set others [lsort -unique -integer [concat $choice_bands $fit_bands]]
+    set ramp_bands [concat $step_band [lsearch -all -inline -not $others $step_band]]
 } else {
     set ramp_bands [list $step_band]
 }
@@ -808,18 +832,19 @@ proc raw_table {band} {
 }
 
 proc step_run {band} {
-    global table step_band step_tune charge_trim tap_low tap_high divides fref ktrim trim_cycles
+    global table step_band step_tune charge_trim tap_low tap_high fit_divide fref ktrim trim_cycles
+    global target_frequency
     set step_band $band
     raw_table $step_band
-    set step_tune [loop_linear::table_tune $table($step_band) 500e6]
+    set step_tune [loop_linear::table_tune $table($step_band) $target_frequency]
     if {$step_tune eq ""} {
         set step_tune 0.55
     }
     set step_tune [format %.3f [expr {min(max($step_tune, 0.35), 0.75)}]]
 
-    # Run the pump's charge at the same tune and at the trim that calibration gives the band at N = 10
+    # Run the pump's charge at the same tune and at the trim that calibration gives the band at fit_divide
     set charge_trim [dict get [loop_linear::trim -low [loop_linear::table_frequency $table($step_band) $tap_low] \
-        -high [loop_linear::table_frequency $table($step_band) $tap_high] -n [lindex $divides end] -fref $fref \
+        -high [loop_linear::table_frequency $table($step_band) $tap_high] -n $fit_divide -fref $fref \
         -ktrim $ktrim -cycles $trim_cycles] trim]
     return [list [step_deck $step_band $step_tune] [list charge [charge_deck $step_tune $charge_trim]]]
 }
@@ -828,16 +853,17 @@ proc step_run {band} {
 set decks [lmap band $ramp_bands {ramp_deck $band}]
 set logs [run_decks $decks [list ramp_b$step_band] [list step_run $step_band]]
 set nearest $step_band
-set nearest_distance [expr {abs(log([dict get $choices $step_band] / 500e6))}]
-foreach band $fit_bands {
-    set distance [expr {abs(log([loop_linear::table_frequency [raw_table $band] $choice_tune] / 500e6))}]
+set nearest_distance [expr {abs(log([dict get $choices $step_band] / $target_frequency))}]
+foreach band [lsearch -all -inline -not -regexp $fit_bands "^([join $choice_bands |])\$"] {
+    set distance [expr {abs(log([loop_linear::table_frequency [raw_table $band] $choice_tune] / $target_frequency))}]
     if {$distance < $nearest_distance} {
         set nearest $band
         set nearest_distance $distance
     }
 }
 if {$nearest != $step_band} {
-    puts "bench: band $nearest lies nearer 500 MHz than band $step_band, so the gain-shape run is repeated"
+    puts [format "bench: band %d lies nearer %.0f MHz than band %d, so the gain-shape run is repeated" $nearest \
+        [expr {$target_frequency / 1e6}] $step_band]
     set logs [dict merge $logs [run_decks [step_run $nearest]]]
 }
 set regulator_state [regulator_state [dict get $logs step_b$step_band]]
