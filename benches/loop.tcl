@@ -407,15 +407,16 @@ lassign $result model_times model_errors
 if {[catch {step_response $model_times $model_errors [llength $model_errors]} model_long]} {
     bench::fail "model phase step: $model_long"
 }
-puts [format "bench: model over %d cycles settles within %.0f ps of %.1f ps after %.0f ns, swings back farthest at %.0f ns" \
+puts [format "bench: model over %d cycles settles within %.0f ps of %.1f ps after %.0f ns, swings back to within 5%% of its farthest at %.0f ns" \
     [llength $model_errors] [expr {$settle_band * 1e12}] [expr {[dict get $model_long level] * 1e12}] \
-    [expr {[dict get $model_long settle] * 1e9}] [expr {[dict get $model_long extreme] * 1e9}]]
+    [expr {[dict get $model_long settle] * 1e9}] [expr {[dict get $model_long reach] * 1e9}]]
 
 # Length of the settling run, within the CPU bound
-# The run holds the model's settling with a margin and then ten cycles, and also the model's farthest
-# swing-back with ten cycles after it, since the overshoot is read there.
+# The run holds the model's settling with a margin and then ten cycles, and also the model's swing-back
+# to within 5% of its farthest with ten cycles after it, since the overshoot is read there. The swing-back
+# is flat near its farthest point, so waiting for that point itself would add about 15 cycles.
 set run_cycles [expr {max($least_cycles, int(ceil(1.3 * [dict get $model_long settle] / $tref)) + $window_cycles + 3,
-    int(ceil([dict get $model_long extreme] / $tref)) + $window_cycles)}]
+    int(ceil([dict get $model_long reach] / $tref)) + $window_cycles)}]
 set most_cycles [expr {int(($most_cpu - $open_cpu) / ($cpu_rate * $tref))}]
 set estimate [expr {$open_cpu + $cpu_rate * ($run_cycles * $tref + 1e-9)}]
 bench::figure loop_cpu_estimate_s $estimate %.0f

@@ -592,7 +592,8 @@ proc loop_linear::gain_shape {samples {fastest 2e-9} {slowest 2e-6}} {
 # after the last error that lies more than band from that level, and a run with such an error among its
 # last window edges has not settled and is an error. overshoot is the largest distance past base on the
 # side opposite to the first error, and swing the same past the settled level. Neither is below zero.
-# extreme is the time from the first edge to the error farthest to that side.
+# extreme is the time from the first edge to the error farthest to that side, and reach the time to the
+# first error within 5% of the overshoot from it, which a flat swing-back reaches much sooner.
 proc loop_linear::step_response {times errors band window base} {
     if {[llength $times] != [llength $errors]} {
         error "loop_linear::step_response: needs as many times as errors"
@@ -647,7 +648,14 @@ proc loop_linear::step_response {times errors band window base} {
     }
     set settle [expr {[lindex $times $last+1] - [lindex $times 0]}]
     set extreme [expr {[lindex $times $farthest] - [lindex $times 0]}]
-    return [dict create first $first level $level settle $settle overshoot $overshoot swing $swing extreme $extreme]
+    set near [expr {-$sign * [lindex $errors $farthest] - 0.05 * $overshoot}]
+    set index 0
+    while {-$sign * [lindex $errors $index] < $near} {
+        incr index
+    }
+    set reach [expr {[lindex $times $index] - [lindex $times 0]}]
+    return [dict create first $first level $level settle $settle overshoot $overshoot swing $swing extreme $extreme \
+        reach $reach]
 }
 
 # Phase error at which the pump's charge per reference cycle is zero

@@ -312,6 +312,18 @@ test loop_linear-9.11 {the extreme lies at the opposite lobe's sample, for eithe
         [expr {[dict get $positive extreme] == [dict get $negative extreme]}]
 } -result {1 1}
 
+test loop_linear-9.12 {a flat swing-back is reached at its first sample within 5% of the overshoot} -body {
+    set errors {2e-9 1e-9 0 -40e-12 -97e-12 -99e-12 -100e-12 -100e-12 -99e-12 -98e-12}
+    set errors [concat $errors [lrepeat 10 -90e-12]]
+    set times {}
+    for {set k 0} {$k < [llength $errors]} {incr k} {
+        lappend times [expr {$k * 20e-9}]
+    }
+    set result [loop_linear::step_response $times $errors 100e-12 10 0]
+    list [format %.0f [expr {[dict get $result reach] * 1e9}]] [format %.0f [expr {[dict get $result extreme] * 1e9}]] \
+        [format %.0f [expr {[dict get $result overshoot] * 1e12}]]
+} -result {80 120 100}
+
 test loop_linear-9.6 {a base beyond the lobe gives no overshoot rather than a negative one} -body {
     lassign [ringing_errors 2e-9] times errors
     dict get [loop_linear::step_response $times $errors 100e-12 10 -1e-9] overshoot
