@@ -695,9 +695,11 @@ proc loop_linear::static_error {charges} {
 # charges maps each error (feedback edge after the reference edge is positive) to the pump's charge in
 # one cycle, taken at 0 and at two errors of each sign. A pulse that moves tune also charges the closed
 # switch's node, whose charge never reaches the filter. For a pulse of width w into R1 with C2 across and a
-# node of capacitance c, the filter loses c Icp R1 (1 - exp(-w / (R1 (C2 + c)))), so the difference
-# between the two errors of one sign, against the pump's current, gives that switch's c. The charge at
-# zero error flows while both switches are closed for the detector's overlap.
+# node of capacitance c, the filter loses c Icp R1 (1 - exp(-w / (R1 (C2 + c)))). The difference between
+# zero and the smaller error of one sign, against the pump's current, gives that switch's c, with the
+# pulse widths lengthened by the overlap. The larger errors give the share of the wider pulses
+# (up_wide_share, dn_wide_share) for comparison only, since the loop settles on pulses below 0.5 ns. The
+# charge at zero error flows while both switches are closed for the detector's overlap.
 proc loop_linear::pump_share {charges current r1 c2 overlap} {
     if {[llength $charges] != 10} {
         error "loop_linear::pump_share: needs five (error, charge) pairs, got \"$charges\""
@@ -719,15 +721,19 @@ proc loop_linear::pump_share {charges current r1 c2 overlap} {
     set result [dict create ioverlap [expr {[dict get $charges 0] / $overlap}]]
     foreach side {dn up} large [list [lindex $errors 0] [lindex $errors 4]] \
             small [list [lindex $errors 1] [lindex $errors 3]] {
-        set slope [expr {([dict get $charges $large] - [dict get $charges $small]) / ($large - $small)}]
+        set slope [expr {([dict get $charges $small] - [dict get $charges 0]) / $small}]
         set share [expr {$slope / $current}]
         if {$share <= 0} {
             error "loop_linear::pump_share: the $side charge does not grow with the error"
         }
+        set wide [expr {([dict get $charges $large] - [dict get $charges $small]) / ($large - $small) / $current}]
+        if {$wide <= 0} {
+            error "loop_linear::pump_share: the $side charge does not grow with the error"
+        }
 
         # Bisect for the node's capacitance, whose loss rises with it towards c / (C2 + c)
-        set wide [expr {abs($large)}]
-        set narrow [expr {abs($small)}]
+        set narrow $overlap
+        set wide_width [expr {abs($small) + $overlap}]
         set low 0.0
         set high [expr {1e3 * $c2 + 1e-12}]
         if {$share >= 1} {
@@ -738,7 +744,7 @@ proc loop_linear::pump_share {charges current r1 c2 overlap} {
         for {set step 0} {$step < 100} {incr step} {
             set c [expr {($low + $high) / 2}]
             set tau [expr {$r1 * ($c2 + $c)}]
-            set loss [expr {$c * $r1 * (exp(-$narrow / $tau) - exp(-$wide / $tau)) / ($wide - $narrow)}]
+            set loss [expr {$c * $r1 * (exp(-$narrow / $tau) - exp(-$wide_width / $tau)) / ($wide_width - $narrow)}]
             if {$loss > 1 - $share} {
                 set high $c
             } else {
@@ -747,6 +753,7 @@ proc loop_linear::pump_share {charges current r1 c2 overlap} {
         }
         dict set result c$side [expr {($low + $high) / 2}]
         dict set result ${side}_share $share
+        dict set result ${side}_wide_share $wide
     }
     return $result
 }

@@ -418,30 +418,32 @@ test loop_linear-10.3 {a garbled sample is refused} -body {
 proc pump_charges {cup cdn zero} {
     set charges {}
     foreach error {-2e-9 -0.5e-9 0 0.5e-9 2e-9} {
-        if {$error == 0} {
-            lappend charges 0 $zero
-            continue
-        }
-        set node [expr {$error > 0 ? $cup : $cdn}]
-        set tau [expr {10e3 * (0.5e-12 + $node)}]
-        set width [expr {abs($error)}]
-        set charge [expr {20e-6 * $width - $node * 20e-6 * 10e3 * (1 - exp(-$width / $tau))}]
-        lappend charges $error [expr {($error > 0 ? $charge : -$charge) + $zero}]
+        set up [expr {max($error, 0) + 0.25e-9}]
+        set dn [expr {max(-$error, 0) + 0.25e-9}]
+        lappend charges $error [expr {[node_charge $up $cup] - [node_charge $dn $cdn] + $zero}]
     }
     return $charges
 }
 
+# Charge that a pulse of 20 uA into 10 kOhm and 0.5 pF leaves in the filter beside a switch node
+proc node_charge {width node} {
+    set tau [expr {10e3 * (0.5e-12 + $node)}]
+    return [expr {20e-6 * $width - $node * 20e-6 * 10e3 * (1 - exp(-$width / $tau))}]
+}
+
 test loop_linear-11.1 {switch nodes and overlap current of a known pump} -body {
     set share [loop_linear::pump_share [pump_charges 0.2e-12 0.08e-12 -2e-15] 20e-6 10e3 0.5e-12 0.25e-9]
+    set zero [expr {([node_charge 0.25e-9 0.2e-12] - [node_charge 0.25e-9 0.08e-12] - 2e-15) / 0.25e-9}]
     list [near [dict get $share cup] 0.2e-12 0.01] [near [dict get $share cdn] 0.08e-12 0.01] \
-        [near [dict get $share ioverlap] -8e-6 1e-6]
-} -result {0.2e-12 0.08e-12 -8e-6}
+        [near [dict get $share ioverlap] $zero 1e-6] [format %.2f [expr {$zero * 1e6}]]
+} -result [list 0.2e-12 0.08e-12 [expr {([node_charge 0.25e-9 0.2e-12] - [node_charge 0.25e-9 0.08e-12] - 2e-15) / 0.25e-9}] -10.91]
 
 test loop_linear-11.2 {the larger node lands on its own side in either order} -body {
     set share [loop_linear::pump_share [pump_charges 0.05e-12 0.3e-12 1e-15] 20e-6 10e3 0.5e-12 0.25e-9]
     list [near [dict get $share cup] 0.05e-12 0.01] [near [dict get $share cdn] 0.3e-12 0.01] \
-        [near [dict get $share up_share] 0.927 0.002] [near [dict get $share dn_share] 0.679 0.002]
-} -result {0.05e-12 0.3e-12 0.927 0.679}
+        [format %.3f [dict get $share up_share]] [format %.3f [dict get $share dn_share]] \
+        [expr {[dict get $share dn_wide_share] > [dict get $share dn_share]}]
+} -result {0.05e-12 0.3e-12 0.917 0.648 1}
 
 test loop_linear-11.3 {a pump that delivers its whole charge has no node} -body {
     set share [loop_linear::pump_share [pump_charges 0 0 0] 20e-6 10e3 0.5e-12 0.25e-9]

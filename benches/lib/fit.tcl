@@ -908,9 +908,10 @@ if {[catch {loop_linear::pump_share $charges [expr {$unit * $charge_trim}] $r1 $
 set cup [dict get $pump_share cup]
 set cdn [dict get $pump_share cdn]
 set ioverlap [dict get $pump_share ioverlap]
-puts [format "bench: pump at trim %d and %.3f V: up %.1f%% and dn %.1f%% of its DC charge, %.3f fC at zero error" \
+puts [format "bench: pump at trim %d and %.3f V: up %.1f%% and dn %.1f%% of its DC charge below 0.5 ns, %.1f%% and %.1f%% from 0.5 to 2 ns, %.3f fC at zero error" \
     $charge_trim $step_tune [expr {[dict get $pump_share up_share] * 100}] \
-    [expr {[dict get $pump_share dn_share] * 100}] [expr {[dict get $charges 0] * 1e15}]]
+    [expr {[dict get $pump_share dn_share] * 100}] [expr {[dict get $pump_share up_wide_share] * 100}] \
+    [expr {[dict get $pump_share dn_wide_share] * 100}] [expr {[dict get $charges 0] * 1e15}]]
 puts [format "bench: switch nodes %.1f fF up and %.1f fF dn, %.3f uA while both are closed" [expr {$cup * 1e15}] \
     [expr {$cdn * 1e15}] [expr {$ioverlap * 1e6}]]
 
