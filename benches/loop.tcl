@@ -47,7 +47,8 @@ if {abs($target_frequency - $divide * $fref) > 1.0} {
 set ftarget $target_frequency
 set settle_error 2e-9
 set lock_error 200e-12
-set start_time 72e-9
+set start_time 150e-9
+set probe_periods 3
 set freq_tolerance 0.02
 set most_corrections 2
 set window_cycles 10
@@ -99,21 +100,6 @@ proc step_response {times errors count} {
     }
     return [loop_linear::step_response [lrange $times 0 $count-1] [lrange $errors 0 $count-1] $settle_band \
         $window_cycles $pump_static]
-}
-
-# Model from the 2 ns step, which also sets the transistor run's length
-# The reference crosses mid-supply at 5 ns, the first feedback edge comes 2 ns after it, and the pump is
-# enabled 0.5 ns before that reference edge, as in the transistor run. The model runs beside the
-# transistor loop, unless ABETRA_JOBS asks for one run at a time.
-set model_edge 5e-9
-set model_stop [expr {$model_edge + $model_cycles * $tref + 1e-9}]
-set model_text [model_deck model_step $band $tune_lock $trim [list 0 $divide] $model_stop \
-    [expr {$model_edge + $settle_error}] [expr {$model_edge - 500e-12}] [expr {$model_edge - $reference_rise / 2.0}]]
-set model_job ""
-if {[deck_limit] > 1} {
-    set model_job [launch model_step $model_text]
-} else {
-    run_decks [list [list model_step $model_text]]
 }
 
 # Whole loop: master, bias, tune broadcast and one tile
@@ -273,25 +259,27 @@ proc read_run {title} {
     return [measure::read_table [file join $bench::dir $title.txt]]
 }
 
+# Last value of an ngspice statistic in a log, which a paused run prints more than once
 proc run_statistic {log name} {
-    if {![regexp -line "^$name = (\\S+)" $log -> value]} {
+    set values [regexp -all -inline -line "^$name = (\\S+)" $log]
+    if {[llength $values] == 0} {
         bench::fail "no '$name' in the log"
     }
-    return $value
+    return [lindex $values end]
 }
 
 # Run the whole loop open until just before the pump is enabled
 # The run pauses twice. At the first pause, at start_time or just after a feedback edge that came too
 # soon after it, one reference edge clears the detector's down flag, which the feedback edges have set
 # with the reference off. The second pause comes just before the pump's enable, where the free-running
-# frequency is read over the last divider period, whose ring cycles repeat a pattern of about 4 ps that a
-# window of another length reads as up to 0.03% of frequency at slow. Either the start tune is then moved
-# and the run started again, or the reference and the enable are set and the same run goes on as the
-# closed loop. Hold the regulators' inner nodes at their running values for the operating point, and
-# where Newton's method then fails, take those values as a guess only. The ring's drift loads are
-# capacitors behind NMOS devices whose coupled nodes find their running level over the first 50 to 60 ns,
-# while the ring speeds up by about 0.3% at slow, so the first pause comes at 72 ns and the loop starts
-# near 89 ns.
+# frequency is read over the last three divider periods, whose ring cycles repeat a pattern of about
+# 4 ps that a window of another length reads as up to 0.03% of frequency at slow. Either the start tune
+# is then moved and the run started again, or the reference and the enable are set and the same run goes
+# on as the closed loop. Hold the regulators' inner nodes at their running values for the operating
+# point, and where Newton's method then fails, take those values as a guess only. The ring's drift loads
+# are capacitors behind NMOS devices whose coupled nodes find their running level over the first 50 to
+# 60 ns, and at typical the ring still moved by 0.04% from 66 to 86 ns, so the first pause comes at
+# 150 ns and the loop starts near 170 ns.
 proc loop_to_enable {title tune start} {
     global band trim start_time settle_error divide run_bound vdd
     set session [session_open $title [loop_deck $title $band $trim $tune $start]]
@@ -363,9 +351,14 @@ for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
     if {$status ne "ok"} {
         bench::fail $status
     }
-    set probe_freq [lock_start::ring_frequency $master_edges $divide]
+    # Read the frequency over the last three divider periods
+    # One period of 20 ns read the same ring up to 0.01% apart at windows 4 ns apart, since each edge is
+    # placed within about 2 ps, and 0.01% at the start moves the swing-back by about 20 ps.
+    set last_freq [lock_start::ring_frequency $master_edges $divide]
+    set probe_freq [lock_start::ring_frequency $master_edges [expr {$probe_periods * $divide}]]
     set offset [measure::freq_error_pct $probe_freq $ftarget]
-    puts [format "bench: master ring at %.2f MHz with tune %.4f V, %+.3f%%" [expr {$probe_freq / 1e6}] $tune_start $offset]
+    puts [format "bench: master ring at %.3f MHz with tune %.4f V, %+.4f%%, %+.4f%% over its last %d cycles" \
+        [expr {$probe_freq / 1e6}] $tune_start $offset [measure::freq_error_pct $last_freq $ftarget] $divide]
     lappend probes $tune_start $probe_freq
 
     # Move the start tune onto the target frequency
@@ -393,10 +386,23 @@ set cpu_rate [expr {$open_cpu / $paused}]
 puts [format "bench: open run %.1f ns in %.0f s of CPU, %.2f s a simulated ns" [expr {$paused * 1e9}] $open_cpu \
     [expr {$cpu_rate * 1e-9}]]
 
-# Model's settling against its own last ten cycles
-if {$model_job ne ""} {
-    finish_deck $model_job
+# Model from the 2 ns step, which also sets the transistor run's length
+# The reference crosses mid-supply at 5 ns, the first feedback edge comes 2 ns after it, and the pump is
+# enabled 0.5 ns before that reference edge, as in the transistor run. The model's ring starts at the
+# frequency that the master ring ran at before the enable, since 0.01% of frequency at the start moves
+# the swing-back by about 20 ps. The transistor run waits for it.
+set model_tune [loop_linear::table_tune $table($band) $probe_freq]
+if {$model_tune eq ""} {
+    bench::fail "band $band does not reach [expr {$probe_freq / 1e6}] MHz inside the tune window"
 }
+set model_edge 5e-9
+set model_stop [expr {$model_edge + $model_cycles * $tref + 1e-9}]
+set model_text [model_deck model_step $band $model_tune $trim [list 0 $divide] $model_stop \
+    [expr {$model_edge + $settle_error}] [expr {$model_edge - 500e-12}] [expr {$model_edge - $reference_rise / 2.0}]]
+run_decks [list [list model_step $model_text]]
+bench::figure model_tune_v $model_tune %.5f
+
+# Model's settling against its own last ten cycles
 set data [measure::read_table [file join $bench::dir model_step.txt]]
 set model_refs [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
 set model_fbs [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]

@@ -59,7 +59,7 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Pump
      - Up and dn currents at DC at trims 1, 2, 4, 8, 16, 32 and 63 from the bias block's icp, out held at 0.55 V. ``unit`` is the line through zero.
    * - Pump charge
-     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at the bench's N (N = 10 in the model bench), beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
+     - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at the bench's N (N = 10 in the model bench), beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge between zero and 0.5 ns of error, with the pulse widths lengthened by the detector's overlap. The loop settles on pulses below 0.5 ns, and the share of the wider pulses from 0.5 to 2 ns, which is lower (68% against 87% for up at typical with the 23.4 kOhm R1), is printed beside it but not fitted. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
    * - Taps
      - vpreset at DC for each psel code. The trim counts use the lowest and highest.
    * - Filter
