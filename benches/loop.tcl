@@ -259,6 +259,25 @@ proc read_run {title} {
     return [measure::read_table [file join $bench::dir $title.txt]]
 }
 
+# Print the CPU seconds of the bench and the ngspice runs it has waited for
+# The kernel counts them in clock ticks in the fields after the process's state.
+proc print_bench_cpu {} {
+    if {[catch {
+        set channel [open /proc/self/stat r]
+        set stat [read $channel]
+        close $channel
+        set ticks [exec getconf CLK_TCK]
+    } message]} {
+        bench::fail "no CPU time of the bench: $message"
+    }
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    set total 0
+    foreach index {11 12 13 14} {
+        incr total [lindex $fields $index]
+    }
+    bench::figure bench_cpu_s [expr {double($total) / $ticks}] %.0f
+}
+
 # Last value of an ngspice statistic in a log, which a paused run prints more than once
 proc run_statistic {log name} {
     set values [regexp -all -inline -line "^$name = (\\S+)" $log]
@@ -565,6 +584,7 @@ bench::figure model_overshoot_long_ps [expr {[dict get $model_long overshoot] * 
 if {$form eq "lock"} {
     bench::figure end_error_ps [expr {[lindex $transistor_errors end] * 1e12}] %.0f
     puts "bench: lock form, so the model is not compared with the transistors"
+    print_bench_cpu
     return
 }
 
@@ -592,3 +612,4 @@ foreach name {settle overshoot} {
     }
     bench::figure ${name}_error_pct [expr {100.0 * abs([dict get $model $name] - $measured) / $measured}] %.1f
 }
+print_bench_cpu
