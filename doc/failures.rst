@@ -773,3 +773,24 @@ Why the top band stays short
 CI over its aim after the repairs
    The CI run on a clean clone after the repairs of ring, regulator, tile path and broadcast (commit 7f454d0, 8 cores, empty HOME) took 1848 s, 48 s over the 30 minutes that CI aims at, with a spec group of 1222 s, planted faults of 617 s and a CPU total of 13,041 s. The run before the repairs took 27.9 minutes and about 11,700 s. The extra CPU comes from the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the planted gate stuck open. The faults' wall time ends with the bypassed R1's model bench at fast, which waits for its run at typ. Not mended yet.
 
+
+Loop settling run
+-----------------
+
+Start error 50 ps short
+   The loop bench started its reference pulse at the intended edge time, and the pulse crosses mid-supply half its 100 ps rise later, so the step landed at 1950 ps instead of 2000 (150 instead of 200 in the lock form). The pulse now starts 50 ps ahead, and the runs land at 1998 to 2003 ps.
+
+First pause below 500 MHz
+   At a target other than 500 MHz the feedback edge after the first pause can come anywhere in its divider period, and an edge less than the start error and 3 ns after the pause left no room for the clearing edge. The run now goes on past such an edge and pauses again.
+
+Start frequency read on a settling ring
+   At typical the open-loop master ring still moved by 0.04% between 66 and 86 ns, and one divider period of 20 ns read the same ring up to 0.01% apart at windows 4 ns apart, since each edge is placed within about 2 ps. In the model, 0.0039% of start frequency moves the swing-back by 8 ps. Two transistor runs at typical whose start read -0.0117% and -0.0078% swung back to -29.5 and -52.0 ps. The first pause now comes at 150 ns, the frequency is read over three divider periods, and the model's ring starts at the frequency that the transistors' ring ran at.
+
+Model's pump fitted on wide pulses
+   With the 23.4 kOhm R1 the pump delivers 87% (up) and 95% (dn) of its DC charge on pulses below 0.5 ns at typical, but 68% and 86% from 0.5 to 2 ns, and the model's switch nodes were fitted on the wide pulses (275 and 92 fF). The model then settled in 440 to 460 ns against 300 to 320 ns on transistors at typical. Fitted on the narrow pulses (79 and 28 fF) it settled in 340 ns against 320 ns, with the overshoot within 8%.
+
+Model's pump charge taken at N = 10 for N = 5
+   Calibration gives band 3 at N = 5 at slow a trim of 18 at a lock tune of 0.375 V, where the pump's charge at zero error is +0.30 fC. A charge run at the N = 10 lock point (trim 24 at 0.646 V) gives -0.88 fC. With that charge the model settled onto +28 ps and never swung back past the pump's static error, against -198 ps on transistors. The loop bench now runs the charge at its own N's trim and lock tune.
+
+Model against transistors at slow
+   At slow the transistors' error sinks below the model's after about 0.4 us and stays there, while at typical and fast the two agree within 13%. At N = 10 the transistors swing back to -30 ps and sit at -21 ps over the last ten cycles, the model to +30 and +31 ps, and the model settles in 280 ns against 380 ns (model_settling 26.3%, model_overshoot 41.4%). At N = 5 the transistors reach -199 ps against -156 ps and settle in 400 against 420 ns (model_overshoot_low 28.9%). The cause is not found. The pump's share falls from 87% below 0.5 ns to 67% from 0.5 to 2 ns at slow, which one switch-node capacitance cannot follow: fitted on the wide pulses the model settles in 400 ns at N = 10 but swings back to +14 ps (30%), and at typical that fit is 40% slow. The pump's charge at zero error moves by only 0.04 fC (about 7 ps of static error) over the 10 mV that tune swings at N = 5, the divider's delay at a 4 ns input period is 790.8 ps against 793.6 ps at 2 ns, and a 5.7% larger ring gain at N = 5, from the gain-shape run, made the model settle in the transistors' 400 ns but swing back only to -148 ps. model_settling and model_overshoot at slow and model_overshoot_low stay missed.

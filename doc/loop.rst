@@ -179,27 +179,54 @@ At typical the whole model bench takes about 880 to 900 s of CPU (user and syste
 Closed loop on transistors
 --------------------------
 
-The loop bench runs the master loop with its bias, the tune broadcast and one tile (tune filter, regulator, ring, level shifter, clock gate and tile buffer into 200 fF), every block a transistor circuit of the kit. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns, so a settling run of 2.2 us takes close to an hour a corner. The bench therefore runs the two-run form by default:
+The loop bench runs the master loop with its bias, the tune broadcast and one tile (tune filter, regulator, ring, level shifter, clock gate and tile buffer into 200 fF), every block a transistor circuit of the kit. You give it N on the command line (``tclsh benches/loop.tcl 5``, 10 when none is given), and it locks to N times 50 MHz. The configuration runs it twice: bench ``loop`` at N = 10 at every corner, and bench ``loop_low`` at N = 5 at slow alone.
 
-* Settling run on the model fitted at the corner, from a 2 ns phase step. It gives the settling time and overshoot.
-* Ten reference cycles (200 ns) of the whole transistor loop, started in lock with the feedback edge 200 ps late. It gives the lock figures, the feedback edge count and the sign of the correction.
-
-Each figure names its run in the tables below. The direct form, in which the whole transistor loop settles from the 2 ns step, is kept for runs outside CI (see Direct settling run).
+By default the bench runs the settling form. Both the model and the whole transistor loop start from a 2 ns phase step at the same lock point and run until the error has settled and ten reference cycles more. The lock rows, the feedback edge count and the correction's sign come from the transistor run, and the settling time and overshoot of the two runs are compared over the same reference cycles. The two-run form of the earlier cuts is kept as a fallback (see Lock form).
 
 Start-up
 ~~~~~~~~
 
-1. The fits above, with the lock band's ramp only. The lock tune is where the table gives 500 MHz, and trim follows the calibration rule.
-2. The model from the 2 ns step (below), beside the transistor run.
-3. The whole loop in one ngspice process in pipe mode, with the reference held low and the pump disabled. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for 500 MHz, because the ramp tables run about 1.5% off the steady ring at typical. The run pauses at 72 ns, where one reference edge clears the detector's down flag that the free-running feedback edges have set, and again 1.5 ns before the start edge, the first feedback edge after that less the start error. The master ring's frequency over the last divider period before the second pause is compared with 500 MHz. The window spans a whole divider period because the ring's cycle lengths repeat a pattern of about 4 ps every ten cycles, which a window of another length reads as up to 0.03% of frequency at slow. Where the frequency is off by 0.02% or more, the start tune is moved by the step's gain and the run started again, at most twice, the second time by the slope that the two runs measured.
-4. Otherwise the same run goes on as the closed loop. The reference is set so that one of its edges leads the start edge by the start error, and the pump is enabled 0.5 ns before that edge.
+1. The fits above, with the lock band's ramp only. The lock tune is where the table gives the target, and trim follows the calibration rule at N. The pump's charge run takes the trim that calibration gives the lock band at the bench's N.
+2. The whole loop in one ngspice process in pipe mode, with the reference held low and the pump disabled. It starts at the tune that the gain-shape run's steady frequency before its step, moved by the step's gain, gives for the target, because the ramp tables run about 1.5% off the steady ring at typical. The run pauses at 150 ns. Where the next feedback edge comes less than 5 ns after that pause, it goes on to 0.5 ns past that edge and pauses again, since at a target other than 500 MHz the divider's period puts that edge anywhere after the pause. One reference edge then clears the detector's down flag that the free-running feedback edges have set, and the run pauses again 1.5 ns before the start edge, the next feedback edge less 2 ns. The master ring's frequency over the last three divider periods before this pause is compared with the target. The window spans whole divider periods because the ring's cycle lengths repeat a pattern of about 4 ps every N cycles, which a window of another length reads as up to 0.03% of frequency at slow, and it spans three because each edge is placed within about 2 ps, so that one period of 20 ns read the same ring up to 0.01% apart at windows 4 ns apart. Where the frequency is off by 0.02% or more, the start tune is moved by the step's gain and the run started again, at most twice, the second time by the slope that the two runs measured.
+3. The model from the 2 ns step for 110 reference cycles, with its ring started at the frequency that the master ring ran at in step 2, while the transistor run waits. A start that is 0.01% off moves the swing-back by about 20 ps, in the model and the transistors alike, so the model takes the transistors' start rather than the exact target. Its run gives the length of the transistor run (see Run length).
+4. Otherwise the same run goes on as the closed loop. The reference is set so that its mid-supply crossing leads the start edge by the start error, and the pump is enabled 0.5 ns before that crossing. The pulse source starts its 100 ps edge 50 ps ahead of the crossing, which earlier cuts left out, so their start errors landed at about 1950 ps instead of 2000 (150 instead of 200 in the lock form).
 
-Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring's drift loads find their running level only over the first 50 to 60 ns, in which the ring at slow speeds up by about 0.3% while vreg and its tune hold, so the first pause comes at 72 ns and the loop starts near 89 ns. The tolerance of 0.02% is tight because that much frequency error moves the feedback edge by 40 ps over the ten cycles, a fifth of the start error. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
+Both regulators start from the state that the gain-shape run had just before its step, at the lock band and near the lock tune. Where no operating point is found with that state held, it is given as a guess, and the bench prints ``regulator_start_held = 0``. Even with the state held, the master ring's drift loads find their running level only over the first 50 to 60 ns, in which the ring at slow speeds up by about 0.3% while vreg and its tune hold, and at typical the ring still moved by 0.04% from 66 to 86 ns, so the first pause comes at 150 ns and the loop starts near 170 ns. The divider starts at a count of 5 with its flag low and both detector flags cleared, since their dynamic nodes hold any state at DC.
 
-Ten cycles from lock
-~~~~~~~~~~~~~~~~~~~~
+Settling and overshoot
+~~~~~~~~~~~~~~~~~~~~~~
 
-The start error is 200 ps, the reference leading, so the detector must pump up and the tune must rise. The figures are taken over the ten reference edges from the start edge on:
+The phase error is the feedback edge's time less the reference edge's, at each reference crossing of mid-supply, for the transistors and the model alike. Both runs are measured over the same number of reference cycles from their step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - Settled level
+     - Mean phase error over the last ten reference cycles of the run
+   * - Settling time
+     - From the step's reference edge to the edge after the last error that lies more than 100 ps from the settled level. A run with such an error among its last ten cycles has not settled.
+   * - Overshoot
+     - Largest distance of the error past the pump's static error, on the side opposite to the step
+   * - Pump's static error (``pump_static_ps``)
+     - The phase error at which the pump's charge per reference cycle is zero, interpolated between the held errors of the pump charge run, on transistors at the loop's trim and lock tune
+
+The settling time is measured against the settled level rather than zero, so that a static phase error does not move it. At slow a static error of 79 ps moved the crossing of a 100 ps line by 60 to 100 ns, 10 to 20% of the settling time.
+
+The overshoot needs another reference. With the zero 23 times below crossover the error reaches its farthest swing-back 0.5 to 0.8 us after the step and stays within a few ps of it for 0.2 to 0.4 us, and the pump's static error, which the loop settles onto, is reached only on the loop's slow pole over several microseconds (the model at typical was still 24 ps short of it after 7.6 us). A run that ends ten cycles after the farthest point therefore has its last ten cycles on the swing-back itself, and the distance past their mean is 1 to 13 ps, which reads the tail's slope and the run's length, not the swing. Measured from zero instead, the pump's static error (-51 to +116 ps in the runs below) hides or doubles the swing, as it hid all of it at slow on the second cut, where the transistors showed no overshoot at all. The bench therefore measures the overshoot from the pump's static error. It is measured once per corner on transistors and serves both runs, so the row compares the depth of the two swing-backs from one base, and a pump offset that the model shares with the transistors cancels. An offset that the model misses still shows, as it should. The bench also prints the distance past each run's own settled level (``swing_ps``, ``model_swing_ps``).
+
+``settle_error_pct`` and ``overshoot_error_pct`` give the model's distance from the transistor figure, in percent of the transistor figure. Where the transistor figure is not above zero, the bench prints no comparison, and the row fails.
+
+Run length
+~~~~~~~~~~
+
+The transistor run lasts as many reference cycles as the model needs to settle, times 1.3, plus 13, or as many as the model needs to come within 5% of its farthest swing-back plus ten, whichever is more, and at least 25. The model's figures for this come from its own 110-cycle run. The swing-back is flat near its farthest point, so waiting for the point itself would add about 15 cycles. Where the transistor loop has not settled before its last ten cycles, the same run goes on by ten cycles at a time while the CPU bound allows. The transistor loop cost 0.49 to 1.10 s of ngspice's analysis time a simulated ns in the runs below, the spread coming from the machine's load. The bench reads the open run's CPU rate at the pause before the enable (ngspice's transient analysis time over the simulated time) and prints the whole run's estimate as ``loop_cpu_estimate_s``.
+
+Lock figures
+~~~~~~~~~~~~
+
+The lock figures come from the last ten reference cycles of the transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -207,230 +234,189 @@ The start error is 200 ps, the reference leading, so the detector must pump up a
    * - Figure
      - Meaning
    * - ``phase_error_ps``
-     - Largest phase error between reference and feedback edges, including the start error
+     - Largest phase error over the last ten cycles
    * - ``freq_error_pct``
-     - Master ring against 500 MHz over the ten cycles
+     - Master ring against the target over the last ten cycles
    * - ``static_phase_ps``
-     - Mean phase error over the ten edges
+     - Mean phase error over the last ten cycles
    * - ``slave_error_pct``
      - Tile ring against the master ring
    * - ``power_mw``
-     - Mean power from the supply over the ten cycles
+     - Mean power from the supply over the last ten cycles
    * - ``count_error``
-     - Feedback edges within half a cycle of the ten reference edges, against ten
+     - Feedback edges within half a cycle of the last ten reference edges, against ten
    * - ``correction_sign_errors``
-     - Checks that fail: the tune over the tenth cycle must lie above the tune just before the pump is enabled (the table's slope is positive), and the tenth phase error must lie below the first
-   * - ``tune_start_v``, ``probe_freq_error_pct``
-     - Start tune after correction and the master ring's error at it, open loop
+     - Checks that fail over the first five cycles after the step: the tune just before the sixth reference edge must lie above the tune just before the pump is enabled (the table's slope is positive), and the fifth phase error must lie below the first
+   * - ``start_error_ps``
+     - The first phase error, 2000 ps when the start lands as meant
+   * - ``loop_cpu_s``
+     - ngspice's analysis time of the whole transistor run, open part included
+   * - ``bench_cpu_s``
+     - CPU seconds of the bench and every ngspice run it waited for, fits included
+   * - ``settle_form``
+     - 1 where the settling form ran, 0 where the corner fell back to the lock form
 
-Note that ten cycles are short against the loop's time constant (about 2 us to settle within 100 ps), so the phase error and its mean hold most of the start error and of the remaining frequency error of the start. The rows ``lock_typ_phase``, ``lock_phase``, ``lock_typ_frequency``, ``lock_frequency``, ``static_phase_error`` and ``power`` read these figures, and the project's own rows ``lock_edge_count`` and ``lock_correction_sign`` read ``count_error`` and ``correction_sign_errors`` (at most 0 each).
+The sign check takes the tune in the quiet nanosecond before the reference edge, where C2 has settled onto C1. A mean over a whole cycle would also hold R1's drop during that cycle's pulse, which follows the last error against the pump's own offset (Design failures, Closed loop). The rows ``lock_typ_phase``, ``lock_phase``, ``lock_typ_frequency``, ``lock_frequency``, ``static_phase_error`` and ``power`` read these figures, the project's own rows ``lock_edge_count`` and ``lock_correction_sign`` read ``count_error`` and ``correction_sign_errors`` (at most 0 each), and ``model_settling``, ``model_overshoot``, ``model_settling_low`` and ``model_overshoot_low`` read ``settle_error_pct`` and ``overshoot_error_pct`` of the two benches.
 
-Settling on the model
-~~~~~~~~~~~~~~~~~~~~~
+Lock form
+~~~~~~~~~
 
-The model run has its reference's first edge at 5 ns, the first feedback edge 2 ns later and the pump enabled at 4.5 ns, for 110 reference cycles. The settling time runs from the first reference edge until the phase error stays within 100 ps, and the overshoot is the largest phase error of the sign opposite to the start. The bench prints them as ``model_settle_ns`` and ``model_overshoot_ps``.
+A corner whose settling run would pass 30 CPU-minutes keeps the lock form there alone. The bench prints the estimate and says so. You can also ask for the lock form with ``ABETRA_LOOP_FORM=lock``. In the lock form the transistor loop runs ten reference cycles from a 200 ps step, the lock figures and the sign check read those ten cycles, and the model is not compared with the transistors, so ``settle_error_pct`` and ``overshoot_error_pct`` are not printed and their rows fail at that corner.
+
+To run one corner by hand, as CI runs it::
+
+   make loop-settle CORNER=typ
+   make loop-settle CORNER=slow LOOP_BENCH=loop_low
 
 Results
 ~~~~~~~
 
-The table gives the loop bench of the CI run on a clean clone (``signoff run signoff/abetra.toml``), on the schematic with KTRIM 2200 and the start described above.
+The tables give single ``signoff sim`` runs of the two benches on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm and a pump unit of about 0.42 uA, and the pump's switch nodes fitted below 0.5 ns. CI has not run them.
 
-.. list-table:: Loop bench, two-run form
+.. list-table:: Loop bench, N = 10
    :header-rows: 1
 
    * - Figure
-     - Run
      - Limit
      - typ
      - slow
      - fast
    * - lock point: band, table tune, Kvco, trim
-     - fits
      -
-     - 1, 0.3649 V, 317 MHz/V, 18
-     - 1, 0.6491 V, 406 MHz/V, 23
-     - 3, 0.5336 V, 409 MHz/V, 18
+     - 2, 0.6611 V, 378 MHz/V, 23
+     - 1, 0.6374 V, 394 MHz/V, 24
+     - 3, 0.4784 V, 445 MHz/V, 18
    * - start tune, master ring open loop
-     - schematic
      -
-     - 0.3854 V, -0.002%
-     - 0.6748 V, +0.001%
-     - 0.5339 V, +0.019%
-   * - model_settle_ns
-     - model
+     - 0.6582 V, -0.0055%
+     - 0.6532 V, -0.0072%
+     - 0.4869 V, +0.0012%
+   * - pump's static error (``pump_static_ps``)
      -
-     - 1700
-     - 320
-     - 1240
-   * - model_overshoot_ps
-     - model
+     - 78.6 ps
+     - 115.9 ps
+     - -28.8 ps
+   * - reference cycles of the run
      -
-     - 260
-     - 81
-     - 222
+     - 38
+     - 34
+     - 38
+   * - start error (``start_error_ps``)
+     -
+     - 2003 ps
+     - 2000 ps
+     - 2001 ps
+   * - settling time, transistors and model
+     -
+     - 320, 340 ns
+     - 380, 280 ns
+     - 320, 340 ns
+   * - overshoot, transistors and model
+     -
+     - 108.6, 99.7 ps
+     - 146.0, 85.6 ps
+     - 108.2, 121.5 ps
+   * - settled level, transistors and model
+     -
+     - -25.6, -19.9 ps
+     - -20.8, +31.1 ps
+     - -132.0, -148.9 ps
+   * - settle_error_pct (model_settling)
+     - at most 20
+     - 6.2
+     - 26.3 (missed)
+     - 6.2
+   * - overshoot_error_pct (model_overshoot)
+     - at most 20
+     - 8.2
+     - 41.4 (missed)
+     - 12.2
    * - phase_error_ps (lock_typ_phase, lock_phase)
-     - schematic
      - at most 400
-     - 153.1
-     - 157.9
-     - 150.2
+     - 27.8
+     - 30.1
+     - 137.0
    * - freq_error_pct (lock_typ_frequency, lock_frequency)
-     - schematic
      - at most 0.1
-     - 0.0587
-     - 0.0089
-     - 0.0533
+     - 0.0014
+     - 0.0146
+     - 0.0037
    * - static_phase_ps (static_phase_error, stretch)
-     - schematic
      - at most 150
-     - 96.1
-     - 151.5 (missed)
-     - 93.7
+     - 25.6
+     - 20.8
+     - 132.0
    * - power_mw (power)
-     - schematic
      - at most 16
-     - 5.035
-     - 4.487
-     - 7.375
+     - 8.215
+     - 6.484
+     - 10.318
    * - count_error (lock_edge_count)
-     - schematic
      - 0
      - 0
      - 0
      - 0
    * - correction_sign_errors (lock_correction_sign)
-     - schematic
      - 0
      - 0
      - 0
      - 0
-   * - phase error at the first and tenth edge, ps
-     - schematic
+   * - phase error at the fifth edge, tune moved by then
      -
-     - 153, 43
-     - 153, 140
-     - 150, 49
-   * - settled tune change over the ten cycles, mV
-     - schematic
-     -
-     - +0.25
-     - +0.25
-     - +0.20
+     - 1258 ps, +7.30 mV
+     - 1423 ps, +8.39 mV
+     - 1103 ps, +5.95 mV
    * - slave_error_pct
-     - schematic
      -
-     - -0.0047
-     - 0.0000
-     - +0.0016
+     - -0.0008
+     - -0.0073
+     - -0.0036
+   * - loop_cpu_s, transistor run
+     -
+     - 759
+     - 432
+     - 707
 
-The start error came out near 150 ps, not 200 ps, because the feedback edge in the closed loop falls about 50 ps later than the free-running edges before the pause predict. The frequency error over the ten cycles is mostly the loop's own correction of the start error, which speeds the ring up, plus what is left of the start's frequency error. The sign check compares the tune just before the pump is enabled with the tune in the quiet nanosecond before the reference edge that ends the tenth cycle, where C2 has settled onto C1. A mean over the tenth cycle would also hold R1's drop during that cycle's pulse, and at slow, where the pump's own offset takes about 160 ps of static phase error, that drop pulled the mean below the start (Design failures, Closed loop). At slow the loop's own offset also holds the mean phase error near 150 ps, so the tenth error (140 ps) lies only 13 ps below the first and the stretch row static_phase_error reads 151.5 ps.
-
-Direct settling run
-~~~~~~~~~~~~~~~~~~~
-
-The rows ``model_settling`` and ``model_overshoot`` compare the model with the whole transistor loop settling from the same 2 ns step. You run it with::
-
-   make loop-settle CORNER=typ
-
-which sets ``ABETRA_LOOP_FORM=settle`` and runs the bench from a copy of the sign-off configuration that allows the loop bench 150 minutes. It is never run in CI. The transistor run lasts 1.5 times the model's settling time plus 15 cycles, at least 40 and at most 110 reference cycles, and fails where the phase error is still outside 100 ps in the last ten. ``settle_error_pct`` and ``overshoot_error_pct`` are the model's distance from the transistor figure, in percent of the transistor figure. The run is close to an hour a corner, so when you have run it, enter its figures here.
-
-At typical it was last run on the schematic with KTRIM 2200 and the final model, in one run (band 1, trim 18, start tune 0.3857 V, 0.008% fast open loop). The model settled within 100 ps after 1700 ns, so the transistor run lasted 110 reference cycles (2.25 us). Both start from a reference edge 2 ns ahead of the feedback edge (1952 ps at the detector in the transistor run).
-
-.. list-table:: Direct settling run, typical
+.. list-table:: Loop bench, N = 5 at slow (bench loop_low)
    :header-rows: 1
 
    * - Figure
-     - Transistors
-     - Model
-     - Difference
      - Limit
-   * - Settling time to 100 ps, ns
-     - 1720
-     - 1700
-     - 1.2%
-     - at most 20%
-   * - Overshoot, ps
-     - 307
-     - 261
-     - 14.9%
-     - at most 20%
-   * - Phase error over the last ten cycles, ps
-     - 80.5
+     - slow
+   * - lock point: band, table tune, Kvco, trim
      -
+     - 3, 0.3749 V, 176 MHz/V, 18
+   * - start tune, master ring open loop
      -
-     - at most 400
-   * - Mean phase error over the last ten cycles, ps
-     - 76.6
+     - 0.3897 V, -0.0005%
+   * - pump's static error
      -
+     - -50.7 ps
+   * - reference cycles of the run
      -
-     - at most 150
-   * - Frequency error over the last ten cycles
-     - 0.0037%
+     - 49
+   * - settling time, transistors and model
      -
+     - 400, 420 ns
+   * - overshoot, transistors and model
      -
-     - at most 0.1%
-   * - Tile against master
-     - -0.0018%
+     - 148.4, 105.5 ps
+   * - settled level, transistors and model
      -
+     - -197.9, -151.9 ps
+   * - settle_error_pct (model_settling_low)
+     - at most 20
+     - 5.0
+   * - overshoot_error_pct (model_overshoot_low)
+     - at most 20
+     - 28.9 (missed)
+   * - loop_cpu_s, transistor run
      -
-     -
-   * - Power, mW
-     - 5.027
-     -
-     -
-     - at most 16
+     - 796
 
-The transistor run took 2980 s of CPU. An earlier run at typical, before the changes below, gave 1640 ns and 231 ps on the transistors against 1660 ns and 246 ps on the model.
+The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
 
-The slow and fast corners were then run the same way, from the same tree (``make loop-settle CORNER=slow`` and ``CORNER=fast``, schematic, KTRIM 2200). In those first runs the transistor loop settled in 800 ns at slow and 920 ns at fast, with 107 and 147 ps of overshoot, while the model took 1120 and 1300 ns with 148 and 229 ps. Two causes were found (Design failures, Model). The regulators of every ring run and of the loop started with their reference nodes held at values from a run in which they had not settled, so the transistor ring drifted during the step, which the model does not have. The pump also gives a pulse only part of its DC charge when tune moves under it, and at slow it drains about 2 fC a cycle at zero error. The reference nodes are now left to the operating point, the model's pump carries its switch nodes and overlap current from a pump charge run, and the model's edges reach its detector on exact time points. The transistor runs below are from after the first change, and the model figures from the final model on the same fits.
-
-.. list-table:: Direct settling run, slow and fast
-   :header-rows: 1
-
-   * - Figure
-     - Slow, transistors
-     - Slow, model
-     - Fast, transistors
-     - Fast, model
-   * - Lock point: band, trim, Kvco
-     - 1, 23, 408 MHz/V
-     -
-     - 3, 18, 407 MHz/V
-     -
-   * - Settling time to 100 ps, ns
-     - 340
-     - 320 (5.9%)
-     - 1060
-     - 1240 (17.0%)
-   * - Overshoot, ps
-     - 91
-     - 80 (12.1%)
-     - 193
-     - 221 (14.5%)
-   * - Phase error over the last ten cycles, ps
-     - 21.2
-     -
-     - 11.0
-     -
-   * - Frequency error over the last ten cycles
-     - 0.0027%
-     -
-     - 0.0029%
-     -
-   * - Power, mW
-     - 4.484
-     -
-     - 7.371
-     -
-
-The transistor loop lasted 2373 s of CPU at slow and 3061 s at fast. At slow the overshoot stays under 100 ps on both, so the settling time ends with the first approach. It is very sensitive to the overshoot there: a model run whose reference edges still came up to 40 ps late reached 102 ps and settled only after 680 ns. The model figures come from the loop bench in lock form with the final model. Its fits and its transistor decks match those of the settling runs: the same start tune, trim and start state, and a loop deck that differs only in the start error of the form and in its stop. With the final model at slow the transistor run would last 40 reference cycles instead of 102, which still covers the settling and ten cycles after it.
-
-Run time
-~~~~~~~~
-
-The bench's CPU time is the fits, the open run of the whole loop up to the enable and the ten cycles from lock. The whole loop costs 1.0 to 1.3 s of CPU for each simulated ns on a shared machine, 55 to 61 time points in each ring cycle. One run of the bench took 643 s of CPU (user and system) at typical, 616 s at slow and 734 s at fast on a shared machine, of which the fits took about 300, 255 and 370 s. The ten cycles from lock cannot be shorter, so they and the fits are most of the bench's time.
-
-A larger time step does not help. With the largest step raised from 40 ps to 80 ps, the ten cycles from lock took the same CPU (6982 time points with 2367 rejected, against 7361 with 1296), and the phase errors moved by 20 to 40 ps, so the step stays at 40 ps.
+The swing-back comes out at about 100 to 150 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error (-0.66 fC a cycle at typical, -0.88 fC at slow) sets a static error of 79 to 116 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At typical and fast the model agrees with the transistors within 13%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.6 us while the two settle alike at N = 5, and at N = 10 the model settles in 280 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
 
 CI time
 ~~~~~~~
