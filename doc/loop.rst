@@ -373,9 +373,14 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      - -0.0036
    * - loop_cpu_s, transistor run
      -
-     - 759
+     - 759 (466 in a second run)
      - 432
      - 707
+   * - bench_cpu_s, whole bench
+     -
+     - 617 (second run)
+     - 706
+     - 1161
 
 .. list-table:: Loop bench, N = 5 at slow (bench loop_low)
    :header-rows: 1
@@ -412,14 +417,19 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      - 28.9 (missed)
    * - loop_cpu_s, transistor run
      -
-     - 796
+     - 796 (469 in a second run)
+   * - bench_cpu_s, whole bench
+     -
+     - 648 (second run)
 
-The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
+The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. A second run at typical and at N = 5 gave the same figures to the last digit, so the runs are repeatable. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
 
 The swing-back comes out at about 100 to 150 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error (-0.66 fC a cycle at typical, -0.88 fC at slow) sets a static error of 79 to 116 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At typical and fast the model agrees with the transistors within 13%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.6 us while the two settle alike at N = 5, and at N = 10 the model settles in 280 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
 
 CI time
 ~~~~~~~
+
+The settling form has not run in CI yet. The loop bench took 617 to 1161 s of CPU a corner in the runs above, against 616 to 734 s for the two-run form before, and bench ``loop_low`` adds 648 s at slow. The CI run below used the two-run form.
 
 One ``bash .ci/run`` on a clean clone took 27.9 minutes on 8 cores with no other simulation running: 1132 s for the spec group and 520 s for the three planted faults, which signoff runs after it, and about 11,700 s of CPU in all. The model bench took 650 to 790 s of wall time a corner and the loop bench 800 to 850 s, with eight benches at once on the 8 cores. Under the planted bypassed R1 the model bench takes no more CPU than without it. A machine with 2 cores needs at least 98 minutes for that CPU time, against the 100 minutes that CI allows there, and a run held to 2 cores took 99.8 minutes.
 
