@@ -79,20 +79,21 @@ bench::figure trim $trim %d
 bench::figure charge_trim $charge_trim %d
 bench::figure vreg_v [dict get $regulator_state vreg] %.4f
 
-# Static phase error at which the pump's charge per cycle is zero
+# Find the pump's static error
+# It is the phase error at which the pump's charge per cycle is zero.
 if {[catch {loop_linear::static_error $charges} pump_static]} {
     bench::fail "pump charge: $pump_static"
 }
 bench::figure pump_static_ps [expr {$pump_static * 1e12}] %.1f
 
-# Phase error at each reference edge but the last, with its edge times
+# Take each reference edge's phase error
 # The last edge of a run may come before its feedback edge, so it is left out.
 proc edge_errors {ref_edges fb_edges} {
     set times [lrange $ref_edges 0 end-1]
     return [list $times [measure::phase_errors $times $fb_edges]]
 }
 
-# Step response of the first count errors
+# Measure the step over the first count cycles
 proc step_response {times errors count} {
     global settle_band window_cycles pump_static
     if {[llength $errors] < $count} {
@@ -278,7 +279,8 @@ proc print_bench_cpu {} {
     bench::figure bench_cpu_s [expr {double($total) / $ticks}] %.0f
 }
 
-# Last value of an ngspice statistic in a log, which a paused run prints more than once
+# Read an ngspice statistic's last value
+# A paused run prints each statistic more than once.
 proc run_statistic {log name} {
     set values [regexp -all -inline -line "^$name = (\\S+)" $log]
     if {[llength $values] == 0} {
@@ -399,7 +401,7 @@ for {set attempt 0} {$attempt <= $most_corrections} {incr attempt} {
 bench::figure tune_start_v $tune_start %.4f
 bench::figure probe_freq_error_pct $offset %.4f
 
-# CPU of the open run so far, and its rate per simulated ns
+# Read the open run's CPU rate
 set open_cpu [run_statistic $usage {Transient analysis time}]
 set cpu_rate [expr {$open_cpu / $paused}]
 puts [format "bench: open run %.1f ns in %.0f s of CPU, %.2f s a simulated ns" [expr {$paused * 1e9}] $open_cpu \
@@ -421,7 +423,7 @@ set model_text [model_deck model_step $band $model_tune $trim [list 0 $divide] $
 run_decks [list [list model_step $model_text]]
 bench::figure model_tune_v $model_tune %.5f
 
-# Model's settling against its own last ten cycles
+# Measure the model's own run
 set data [measure::read_table [file join $bench::dir model_step.txt]]
 set model_refs [measure::crossings [dict get $data time] [dict get $data refm] 0.5 rise]
 set model_fbs [measure::crossings [dict get $data time] [dict get $data fbm] 0.5 rise]
@@ -436,7 +438,7 @@ puts [format "bench: model over %d cycles settles within %.0f ps of %.1f ps afte
     [llength $model_errors] [expr {$settle_band * 1e12}] [expr {[dict get $model_long level] * 1e12}] \
     [expr {[dict get $model_long settle] * 1e9}] [expr {[dict get $model_long reach] * 1e9}]]
 
-# Length of the settling run, within the CPU bound
+# Size the settling run
 # The run holds the model's settling with a margin and then ten cycles, and also the model's swing-back
 # to within 5% of its farthest with ten cycles after it, since the overshoot is read there. The swing-back
 # is flat near its farthest point, so waiting for that point itself would add about 15 cycles.
@@ -474,7 +476,7 @@ if {$enable_delay <= $paused || $start_edge - $paused > 5e-9} {
 }
 puts "bench: pump enabled at [format %.3f [expr {$enable_delay * 1e9}]] ns"
 
-# Read the closed run up to its pause: reference edges from the start edge, their errors and the run's edges
+# Read the closed run so far
 proc read_closed {stop} {
     global half start_edge
     set run [measure::read_table [file join $bench::dir loop.txt]]
@@ -540,7 +542,7 @@ if {[llength $transistor_errors] != $run_cycles} {
 set seconds [run_statistic $log {Total analysis time \(seconds\)}]
 set points [run_statistic $log {Accepted timepoints}]
 
-# Lock figures over the last ten cycles
+# Take the lock figures from the last ten cycles
 set window_errors [lrange $transistor_errors end-[expr {$window_cycles - 1}] end]
 set window_start [lindex $ref_edges end-$window_cycles]
 set window_end [lindex $ref_edges end]
@@ -588,7 +590,7 @@ if {$form eq "lock"} {
     return
 }
 
-# Settling and overshoot against the model over the same reference cycles
+# Compare settling and overshoot with the model over the same cycles
 if {[catch {step_response $model_times $model_errors $run_cycles} model]} {
     bench::fail "model over $run_cycles cycles: $model"
 }
