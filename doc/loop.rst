@@ -422,7 +422,7 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      -
      - 648 (second run)
 
-The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. A second run at typical and at N = 5 gave the same figures to the last digit, so the runs are repeatable. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
+The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. A second run at typical and at N = 5 gave the same figures to the last digit, so the runs are repeatable. Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
 
 The swing-back comes out at about 100 to 150 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error (-0.66 fC a cycle at typical, -0.88 fC at slow) sets a static error of 79 to 116 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At typical and fast the model agrees with the transistors within 13%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.6 us while the two settle alike at N = 5, and at N = 10 the model settles in 280 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
 
