@@ -26,7 +26,7 @@ ren enable en 1k
 vtune source 0 dc 0.55 ac 1
 rtune source tune 12k
 xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias
-xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0
+xicp icp icp 0 0 sg13_lv_nmos w=1u l=8u m=14
 vground0 ground0 0 0
 vground1 ground1 0 0.01
 vground2 ground2 0 -0.01
@@ -242,9 +242,9 @@ proc tiles_deck {tune} {
     append deck [bench::tunebuf xbuf tune vdd vdd 0]
     append deck [bench::broadcast_load {0 1 2 3} vdd]
     append deck "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
-    append deck "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    append deck "xicp icp icp 0 0 sg13_lv_nmos w=1u l=8u m=14\n"
     append deck "xbias3 vdd 0 0 vpreset3 icp3 iref3 spare1 spare2 vdd 0 bias\n"
-    append deck "xicp3 icp3 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    append deck "xicp3 icp3 icp3 0 0 sg13_lv_nmos w=1u l=8u m=14\n"
     append deck [regulator::spare_loads {spare1 spare2}]
     foreach bit {0 1 2} {
         append deck "vb$bit b$bit 0 [expr {(($band >> $bit) & 1) ? "{vdd}" : "0"}]\n"

@@ -788,3 +788,24 @@ Boost end with a standing phase error
 
 Cold start at N = 5 at slow
    With the lower zero the cold start at N = 5 at slow did not lock within the bench's 82 us. The preset reached C1 through R1, 2.9 us at slow against the 0.64 us that the sequencer holds it at the middle tap, so the loop was released from 0.66 V and slewed to its lock tune of 0.37 V until about 10 us after the release. The first 1024-cycle window, 2.56 us after the release, counted the slewing, and lock needed two more windows. The preset switch now closes onto C1, the pump boost of an N change is also applied at the release, and acquisition waits 384 reference cycles before the first window.
+
+Loop settling run
+-----------------
+
+Start error 50 ps short
+   The loop bench started its reference pulse at the intended edge time, and the pulse crosses mid-supply half its 100 ps rise later, so the step landed at 1950 ps instead of 2000 (150 instead of 200 in the lock form). The pulse now starts 50 ps ahead, and the runs land at 1998 to 2003 ps.
+
+First pause below 500 MHz
+   At a target other than 500 MHz the feedback edge after the first pause can come anywhere in its divider period, and an edge less than the start error and 3 ns after the pause left no room for the clearing edge. The run now goes on past such an edge and pauses again.
+
+Start frequency read on a settling ring
+   At typical the open-loop master ring still moved by 0.04% between 66 and 86 ns, and one divider period of 20 ns read the same ring up to 0.01% apart at windows 4 ns apart, since each edge is placed within about 2 ps. In the model, 0.0039% of start frequency moves the swing-back by 8 ps. Two transistor runs at typical whose start read -0.0117% and -0.0078% swung back to -29.5 and -52.0 ps. The first pause now comes at 150 ns, the frequency is read over three divider periods, and the model's ring starts at the frequency that the transistors' ring ran at.
+
+Model's pump fitted on wide pulses
+   With the 23.4 kOhm R1 the pump delivers 87% (up) and 95% (dn) of its DC charge on pulses below 0.5 ns at typical, but 68% and 86% from 0.5 to 2 ns, and the model's switch nodes were fitted on the wide pulses (275 and 92 fF). The model then settled in 440 to 460 ns against 300 to 320 ns on transistors at typical. Fitted on the narrow pulses (79 and 28 fF) it settled in 340 ns against 320 ns, with the overshoot within 8%.
+
+Model's pump charge taken at N = 10 for N = 5
+   Calibration gives band 3 at N = 5 at slow a trim of 18 at a lock tune of 0.375 V, where the pump's charge at zero error is +0.30 fC. A charge run at the N = 10 lock point (trim 24 at 0.646 V) gives -0.88 fC. With that charge the model settled onto +28 ps and never swung back past the pump's static error, against -198 ps on transistors. The loop bench now runs the charge at its own N's trim and lock tune.
+
+Model against transistors at slow
+   At slow the transistors' error sinks below the model's after about 0.4 us and stays there, while at typical and fast the two agree within 13%. At N = 10 the transistors swing back to -30 ps and sit at -21 ps over the last ten cycles, the model to +30 and +31 ps, and the model settles in 280 ns against 380 ns (model_settling 26.3%, model_overshoot 41.4%). At N = 5 the transistors reach -199 ps against -156 ps and settle in 400 against 420 ns (model_overshoot_low 28.9%). The cause is not found. The pump's share falls from 87% below 0.5 ns to 67% from 0.5 to 2 ns at slow, which one switch-node capacitance cannot follow: fitted on the wide pulses the model settles in 400 ns at N = 10 but swings back to +14 ps (30%), and at typical that fit is 40% slow. The pump's charge at zero error moves by only 0.04 fC (about 7 ps of static error) over the 10 mV that tune swings at N = 5, the divider's delay at a 4 ns input period is 790.8 ps against 793.6 ps at 2 ns, a 5.7% larger ring gain at N = 5, from the gain-shape run, made the model settle in the transistors' 400 ns but swing back only to -148 ps, and at N = 10 a slower ring response (a lag of 10, 30 or 60 ns against the fitted 2 ns) matched the transistors' fifth cycle at 30 ns but then settled in 240 ns and swung back to -35 ps. model_settling and model_overshoot at slow and model_overshoot_low stay missed.

@@ -105,7 +105,7 @@ proc tile::broadcast_lines {tune} {
     append lines [bench::tunebuf xbuf tune vdd vdd 0]
     append lines [bench::broadcast_load {0 1 2} vdd]
     append lines "xbias vdd 0 0 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
-    append lines "xicp icp 0 0 rppd w=0.5e-6 l=50e-6 b=0\n"
+    append lines "xicp icp icp 0 0 sg13_lv_nmos w=1u l=8u m=14\n"
     return $lines
 }
 
