@@ -217,13 +217,13 @@ The last column names the bench or run that covers the finding today. Where noth
    * - R41
      - At N = 5 at slow the transistor loop settles from a 2 ns phase step in 560 ns with no overshoot, and the model in 320 ns with 85 ps (43% apart), while the rows compare at N = 10 only.
      - high
-     - Find what the model lacks at N = 5 and compare at the lowest and highest N of the lock band.
-     - Not covered yet. The direct settling run at N = 5 and 10 will cover it (pending ``model_settling`` and ``model_overshoot``).
+     - Find what the model lacks at N = 5 and compare at the lowest and highest N of the lock band. The model's pump charge was taken at N = 10's trim and tune, where it drains about 0.9 fC a cycle at zero error, while at N = 5 it adds 0.3 fC; the loop bench now runs the charge at its own N's trim and lock tune.
+     - Loop bench ``loop_low`` at N = 5 at slow, rows ``model_settling_low`` and ``model_overshoot_low``, and bench ``loop`` at N = 10 at every corner, rows ``model_settling`` and ``model_overshoot``, all in CI. At slow the transistors' error still sinks about 45 to 50 ps below the model's after 0.4 us, cause not found (pending).
    * - R42
      - R1 x C1 of 0.94 us against a crossover near 0.1 us makes a phase step's error swing back by 307 ps and decay only at R1 x C1, 1.7 us to settle, so the transistor comparison is too long for CI.
      - medium
-     - The zero 20 to 30 times below crossover (R44), with C1's area held by a larger R1 and a smaller pump unit current.
-     - Not covered yet. The direct transistor settling run at every corner in CI will cover it (pending ``model_settling``).
+     - The zero 20 to 30 times below crossover (R45), with C1's area held by a larger R1 and a smaller pump unit current.
+     - Loop bench, the whole transistor loop's settling run from a 2 ns step at every corner in CI (300 to 400 ns to 100 ps on transistors).
    * - R43
      - The 1.2/0.13 um bank switch gave the bank a Q of 4.7 at typ and 3.0 at slow at 700 MHz, so the band steps moved with the switches' corner.
      - low
@@ -237,8 +237,8 @@ The last column names the bench or run that covers the finding today. Where noth
    * - R45
      - A zero at a quarter of crossover swings back by 384 to 536 ps and settles to 100 ps in 0.89 to 1.65 us in a linear loop with the measured lags.
      - high
-     - The zero 20 to 30 times below crossover (64 to 116 ps of swing, 0.29 to 0.63 us), C1's area held by R1 and the pump's unit current, and the tunebuf's mirror gate buffered.
-     - Not covered yet for the filter (pending ``model_settling``). The buffered mirror gate is built (R31).
+     - The zero about 22 times below crossover at typical: R1 23.4 kOhm, the pump's unit 0.39 uA, C1 kept at 100 pF. C2 is 0.75 pF and the N-step boost steps down in stages, because the lower zero made the N step slower (Design failures, Loop filter with its zero far below crossover). The tunebuf's mirror gate is buffered (R31).
+     - Loop bench settling run at every corner in CI. Model bench rows ``phase_margin`` (60.0 to 66.1 degrees), ``bandwidth_low`` and ``bandwidth_high`` (1.11 to 2.80 MHz) and ``n_step_settling`` (0.32 to 0.84 us), with the master's tune path lag fitted on the full broadcast (13.8 ns at typical).
    * - R46
      - A vreg slope that cancels the ring's drift would widen the corners' spread, because slow is hot and fast is cold, and would leave the pass device 230 to 240 mV at 1.14 V and -40 C.
      - high
@@ -258,7 +258,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - With ten lock cycles after settling the direct run simulates 1.1 to 1.85 us, 21 to 35 CPU-minutes a corner.
      - medium
      - The zero of R45 brings the run to about 0.8 us, and each corner's CPU is printed.
-     - Not covered yet (pending ``model_settling``).
+     - Loop benches, figures ``loop_cpu_s`` and ``bench_cpu_s`` at every corner in CI. No corner's run passed the 30 CPU-minutes at which the bench falls back to the two-run form.
    * - R50
      - The boost ends while the phase error is still 5.4 ns, which reopens the error by 0.9 ns and takes the ring from +0.66% to -1.02%.
      - medium
@@ -273,4 +273,4 @@ The last column names the bench or run that covers the finding today. Where noth
      - At slow the loop settles onto +79 ps of static error and crosses the 100 ps line at 3 to 5 ps a cycle, so the settling figure reads the offset.
      - medium
      - Measure settling against the settled mean of the last ten cycles, with the static error its own row.
-     - Not covered yet (pending ``model_settling``).
+     - Loop benches, rows ``model_settling`` and ``model_settling_low``, and ``static_phase_error`` from the last ten cycles.

@@ -93,7 +93,7 @@ The crossings of the corner ranges (slow and cold, fast and hot at low supply, p
 
 You need the machine image's EDA tools (ngspice, xschem, OpenVAF, Icarus Verilog, Yosys), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at typical, in the two-run form that CI uses (the model's settling run and ten reference cycles of the whole transistor loop started in lock):
+Run the closed loop at typical as CI runs it, the whole transistor loop and the model from the same 2 ns phase step until both have settled:
 
 ```
 make loop
@@ -105,7 +105,7 @@ Install the packages, build everything and run the tests and every sign-off conf
 bash .ci/run
 ```
 
-`make test` runs the same tests and configurations without the installation step. While designing, `make sim BENCH=ring CORNER=slow` runs one bench at one corner. Two longer runs stay outside CI: `make loop-settle CORNER=typ` runs the whole transistor loop from a 2 ns phase step until it settles (33 to 45 minutes of CPU a corner), and `make -j2 crossings` runs each block's shortest bench at the crossings of the corner ranges.
+`make test` runs the same tests and configurations without the installation step. While designing, `make sim BENCH=ring CORNER=slow` runs one bench at one corner. `make loop-settle CORNER=slow LOOP_BENCH=loop_low` runs the closed loop at one corner and N (10 for the bench `loop`, 5 for `loop_low`), and `make -j2 crossings`, which stays outside CI, runs each block's shortest bench at the crossings of the corner ranges.
 
 ## Operation
 
@@ -177,12 +177,12 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 4.3 to 4.7 min at typ |
 | tile | Three tiles behind their own regulators on the 17-output broadcast: the clock path's delay with the tile supply 15 mV up and down, the tile clock's duty, and the clock gate toggled at pseudo-random times with its edges counted while clk_en is low and high | 3.2 to 3.6 min at typ |
 | model | Fits every block at its corner, then the linear loop over every band and N after trim, N steps and cold starts on the model with the logic in d_cosim | 13 to 17 min (two decks at once, more on idle cores, 5 min wall with four) |
-| loop | Lock point on the transistor ring, the model's settling from a 2 ns phase step, then ten reference cycles of the whole transistor loop with its tile, started in lock 200 ps late at the reference | 10 to 12 min (8 min wall with four decks at once) |
+| loop, loop_low | Lock point on the transistor ring, then the whole transistor loop with its tile and the model, both from a 2 ns phase step until settled and ten reference cycles more, at N = 10 at every corner (loop) and at N = 5 at slow (loop_low) | 10 to 20 min |
 | logic | Reset test in Icarus, the self-checking cases in Icarus, and the cases where the analog loop matters around the model in ngspice | 5 min, once |
 
 ### Closed loop
 
-The whole transistor loop costs about 1.0 to 1.3 s of CPU a simulated nanosecond, and its settling run from a 2 ns phase step takes 33 to 45 minutes of CPU a corner. CI therefore runs the specification's two-run form. The settling comes from the model fitted at the corner, and ten reference cycles of the whole transistor loop, started in lock with the feedback edge 200 ps late, show the right edge count and a correction of the right sign. The lock, static phase and power rows read the transistor run. The direct run is a make target (`make loop-settle`). It was run once at each corner outside CI (schematic, KTRIM 2200). After two mends the model agrees with it at every corner: the benches no longer hold the regulator's reference at unsettled values, which had made the transistor ring drift through the first microsecond, and the model takes the pump's charge into a moving tune from a charge run at the corner (72 to 91% of its DC charge on 2 ns pulses). Settling is 1.2, 5.9 and 17.0% apart and overshoot 14.9, 12.1 and 14.5% at typical, slow and fast. CI runs the two-run form, which prints no transistor settling, so the two rows stay pending there. Loop model and closed loop, in `doc/`, has the details.
+The loop filter's zero sits about 22 times below crossover, so a 2 ns phase step settles within 100 ps in 300 to 400 ns on transistors, and CI runs the specification's first form: the whole transistor loop with its tile from a 2 ns phase step until it has settled and ten reference cycles more, at N = 10 at every corner and at N = 5 at slow, with the model fitted at the corner on the same step. The lock, static phase and power rows read the transistor run's last ten reference cycles. Settling is measured against the mean of those ten cycles, and overshoot from the pump's static error, measured on transistors at the loop's trim and tune, so that an offset shared by the model and the transistors cancels. Each loop bench prints the CPU seconds of its transistor run (`loop_cpu_s`) and of the whole bench (`bench_cpu_s`). Loop model and closed loop, in `doc/`, has the details.
 
 ### CI time
 
