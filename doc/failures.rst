@@ -809,3 +809,6 @@ Model's pump charge taken at N = 10 for N = 5
 
 Model against transistors at slow
    At slow the transistors' error sinks below the model's after about 0.4 us and stays there, while at typical and fast the two agree within 13%. At N = 10 the transistors swing back to -30 ps and sit at -21 ps over the last ten cycles, the model to +30 and +31 ps, and the model settles in 280 ns against 380 ns (model_settling 26.3%, model_overshoot 41.4%). At N = 5 the transistors reach -199 ps against -156 ps and settle in 400 against 420 ns (model_overshoot_low 28.9%). The cause is not found. The pump's share falls from 87% below 0.5 ns to 67% from 0.5 to 2 ns at slow, which one switch-node capacitance cannot follow: fitted on the wide pulses the model settles in 400 ns at N = 10 but swings back to +14 ps (30%), and at typical that fit is 40% slow. The pump's charge at zero error moves by only 0.04 fC (about 7 ps of static error) over the 10 mV that tune swings at N = 5, the divider's delay at a 4 ns input period is 790.8 ps against 793.6 ps at 2 ns, a 5.7% larger ring gain at N = 5, from the gain-shape run, made the model settle in the transistors' 400 ns but swing back only to -148 ps, and at N = 10 a slower ring response (a lag of 10, 30 or 60 ns against the fitted 2 ns) matched the transistors' fifth cycle at 30 ns but then settled in 240 ns and swung back to -35 ps. model_settling and model_overshoot at slow and model_overshoot_low stay missed.
+
+Planted bypassed R1 stopped the model bench at slow
+   In the first CI run of the settling form the planted fault of a bypassed R1 was not caught, because its model bench stopped at slow. The pump fit's log held the line ``OSDI(debug) n.Warning: singular matrix``, in which ngspice's warning that gmin stepping had got past a singular matrix shared a line with a Verilog-A model's debug print, and the fit library took any line that did not begin with the warning for an error. The check now accepts the warning behind such a fragment and still fails an error that names a singular matrix (``bench::gmin_warning``, with its tests).

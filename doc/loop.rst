@@ -275,7 +275,7 @@ To run one corner by hand, as CI runs it::
 Results
 ~~~~~~~
 
-The tables give single ``signoff sim`` runs of the two benches on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm and a pump unit of about 0.42 uA, and the pump's switch nodes fitted below 0.5 ns. CI has not run them.
+The tables give the two benches from the spec group of a CI run on a clean clone (``bash .ci/run``), on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, and the pump's switch nodes fitted below 0.5 ns.
 
 .. list-table:: Loop bench, N = 10
    :header-rows: 1
@@ -287,74 +287,74 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      - fast
    * - lock point: band, table tune, Kvco, trim
      -
-     - 2, 0.6611 V, 378 MHz/V, 23
-     - 1, 0.6374 V, 394 MHz/V, 24
-     - 3, 0.4784 V, 445 MHz/V, 18
+     - 2, 0.6614 V, 377 MHz/V, 23
+     - 1, 0.6375 V, 394 MHz/V, 24
+     - 3, 0.4813 V, 438 MHz/V, 18
    * - start tune, master ring open loop
      -
-     - 0.6582 V, -0.0055%
-     - 0.6532 V, -0.0072%
-     - 0.4869 V, +0.0012%
+     - 0.6582 V, -0.0053%
+     - 0.6532 V, -0.0073%
+     - 0.4869 V, +0.0103%
    * - pump's static error (``pump_static_ps``)
      -
-     - 78.6 ps
-     - 115.9 ps
-     - -28.8 ps
+     - 84.9 ps
+     - 120.9 ps
+     - -30.7 ps
    * - reference cycles of the run
      -
-     - 38
-     - 34
+     - 37
+     - 33
      - 38
    * - start error (``start_error_ps``)
      -
-     - 2003 ps
-     - 2000 ps
+     - 2004 ps
+     - 1999 ps
      - 2001 ps
    * - settling time, transistors and model
      -
      - 320, 340 ns
-     - 380, 280 ns
-     - 320, 340 ns
+     - 380, 300 ns
+     - 360, 360 ns
    * - overshoot, transistors and model
      -
-     - 108.6, 99.7 ps
-     - 146.0, 85.6 ps
-     - 108.2, 121.5 ps
+     - 118.6, 102.0 ps
+     - 144.6, 88.6 ps
+     - 135.6, 135.6 ps
    * - settled level, transistors and model
      -
-     - -25.6, -19.9 ps
-     - -20.8, +31.1 ps
-     - -132.0, -148.9 ps
+     - -27.0, -15.8 ps
+     - -10.6, +33.0 ps
+     - -161.4, -164.7 ps
    * - settle_error_pct (model_settling)
      - at most 20
-     - 6.2
-     - 26.3 (missed)
-     - 6.2
+     - 6.3
+     - 21.1 (missed)
+     - 0.0
    * - overshoot_error_pct (model_overshoot)
      - at most 20
-     - 8.2
-     - 41.4 (missed)
-     - 12.2
+     - 14.0
+     - 38.7 (missed)
+     - 0.0
    * - phase_error_ps (lock_typ_phase, lock_phase)
      - at most 400
-     - 27.8
-     - 30.1
-     - 137.0
+     - 31.1
+     - 23.7
+     - 166.2
    * - freq_error_pct (lock_typ_frequency, lock_frequency)
      - at most 0.1
-     - 0.0014
-     - 0.0146
-     - 0.0037
+     - 0.0023
+     - 0.0203
+     - 0.0021
    * - static_phase_ps (static_phase_error, stretch)
      - at most 150
-     - 25.6
-     - 20.8
-     - 132.0
+     - 27.0
+     - 10.6
+     - 161.4 (missed)
    * - power_mw (power)
      - at most 16
-     - 8.215
-     - 6.484
-     - 10.318
+     - 8.211
+     - 6.481
+     - 10.316
    * - count_error (lock_edge_count)
      - 0
      - 0
@@ -367,24 +367,24 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      - 0
    * - phase error at the fifth edge, tune moved by then
      -
-     - 1258 ps, +7.30 mV
-     - 1423 ps, +8.39 mV
-     - 1103 ps, +5.95 mV
+     - 1333 ps, +8.53 mV
+     - 1497 ps, +9.32 mV
+     - 1187 ps, +7.37 mV
    * - slave_error_pct
      -
-     - -0.0008
-     - -0.0073
+     - -0.0009
+     - -0.0078
      - -0.0036
    * - loop_cpu_s, transistor run
      -
-     - 759 (466 in a second run)
-     - 432
-     - 707
+     - 538
+     - 419
+     - 554
    * - bench_cpu_s, whole bench
      -
-     - 617 (second run)
-     - 706
-     - 1161
+     - 649
+     - 663
+     - 854
 
 .. list-table:: Loop bench, N = 5 at slow (bench loop_low)
    :header-rows: 1
@@ -397,38 +397,38 @@ The tables give single ``signoff sim`` runs of the two benches on the schematic 
      - 3, 0.3749 V, 176 MHz/V, 18
    * - start tune, master ring open loop
      -
-     - 0.3897 V, -0.0005%
+     - 0.3897 V, +0.0002%
    * - pump's static error
      -
-     - -50.7 ps
+     - -59.5 ps
    * - reference cycles of the run
      -
      - 49
    * - settling time, transistors and model
      -
-     - 400, 420 ns
+     - 420, 440 ns
    * - overshoot, transistors and model
      -
-     - 148.4, 105.5 ps
+     - 157.3, 112.7 ps
    * - settled level, transistors and model
      -
-     - -197.9, -151.9 ps
+     - -216.0, -167.9 ps
    * - settle_error_pct (model_settling_low)
      - at most 20
-     - 5.0
+     - 4.8
    * - overshoot_error_pct (model_overshoot_low)
      - at most 20
-     - 28.9 (missed)
+     - 28.3 (missed)
    * - loop_cpu_s, transistor run
      -
-     - 796 (469 in a second run)
+     - 480
    * - bench_cpu_s, whole bench
      -
-     - 648 (second run)
+     - 657
 
-The transistor run's CPU rate varied from 0.49 to 1.10 s a simulated ns between runs on the shared machine, so ``loop_cpu_s`` moves with the machine's load as much as with the corner. A second run at typical and at N = 5 gave the same figures to the last digit, so the runs are repeatable. Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. Every corner stayed well inside the 30-minute bound, and none fell back to the lock form.
+The same benches run singly on the same tree gave the same figures, except ``loop_cpu_s`` and ``bench_cpu_s``, which move with the machine's load (0.49 to 1.10 s of CPU a simulated ns). Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, on the filter with C2 at 0.2 pF, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. No corner came near the 30-minute bound, and none fell back to the lock form.
 
-The swing-back comes out at about 100 to 150 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error (-0.66 fC a cycle at typical, -0.88 fC at slow) sets a static error of 79 to 116 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At typical and fast the model agrees with the transistors within 13%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.6 us while the two settle alike at N = 5, and at N = 10 the model settles in 280 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
+The swing-back comes out at about 100 to 160 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error sets a static error of -60 to +121 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At fast the last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, so static_phase_ps reads the swing-back there rather than the static error. At typical and fast the model agrees with the transistors within 14%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.4 to 0.6 us, and at N = 10 the model settles in 300 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
 
 CI time
 ~~~~~~~

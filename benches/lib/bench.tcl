@@ -116,6 +116,13 @@ proc bench::log_problem {name log} {
     return ""
 }
 
+# Tell a singular-matrix warning that gmin stepping got past from an error
+# A Verilog-A model's debug print can share the warning's line, since ngspice writes the two to different
+# streams.
+proc bench::gmin_warning {line} {
+    return [regexp -nocase {^(OSDI\(debug\) \S*)?warning: singular matrix} $line]
+}
+
 # Read one measure printed as "name = value" from a log
 proc bench::measure {log name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]} {

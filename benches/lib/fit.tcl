@@ -118,7 +118,7 @@ proc collect {job} {
     # A singular matrix that gmin stepping gets past is only a warning
     foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
         foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
-            if {![string match -nocase "warning: singular matrix*" $line]} {
+            if {![bench::gmin_warning $line]} {
                 bench::fail "ngspice $name: $line"
             }
         }

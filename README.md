@@ -19,57 +19,58 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), whose spec group ended OPEN with every failing item in `signoff/pending`, except the rows that compare the model with the transistors, which come from `make loop-settle` at each corner outside CI before the latest repairs. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), whose spec group ended OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency of the slowest band | at most 250 MHz | 169.7 | 122.4 | 242.0 | ring bench, schematic |
-| range_high, highest frequency of the fastest band | at least 500 MHz | 899.6 | 698.3 | 1164 | ring bench, schematic |
+| range_high, highest frequency of the fastest band | at least 500 MHz | 899.7 | 698.3 | 1164 | ring bench, schematic |
 | band_overlap, smallest overlap of adjacent bands | at least 5% | 9.62 | 6.66 | 12.25 | ring bench, schematic |
-| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.257 | 1.411 | 1.253 | model bench, model |
-| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.789 | 2.771 | 2.706 | model bench, model |
-| phase_margin, after trim over every band and N | at least 50 deg | 66.2 | 63.7 | 66.7 | model bench, model |
-| n_step_settling, every slave within 1% | at most 2 us | 1.739 | 1.761 | 1.693 | model bench, model |
+| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.151 | 1.364 | 1.096 | model bench, model |
+| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.806 | 2.758 | 2.793 | model bench, model |
+| phase_margin, after trim over every band and N | at least 50 deg | 63.8 | 60.0 | 65.6 | model bench, model |
+| n_step_settling, every slave within 1% | at most 2 us | 0.322 | 0.336 | 0.840 | model bench, model |
 | cold_start, N values that fail to lock | 0 | 0 | 0 | 0 | model bench, model with the logic in d_cosim |
-| lock_typ_phase and lock_phase, largest phase error over ten cycles | at most 400 ps | 152.8 | 150.1 | 153.3 | loop bench, schematic, ten cycles from lock |
-| lock_typ_frequency and lock_frequency, frequency error over ten cycles | at most 0.1% | 0.051 | 0.044 | 0.061 | loop bench, schematic, ten cycles from lock |
-| static_phase_error (stretch), mean phase error | at most 150 ps | 98.7 | 107.2 | 82.0 | loop bench, schematic, ten cycles from lock |
-| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 8.26 | | | loop bench, schematic |
-| model_settling and model_overshoot, model against transistors | at most 20% | 1.2, 14.9 | 5.9, 12.1 | 17.0, 14.5 | `make loop-settle` outside CI before the repairs of ring, regulator, tile path and broadcast, schematic against model; not printed in CI, so pending there |
+| lock_typ_phase and lock_phase, largest phase error over the last ten cycles | at most 400 ps | 31.1 | 23.7 | 166.2 | loop bench, schematic, settling run |
+| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.0023 | 0.0203 | 0.0021 | loop bench, schematic, settling run |
+| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 27.0 | 10.6 | 161.4 (missed) | loop bench, schematic, settling run |
+| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 8.21 | | | loop bench, schematic |
+| model_settling and model_overshoot, model against transistors at N = 10 | at most 20% | 6.3, 14.0 | 21.1, 38.7 (missed) | 0.0, 0.0 | loop bench, schematic against model, settling run |
+| model_settling_low and model_overshoot_low (own), the same at N = 5 | at most 20% | | 4.8, 28.3 (missed) | | loop_low bench, schematic against model, settling run |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
-| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.87 | 11.09 | 10.88 | ring bench, schematic |
-| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 394.2 | 361.4 | 418.1 | ring bench, schematic |
-| ring_kvco_low (own, stretch), smallest gain inside 250 to 500 MHz | at least 150 MHz/V | 165.3 | 161.1 | 172.2 | ring bench, schematic |
-| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 1.69 | 1.72 | 1.65 | ring bench, schematic |
+| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.93 | 11.09 | 10.88 | ring bench, schematic |
+| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 394.2 | 361.4 | 417.6 | ring bench, schematic |
+| ring_kvco_low (own, stretch), smallest gain inside 250 to 500 MHz | at least 150 MHz/V | 165.6 | 161.1 | 172.9 | ring bench, schematic |
+| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 1.69 | 1.72 | 1.62 | ring bench, schematic |
 | ring_bank_q (own), smallest Q of a band bit's capacitors at 700 MHz | at least 10 | 18.9 | 12.5 | 24.8 | ring bench, schematic |
-| ring_drift (own), largest band drift from -40 to 125 C at the trim taps and the window's ends | at most 4% | 3.81 | | | ring bench, schematic |
+| ring_drift (own), largest band drift from -40 to 125 C at the trim taps and the window's ends | at most 4% | 3.82 | | | ring bench, schematic |
 | ring_top_band (own), band 0 at the top of the window, at -40 and 125 C | at least 705 MHz | 896.6, 920.3 | 665.5 (missed), 710.9 | 1173.8, 1154.9 | top band deck, schematic |
 | bias_vref (own), vref referred to vreg | 0.833 to 0.867 V | 0.8507 | 0.8382 | 0.8585 | bias bench, schematic |
 | bias_iref_headroom (own), smallest margin of the iref outputs above saturation | at least 0.1 V | 0.306 | 0.250 | 0.362 | bias bench, schematic |
-| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8382 | 0.8563 | reg bench, schematic |
-| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.511 | 0.662 | 0.417 | reg bench, schematic |
-| regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.6, 30.5, 31.0 | 40.4, 29.3, 33.3 | 38.8, 31.2, 28.3 | reg bench, schematic |
-| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.6 | 30.3 | 28.3 | reg bench, schematic, single-bench runs outside CI with the spare iref loads of the regulator's reference string |
-| regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 34.0 | 45.5 | 26.6 | reg bench, schematic |
-| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.988 | 0.963 | 1.001 | tunestep bench, schematic |
-| pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 3.06 | 4.85 | 2.31 | pump bench, schematic |
-| detector_reset (own) | 150 to 300 ps | 210.0 | 290.1 | 160.1 | pump bench, schematic |
-| pump_disable (own), charge after en falls | at most 2 ns | 0.67 | 0.64 | 0.63 | pump bench, schematic |
+| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8383 | 0.8563 | reg bench, schematic |
+| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.511 | 0.678 | 0.418 | reg bench, schematic |
+| regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.9, 30.6, 31.0 | 39.7, 29.2, 33.1 | 38.8, 31.3, 28.4 | rejection bench, schematic |
+| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.5 | 30.2 | 28.4 | reg bench, schematic |
+| regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 35.9 | 45.5 | 26.6 | reg bench, schematic |
+| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.987 | 0.962 | 0.997 | tunestep bench, schematic |
+| pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 4.66 | 5.95 | 8.47 | pump bench, schematic |
+| detector_reset (own) | 150 to 300 ps | 211.7 | 290.1 | 160.1 | pump bench, schematic |
+| pump_disable (own), charge after en falls | at most 2 ns | 1.47 | 1.50 | 1.36 | pump bench, schematic |
 | divider_speed (own), highest input frequency | at least 1183 MHz | 1500 | 1200 | 1500 | div bench, schematic |
 | tune_copy_error (own) | at most 5 mV | 2.90 | 4.29 | 3.58 | tune bench, schematic |
 | tune_mirror_margin (own), smallest margin of the tunebuf outputs above saturation | at least 0.1 V | 0.079 (missed) | -0.013 (missed) | 0.159 | tune bench, schematic |
-| tile_ground_offset (own), tile ring shift for 10 mV of ground offset at three tunes | at most 0.2% | 0.141 | 0.165 | 0.143 | tune bench, schematic |
-| tile_agreement (own), two identical tiles in the same run | at most 0.02% | 0.005 | 0.010 | 0.007 | tune bench, schematic |
-| tile_clock_supply (own), ring to tile clock delay against tile supply | at most 0.3 ps/mV | 0.063 | 0.131 | 0.039 | tile bench, schematic |
-| tile_clock_duty (own), tile clock high time at 500 MHz | 45 to 55% | 50.8 | 52.5 | 50.0 | tile bench, schematic |
+| tile_ground_offset (own), tile ring shift for 10 mV of ground offset at three tunes | at most 0.2% | 0.142 | 0.165 | 0.141 | tune bench, schematic |
+| tile_agreement (own), two identical tiles in the same run | at most 0.02% | 0.006 | 0.010 | 0.008 | tune bench, schematic |
+| tile_clock_supply (own), ring to tile clock delay against tile supply | at most 0.3 ps/mV | 0.062 | 0.133 | 0.042 | tile bench, schematic |
+| tile_clock_duty (own), tile clock high time at 500 MHz | 45 to 55% | 50.8 | 52.5 | 50.1 | tile bench, schematic |
 | clock_gate_glitch, clock_gate_pass and clock_gate_stop (own), short pulses and edges counted while clk_en toggles | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | tile bench, schematic |
 | lock_edge_count and lock_correction_sign (own) | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, schematic |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | flow, frequency monitor, drawn slave | | not built | | | |
 
-The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1080, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 16 to 26 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 665.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts.
+The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1080, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 16 to 26 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 665.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts, as do model_settling and model_overshoot at slow and model_overshoot_low, where the model settles faster and swings back less than the transistors. At fast the loop's last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, which it reaches only over several microseconds, so the stretch row static_phase_error reads the swing-back there.
 
 Figures of the block benches from the same run, schematic:
 
@@ -77,15 +78,17 @@ Figures of the block benches from the same run, schematic:
 |---|---|---|---|---|
 | vbg (the bandgap's ladder top), V | 0.7987 | 0.7839 | 0.8092 | bias bench |
 | iref slope, ppm/K | -327 | -342 | -327 | bias bench |
-| regulator output impedance at 1 and 10 MHz, Ohm | 3.7, 4.3 | 6.2, 7.1 | 2.4, 2.8 | reg bench |
+| regulator output impedance at 1 and 10 MHz, Ohm | 3.7, 4.3 | 6.3, 7.2 | 2.4, 2.8 | reg bench |
 | tunebuf bandwidth at 0.30 V, MHz, and power at 0.55 V, uW | 17.1, 1025 | 11.2, 935 | 58.1, 1148 | tune bench |
-| tune lag from a 10 mV step to the master's ring and to a tile's ring, ns | 12.8, 14.8 | 16.7, 19.3 | 10.9, 12.6 | tunestep bench |
+| tune lag from a 10 mV step to the master's ring and to a tile's ring, ns | 12.8, 14.9 | 16.8, 19.4 | 11.0, 12.7 | tunestep bench |
 | fitted tune-path lag to the master ring and to a tile, ns | 13.8, 16.0 | 19.8, 22.6 | 12.2, 14.0 | model bench |
-| fitted R1, C1, C2 | 9.38 kOhm, 100.1 pF, 0.52 pF | 10.50 kOhm, 110.1 pF, 0.57 pF | 8.39 kOhm, 90.1 pF, 0.47 pF | model bench |
-| lock point: band, tune, Kvco, trim | 2, 0.661 V, 378 MHz/V, 23 | 1, 0.637 V, 394 MHz/V, 24 | 3, 0.478 V, 446 MHz/V, 18 | loop bench |
-| model settling to 100 ps after a 2 ns step, ns, and overshoot, ps | 960, 140 | 320, 84 | 1200, 228 | loop bench, model |
-| tile against master over ten cycles in lock, % | +0.0002 | -0.0021 | -0.0016 | loop bench |
-| power of the master loop with bias and one tile, mW | 8.26 | 6.52 | 10.37 | loop bench |
+| fitted R1, C1, C2 | 23.35 kOhm, 100.1 pF, 0.77 pF | 26.18 kOhm, 110.1 pF, 0.84 pF | 20.84 kOhm, 90.1 pF, 0.69 pF | model bench |
+| lock point: band, tune, Kvco, trim | 2, 0.661 V, 377 MHz/V, 23 | 1, 0.638 V, 394 MHz/V, 24 | 3, 0.481 V, 438 MHz/V, 18 | loop bench |
+| settling to 100 ps after a 2 ns step, transistors and model, ns | 320, 340 | 380, 300 | 360, 360 | loop bench, schematic and model |
+| overshoot past the pump's static error, transistors and model, ps | 118.6, 102.0 | 144.6, 88.6 | 135.6, 135.6 | loop bench, schematic and model |
+| CPU of the transistor run and of the whole bench, s | 538, 649 | 419, 663 | 554, 854 | loop bench |
+| tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
+| power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
 The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The pump and the tune step meet every row there, and the bandgap starts at slow and cold. At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
 
