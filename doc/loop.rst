@@ -433,7 +433,26 @@ The swing-back comes out at about 100 to 160 ps past the pump's static error, no
 CI time
 ~~~~~~~
 
-The settling form has not run in CI yet. The loop bench took 617 to 1161 s of CPU a corner in the runs above, against 616 to 734 s for the two-run form before, and bench ``loop_low`` adds 648 s at slow. The CI run below used the two-run form.
+One ``bash .ci/run`` on a clean clone of commit 988f14e took 1487 s on 8 cores with no other simulation running: 1076 s for the spec group and 403 s for the four planted faults, which signoff runs after it, and 9,964 s of CPU in all. CI printed these CPU seconds for the closed-loop runs:
 
-One ``bash .ci/run`` on a clean clone took 27.9 minutes on 8 cores with no other simulation running: 1132 s for the spec group and 520 s for the three planted faults, which signoff runs after it, and about 11,700 s of CPU in all. The model bench took 650 to 790 s of wall time a corner and the loop bench 800 to 850 s, with eight benches at once on the 8 cores. Under the planted bypassed R1 the model bench takes no more CPU than without it. A machine with 2 cores needs at least 98 minutes for that CPU time, against the 100 minutes that CI allows there, and a run held to 2 cores took 99.8 minutes.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Transistor run, s
+     - Whole bench, s
+   * - loop, typ
+     - 545
+     - 655
+   * - loop, slow
+     - 455
+     - 701
+   * - loop, fast
+     - 627
+     - 925
+   * - loop_low, slow
+     - 551
+     - 735
+
+The loop benches run longest and start first, so the spec group ends with the loop bench at fast. Under the planted bypassed R1 the model bench takes no more CPU than without it.
 

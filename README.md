@@ -189,7 +189,7 @@ The loop filter's zero sits about 22 times below crossover, so a 2 ns phase step
 
 ### CI time
 
-The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running) took 1848 s (30.8 minutes), 48 s over the 30 minutes that CI aims at. Its spec group took 1222 s and the planted faults' reruns 617 s, and `.ci/run` printed a CPU total of 13,041 s (user and system) for every process that it waited for. Both groups are bound by CPU on 8 cores. Against the run before these repairs (27.9 minutes, about 11,700 s of CPU), the CPU grew with the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the fifth planted fault. The faults' wall time is set by the bypassed R1's model bench at typ and then at fast. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running, commit 988f14e) took 1487 s (24.8 minutes) against the 30 minutes that CI aims at. Its spec group took 1076 s and the planted faults' reruns 403 s, and `.ci/run` printed a CPU total of 9,964 s (user and system) for every process that it waited for. Of that, the whole transistor loop's settling runs took 545, 455 and 627 s at typ, slow and fast, and 551 s at N = 5 at slow, and their benches 655 to 925 s each. The regulator's rejection now runs in a bench of its own, at -40 and 125 C only, so the regulator bench no longer repeats its load and supply steps at those temperatures. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
 
 ## Measurement scripts
 
