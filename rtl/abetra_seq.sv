@@ -380,7 +380,7 @@ module abetra_seq #(
                         pump_on  <= 1'b1;
                         boost    <= override ? '0 : 6'(BOOST_CYCLES);
                         extra    <= override ? '0 : (trim_set[5] ? 6'd63 - trim_set : trim_set);
-                        step_timer <= 2'(STEP_CYCLES - 1);
+                        step_timer <= 2'd0;
                         state    <= ACQUIRE;
                         timer    <= 11'(ACQUIRE_CYCLES);
                         counting <= 1'b0;
@@ -470,7 +470,7 @@ module abetra_seq #(
                             n_out <= ndiv;
                             boost <= override ? '0 : 6'(BOOST_CYCLES);
                             extra <= override ? '0 : (trim_set[5] ? 6'd63 - trim_set : trim_set);
-                            step_timer <= 2'(STEP_CYCLES - 1);
+                            step_timer <= 2'd0;
                         end else if (!n_busy) begin
                             state    <= ACQUIRE;
                             timer    <= 11'(ACQUIRE_CYCLES);
