@@ -238,7 +238,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - A zero at a quarter of crossover swings back by 384 to 536 ps and settles to 100 ps in 0.89 to 1.65 us in a linear loop with the measured lags.
      - high
      - The zero about 22 times below crossover at typical: R1 23.4 kOhm, the pump's unit 0.39 uA, C1 kept at 100 pF. C2 is 0.75 pF and the N-step boost steps down in stages, because the lower zero made the N step slower (Design failures, Loop filter with its zero far below crossover). The tunebuf's mirror gate is buffered (R31).
-     - Loop bench settling run at every corner in CI. Model bench rows ``phase_margin`` (60.0 to 66.1 degrees), ``bandwidth_low`` and ``bandwidth_high`` (1.11 to 2.80 MHz) and ``n_step_settling`` (0.32 to 0.84 us), with the master's tune path lag fitted on the full broadcast (13.8 ns at typical).
+     - Loop bench settling run at every corner in CI. Model bench rows ``phase_margin`` (60.0 to 65.6 degrees), ``bandwidth_low`` and ``bandwidth_high`` (1.10 to 2.81 MHz) and ``n_step_settling`` (0.32 to 0.84 us), with the master's tune path lag fitted on the full broadcast (13.8 ns at typical).
    * - R46
      - A vreg slope that cancels the ring's drift would widen the corners' spread, because slow is hot and fast is cold, and would leave the pass device 230 to 240 mV at 1.14 V and -40 C.
      - high

@@ -84,7 +84,7 @@ For the N steps, a model with the real-detector XSPICE model, the master ring an
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
-The tables below give the rows and fits from single ``signoff sim`` runs of the model bench at each corner, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
+The tables below give the rows and fits from the model bench of the CI run on a clean clone of commit 988f14e, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -96,23 +96,23 @@ The tables below give the rows and fits from single ``signoff sim`` runs of the 
      - fast
    * - bandwidth_low, MHz
      - at least 1
-     - 1.152
+     - 1.151
      - 1.364
-     - 1.109
+     - 1.096
    * - bandwidth_high, MHz
      - at most 3
-     - 2.804
-     - 2.759
-     - 2.674
+     - 2.806
+     - 2.758
+     - 2.793
    * - phase_margin, deg
      - at least 50
      - 63.8
      - 60.0
-     - 66.1
+     - 65.6
    * - n_step_settling, us
      - at most 2
-     - 0.321
-     - 0.355
+     - 0.322
+     - 0.336
      - 0.840
    * - cold_start, failed N
      - 0
@@ -120,7 +120,7 @@ The tables below give the rows and fits from single ``signoff sim`` runs of the 
      - 0
      - 0
 
-.. list-table:: Fitted parameters, same runs
+.. list-table:: Fitted parameters, same run
    :header-rows: 1
 
    * - Parameter
@@ -158,11 +158,11 @@ The tables below give the rows and fits from single ``signoff sim`` runs of the 
    * - step gain, MHz/V
      - 392
      - 416
-     - 446
+     - 439
    * - gain shape: share, time constant
      - 0.52, 2 ns
-     - 0.24, 2 ns
-     - 0.98, 600 ns
+     - 0.25, 2 ns
+     - 0.99, 82 ns
    * - KTRIM
      - 2200
      - 2200
