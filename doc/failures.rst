@@ -814,4 +814,4 @@ Planted bypassed R1 stopped the model bench at slow
    In the first CI run of the settling form the planted fault of a bypassed R1 was not caught, because its model bench stopped at slow. The pump fit's log held the line ``OSDI(debug) n.Warning: singular matrix``, in which ngspice's warning that gmin stepping had got past a singular matrix shared a line with a Verilog-A model's debug print, and the fit library took any line that did not begin with the warning for an error. The check now accepts the warning behind such a fragment and still fails an error that names a singular matrix (``bench::gmin_warning``, with its tests).
 
 CI time with the settling run
-   The CI run on a clean clone of commit 988f14e, the first with the whole transistor loop's settling run at every corner and at N = 5 at slow, took 1487 s on 8 cores (spec group 1076 s, planted faults 403 s, CPU total 9,964 s), back within the 30 minutes that CI aims at. The regulator's rejection runs in a bench of its own at -40 and 125 C, and the ring sweeps no longer rerun band 0 at 0.80 V. Those save about 1,100 s of CPU. The rest of the drop against the earlier run's 13,041 s, with the settling runs added, was not traced.
+   The CI runs on clean clones of commits 988f14e and da0b6f6, the first with the whole transistor loop's settling run at every corner and at N = 5 at slow, took 1487 and 1492 s on 8 cores (spec group 1076 and 1114 s, planted faults 403 and 370 s, CPU total 9,964 and 10,092 s), back within the 30 minutes that CI aims at. The regulator's rejection runs in a bench of its own at -40 and 125 C, and the ring sweeps no longer rerun band 0 at 0.80 V. Those save about 1,100 s of CPU. The rest of the drop against the earlier run's 13,041 s, with the settling runs added, was not traced.

@@ -84,7 +84,7 @@ For the N steps, a model with the real-detector XSPICE model, the master ring an
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
-The tables below give the rows and fits from the model bench of the CI run on a clean clone of commit 988f14e, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
+The tables below give the rows and fits from the model bench of the CI run on a clean clone of commit da0b6f6, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -275,7 +275,7 @@ To run one corner by hand, as CI runs it::
 Results
 ~~~~~~~
 
-The tables give the two benches from the spec group of a CI run on a clean clone (``bash .ci/run``), on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, and the pump's switch nodes fitted below 0.5 ns.
+The tables give the two benches from the spec group of a CI run on a clean clone (``bash .ci/run``, commit da0b6f6), on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, and the pump's switch nodes fitted below 0.5 ns.
 
 .. list-table:: Loop bench, N = 10
    :header-rows: 1
@@ -377,14 +377,14 @@ The tables give the two benches from the spec group of a CI run on a clean clone
      - -0.0036
    * - loop_cpu_s, transistor run
      -
-     - 538
-     - 419
-     - 554
+     - 565
+     - 451
+     - 613
    * - bench_cpu_s, whole bench
      -
-     - 649
-     - 663
-     - 854
+     - 701
+     - 723
+     - 931
 
 .. list-table:: Loop bench, N = 5 at slow (bench loop_low)
    :header-rows: 1
@@ -421,10 +421,10 @@ The tables give the two benches from the spec group of a CI run on a clean clone
      - 28.3 (missed)
    * - loop_cpu_s, transistor run
      -
-     - 480
+     - 553
    * - bench_cpu_s, whole bench
      -
-     - 657
+     - 752
 
 The same benches run singly on the same tree gave the same figures, except ``loop_cpu_s`` and ``bench_cpu_s``, which move with the machine's load (0.49 to 1.10 s of CPU a simulated ns). Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, on the filter with C2 at 0.2 pF, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. No corner came near the 30-minute bound, and none fell back to the lock form.
 
@@ -433,7 +433,7 @@ The swing-back comes out at about 100 to 160 ps past the pump's static error, no
 CI time
 ~~~~~~~
 
-One ``bash .ci/run`` on a clean clone of commit 988f14e took 1487 s on 8 cores with no other simulation running: 1076 s for the spec group and 403 s for the four planted faults, which signoff runs after it, and 9,964 s of CPU in all. CI printed these CPU seconds for the closed-loop runs:
+One ``bash .ci/run`` on a clean clone of commit da0b6f6 took 1492 s on 8 cores with no other simulation running: 1114 s for the spec group and 370 s for the four planted faults, which signoff runs after it, and 10,092 s of CPU in all. CI printed these CPU seconds for the closed-loop runs:
 
 .. list-table::
    :header-rows: 1
@@ -442,17 +442,17 @@ One ``bash .ci/run`` on a clean clone of commit 988f14e took 1487 s on 8 cores w
      - Transistor run, s
      - Whole bench, s
    * - loop, typ
-     - 545
-     - 655
-   * - loop, slow
-     - 455
+     - 565
      - 701
+   * - loop, slow
+     - 451
+     - 723
    * - loop, fast
-     - 627
-     - 925
+     - 613
+     - 931
    * - loop_low, slow
-     - 551
-     - 735
+     - 553
+     - 752
 
 The loop benches run longest and start first, so the spec group ends with the loop bench at fast. Under the planted bypassed R1 the model bench takes no more CPU than without it.
 

@@ -19,7 +19,7 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`), whose spec group ended OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`, commit da0b6f6), whose spec group ended OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Figures of the block benches from the same run, schematic:
 | lock point: band, tune, Kvco, trim | 2, 0.661 V, 377 MHz/V, 23 | 1, 0.638 V, 394 MHz/V, 24 | 3, 0.481 V, 438 MHz/V, 18 | loop bench |
 | settling to 100 ps after a 2 ns step, transistors and model, ns | 320, 340 | 380, 300 | 360, 360 | loop bench, schematic and model |
 | overshoot past the pump's static error, transistors and model, ps | 118.6, 102.0 | 144.6, 88.6 | 135.6, 135.6 | loop bench, schematic and model |
-| CPU of the transistor run and of the whole bench, s | 538, 649 | 419, 663 | 554, 854 | loop bench |
+| CPU of the transistor run and of the whole bench, s | 565, 701 | 451, 723 | 613, 931 | loop bench, CPU varies with the machine's load |
 | tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
 | power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
@@ -189,7 +189,7 @@ The loop filter's zero sits about 22 times below crossover, so a 2 ns phase step
 
 ### CI time
 
-The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running, commit 988f14e) took 1487 s (24.8 minutes) against the 30 minutes that CI aims at. Its spec group took 1076 s and the planted faults' reruns 403 s, and `.ci/run` printed a CPU total of 9,964 s (user and system) for every process that it waited for. Of that, the whole transistor loop's settling runs took 545, 455 and 627 s at typ, slow and fast, and 551 s at N = 5 at slow, and their benches 655 to 925 s each. The regulator's rejection now runs in a bench of its own, at -40 and 125 C only, so the regulator bench no longer repeats its load and supply steps at those temperatures. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running, commit da0b6f6) took 1492 s (24.9 minutes) against the 30 minutes that CI aims at. Its spec group took 1114 s and the planted faults' reruns 370 s, and `.ci/run` printed a CPU total of 10,092 s (user and system) for every process that it waited for. Of that, the whole transistor loop's settling runs took 565, 451 and 613 s at typ, slow and fast, and 553 s at N = 5 at slow, and their benches 701 to 931 s each. The regulator's rejection now runs in a bench of its own, at -40 and 125 C only, so the regulator bench no longer repeats its load and supply steps at those temperatures. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
 
 ## Measurement scripts
 
