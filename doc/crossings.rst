@@ -35,7 +35,7 @@ The three sign-off corners pair slow transistors with a hot, low supply and fast
 Results
 -------
 
-All figures are from the schematic and from one ``signoff sim`` run of each bench at each crossing, outside CI. The cause of the divider's miss also comes from a hand rerun of its bench at slow_cold. The pump and the tune step meet every row at every crossing. The bias, regulator, divider, ring, top band deck, tune broadcast and tile clock path miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
+All figures are from the schematic and from one ``signoff sim`` run of each bench at each crossing, outside CI. The cause of the divider's miss also comes from a hand rerun of its bench at slow_cold. The tune step meets every row at every crossing, and the pump every row but its mismatch at fast_hot_low. The bias, regulator, divider, ring, top band deck, tune broadcast and tile clock path miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
 
 .. list-table:: Bias bench
    :header-rows: 1
@@ -192,32 +192,32 @@ Do not time an edge with ngspice's ``meas ... when ... rise=1 td=`` where the ed
      - slow_fast_passives
      - fast_slow_passives
    * - Largest mismatch over trims 10 to 58 and the tune window (row pump_mismatch, at most 10%)
-     - 4.58 (trim 23, 0.425 V)
-     - 6.01 (trim 10, 0.30 V)
-     - 4.57 (trim 47, 0.30 V)
-     - 3.00 (trim 10, 0.30 V)
+     - 2.16 (trim 58, 0.30 V)
+     - 15.36 (trim 10, 0.30 V, missed)
+     - 5.52 (trim 10, 0.80 V)
+     - 8.82 (trim 10, 0.30 V)
    * - Reset pulse (row detector_reset, 150 to 300 ps)
-     - 280.9
+     - 282.9
      - 196.5
      - 281.4
      - 166.4
    * - Charge after en falls (row pump_disable, at most 2 ns)
-     - 0.63
-     - 0.64
-     - 0.56
-     - 0.72
+     - 1.52
+     - 1.27
+     - 1.31
+     - 1.57
    * - Up and dn at trim 23 and 0.55 V, uA
-     - 21.48, 22.40
-     - 25.38, 25.39
-     - 24.26, 25.09
-     - 22.74, 22.80
+     - 8.00, 8.17
+     - 9.74, 9.39
+     - 8.96, 9.15
+     - 8.59, 8.43
    * - Static offset at 0.55 V, ps
-     - -78.2
-     - -53.6
-     - -88.1
-     - -34.9
+     - -70.0
+     - -25.3
+     - -87.7
+     - -13.1
 
-The pump, detector and filter meet every row at every crossing.
+These pump figures come from a later run of the pump bench alone at each crossing, on the pump with its 0.39 uA unit (14 reference units) and the loop filter of R1 23.4 kOhm and C2 0.75 pF. At fast_hot_low the mismatch at trim 10 and 0.30 V reaches 15.36% (up 4.75 uA, dn 4.07 uA), where the first pump with its 1.04 uA unit gave 6.01%. The cause is not traced, and the row stands in ``signoff/pending`` (``crossing_pump_mismatch``). The other pump rows hold at every crossing. The other benches' tables below come from the run before the pump and filter changed.
 
 .. list-table:: Ring bench
    :header-rows: 1

@@ -815,3 +815,6 @@ Planted bypassed R1 stopped the model bench at slow
 
 CI time with the settling run
    The CI runs on clean clones of commits 988f14e and da0b6f6, the first with the whole transistor loop's settling run at every corner and at N = 5 at slow, took 1487 and 1492 s on 8 cores (spec group 1076 and 1114 s, planted faults 403 and 370 s, CPU total 9,964 and 10,092 s), back within the 30 minutes that CI aims at. The regulator's rejection runs in a bench of its own at -40 and 125 C, and the ring sweeps no longer rerun band 0 at 0.80 V. Those save about 1,100 s of CPU. The rest of the drop against the earlier run's 13,041 s, with the settling runs added, was not traced.
+
+Pump mismatch at fast and hot with the smaller unit
+   A run of the pump bench alone at the crossings, after the unit fell from 1.04 to 0.39 uA, read 15.36% of mismatch at fast_hot_low (ff, 1.14 V, 125 C) at trim 10 and 0.30 V, against 10%, where the first pump gave 6.01%. The up source gives 4.75 uA and the dn sink 4.07 uA there. The other crossings and the sign-off corners stay within 8.8%. The cause is not traced and the row stands pending.

@@ -90,7 +90,7 @@ Figures of the block benches from the same run, schematic:
 | tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
 | power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
-The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The pump and the tune step meet every row there, and the bandgap starts at slow and cold. At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
+The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step meets every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
 
 ## Getting started
 
