@@ -67,9 +67,7 @@ if {$tune_lock eq ""} {
     bench::fail "band $band does not reach [expr {$ftarget / 1e6}] MHz inside the tune window"
 }
 set kvco [loop_linear::table_slope $table($band) $tune_lock]
-set calibration [loop_linear::trim -low [loop_linear::table_frequency $table($band) $tap_low] \
-    -high [loop_linear::table_frequency $table($band) $tap_high] -n $divide -fref $fref -ktrim $ktrim \
-    -cycles $trim_cycles]
+set calibration [calibration_trim $band $divide]
 set trim [dict get $calibration trim]
 bench::figure band $band %d
 bench::figure tune_lock_v $tune_lock %.4f

@@ -62,9 +62,7 @@ for {set band 0} {$band < 8} {incr band} {
         if {$tune eq ""} {
             continue
         }
-        set trim [dict get [loop_linear::trim -low [loop_linear::table_frequency $table($band) $tap_low] \
-            -high [loop_linear::table_frequency $table($band) $tap_high] -n $n -fref $fref -ktrim $ktrim \
-            -cycles $trim_cycles] trim]
+        set trim [dict get [calibration_trim $band $n] trim]
         set kvco [loop_linear::table_slope $table($band) $tune]
         set result [loop_linear::analyse -kvco $kvco -n $n -icp [expr {$unit * $trim}] -r1 $r1 -c1 $c1 -c2 $c2 \
             -tau $lag_master -share $share -treg $treg -delay $delay]
@@ -125,9 +123,7 @@ foreach n [lrange $divides 0 end-1] {
         continue
     }
     set tune [loop_linear::table_tune $table($band) [expr {$n * $fref}]]
-    set trim [dict get [loop_linear::trim -low [loop_linear::table_frequency $table($band) $tap_low] \
-        -high [loop_linear::table_frequency $table($band) $tap_high] -n $n -fref $fref -ktrim $ktrim \
-        -cycles $trim_cycles] trim]
+    set trim [dict get [calibration_trim $band $n] trim]
     set schedule [list 0 $n $nstep_lock $next [expr {$nstep_lock + $nstep_run}] $n]
     set stop [expr {$nstep_lock + 2 * $nstep_run}]
 
@@ -154,7 +150,7 @@ foreach n [lrange $divides 0 end-1] {
 # The master takes 4 steps a cycle, near its edges too, and the slave is left out, because the only
 # figures are the lock flag and its time.
 proc cold_deck {name n vvp osdi_lines} {
-    global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop
+    global vdd tref table r1 c1 c2 unit lag_master share treg tap cold_stop preset_fit
     set rows [lmap band {0 1 2 3 4 5 6 7} {set table($band)}]
     set script [ctrl_loop::script [file join $bench::dir $name.script] \
         [list [list 200 w 1 $n] [list [expr {int($cold_stop * 1e9) - 1000}] l]]]
@@ -162,7 +158,8 @@ proc cold_deck {name n vvp osdi_lines} {
     append deck [ctrl_loop::reference $tref 5e-9 100e-12]
     append deck [ctrl_loop::deck $rows -root $bench::root -vvp $vvp -script $script -steps {4 4} -slave 0 \
         -r1 $r1 -c1 $c1 -c2 $c2 -unit $unit -tau $lag_master -share $share -treg $treg \
-        -taps [list $tap(0) $tap(1) $tap(2)]]
+        -taps [list $tap(0) $tap(1) $tap(2)] -ron 1 \
+        -tap_r [lmap name {low mid high} {expr {[dict get $preset_fit tau_$name] / $c1}}]]
     append deck ".options method=trap\n.control\n$osdi_lines"
     append deck "stop when v(locked) > [expr {$vdd / 2}]\n"
     append deck "tran 1n $cold_stop 0 1n\n"
@@ -233,6 +230,9 @@ bench::figure c1_pf [expr {$c1 * 1e12}] %.3f
 bench::figure c2_pf [expr {$c2 * 1e12}] %.3f
 bench::figure tap_low_v $tap_low %.4f
 bench::figure tap_high_v $tap_high %.4f
+bench::figure preset_share [dict get $preset_fit share] %.4f
+bench::figure preset_tau_low_us [expr {[dict get $preset_fit tau_low] * 1e6}] %.3f
+bench::figure preset_tau_high_us [expr {[dict get $preset_fit tau_high] * 1e6}] %.3f
 bench::figure tune_gain $gain_master %.4f
 bench::figure tune_lag_ns [expr {$lag_master * 1e9}] %.2f
 bench::figure tile_lag_ns [expr {$lag_tile * 1e9}] %.2f

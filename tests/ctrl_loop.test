@@ -139,6 +139,19 @@ test taps-order "code 0 picks the low tap, code 1 the middle one, codes 2 and 3 
     set levels
 } -result {0.41 0.52 0.66 0.66}
 
+test taps-resistance "each code draws on its own tap's path to C1, and the filter's switch takes -ron" -body {
+    set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root -taps {0.41 0.52 0.66} \
+        -tap_r {100 300 900} -ron 1]
+    regexp -line {^Btapr taplevel vpreset I=\(v\(taplevel\)-v\(vpreset\)\)/(.*)$} $text -> expression
+    set paths {}
+    foreach {psel0 psel1} {0 0 1.2 0 0 1.2 1.2 1.2} {
+        set vdd 1.2
+        set formula [string map [list v(psel0) $psel0 v(psel1) $psel1 vdd \$vdd] $expression]
+        lappend paths [expr $formula]
+    }
+    list $paths [regexp -line {^\.model ctrl_lpf lpf_model .* ron=1 } $text]
+} -result {{100 300 900 900} 1}
+
 test deck-pump-gated "the pump's switch drives pass through cp_en, and the logic still reads the detector" -body {
     set text [ctrl_loop::deck [lrepeat 8 {1e8 2e8 3e8 4e8 5e8}] -vvp ctrl.vvp -root $root]
     list [regexp -line {^Aupgate \[up_d cp_en_d\] up_gated_d ctrl_gate$} $text] \

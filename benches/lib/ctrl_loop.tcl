@@ -35,7 +35,8 @@ proc ctrl_loop::osdi {folder} {
 }
 
 # Netlist of the loop around the logic
-# Options set the model's parameters (-unit is the pump's unit current, -taps the preset taps, -steps the
+# Options set the model's parameters (-unit is the pump's unit current, -taps the preset taps, -tap_r the
+# resistance from each tap to C1 and -ron the filter's own preset switch, -steps the
 # ring's steps in a cycle and near its edge, -slave_steps the same for the slave, -slave 0 leaves the
 # slave out); -include lists the files of model/ that the netlist includes, empty where the caller's deck
 # already has them.
@@ -47,7 +48,7 @@ proc ctrl_loop::osdi {folder} {
 proc ctrl_loop::deck {table args} {
     set options [dict create -root [pwd] -vvp "" -script "" -scale 1 -slave_scale 1 -r1 12e3 -c1 40e-12 \
         -c2 2e-12 -unit 1e-6 -vswing 0.85 -tunebuf_r 20e3 -tau 10e-9 -share 1 -treg 100e-9 \
-        -taps {0.425 0.55 0.675} -steps {100 1000} -slave_steps {10 10} -slave 1 \
+        -taps {0.425 0.55 0.675} -tap_r {2e3 2e3 2e3} -ron 1e3 -steps {100 1000} -slave_steps {10 10} -slave 1 \
         -include {pfd.sp div.sp bridges.sp}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
@@ -86,6 +87,7 @@ proc ctrl_loop::deck {table args} {
         append arguments " \"+script:${-script}\""
     }
     lassign ${-taps} vlow vmid vhigh
+    lassign ${-tap_r} rlow rmid rhigh
     lassign ${-steps} steps edge_steps
     lassign ${-slave_steps} slave_steps slave_edge_steps
 
@@ -140,7 +142,7 @@ Apump \[up_gated_d dn_gated_d\] \[up dn\] logic_to_supply
 Ncp up dn cp_en trim0 trim1 trim2 trim3 trim4 trim5 tune 0 ctrl_cp
 Nlpf tune preset vpreset 0 ctrl_lpf
 Btaps taplevel 0 V=v(psel1) > vdd/2 ? $vhigh : (v(psel0) > vdd/2 ? $vmid : $vlow)
-Rtaps taplevel vpreset 2e3
+Btapr taplevel vpreset I=(v(taplevel)-v(vpreset))/(v(psel1) > vdd/2 ? $rhigh : (v(psel0) > vdd/2 ? $rmid : $rlow))
 
 * Master ring behind its tune copy$slave_title
 [ctrl_loop::tune_copy {} ringtune ${-tunebuf_r} ${-tau}]Nring ringtune b0 b1 b2 outp outn 0 ctrl_ring
@@ -150,7 +152,7 @@ Aclock \[outp\] \[clock_d\] ctrl_ring_bridge
 ${slave_bridge}Xdiv clock_d n0_d n1_d n2_d n3_d fb_d div_prog
 
 .model ctrl_cp cp_model unit=${-unit} vlogic={vdd}
-.model ctrl_lpf lpf_model r1=${-r1} c1=${-c1} c2=${-c2} vlogic={vdd}
+.model ctrl_lpf lpf_model r1=${-r1} c1=${-c1} c2=${-c2} ron=${-ron} vlogic={vdd}
 .model ctrl_ring ring_vco$frequencies
 + scale=${-scale} vlogic={vdd} vswing=${-vswing} steps=$steps edge_steps=$edge_steps share=${-share} treg=${-treg}
 $slave_model"

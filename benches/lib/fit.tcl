@@ -1,5 +1,6 @@
 # Block fits for the loop model
 source [file join [file dirname [file normalize [info script]]] lock_start.tcl]
+source [file join [file dirname [file normalize [info script]]] preset.tcl]
 
 # Loop settings
 set fref 50e6
@@ -337,7 +338,7 @@ proc tune_lines {} {
 
 # Taps and pump current against trim, at DC
 proc pump_deck {trims} {
-    set deck [bench::preamble "taps and pump current"]
+    set deck [bench::preamble "pump current"]
     append deck "vdd vdd 0 {vdd}\n"
     append deck "vpsel0 psel0 0 0\nvpsel1 psel1 0 0\n"
     append deck [bias_lines psel0 psel1]
@@ -349,11 +350,6 @@ proc pump_deck {trims} {
         trim5 t5 en vdd icp icp out out vdd vdd vss 0}]
     append deck "vout out 0 0.55\n"
     append deck ".control\n"
-    foreach code {0 1 2 3} {
-        append deck "alter vpsel0 dc = [expr {$code & 1 ? [bench::vdd] : 0}]\n"
-        append deck "alter vpsel1 dc = [expr {$code & 2 ? [bench::vdd] : 0}]\n"
-        append deck "op\nlet tap = v(vpreset)\necho tap_$code = \$&tap\n"
-    }
     foreach trim $trims {
         foreach bit {0 1 2 3 4 5} {
             append deck "alter vt$bit dc = [expr {($trim >> $bit) & 1 ? [bench::vdd] : 0}]\n"
@@ -665,23 +661,40 @@ proc cycles {name from} {
 puts "bench: fitting the blocks at corner [bench::corner]"
 set trims {1 2 4 8 16 32 63}
 set decks [lmap band $choice_bands {choice_deck $band}]
+set preset_hold [preset::hold_cycles $bench::root]
 lappend decks [list pump [pump_deck $trims]] [list detector [detector_deck]] [list filter [filter_deck]] \
-    [list divider [divider_deck]] [list map [map_deck]]
+    [list divider [divider_deck]] [list map [map_deck]] [list preset_taps [preset::tap_deck]] \
+    [list preset_steps [preset::step_deck $preset_hold]]
 set logs [run_decks $decks]
 set regulator_start [regulator_state [dict get $logs choice_b1]]
 puts [format "bench: regulator settles at %.4f V behind band 1 at %.2f V" [dict get $regulator_start vreg] \
     $choice_tune]
 
-# Preset taps by select code
-set log [dict get $logs pump]
-foreach code {0 1 2 3} {
-    set tap($code) [bench::measure $log tap_$code]
+# Preset taps and the preset path, stepped as calibration steps them
+if {[catch {preset::fit [dict get $logs preset_taps] [dict get $logs preset_steps] $preset_hold} preset_fit]} {
+    bench::fail "preset: $preset_fit"
 }
-set tap_low [tcl::mathfunc::min {*}[lmap code {0 1 2 3} {set tap($code)}]]
-set tap_high [tcl::mathfunc::max {*}[lmap code {0 1 2 3} {set tap($code)}]]
-puts [format "bench: taps %.4f %.4f %.4f %.4f V at select codes 0 to 3" $tap(0) $tap(1) $tap(2) $tap(3)]
+set tap_low [dict get $preset_fit tap_low]
+set tap_high [dict get $preset_fit tap_high]
+set tap(0) $tap_low
+set tap(1) [dict get $preset_fit tap_mid]
+set tap(2) $tap_high
+puts [format "bench: taps settle at %.4f, %.4f and %.4f V; the count windows see %.4f of their span" $tap(0) \
+    $tap(1) $tap(2) [dict get $preset_fit share]]
+puts [format "bench: preset path fits of %.3f, %.3f and %.3f us at the low, middle and high taps" \
+    [expr {[dict get $preset_fit tau_low] * 1e6}] [expr {[dict get $preset_fit tau_mid] * 1e6}] \
+    [expr {[dict get $preset_fit tau_high] * 1e6}]]
+
+# Trim that calibration gives a band at divide n
+# The counts see tune on its way to each tap along the fitted preset path, not the settled taps.
+proc calibration_trim {band n} {
+    global table preset_fit fref ktrim trim_cycles
+    lassign [preset::count_frequencies [list loop_linear::table_frequency $table($band)] $preset_fit] low high
+    return [loop_linear::trim -low $low -high $high -n $n -fref $fref -ktrim $ktrim -cycles $trim_cycles]
+}
 
 # Pump unit current, a line through zero
+set log [dict get $logs pump]
 set sum_ti 0.0
 set sum_tt 0.0
 set worst_mismatch 0.0
@@ -833,7 +846,7 @@ proc raw_table {band} {
 }
 
 proc step_run {band} {
-    global table step_band step_tune charge_trim tap_low tap_high fit_divide fref ktrim trim_cycles
+    global table step_band step_tune charge_trim fit_divide
     global target_frequency
     set step_band $band
     raw_table $step_band
@@ -844,9 +857,7 @@ proc step_run {band} {
     set step_tune [format %.3f [expr {min(max($step_tune, 0.35), 0.75)}]]
 
     # Run the pump's charge at the same tune and at the trim that calibration gives the band at fit_divide
-    set charge_trim [dict get [loop_linear::trim -low [loop_linear::table_frequency $table($step_band) $tap_low] \
-        -high [loop_linear::table_frequency $table($step_band) $tap_high] -n $fit_divide -fref $fref \
-        -ktrim $ktrim -cycles $trim_cycles] trim]
+    set charge_trim [dict get [calibration_trim $step_band $fit_divide] trim]
     return [list [step_deck $step_band $step_tune] [list charge [charge_deck $step_tune $charge_trim]]]
 }
 
