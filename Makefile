@@ -72,7 +72,7 @@ clean:
 
 # Shortest bench of each block at the crossings of the corner ranges, outside CI
 # Each bench runs its corners in turn, because a bench's corners share one run folder.
-CROSSING_BENCHES := bias div reg rejection tunestep pump ring ring_top tune tile
+CROSSING_BENCHES := bias preset div reg rejection tunestep pump ring ring_top tune tile
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 

@@ -36,10 +36,8 @@ xreg2 en iref2 vreg2 vddr 0 reg
 vmc icp icpd 0
 xpump icpd icpd 0 0 sg13_lv_nmos w=1u l=8u m=14
 
-* vpreset through a copy of the filter's preset switch into 42 pF
-vsw preset 0 {vdd}
-xpreset lpf preset vpreset 0 sg13_lv_nmos w=4u l=0.13u
-xc1 lpf 0 cap_cmim w=167.3u l=167.3u
+* vpreset into a copy of the tap buffer's input device, its only load
+xload vpreset 0 0 0 sg13_lv_nmos w=160u l=2u ng=16
 
 .control
 tran 5n 32u 0 20n
@@ -53,14 +51,10 @@ meas tran vref avg v(xreg0.vref) from=9u to=10u
 meas tran vregmean avg v(vreg0) from=9u to=10u
 meas tran fbmean avg v(xreg0.fb) from=9u to=10u
 meas tran ibias avg i(vbias) from=9u to=10u
-meas tran vlow find v(lpf) at=9.99u
-meas tran vmid find v(lpf) at=19.99u
-meas tran vhigh find v(lpf) at=29.99u
+meas tran vlow find v(vpreset) at=9.99u
+meas tran vmid find v(vpreset) at=19.99u
+meas tran vhigh find v(vpreset) at=29.99u
 meas tran start when v(xbias.vbg)=0.7 rise=1
-let settle = 0.01*abs(vhigh - vmid)
-* look only before the disable at 31 us, whose kick on vbg crosses the band again
-let error = abs(v(lpf) - vhigh) * (time lt 30.5u)
-meas tran settled when error=settle fall=last
 meas tran ioff avg i(vbias) from=31.8u to=32u
 .endc
 .end
@@ -68,7 +62,7 @@ meas tran ioff avg i(vbias) from=31.8u to=32u
 
 # Run it
 set log [bench::run bias $deck]
-foreach name {vbg iref0 iref1 iref2 icp inode vref vregmean fbmean ibias vlow vmid vhigh start settled ioff} {
+foreach name {vbg iref0 iref1 iref2 icp inode vref vregmean fbmean ibias vlow vmid vhigh start ioff} {
     set value($name) [bench::measure $log $name]
 }
 set vdd [bench::vdd]
@@ -175,7 +169,6 @@ bench::figure vref_v $vref
 bench::figure iref_node_v $value(inode)
 bench::figure iref_margin_v $margin_min
 bench::figure iref_rout_mohm [expr {$rout_min / 1e6}]
-bench::figure preset_settle_us [expr {($value(settled) - 20e-6) * 1e6}]
 bench::figure bias_power_uw [expr {-$value(ibias) * $vdd * 1e6}]
 bench::figure iref_slope_ppm_k [expr {($value(hot_iref) - $value(cold_iref)) / 165.0 / $value(iref0) * 1e6}]
 bench::figure vref_slope_uv_k [expr {($value(hot_vref) - $value(cold_vref)) / 165.0 * 1e6}]

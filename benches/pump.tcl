@@ -286,10 +286,11 @@ proc enable_deck {trim state} {
     return $deck
 }
 
-# Preset from the bias block's middle tap, pump disabled, then released
+# Preset from the bias block's middle tap through the tap buffer, pump disabled, then released
 proc preset_deck {} {
     global source_ohms trim_nominal preset_step
-    set deck [common "filter preset" $trim_nominal 0]
+    set deck [string map {"psel1 vpreset icp" "psel1 tap icp"} [common "filter preset" $trim_nominal 0]]
+    append deck "xtapbuf tap vddb preset vpreset vddb 0 tapbuf\n"
     append deck ".options method=gear\n"
     append deck [clock_source ref 0]
     append deck [clock_source fb 0]

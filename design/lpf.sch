@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 800 230 0 1 {name=l6 lab=vss}
 T {C2 0.75 pF, the pump, buffer and wire add about 0.15 pF; at 0.5 pF the pump's pulses moved single ring cycles at fast by over 1% while an N step's phase error decayed} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=Mpre
 l=0.13u
-w=4u
-ng=1
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 390 0 1 {name=l7 lab=zero}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l8 lab=preset}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l9 lab=vpreset}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l10 lab=vss}
-T {preset switch on C1, so the preset does not wait on R1 x C1 (2.3 us); nmos alone since the cell has no vdd; off with its source above 0.3 V} 40 460 0 0 0.2 0.2 {}
+T {preset switch on C1, so the preset does not wait on R1 x C1 (2.3 us); nmos alone since the cell has no vdd, so its gate drive at the high tap is only about 0.45 V at slow: 80 um in 10 um fingers lets the tap buffer settle C1 within 0.2 us there; off with both ends at 0.3 V or more, it leaks under 0.3 nA at ff and 125 C} 40 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 420 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l11 lab=tune}
 C {devices/lab_pin.sym} 400 450 0 1 {name=l12 lab=vss}

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The three sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high one. The crossings that the specification's ranges also allow are run outside CI with ``make -j3 crossings``, which runs nine benches through ``signoff/crossings/crossings.toml``, three benches at a time and each with two decks at once. That configuration adds four corners to the sign-off configuration and changes nothing else.
+The three sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high one. The crossings that the specification's ranges also allow are run outside CI with ``make -j3 crossings``, which runs eleven benches through ``signoff/crossings/crossings.toml``, three benches at a time and each with two decks at once. That configuration adds four corners to the sign-off configuration and changes nothing else.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -35,7 +35,7 @@ The three sign-off corners pair slow transistors with a hot, low supply and fast
 Results
 -------
 
-All figures are from the schematic and from one ``signoff sim`` run of each bench at each crossing, outside CI. The cause of the divider's miss also comes from a hand rerun of its bench at slow_cold. The tune step meets every row at every crossing, and the pump every row but its mismatch at fast_hot_low. The bias, regulator, divider, ring, top band deck, tune broadcast and tile clock path miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
+All figures are from the schematic and from one ``signoff sim`` run of each bench at each crossing, outside CI. The cause of the divider's miss also comes from a hand rerun of its bench at slow_cold. The tune step and the preset meet every row at every crossing, and the pump every row but its mismatch at fast_hot_low. The bias, regulator, divider, ring, top band deck, tune broadcast and tile clock path miss rows at one or more crossings, and ``signoff/pending`` lists each miss with its cause.
 
 .. list-table:: Bias bench
    :header-rows: 1
@@ -77,6 +77,32 @@ All figures are from the schematic and from one ``signoff sim`` run of each benc
      - 4.63
 
 The bench starts the bandgap from en in its transient, and it starts at every crossing. iref keeps its headroom everywhere. vref referred to vreg leaves its 2% window at three crossings, because iref's slope of about -327 ppm/K, which is kept for the ring's drift, adds to the bipolars' corner at these crossings. fast_hot_low left the window with the lower iref node and the core's 10 kOhm drain resistors. Only slow_cold lies inside, at 0.8603 V.
+
+.. list-table:: Preset bench
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - Settled low, middle and high taps at tune, V
+     - 0.4336, 0.5561, 0.6779
+     - 0.4268, 0.5440, 0.6604
+     - 0.4202, 0.5362, 0.6514
+     - 0.4432, 0.5677, 0.6916
+   * - Fitted time constant at the low and high taps, us
+     - 0.082, 0.533
+     - 0.093, 0.089
+     - 0.105, 0.118
+     - under 0.001, under 0.001
+   * - Share of the tap span seen by the count windows (row preset_count_share, at least 0.97)
+     - 0.9844
+     - 1.0000
+     - 0.9999
+     - 1.0000
+
+The preset bench was run alone at the four crossings after the tap buffer was added. Its row holds at every crossing. At slow_cold the preset switch has the least gate drive at the high tap (vdd less 0.68 V, with its thresholds at their highest), so tune reaches the high tap with a fitted time constant of 0.53 us, and the trim comes out 1.6% above the trim of settled taps.
 
 .. list-table:: Divider bench
    :header-rows: 1

@@ -173,7 +173,7 @@ The last column names the bench or run that covers the finding today. Where noth
      - On transistors at typ the preset reaches the low tap with a time constant of 1.24 us and the high tap with 2.2 us, against a hold of 32 reference cycles (0.64 us), so dC reads about 22% low and the trim about 28% high.
      - high
      - Buffer the taps or hold the preset for at least five of its measured time constants, and fit the preset path at each corner.
-     - Not covered yet. The preset switch now charges C1 directly, so R1 x C1 no longer adds to the taps' own time constants, but neither a preset step on transistors nor a fit of the preset path has been run (pending ``preset_settling``).
+     - Preset bench, row ``preset_count_share`` (the taps buffered, an 80 um switch). Model bench, rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``, with calibration counting along the preset path fitted on transistors.
    * - R33
      - A second N write while the first change settles is applied without the band check (N = 9 to 10, then 10 to 5 0.1 us later, ran the tiles ungated at 296 MHz against 250), and acquisition never times out.
      - high

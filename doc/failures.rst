@@ -818,3 +818,12 @@ CI time with the settling run
 
 Pump mismatch at fast and hot with the smaller unit
    A run of the pump bench alone at the crossings, after the unit fell from 1.04 to 0.39 uA, read 15.36% of mismatch at fast_hot_low (ff, 1.14 V, 125 C) at trim 10 and 0.30 V, against 10%, where the first pump gave 6.01%. The up source gives 4.75 uA and the dn sink 4.07 uA there. The other crossings and the sign-off corners stay within 8.8%. The cause is not traced and the row stands pending.
+
+Preset and calibration
+----------------------
+
+Trim counted before the preset settled
+   Moving the preset switch onto C1 took R1 out of the preset path but left the tap ladder in it. Each tap sees 14 to 22 kOhm of ladder, and the 4 um NMOS switch, whose gate drive at the high tap is vdd less about 0.66 V, adds more there. Into C1's 100 pF that gave fitted time constants of 1.5 and 2.4 us at typ (1.9 and 3.2 us at slow) against the 32-cycle hold of 0.64 us. Stepped as calibration steps it, on transistors, the count windows saw 0.772, 0.692 and 0.836 of the tap span at typ, slow and fast, so the trim came out 1.30, 1.45 and 1.20 times its settled value. The model had taken the taps as settled (a default 2 kOhm and 1 kOhm), so its bandwidth and margin rows were computed at trims that the circuit would not choose. With the preset path fitted on transistors, the model bench read bandwidth_high 3.86 MHz at typ and 4.03 MHz at slow, and phase_margin 49.6 deg at slow. A longer hold alone would not do: 256 cycles still left 0.925 of the span at slow. The taps now reach the switch through a unity-gain buffer (tapbuf, on only while preset is high), and the switch is 80 um wide. The count windows then see 0.9996 of the span at slow and all of it at typ and fast, and 0.984 at slow_cold.
+
+Tap buffer's mirror in one wide finger
+   The first tap buffer drew its PMOS mirror as one 160 um finger. In the kit's models the threshold of a single finger rises with its width beyond about 10 um (0.35 V at 10 um, 0.51 V at 40 um and 0.64 V at 320 um for the PMOS at typ), so the mirror's gate sat 0.66 V below vdd and the input device at the high tap lost its drain voltage. Every wide device of the buffer is now drawn in 10 um fingers.

@@ -25,7 +25,7 @@ The model is Verilog-A compiled by OpenVAF (``make models`` builds every ``model
      - R1 in series with C1, C2 across, preset switch
    * - ``taps_model``
      - ``model/taps.va``
-     - Preset taps selected by psel, code 0 low, 1 middle, 2 and 3 high as the bias block decodes them
+     - Preset taps selected by psel, code 0 low, 1 middle, 2 and 3 high as the bias block decodes them, each behind its own resistance to C1
    * - ``tunebuf_ideal``, ``tunefilt_ideal``
      - ``model/tunebuf.va``, ``model/tunefilt.va``
      - Unity gain with the tune path's measured lag
@@ -60,8 +60,8 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
      - Up and dn currents at DC at trims 1, 2, 4, 8, 16, 32 and 63 from the bias block's icp, out held at 0.55 V. ``unit`` is the line through zero.
    * - Pump charge
      - Detector, pump, filter and tunebuf with its tunefilts at the gain-shape run's tune and at the trim that calibration gives that band at the bench's N (N = 10 in the model bench), beside the gain-shape run. The feedback edge lags the reference by 2, 0.5, 0, -0.5 and -2 ns for three cycles each, and the last cycle of each gives the pump's charge into the filter. A pulse that moves tune also charges the closed switch's own node, whose charge never reaches the filter, so each switch gets the node capacitance (``cup``, ``cdn``) that takes the measured share of its DC charge between zero and 0.5 ns of error, with the pulse widths lengthened by the detector's overlap. The loop settles on pulses below 0.5 ns, and the share of the wider pulses from 0.5 to 2 ns, which is lower (68% against 87% for up at typical with the 23.4 kOhm R1), is printed beside it but not fitted. The charge at zero error flows while both switches are closed for the detector's overlap (``ioverlap``). The run uses gear with trtol=1 and steps of up to 200 ps, which reads each cycle's charge within 0.8% of trap at 10 ps steps at a third of trap's CPU time.
-   * - Taps
-     - vpreset at DC for each psel code. The trim counts use the lowest and highest.
+   * - Taps and preset path
+     - The preset bench's two decks: the bias block, tap buffer, loop filter, idle pump and loaded broadcast, with tune at DC for each tap, and psel stepped from the middle tap to the low and the high tap and back with the sequencer's hold (``PRESET_CYCLES``) and 512-cycle counts. Each step gets the first-order time constant whose average over its count window matches the transistors' (the middle tap's from the distance left at the release), floored at 1 ns. The cold starts' taps take each time constant over C1 as their resistance.
    * - Filter
      - The lpf netlist's admittance at 1 kHz, 1 MHz and 100 MHz with the preset switch open. C2 comes from 100 MHz, R1 and C1 from the 1 MHz point less C2, refined three times. A filter with no series R1 and C1 branch is taken as C2 alone.
    * - Detector
@@ -73,7 +73,7 @@ Every fit runs on the schematic at the bench's corner, with each block fed by it
    * - Pump boost
      - ``BOOST_CYCLES`` and ``STEP_CYCLES`` of the sequencer (``rtl/abetra_seq.sv``): the trim is doubled, held to 63, for ``BOOST_CYCLES`` reference cycles after a new N inside the band, and then stepped down by one every ``STEP_CYCLES``
 
-Calibration is reproduced from the table: the feedback counts over 512 reference cycles at the low and high taps give dC, and trim = round(KTRIM / dC), held to 1 to 63.
+Calibration is reproduced from the table: the feedback counts over 512 reference cycles at the low and high taps give dC, and trim = round(KTRIM / dC), held to 1 to 63. Each count is the table's frequency averaged over its window while tune moves along the fitted preset path, from the middle tap to the low tap and from the low count's end to the high tap, so the trim is the one that the transistors' counts would give.
 
 Rows from the model
 -------------------

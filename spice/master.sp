@@ -10,7 +10,8 @@
 + iref1 iref2 vdd vss
 
 * Bias and references
-xbias en psel0 psel1 vpreset icp iref0 iref1 iref2 vdd vss bias
+xbias en psel0 psel1 tap icp iref0 iref1 iref2 vdd vss bias
+xtapbuf tap en preset vpreset vdd vss tapbuf
 
 * Detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd

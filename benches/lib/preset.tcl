@@ -33,16 +33,17 @@ proc preset::schedule {hold} {
 }
 
 # Circuit of the preset path as the master holds it during calibration
-# The bias block feeds the filter's preset switch, the pump is off on the tune node, and the broadcast
-# carries a tile leg on each of its 17 outputs. Each iref output ends in a regulator's reference string.
-# psel0 and psel1 are the nodes or sources that the caller drives.
+# The bias block's taps reach the filter's preset switch through the tap buffer, the pump is off on the
+# tune node, and the broadcast carries a tile leg on each of its 17 outputs. Each iref output ends in a
+# regulator's reference string. psel0 and psel1 are the nodes or sources that the caller drives.
 proc preset::circuit {} {
     set lines "vdd vdd 0 {vdd}\n"
-    append lines "xbias vdd psel0 psel1 vpreset icp iref0 iref1 iref2 vdd 0 bias\n"
+    append lines "xbias vdd psel0 psel1 tap icp iref0 iref1 iref2 vdd 0 bias\n"
     foreach k {0 1 2} {
         append lines "xiref$k iref$k 0 0 rppd w=1e-6 l=245.05e-6 b=0\n"
     }
     append lines "vpre presetraw 0 {vdd}\nrpre presetraw preset 1k\n"
+    append lines "xtapbuf tap vdd preset vpreset vdd 0 tapbuf\n"
     append lines "xlpf tune preset vpreset 0 lpf\n"
     append lines "xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 icp tune vdd 0 cp\n"
     append lines [bench::tunebuf xtunebuf tune vdd vdd 0]

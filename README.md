@@ -55,6 +55,7 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.5 | 30.2 | 28.4 | reg bench, schematic |
 | regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 35.9 | 45.5 | 26.6 | reg bench, schematic |
 | tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.987 | 0.962 | 0.997 | tunestep bench, schematic |
+| preset_count_share (own), share of the tap span that the trim counts see | at least 0.97 | 1.0000 | 0.9996 | 1.0000 | preset bench, schematic |
 | pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 4.66 | 5.95 | 8.47 | pump bench, schematic |
 | detector_reset (own) | 150 to 300 ps | 211.7 | 290.1 | 160.1 | pump bench, schematic |
 | pump_disable (own), charge after en falls | at most 2 ns | 1.47 | 1.50 | 1.36 | pump bench, schematic |
@@ -90,7 +91,7 @@ Figures of the block benches from the same run, schematic:
 | tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
 | power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
-The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step meets every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
+The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step and the preset meet every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
 
 ## Getting started
 
@@ -112,7 +113,7 @@ bash .ci/run
 
 ## Operation
 
-After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump with the trim boosted as after an N change (below), waits 384 reference cycles for the loop to acquire and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. The preset switch acts on C1 directly, so the preset does not wait on R1 x C1. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
+After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V on the ladder) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump with the trim boosted as after an N change (below), waits 384 reference cycles for the loop to acquire and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. The selected tap reaches C1 through the tap buffer, a unity-gain amplifier that runs only while preset is high, and an 80 um preset switch onto C1, so tune settles on each tap well inside the 32-cycle hold (fitted time constants of at most 0.17 us at the sign-off corners) and the count windows see at least 99.9% of the tap span (preset bench). The buffer's offset lifts the taps that tune settles on by 1 to 10 mV, to 0.434 and 0.676 V at typ, and calibration and the model both work from those. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
 
 In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. After a new N inside the band the trim is doubled, held to 63, for 40 reference cycles (0.8 us) and then stepped down by one every 3 reference cycles, so a 20% step from N = 5 to 6 settles without slipping for long and the pump's current never halves while the phase error still stands at several ns. A new N outside the band starts calibration again. The reference-loss watch is armed at the first 1024-cycle lock window, not at the release of the preset.
 
@@ -143,7 +144,8 @@ Leaf cells are xschem schematics in `design/`. The levels above them are hand-wr
 |---|---|---|
 | pfd | ref fb up upb dn dnb vdd vss | Tri-state detector of dynamic flip-flops, 150 to 300 ps reset pulse |
 | cp | up upb dn dnb trim0..trim5 en icp out vdd vss | Current-steering pump, 0.39 uA x trim, amplifier holds the dummy node at out, en gates the switch drives |
-| lpf | tune preset vpreset vss | R1 23.4 kOhm rppd in series with C1 100 pF, C2 0.75 pF, preset switch onto C1 |
+| lpf | tune preset vpreset vss | R1 23.4 kOhm rppd in series with C1 100 pF, C2 0.75 pF, 80 um preset switch onto C1 |
+| tapbuf | in en preset out vdd vss | Unity-gain follower from the selected bias tap to the preset switch, on while en and preset are both high; off, it passes the tap through so the open switch keeps its gate below both ends |
 | tunebuf | tune itune0..itune16 en vdd vss | Amplifier forces tune across an rppd, and a source follower drives the mirror gates of one current output for each ring, the master and 16 tiles |
 | tunefilt | in out vreg vss | Matched rppd pair and a small cap_cmim, turns itune back into tune with a 0.15 V lift from vreg |
 | ring_stage | inp inn outp outn tune vreg vss vg | Delay stage with a transmission gate between pull-up and output, cross-coupled pair, a drift load on each output through a switch biased at vg, and the divider that makes vg from vreg |
@@ -156,7 +158,7 @@ Leaf cells are xschem schematics in `design/`. The levels above them are hand-wr
 | tilebuf | in out vdd vss | Two inverters for the 200 fF tile clock |
 | ring | tune b0 b1 b2 outp outn vreg vss | Four stages crossed at the wrap, one bank on each output |
 | div | clk n0..n3 out vdd vss | Divide by 5 to 10, TSPC only |
-| master | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en cp_en fb tune itune1..itune16 iref1 iref2 vdd vss | The PLL around the master ring, with bias and tune broadcast |
+| master | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en cp_en fb tune itune1..itune16 iref1 iref2 vdd vss | The PLL around the master ring, with bias, tap buffer and tune broadcast |
 | slave | itune iref b0 b1 b2 en clk_en clk vdd vss | One tile's clock, gated by clk_en |
 | abetra | ref n0..n3 b0..b2 trim0..trim5 preset psel0 psel1 en clk_en cp_en fb tune clk_tile vdd vss | Master with one tile, the other 15 tune outputs on tile legs (a tunefilt and 150 fF of wire each) |
 | abetra_ctrl | rst_n clk_ref clk_fb clk_bus up dn bus_* bias_en psel preset cp_en band trim ndiv clk_en locked | Sequencer, band search, trim, lock detection, reference-loss detection, registers |
@@ -175,6 +177,7 @@ Each bench is a Tcl command bench in `benches/` that writes plain ngspice decks 
 | reg | Regulator fed by the bias block and loaded by the running ring and level shifter: vreg, output impedance against the ring's own incremental resistance at 0.1, 1 and 10 MHz, rejection at 5, 20 and 50 MHz at the corner's own temperature, and vreg's settling after a 50 mV tile supply step | 3.2 min at typ |
 | rejection | The regulator bench's lock point, running start and rejection at 5, 20 and 50 MHz alone, at -40 and 125 C at every corner | 1.3 min a run at typ, 2.6 min a corner |
 | bias | Bandgap start, reference currents and their temperature slope, preset taps, a regulator's vref referred to vreg, and the iref outputs' headroom and output resistance from their operating points at -40 C, the corner's temperature and 125 C | under 10 s |
+| preset | The bias block, tap buffer, loop filter, idle pump and loaded broadcast with psel stepped as calibration steps it (middle, low, high, middle) with the sequencer's hold and 512-cycle counts: the taps at DC, the share of the tap span that the count windows see, and a first-order fit of each step | under 20 s |
 | pump | Detector into pump into filter with icp from the bias block, loaded by the tune buffer; mismatch over the trims in use and the tune window, reset pulse, pump turn-off, charge at lock, preset | 4 to 5 min |
 | div | Every N, highest input frequency, power, each divider driven by a level shifter | 2 min |
 | tune | Copy error and output margin of the 17-output broadcast, and four tiles on one broadcast with a tile's ground 10 mV above and below the master's at three tunes, judged with a step at which two identical tiles agree within 0.02% | 4.3 to 4.7 min at typ |
