@@ -59,14 +59,14 @@ C {devices/lab_pin.sym} 400 -100 0 1 {name=l12 lab=vss}
 T {as M1, for the larger unit} 440 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=C3
 model=cap_cmim
-w=7.9u
-l=7.9u
+w=8.05u
+l=8.05u
 m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l13 lab=node}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l14 lab=mid2}
-T {weight 4, a little over binary, so band 7 reaches 250 MHz at fast while the step from band 3 to 4 keeps its overlap} 840 -220 0 0 0.2 0.2 {}
+T {weight 4, a little over binary, so band 7 starts below 250 MHz at fast while the step from band 3 to 4 keeps its overlap} 840 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -100 0 0 {name=M3
 l=0.13u
 w=5.2u
@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} 800 -100 0 1 {name=l18 lab=vss}
 T {as M2} 840 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C4
 model=cap_cmim
-w=4.1u
-l=4.1u
+w=4.67u
+l=4.67u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 70 0 1 {name=l19 lab=node}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l20 lab=dm0}
-T {drift share of weight 1, switched with the band: the bank adds load when hot in proportion to its own, so the slow bands lose their drift as band 0 does. About a quarter of the weight, since the bias already slows vreg when hot} 40 80 0 0 0.2 0.2 {}
+T {drift share of weight 1, switched with the band: the bank adds load when hot in proportion to its own, so the slow bands lose their drift as band 0 does. About 0.45 of the weight, since the bias already slows vreg when hot} 40 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M4
 l=0.13u
 w=1u
@@ -118,14 +118,14 @@ C {devices/lab_pin.sym} 0 350 0 1 {name=l28 lab=vss}
 T {gate at vg, near threshold, so the share couples more when hot} 40 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C5
 model=cap_cmim
-w=4.7u
-l=4.7u
+w=6.48u
+l=6.48u
 m=2
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 400 70 0 1 {name=l29 lab=node}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l30 lab=dm1}
-T {drift share of weight 2} 440 80 0 0 0.2 0.2 {}
+T {drift share of weight 2, about 0.7 of it: bands 6 and 7 drift most, and its hot load takes band 7 at ff, 1.26 V and 125 C below 250 MHz with 3% to spare, while bands 2 and 3 stay inside the drift row} 440 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=M5
 l=0.13u
 w=1u
@@ -154,14 +154,14 @@ C {devices/lab_pin.sym} 400 350 0 1 {name=l38 lab=vss}
 T {as M7} 440 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C6
 model=cap_cmim
-w=5.7u
-l=5.7u
+w=5.9u
+l=5.9u
 m=4
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 70 0 1 {name=l39 lab=node}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l40 lab=dm2}
-T {drift share of weight 4, about a third of it, since the slow bands drift most} 840 80 0 0 0.2 0.2 {}
+T {drift share of weight 4, about half of it: more would take band 4 past the drift row at the top of the window} 840 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M6
 l=0.13u
 w=1u

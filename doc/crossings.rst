@@ -123,7 +123,7 @@ The preset bench was run alone at the four crossings after the tap buffer was ad
      - yes
      - yes
 
-The row's 1183 MHz is 1.2 times the first cut's fastest ring. The divider meets it at three crossings and misses it at slow_cold. A hand rerun of the bench there showed that the level shifter that drives each divider does not toggle at 1200, 1500, 2000 MHz and above, while 900 MHz divides right, so the figure reads 900 MHz. The balanced level shifter's input stage is slower at slow_cold than the first cut's, which met the row. The fastest ring there reaches 665.5 MHz in the top band deck, and the divider follows it.
+The row's 1183 MHz is 1.2 times the first cut's fastest ring. The divider meets it at three crossings and misses it at slow_cold. A hand rerun of the bench there showed that the level shifter that drives each divider does not toggle at 1200, 1500, 2000 MHz and above, while 900 MHz divides right, so the figure reads 900 MHz. The balanced level shifter's input stage is slower at slow_cold than the first cut's, which met the row. The fastest ring there reaches 664.5 MHz in the top band deck, and the divider follows it.
 
 .. list-table:: Regulator bench
    :header-rows: 1
@@ -243,7 +243,7 @@ Do not time an edge with ngspice's ``meas ... when ... rise=1 td=`` where the ed
      - -87.7
      - -13.1
 
-These pump figures come from a later run of the pump bench alone at each crossing, on the pump with its 0.39 uA unit (14 reference units) and the loop filter of R1 23.4 kOhm and C2 0.75 pF. At fast_hot_low the mismatch at trim 10 and 0.30 V reaches 15.36% (up 4.75 uA, dn 4.07 uA), where the first pump with its 1.04 uA unit gave 6.01%. The cause is not traced, and the row stands in ``signoff/pending`` (``crossing_pump_mismatch``). The other pump rows hold at every crossing. The other benches' tables below come from the run before the pump and filter changed.
+These pump figures come from a later run of the pump bench alone at each crossing, on the pump with its 0.39 uA unit (14 reference units) and the loop filter of R1 23.4 kOhm and C2 0.75 pF. At fast_hot_low the mismatch at trim 10 and 0.30 V reaches 15.36% (up 4.75 uA, dn 4.07 uA), where the first pump with its 1.04 uA unit gave 6.01%. The cause is not traced, and the row stands in ``signoff/pending`` (``crossing_pump_mismatch``). The other pump rows hold at every crossing. The other benches' tables below, but for the ring bench's and the top band deck's, come from the run before the pump and filter changed.
 
 .. list-table:: Ring bench
    :header-rows: 1
@@ -254,57 +254,57 @@ These pump figures come from a later run of the pump bench alone at each crossin
      - slow_fast_passives
      - fast_slow_passives
    * - Lowest frequency of the slowest band (row range_low, at most 250 MHz)
-     - 125.2
-     - 248.3
-     - 136.3
-     - 213.9
+     - 123.6
+     - 235.8
+     - 131.0
+     - 205.2
    * - Highest frequency of band 0 (row range_high, at least 500 MHz)
-     - 658.4
+     - 657.7
      - 1110
-     - 672.6
-     - 1192
+     - 672.2
+     - 1191
    * - Smallest overlap of adjacent bands (row band_overlap, at least 5%)
-     - 7.30
-     - 10.38
-     - 10.69
-     - 8.56
+     - 7.32
+     - 9.38
+     - 10.52
+     - 8.60
    * - Latched starts still latched at 40 ns (row ring_latch_start, 0)
      - 0
      - 0
      - 0
      - 0
    * - Smallest share of a gate half (row ring_gate_share, at least 10%)
-     - 10.41
-     - 9.95 (missed)
-     - 10.80
-     - 11.05
+     - 10.30
+     - 9.92 (missed)
+     - 10.78
+     - 11.01
    * - Largest gain inside 250 to 500 MHz (row ring_kvco, at most 450 MHz/V)
-     - 350.7
-     - 358.8
-     - 358.9
-     - 450.0
+     - 350.1
+     - 356.6
+     - 358.2
+     - 458.1 (missed)
    * - Smallest gain inside 250 to 500 MHz (row ring_kvco_low, at least 150 MHz/V)
-     - 131.2 (missed)
-     - 178.9
-     - 174.7
-     - 161.4
+     - 129.3 (missed)
+     - 170.3
+     - 178.6
+     - 183.7
    * - Largest gain ratio within a band (row ring_gain_ratio, at most 3)
-     - 1.95
-     - 1.51
-     - 1.65
-     - 1.68
+     - 2.08
+     - 1.54
+     - 1.67
+     - 1.73
    * - Smallest Q of a band bit at 700 MHz (row ring_bank_q, at least 10)
-     - 13.85
-     - 16.60
-     - 15.20
-     - 20.43
+     - 13.48
+     - 16.16
+     - 14.93
+     - 19.96
    * - Drift from -40 to 125 C (row ring_drift)
      - not measured
      - not measured
      - not measured
      - not measured
 
-Every band runs at every crossing, and 250 to 500 MHz is covered. At slow_cold the smallest gain inside 250 to 500 MHz is 131.2 MHz/V against the stretch row's 150, since the gate's NMOS half sits near its threshold at the bottom of the window. Band 0 tops at 658.4 MHz there, which meets range_high but not the 705 MHz that the top band deck asks for. At fast_hot_low the gate's PMOS half carries 9.95% of a rising edge at one end of the window against 10%, and band 7 starts at 248.3 MHz, inside range_low by 0.7%. At fast_slow_passives the largest gain reads 450 MHz/V, on the row's limit. Every other ring row holds at every crossing.
+Every band runs at every crossing, and 250 to 500 MHz is covered. This table comes from a later run of the ring bench alone at each crossing, on the bank with its larger drift shares (Design failures, Band 7 above 250 MHz at fast and hot). At slow_cold the smallest gain inside 250 to 500 MHz is 129.3 MHz/V against the stretch row's 150, since the gate's NMOS half sits near its threshold at the bottom of the window. Band 0 tops at 657.7 MHz there, which meets range_high but not the 705 MHz that the top band deck asks for. At fast_hot_low the gate's PMOS half carries 9.92% of a rising edge at one end of the window against 10%, and band 7 starts at 235.8 MHz, inside range_low by 5.7%. At fast_slow_passives the largest gain reads 458.1 MHz/V against 450, between 0.55 and 0.675 V in band 3; it read 449.6 MHz/V on the bank before its drift shares grew. Every other ring row holds at every crossing.
 
 The row ring_drift is taken at typ only, so the bench prints it as not measured at every crossing, and ``signoff sim`` reports the bench as failed at each crossing for that reason. At slow_fast_passives and fast_slow_passives it is the only reason.
 
@@ -317,22 +317,22 @@ The row ring_drift is taken at typ only, so the bench prints it as not measured 
      - slow_fast_passives
      - fast_slow_passives
    * - Band 0 at the top of the tune window at -40 C (row ring_top_band, at least 705 MHz)
-     - 665.5 (missed)
-     - 1157.4
-     - 640.7 (missed)
-     - 1203.2
+     - 664.5 (missed)
+     - 1156.8
+     - 639.7 (missed)
+     - 1202.3
    * - The same at 125 C, MHz
-     - 710.9
-     - 1132.8
-     - 684.3 (missed)
-     - 1183.4
+     - 710.2
+     - 1132.3
+     - 683.5 (missed)
+     - 1182.8
    * - vreg at -40 and 125 C, V
      - 0.8578, 0.8381
      - 0.8535, 0.8275
      - 0.8478, 0.8240
      - 0.8684, 0.8528
 
-The top band deck runs band 0 at the top of the tune window behind the real bias, regulator and tunebuf. It is a plain deck and runs at -40 and 125 C at every corner. The row asks for 705 MHz so that the drawn ring still reaches 500 MHz at 0.71 of that speed. Band 0 misses it at slow_cold at -40 C and at slow_fast_passives at both temperatures. At slow_cold vreg is 0.858 V at ss, 1.14 V and -40 C, where the stage's thresholds are highest. Every way of speeding the stage found so far raises band 7 at the fast corners as much or more, and band 7 has little room to rise, as its 248.3 MHz at fast_hot_low shows. At slow_fast_passives the ring falls short as it does at slow. Band 0 meets the row with room at both fast crossings.
+The top band deck runs band 0 at the top of the tune window behind the real bias, regulator and tunebuf. It is a plain deck and runs at -40 and 125 C at every corner. Its table comes from a later run at each crossing, on the bank with its larger drift shares. The row asks for 705 MHz so that the drawn ring still reaches 500 MHz at 0.71 of that speed. Band 0 misses it at slow_cold at -40 C and at slow_fast_passives at both temperatures. At slow_cold vreg is 0.858 V at ss, 1.14 V and -40 C, where the stage's thresholds are highest. Every way of speeding the stage found so far raises band 7 at the fast corners as much or more, and band 7 has little room to rise, as its 241.4 MHz at fast, 1.26 V and 125 C shows (row range_low_fast_hot). At slow_fast_passives the ring falls short as it does at slow. Band 0 meets the row with room at both fast crossings.
 
 .. list-table:: Tune bench
    :header-rows: 1

@@ -274,3 +274,8 @@ The last column names the bench or run that covers the finding today. Where noth
      - medium
      - Measure settling against the settled mean of the last ten cycles, with the static error its own row.
      - Loop benches, rows ``model_settling`` and ``model_settling_low``, and ``static_phase_error`` from the last ten cycles.
+   * - R53
+     - At ff, 1.26 V and 125 C band 7 started at 254.4 MHz, above range_low's 250.
+     - medium
+     - Larger drift shares and weight-4 capacitor in the band bank.
+     - Ring bench at fast and 125 C, row ``range_low_fast_hot``.

@@ -720,7 +720,7 @@ Top band at slow and cold
 -------------------------
 
 Band 0 misses 705 MHz at ss and -40 C
-   With the repaired bias, vreg is 0.858 V at ss, 1.14 V and -40 C and 0.838 V at 125 C. Band 0 at the top of the tune window then reads 665.5 MHz at -40 C and 710.9 MHz at 125 C (top band deck at slow). The stage was sized for 712.5 and 708.5 MHz while vref still sat 24 mV high when cold. The row stays missed at 665.5 MHz, and the schematics are left as they were. The table gives single changes to the present ring, each applied to both halves of every stage and run on the top band deck at slow.
+   With the repaired bias, vreg is 0.858 V at ss, 1.14 V and -40 C and 0.838 V at 125 C. Band 0 at the top of the tune window then reads 665.5 MHz at -40 C and 710.9 MHz at 125 C (top band deck at slow). The stage was sized for 712.5 and 708.5 MHz while vref still sat 24 mV high when cold. The row stays missed, and the schematics are left as they were. The table gives single changes to the present ring, each applied to both halves of every stage and run on the top band deck at slow.
 
    ==========================================================  ===========  ===========
    Change                                                      -40 C, MHz   125 C, MHz
@@ -768,7 +768,7 @@ Candidates run on the ring bench
    Band 0 is given at -40 and 125 C at ss and 1.14 V. None was kept.
 
 Why the top band stays short
-   Band 0 at ss and -40 C and band 7 at ff and -40 C move together under every change that speeds the stage, and the stage's drives moved band 7 at fast as much or more. Candidate 1 took band 0 up 6.4% and band 7 at fast up 11.8%. Band 0 alone gains only from less fixed load on the stage outputs. Less switch off-capacitance narrows the step from band 0 to band 1 and the bank's Q, and less drift load raises the drift at typical above 4%. The present ring has 3.3% left on range_low at fast and needs 5.9% more at ss and -40 C, so the plan needs about 2.6% more span from band 7 at fast to band 0 at slow and cold. With the present tuning per band, the overlaps at slow (6.66%) leave no room for a wider bank to take it.
+   Band 0 at ss and -40 C and band 7 at ff and -40 C move together under every change that speeds the stage, and the stage's drives moved band 7 at fast as much or more. Candidate 1 took band 0 up 6.4% and band 7 at fast up 11.8%. Band 0 alone gains only from less fixed load on the stage outputs. Less switch off-capacitance narrows the step from band 0 to band 1 and the bank's Q, and less drift load raises the drift at typical above 4%. The ring has 3.4% left on range_low at fast and 125 C and needs 5.9% more at ss and -40 C, so the plan needs about 2.5% more span from band 7 at fast to band 0 at slow and cold. With the present tuning per band, the overlaps at slow (6.90%) leave no room for a wider bank to take it.
 
 CI over its aim after the repairs
    The CI run on a clean clone after the repairs of ring, regulator, tile path and broadcast (commit 7f454d0, 8 cores, empty HOME) took 1848 s, 48 s over the 30 minutes that CI aims at, with a spec group of 1222 s, planted faults of 617 s and a CPU total of 13,041 s. The run before the repairs took 27.9 minutes and about 11,700 s. The extra CPU comes from the tile bench, the regulator bench's runs at -40 and 125 C, the ring bench's drift sweeps over the whole window, the loop bench's later first pause and the planted gate stuck open. The faults' wall time ends with the bypassed R1's model bench at fast, which waits for its run at typ. Not mended yet.
@@ -827,3 +827,36 @@ Trim counted before the preset settled
 
 Tap buffer's mirror in one wide finger
    The first tap buffer drew its PMOS mirror as one 160 um finger. In the kit's models the threshold of a single finger rises with its width beyond about 10 um (0.35 V at 10 um, 0.51 V at 40 um and 0.64 V at 320 um for the PMOS at typ), so the mirror's gate sat 0.66 V below vdd and the input device at the high tap lost its drain voltage. Every wide device of the buffer is now drawn in 10 um fingers.
+
+
+Band 7 at fast and hot
+----------------------
+
+Band 7 above 250 MHz at ff, 1.26 V and 125 C
+   The project's corners pair fast transistors with -40 C and 1.26 V, and its crossings pair them with 125 C at 1.14 V only, so range_low was never taken at ff, 1.26 V and 125 C, which lies inside the specification's supply and temperature ranges. There the ring bench read 254.4 MHz for band 7 at the bottom of the window (row range_low_fast_hot, at most 250), against 242.0 MHz at -40 C and 248.3 MHz at 1.14 V and 125 C. Band 7 at the bottom of the window runs about 5% faster at 125 C than at -40 C at fast, and vreg rises with vdd: in an open-loop run of the master at ff and 125 C it read 0.830 V at 1.14 V and 0.838 V at 1.26 V, and band 7 at 0.30 V 246.8 and 251.3 MHz. Holding vreg against vdd would take back at most the 1.8% between the two supplies and still leave band 7 within about 1% of 250 MHz, so the bank takes the step.
+
+Banks tried
+   Each bank ran on the ring bench at fast and 125 C, at slow and at typical (schematic). Areas are against the bank before; C1 to C3 are the weights 1, 2 and 4 and C4 to C6 their drift shares. Single changes of 10% on C1, C2 and C3 and of 40% on C4 and C5 were run first to find each one's effect. 10% more on C1 took the overlap from band 0 to 1 at slow from 6.83 to 4.64%, and 10% more on C2 that from band 1 to 2 from 6.66 to 2.79%, so the weights have little room. A drift share couples through a switch biased near its threshold, so it loads the ring more when hot and at fast, and little at slow. The drift share of weight 2 also slowed bands 2, 3, 6 and 7 when hot at typical, which lowered ring_drift there.
+
+   ===  ==============================================  =============================  =======================  ====================  =============================================
+   No.  Bank                                            Band 7 at fast and 125 C, MHz  band_overlap at slow, %  ring_drift at typ, %  Other
+   ===  ==============================================  =============================  =======================  ====================  =============================================
+   0    bank before                                     254.4                          6.66                     3.82                  ring_kvco 449.6 MHz/V at fast_slow_passives
+   1    all six capacitors 6% larger                    244.3                          5.30                                           every other ring row met; ring_drift not kept
+   2    C1, C2, C3 4.6, 2.9 and 7.2% larger             247.5                          5.84                     4.27                  band 7 drifts 4.3% at 0.30 V
+   3    C6 30% larger                                   246.8                          6.72                     5.20                  band 4 drifts -5.2% at 0.80 V
+   4    C3 2.6%, C4 40%, C5 100% larger                 243.5                          6.91                     3.17
+   5    C3 4.9%, C4 20%, C5 80%, C6 15% larger          239.7                          6.42                     3.65
+   6    C3 3.8%, C4 30%, C5 90%, C6 7% larger (kept)    241.4                          6.90                     3.18                  ring_kvco 458.1 MHz/V at fast_slow_passives
+   7    C1 1%, C3 5.9%, C4 100%, C5 30%, C6 11% larger  241.3                          5.99                     3.20                  ring_kvco 451.9 MHz/V at fast_slow_passives
+   8    as 7 with C1 2% larger                          241.2                          6.06                     3.20                  ring_kvco 454.0 MHz/V at fast_slow_passives
+   9    C3 5.9%, C4 60%, C6 15% larger                  244.2                          5.25                     3.55                  ring_kvco 451.1 MHz/V at fast_slow_passives
+   10   C3 7.7%, C4 80%, C6 18% larger                  241.7                          4.13                     3.65                  ring_kvco 453.4 MHz/V at fast_slow_passives
+   ===  ==============================================  =============================  =======================  ====================  =============================================
+
+   Bank 6 also takes band 0 at the top of the window at ss and -40 C from 665.5 to 664.5 MHz (top band deck), since its larger drift shares load the ring a little through their off switches; ring_top_band stays missed.
+
+   Bank 6 is kept: band 7 starts at 241.4 MHz at fast and 125 C, 3.4% inside the row, as the bank before had 3.2% at fast and -40 C, and at fast and -40 C it starts at 232.3 MHz. The smallest overlap at slow and ring_drift at typical both improve, and every ring row at typ, slow and fast holds. At fast_hot_low band 7 starts at 235.8 MHz.
+
+ring_kvco at fast_slow_passives
+   The largest gain inside 250 to 500 MHz with fast transistors and slow passives lies in band 3 between 0.55 and 0.675 V, whose curve starts there just under 500 MHz, and read 449.6 MHz/V with the bank before, on the row's 450. A larger drift share of weight 1 or 2 loads band 3 more at the middle of the window than at its top, and raised that gain to 458.1 MHz/V with bank 6. Banks 7 to 10 grew C5 less or not at all and still read 451.1 to 454.0 MHz/V, while 9 and 10 cost the band 3 to 4 overlap at slow. The row is missed there, outside CI, and stands in ``signoff/pending`` (``crossing_ring_fast_slow_passives``). Not mended.

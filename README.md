@@ -23,9 +23,10 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band | at most 250 MHz | 169.7 | 122.4 | 242.0 | ring bench, schematic |
-| range_high, highest frequency of the fastest band | at least 500 MHz | 899.7 | 698.3 | 1164 | ring bench, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 5% | 9.62 | 6.66 | 12.25 | ring bench, schematic |
+| range_low, lowest frequency of the slowest band | at most 250 MHz | 163.7 | 117.4 | 232.3 | ring bench, schematic |
+| range_low_fast_hot (own), range_low at the fast corner but 125 C | at most 250 MHz | | | 241.4 | ring bench, schematic |
+| range_high, highest frequency of the fastest band | at least 500 MHz | 899.2 | 698.0 | 1164 | ring bench, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 5% | 9.85 | 6.90 | 11.74 | ring bench, schematic |
 | bandwidth_low, after trim over every band and N | at least 1 MHz | 1.151 | 1.364 | 1.096 | model bench, model |
 | bandwidth_high, after trim over every band and N | at most 3 MHz | 2.806 | 2.758 | 2.793 | model bench, model |
 | phase_margin, after trim over every band and N | at least 50 deg | 63.8 | 60.0 | 65.6 | model bench, model |
@@ -40,13 +41,13 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
-| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.93 | 11.09 | 10.88 | ring bench, schematic |
-| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 394.2 | 361.4 | 417.6 | ring bench, schematic |
-| ring_kvco_low (own, stretch), smallest gain inside 250 to 500 MHz | at least 150 MHz/V | 165.6 | 161.1 | 172.9 | ring bench, schematic |
-| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 1.69 | 1.72 | 1.62 | ring bench, schematic |
-| ring_bank_q (own), smallest Q of a band bit's capacitors at 700 MHz | at least 10 | 18.9 | 12.5 | 24.8 | ring bench, schematic |
-| ring_drift (own), largest band drift from -40 to 125 C at the trim taps and the window's ends | at most 4% | 3.82 | | | ring bench, schematic |
-| ring_top_band (own), band 0 at the top of the window, at -40 and 125 C | at least 705 MHz | 896.6, 920.3 | 665.5 (missed), 710.9 | 1173.8, 1154.9 | top band deck, schematic |
+| ring_gate_share (own), smallest share of a gate half in a rising edge's charge | at least 10% | 10.86 | 11.15 | 10.88 | ring bench, schematic |
+| ring_kvco (own), largest gain inside 250 to 500 MHz | at most 450 MHz/V | 399.2 | 362.7 | 422.8 | ring bench, schematic |
+| ring_kvco_low (own, stretch), smallest gain inside 250 to 500 MHz | at least 150 MHz/V | 168.4 | 163.3 | 168.2 | ring bench, schematic |
+| ring_gain_ratio (own), largest gain ratio within a band | at most 3 | 1.77 | 1.74 | 1.67 | ring bench, schematic |
+| ring_bank_q (own), smallest Q of a band bit's capacitors at 700 MHz | at least 10 | 18.6 | 12.3 | 24.2 | ring bench, schematic |
+| ring_drift (own), largest band drift from -40 to 125 C at the trim taps and the window's ends | at most 4% | 3.18 | | | ring bench, schematic |
+| ring_top_band (own), band 0 at the top of the window, at -40 and 125 C | at least 705 MHz | 895.5, 919.6 | 664.5 (missed), 710.2 | 1172.7, 1154.1 | top band deck, schematic |
 | bias_vref (own), vref referred to vreg | 0.833 to 0.867 V | 0.8507 | 0.8382 | 0.8585 | bias bench, schematic |
 | bias_iref_headroom (own), smallest margin of the iref outputs above saturation | at least 0.1 V | 0.306 | 0.250 | 0.362 | bias bench, schematic |
 | regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8383 | 0.8563 | reg bench, schematic |
@@ -71,7 +72,7 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | flow, frequency monitor, drawn slave | | not built | | | |
 
-The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1080, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 16 to 26 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 665.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts, as do model_settling and model_overshoot at slow and model_overshoot_low, where the model settles faster and swings back less than the transistors. At fast the loop's last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, which it reaches only over several microseconds, so the stretch row static_phase_error reads the swing-back there.
+The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1079, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 16 to 26 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 664.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts, as do model_settling and model_overshoot at slow and model_overshoot_low, where the model settles faster and swings back less than the transistors. At fast the loop's last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, which it reaches only over several microseconds, so the stretch row static_phase_error reads the swing-back there.
 
 Figures of the block benches from the same run, schematic:
 
@@ -91,7 +92,7 @@ Figures of the block benches from the same run, schematic:
 | tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
 | power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
-The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step and the preset meet every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 665.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.95% of a rising edge against 10. With the passives crossed vref leaves its window both ways, and band 0 tops at 640.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
+The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step and the preset meet every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 664.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.92% of a rising edge against 10. With fast transistors and slow passives the largest gain inside 250 to 500 MHz reads 458.1 MHz/V against 450. With the passives crossed vref leaves its window both ways, and band 0 tops at 639.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
 
 ## Getting started
 
