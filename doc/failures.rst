@@ -858,5 +858,8 @@ Banks tried
 
    Bank 6 is kept: band 7 starts at 241.4 MHz at fast and 125 C, 3.4% inside the row, as the bank before had 3.2% at fast and -40 C, and at fast and -40 C it starts at 232.3 MHz. The smallest overlap at slow and ring_drift at typical both improve, and every ring row at typ, slow and fast holds. At fast_hot_low band 7 starts at 235.8 MHz.
 
+Regulator start met a singular matrix at typ
+   On bank 6 the regulator bench's start run at typ met ngspice's singular-matrix warning in the regulator's snubber resistor on its first Newton step. The run went on to the same running state, but the bench stops on the warning, so four regulator rows gave no value in CI. The regulated decks now start vreg and the ring's supply at 0.85 V, and the same run gives the state without the warning.
+
 ring_kvco at fast_slow_passives
    The largest gain inside 250 to 500 MHz with fast transistors and slow passives lies in band 3 between 0.55 and 0.675 V, whose curve starts there just under 500 MHz, and read 449.6 MHz/V with the bank before, on the row's 450. A larger drift share of weight 1 or 2 loads band 3 more at the middle of the window than at its top, and raised that gain to 458.1 MHz/V with bank 6. Banks 7 to 10 grew C5 less or not at all and still read 451.1 to 454.0 MHz/V, while 9 and 10 cost the band 3 to 4 overlap at slow. The row is missed there, outside CI, and stands in ``signoff/pending`` (``crossing_ring_fast_slow_passives``). Not mended.
