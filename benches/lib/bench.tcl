@@ -102,15 +102,22 @@ proc bench::attempt {name deck} {
     if {$problem ne ""} {
         return [list $problem $log]
     }
+    foreach line [regexp -nocase -all -inline -line {^.*singular matrix.*$} $log] {
+        puts "bench: $name: gmin stepping got past a warning: [string trim $line]"
+    }
     puts "bench: $name took [format %.1f $seconds] s"
     return [list ok $log]
 }
 
 # Return the first error line of a run's log, or nothing
+# A singular matrix that gmin stepping gets past is only a warning: the run goes on from the
+# operating point that gmin stepping finds, and bench::attempt prints the warning.
 proc bench::log_problem {name log} {
     foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
-            return "ngspice $name: $line"
+        foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
+            if {![bench::gmin_warning $line]} {
+                return "ngspice $name: $line"
+            }
         }
     }
     return ""

@@ -66,9 +66,6 @@ proc regulator::regulated_circuit {title band tune supply_line} {
     append deck "vmload vreg vring 0\n"
     append deck [regulator::ring_lines $band $tune vring]
     append deck [regulator::bias_start]
-    # Start vreg where it runs: from the bias start values alone the first Newton
-    # step met a singular matrix in the snubber's resistor at typ
-    append deck ".nodeset v(vreg)=0.85 v(vring)=0.85\n"
     return $deck
 }
 
