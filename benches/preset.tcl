@@ -8,8 +8,10 @@ set hold [preset::hold_cycles $bench::root]
 puts "bench: hold of $hold reference cycles before each count of $preset::count_cycles"
 
 # Step the taps as calibration does, and read the settled taps
-set taps_log [preset::run preset_taps [preset::tap_deck]]
-set steps_log [preset::run preset_steps [preset::step_deck $hold]]
+# The tunebuf's compensation resistor ends in a capacitor, so its inner node has no path at DC and
+# ngspice warns of a singular matrix that gmin stepping gets past, which bench::run takes as a warning.
+set taps_log [bench::run preset_taps [preset::tap_deck]]
+set steps_log [bench::run preset_steps [preset::step_deck $hold]]
 if {[catch {preset::fit $taps_log $steps_log $hold} fit]} {
     bench::fail $fit
 }

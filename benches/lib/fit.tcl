@@ -116,13 +116,9 @@ proc collect {job} {
         bench::fail "ngspice $name failed: $::deck_done($name)"
     }
     set log [bench::slurp [file join $bench::dir $name.log]]
-    # A singular matrix that gmin stepping gets past is only a warning
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-        foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
-            if {![bench::gmin_warning $line]} {
-                bench::fail "ngspice $name: $line"
-            }
-        }
+    set problem [bench::log_problem $name $log]
+    if {$problem ne ""} {
+        bench::fail $problem
     }
     puts "bench: $name took [format %.1f [expr {($::deck_end($name) - $start) / 1000.0}]] s"
     return $log

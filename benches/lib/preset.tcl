@@ -51,26 +51,6 @@ proc preset::circuit {} {
     return $lines
 }
 
-# Run one deck, taking a singular-matrix warning that gmin stepping got past as a warning
-# The tunebuf's compensation resistor ends in a capacitor, so its inner node has no path at DC.
-proc preset::run {name deck} {
-    lassign [bench::attempt $name $deck] status log
-    if {$status eq "ok"} {
-        return $log
-    }
-    if {![string match "ngspice $name: *" $status]} {
-        bench::fail $status
-    }
-    foreach pattern {{Error} {error:} {Timestep too small} {singular matrix} {simulation\(s\) aborted} {no such vector}} {
-        foreach line [regexp -nocase -all -inline -line "^.*$pattern.*\$" $log] {
-            if {![bench::gmin_warning $line]} {
-                bench::fail "ngspice $name: $line"
-            }
-        }
-    }
-    return $log
-}
-
 # Deck of the settled taps: tune at DC with each select code
 proc preset::tap_deck {} {
     set deck [bench::preamble "preset taps at DC"]
