@@ -114,7 +114,7 @@ bash .ci/run
 
 ## Operation
 
-After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V on the ladder) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump with the trim boosted as after an N change (below), waits 384 reference cycles for the loop to acquire and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. The selected tap reaches C1 through the tap buffer, a unity-gain amplifier that runs only while preset is high, and an 80 um preset switch onto C1, so tune settles on each tap well inside the 32-cycle hold (fitted time constants of at most 0.17 us at the sign-off corners) and the count windows see at least 99.9% of the tap span (preset bench). The buffer's offset lifts the taps that tune settles on by 1 to 10 mV, to 0.434 and 0.676 V at typ, and calibration and the model both work from those. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
+Hold rst_n low until vdd is within 1.14 to 1.26 V. After reset, abetra_ctrl enables the bias and regulators, closes every tile clock gate and presets tune to the middle tap of the bandgap ladder with the pump off. It then searches the band by counting feedback cycles against the reference (three steps over 128-cycle windows, then the neighbouring band), counts 512 reference cycles at the low and high taps (0.425 and 0.675 V on the ladder) to find the count difference dC, checks that the target lies within the two counts extended by dC/2 at each end, and sets trim = round(KTRIM / dC), which holds Icp x Kvco / N and with it the loop bandwidth. It then releases the preset, enables the pump with the trim boosted as after an N change (below), waits 384 reference cycles for the loop to acquire and, after two 1024-cycle windows within one count of the target, declares lock and opens the tile clock gates. The selected tap reaches C1 through the tap buffer, a unity-gain amplifier that runs only while preset is high, and an 80 um preset switch onto C1, so tune settles on each tap well inside the 32-cycle hold (fitted time constants of at most 0.17 us at the sign-off corners) and the count windows see at least 99.9% of the tap span (preset bench). The buffer's offset lifts the taps that tune settles on by 1 to 10 mV, to 0.434 and 0.676 V at typ, and calibration and the model both work from those. Every slave ring receives the same band code and a copy of the tune current, so it runs at the master's frequency to within its mismatch.
 
 In lock, a 256-cycle window off by two counts raises loss of lock. A lost reference is detected on the feedback clock, and an over-long down pulse from the detector turns the pump off at once, so tune holds and the slaves keep their frequency. A new N is applied just after the divider's output edge. After a new N inside the band the trim is doubled, held to 63, for 40 reference cycles (0.8 us) and then stepped down by one every 3 reference cycles, so a 20% step from N = 5 to 6 settles without slipping for long and the pump's current never halves while the phase error still stands at several ns. A new N outside the band starts calibration again. The reference-loss watch is armed at the first 1024-cycle lock window, not at the release of the preset.
 
