@@ -84,7 +84,7 @@ For the N steps, a model with the real-detector XSPICE model, the master ring an
 
 The rings of the N-step runs take 25 steps a cycle and 150 near the rising edge. The ring model bounds its step more tightly only from 0.95 to 0.02 of a cycle, so a cycle step must stay shorter than that window, or an edge can be stepped over and reach the divider up to a whole step late. At 10 steps a cycle that jitter kept the tile outside 1% for the whole run.
 
-The tables below give the rows and fits from the model bench of the CI run on a clean clone of commit da0b6f6, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
+The tables below give the rows and fits from the model bench of the CI run on a clean clone of commit bb43596, model fitted on the schematic, with the filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, KTRIM 2200, the stepped boost, and acquisition of 384 reference cycles.
 
 .. list-table:: Model rows
    :header-rows: 1
@@ -96,24 +96,24 @@ The tables below give the rows and fits from the model bench of the CI run on a 
      - fast
    * - bandwidth_low, MHz
      - at least 1
-     - 1.151
-     - 1.364
-     - 1.096
+     - 1.174
+     - 1.355
+     - 1.203
    * - bandwidth_high, MHz
      - at most 3
-     - 2.806
-     - 2.758
-     - 2.793
+     - 2.866
+     - 2.814
+     - 2.750
    * - phase_margin, deg
      - at least 50
-     - 63.8
-     - 60.0
-     - 65.6
+     - 63.5
+     - 59.7
+     - 65.7
    * - n_step_settling, us
      - at most 2
-     - 0.322
+     - 0.302
      - 0.336
-     - 0.840
+     - 0.819
    * - cold_start, failed N
      - 0
      - 0
@@ -133,20 +133,20 @@ The tables below give the rows and fits from the model bench of the CI run on a 
      - 0.450
    * - R1, C1, C2
      - 23.35 kOhm, 100.1 pF, 0.77 pF
-     - 26.18 kOhm, 110.1 pF, 0.84 pF
+     - 26.18 kOhm, 110.2 pF, 0.84 pF
      - 20.84 kOhm, 90.1 pF, 0.69 pF
    * - lowest and highest tap, V
-     - 0.424, 0.674
-     - 0.417, 0.662
-     - 0.429, 0.682
+     - 0.434, 0.676
+     - 0.428, 0.663
+     - 0.439, 0.686
    * - tune path DC slope
      - 1.001
      - 0.999
      - 1.000
    * - tune path lag, master and tile, ns
-     - 13.8, 16.0
+     - 13.7, 16.0
      - 19.8, 22.6
-     - 12.2, 14.0
+     - 12.1, 13.9
    * - detector delay, reset overlap, ps
      - 272, 204
      - 374, 278
@@ -156,19 +156,19 @@ The tables below give the rows and fits from the model bench of the CI run on a 
      - 794
      - 511
    * - step gain, MHz/V
-     - 392
-     - 416
-     - 439
+     - 397
+     - 419
+     - 446
    * - gain shape: share, time constant
-     - 0.52, 2 ns
-     - 0.25, 2 ns
-     - 0.99, 82 ns
+     - 0.53, 2 ns
+     - 0.37, 2 ns
+     - 0.62, 2 ns
    * - KTRIM
      - 2200
      - 2200
      - 2200
 
-The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.0 to 2.5 times, the ring's gain ratio within a band, and KTRIM 2200 centres it between 1 and 3 MHz. The step from N = 5 to 6, a 20% frequency step, is the slowest N step at every corner. Every N locks from reset at every corner, near 85.2 us after reset.
+The lowest bandwidth sits at the low end of a band, where the ring's slope is about two thirds of its mean slope between the taps that the trim counts at. The spread over every band and N is 2.1 to 2.4 times, the ring's gain ratio within a band, and KTRIM 2200 centres it between 1 and 3 MHz. The step from N = 5 to 6, a 20% frequency step, is the slowest N step at every corner. Every N locks from reset at every corner, 84.9 to 85.3 us after reset.
 
 On the first filter the tune path's lag took 16 degrees of phase margin at typical. The lag is three times the tunefilt's own 10 ns, because the ring's eight tuned gates load the filter's output.
 
@@ -275,7 +275,7 @@ To run one corner by hand, as CI runs it::
 Results
 ~~~~~~~
 
-The tables give the two benches from the spec group of a CI run on a clean clone (``bash .ci/run``, commit da0b6f6), on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, and the pump's switch nodes fitted below 0.5 ns.
+The tables give the two benches from the spec group of a CI run on a clean clone (``bash .ci/run``, commit bb43596), on the schematic with KTRIM 2200, the loop filter of R1 23.4 kOhm, C1 100 pF and C2 0.75 pF, the pump's unit of 0.39 uA, and the pump's switch nodes fitted below 0.5 ns.
 
 .. list-table:: Loop bench, N = 10
    :header-rows: 1
@@ -287,74 +287,74 @@ The tables give the two benches from the spec group of a CI run on a clean clone
      - fast
    * - lock point: band, table tune, Kvco, trim
      -
-     - 2, 0.6614 V, 377 MHz/V, 23
-     - 1, 0.6375 V, 394 MHz/V, 24
-     - 3, 0.4813 V, 438 MHz/V, 18
+     - 2, 0.6572 V, 384 MHz/V, 23
+     - 1, 0.6388 V, 394 MHz/V, 25
+     - 3, 0.4795 V, 432 MHz/V, 19
    * - start tune, master ring open loop
      -
-     - 0.6582 V, -0.0053%
-     - 0.6532 V, -0.0073%
-     - 0.4869 V, +0.0103%
+     - 0.6546 V, +0.0018%
+     - 0.6526 V, -0.0354%
+     - 0.4902 V, +0.0487%
    * - pump's static error (``pump_static_ps``)
      -
-     - 84.9 ps
-     - 120.9 ps
-     - -30.7 ps
+     - 81.5 ps
+     - 119.2 ps
+     - -27.7 ps
    * - reference cycles of the run
      -
      - 37
-     - 33
-     - 38
+     - 31
+     - 37
    * - start error (``start_error_ps``)
      -
-     - 2004 ps
      - 1999 ps
-     - 2001 ps
+     - 2000 ps
+     - 1999 ps
    * - settling time, transistors and model
      -
      - 320, 340 ns
-     - 380, 300 ns
-     - 360, 360 ns
+     - 360, 280 ns
+     - 300, 340 ns
    * - overshoot, transistors and model
      -
-     - 118.6, 102.0 ps
-     - 144.6, 88.6 ps
-     - 135.6, 135.6 ps
+     - 116.3, 106.7 ps
+     - 145.3, 92.9 ps
+     - 122.3, 118.4 ps
    * - settled level, transistors and model
      -
-     - -27.0, -15.8 ps
-     - -10.6, +33.0 ps
-     - -161.4, -164.7 ps
+     - -32.2, -24.2 ps
+     - -9.3, +27.5 ps
+     - -137.6, -144.8 ps
    * - settle_error_pct (model_settling)
      - at most 20
-     - 6.3
-     - 21.1 (missed)
-     - 0.0
+     - 6.2
+     - 22.2 (missed)
+     - 13.3
    * - overshoot_error_pct (model_overshoot)
      - at most 20
-     - 14.0
-     - 38.7 (missed)
-     - 0.0
+     - 8.3
+     - 36.0 (missed)
+     - 3.2
    * - phase_error_ps (lock_typ_phase, lock_phase)
      - at most 400
-     - 31.1
-     - 23.7
-     - 166.2
+     - 34.8
+     - 26.0
+     - 144.2
    * - freq_error_pct (lock_typ_frequency, lock_frequency)
      - at most 0.1
-     - 0.0023
-     - 0.0203
-     - 0.0021
+     - 0.0027
+     - 0.0247
+     - 0.0031
    * - static_phase_ps (static_phase_error, stretch)
      - at most 150
-     - 27.0
-     - 10.6
-     - 161.4 (missed)
+     - 32.2
+     - 9.3
+     - 137.6
    * - power_mw (power)
      - at most 16
-     - 8.211
-     - 6.481
-     - 10.316
+     - 8.259
+     - 6.490
+     - 10.431
    * - count_error (lock_edge_count)
      - 0
      - 0
@@ -367,24 +367,24 @@ The tables give the two benches from the spec group of a CI run on a clean clone
      - 0
    * - phase error at the fifth edge, tune moved by then
      -
-     - 1333 ps, +8.53 mV
-     - 1497 ps, +9.32 mV
-     - 1187 ps, +7.37 mV
+     - 1318 ps, +8.56 mV
+     - 1471 ps, +9.61 mV
+     - 1129 ps, +7.44 mV
    * - slave_error_pct
      -
-     - -0.0009
-     - -0.0078
-     - -0.0036
+     - -0.0006
+     - -0.0071
+     - -0.0059
    * - loop_cpu_s, transistor run
      -
-     - 565
-     - 451
-     - 613
+     - 605
+     - 454
+     - 592
    * - bench_cpu_s, whole bench
      -
-     - 701
-     - 723
-     - 931
+     - 745
+     - 730
+     - 938
 
 .. list-table:: Loop bench, N = 5 at slow (bench loop_low)
    :header-rows: 1
@@ -394,46 +394,46 @@ The tables give the two benches from the spec group of a CI run on a clean clone
      - slow
    * - lock point: band, table tune, Kvco, trim
      -
-     - 3, 0.3749 V, 176 MHz/V, 18
+     - 3, 0.3775 V, 180 MHz/V, 18
    * - start tune, master ring open loop
      -
-     - 0.3897 V, +0.0002%
+     - 0.3931 V, +0.0003%
    * - pump's static error
      -
-     - -59.5 ps
+     - -57.3 ps
    * - reference cycles of the run
      -
-     - 49
+     - 47
    * - settling time, transistors and model
      -
-     - 420, 440 ns
+     - 400, 440 ns
    * - overshoot, transistors and model
      -
-     - 157.3, 112.7 ps
+     - 157.8, 110.2 ps
    * - settled level, transistors and model
      -
-     - -216.0, -167.9 ps
+     - -214.3, -165.1 ps
    * - settle_error_pct (model_settling_low)
      - at most 20
-     - 4.8
+     - 10.0
    * - overshoot_error_pct (model_overshoot_low)
      - at most 20
-     - 28.3 (missed)
+     - 30.2 (missed)
    * - loop_cpu_s, transistor run
      -
-     - 553
+     - 517
    * - bench_cpu_s, whole bench
      -
-     - 752
+     - 738
 
-The same benches run singly on the same tree gave the same figures, except ``loop_cpu_s`` and ``bench_cpu_s``, which move with the machine's load (0.49 to 1.10 s of CPU a simulated ns). Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, on the filter with C2 at 0.2 pF, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. No corner came near the 30-minute bound, and none fell back to the lock form.
+On the tree of an earlier CI run, the same benches run singly gave the same figures, except ``loop_cpu_s`` and ``bench_cpu_s``, which move with the machine's load (0.49 to 1.10 s of CPU a simulated ns). Asked for with ``ABETRA_LOOP_FORM=lock`` at typical, on the filter with C2 at 0.2 pF, the lock form landed its start at 203 ps, met the lock rows with 203.0 ps, 0.0782% and a mean of 124.2 ps over its ten cycles, and took 363 s of CPU. Its frequency error is larger than the earlier cuts' 0.04 to 0.06% because the correction now starts from the full 200 ps, not 150 ps. No corner came near the 30-minute bound, and none fell back to the lock form.
 
-The swing-back comes out at about 100 to 160 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error sets a static error of -60 to +121 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At fast the last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, so static_phase_ps reads the swing-back there rather than the static error. At typical and fast the model agrees with the transistors within 14%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.4 to 0.6 us, and at N = 10 the model settles in 300 ns against 380 ns on transistors. Design failures, Loop settling run, lists the attempts.
+The swing-back comes out at about 115 to 160 ps past the pump's static error, not the 30 to 55 ps of a linear loop, because the pump's charge at zero error sets a static error of -57 to +119 ps that the loop reaches only on its slow pole. Both the model and the transistors follow it. At fast the last ten cycles still lie on the swing-back, about 110 ps below the pump's static error, so static_phase_ps reads the swing-back there rather than the static error. At typical and fast the model agrees with the transistors within 14%. At slow, at both N, the transistors' error sinks about 45 ps below the model's after 0.4 to 0.6 us, and at N = 10 the model settles in 280 ns against 360 ns on transistors. Design failures, Loop settling run, lists the attempts.
 
 CI time
 ~~~~~~~
 
-One ``bash .ci/run`` on a clean clone of commit da0b6f6 took 1492 s on 8 cores with no other simulation running: 1114 s for the spec group and 370 s for the four planted faults, which signoff runs after it, and 10,092 s of CPU in all. CI printed these CPU seconds for the closed-loop runs:
+One ``bash .ci/run`` on a clean clone of commit bb43596 took 1465 s on 8 cores with no other simulation running: 1090 s for the spec group and 367 s for the four planted faults, which signoff runs after it, and 10,196 s of CPU in all. CI printed these CPU seconds for the closed-loop runs:
 
 .. list-table::
    :header-rows: 1
@@ -442,17 +442,17 @@ One ``bash .ci/run`` on a clean clone of commit da0b6f6 took 1492 s on 8 cores w
      - Transistor run, s
      - Whole bench, s
    * - loop, typ
-     - 565
-     - 701
+     - 605
+     - 745
    * - loop, slow
-     - 451
-     - 723
+     - 454
+     - 730
    * - loop, fast
-     - 613
-     - 931
+     - 592
+     - 938
    * - loop_low, slow
-     - 553
-     - 752
+     - 517
+     - 738
 
 The loop benches run longest and start first, so the spec group ends with the loop bench at fast. Under the planted bypassed R1 the model bench takes no more CPU than without it.
 

@@ -19,7 +19,7 @@ ABETRA is a clock generator for the compute tiles of a many-tile accelerator on 
 
 ## Results
 
-The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`, commit da0b6f6), whose spec group ended OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
+The specification's rows and the project's own rows (marked own), as the sign-off configuration holds them. Every figure comes from the spec group of one `signoff run signoff/abetra.toml` in a CI run on a clean clone (`bash .ci/run`, commit bb43596), whose spec group ended OPEN with every failing item in `signoff/pending`. Each figure names its bench and says whether it comes from the schematic or the model. Nothing is extracted yet. Stretch rows gate nothing.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -27,17 +27,17 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | range_low_fast_hot (own), range_low at the fast corner but 125 C | at most 250 MHz | | | 241.4 | ring bench, schematic |
 | range_high, highest frequency of the fastest band | at least 500 MHz | 899.2 | 698.0 | 1164 | ring bench, schematic |
 | band_overlap, smallest overlap of adjacent bands | at least 5% | 9.85 | 6.90 | 11.74 | ring bench, schematic |
-| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.151 | 1.364 | 1.096 | model bench, model |
-| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.806 | 2.758 | 2.793 | model bench, model |
-| phase_margin, after trim over every band and N | at least 50 deg | 63.8 | 60.0 | 65.6 | model bench, model |
-| n_step_settling, every slave within 1% | at most 2 us | 0.322 | 0.336 | 0.840 | model bench, model |
+| bandwidth_low, after trim over every band and N | at least 1 MHz | 1.174 | 1.355 | 1.203 | model bench, model |
+| bandwidth_high, after trim over every band and N | at most 3 MHz | 2.866 | 2.814 | 2.750 | model bench, model |
+| phase_margin, after trim over every band and N | at least 50 deg | 63.5 | 59.7 | 65.7 | model bench, model |
+| n_step_settling, every slave within 1% | at most 2 us | 0.302 | 0.336 | 0.819 | model bench, model |
 | cold_start, N values that fail to lock | 0 | 0 | 0 | 0 | model bench, model with the logic in d_cosim |
-| lock_typ_phase and lock_phase, largest phase error over the last ten cycles | at most 400 ps | 31.1 | 23.7 | 166.2 | loop bench, schematic, settling run |
-| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.0023 | 0.0203 | 0.0021 | loop bench, schematic, settling run |
-| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 27.0 | 10.6 | 161.4 (missed) | loop bench, schematic, settling run |
-| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 8.21 | | | loop bench, schematic |
-| model_settling and model_overshoot, model against transistors at N = 10 | at most 20% | 6.3, 14.0 | 21.1, 38.7 (missed) | 0.0, 0.0 | loop bench, schematic against model, settling run |
-| model_settling_low and model_overshoot_low (own), the same at N = 5 | at most 20% | | 4.8, 28.3 (missed) | | loop_low bench, schematic against model, settling run |
+| lock_typ_phase and lock_phase, largest phase error over the last ten cycles | at most 400 ps | 34.8 | 26.0 | 144.2 | loop bench, schematic, settling run |
+| lock_typ_frequency and lock_frequency, frequency error over the last ten cycles | at most 0.1% | 0.0027 | 0.0247 | 0.0031 | loop bench, schematic, settling run |
+| static_phase_error (stretch), mean phase error over the last ten cycles | at most 150 ps | 32.2 | 9.3 | 137.6 | loop bench, schematic, settling run |
+| power, master loop with bias and one tile at 500 MHz | at most 16 mW | 8.26 | | | loop bench, schematic |
+| model_settling and model_overshoot, model against transistors at N = 10 | at most 20% | 6.2, 8.3 | 22.2 (missed), 36.0 (missed) | 13.3, 3.2 | loop bench, schematic against model, settling run |
+| model_settling_low and model_overshoot_low (own), the same at N = 5 | at most 20% | | 10.0, 30.2 (missed) | | loop_low bench, schematic against model, settling run |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 | ring_latch_start (own), latched starts that fail within 40 ns | 0 | 0 | 0 | 0 | ring bench, schematic |
@@ -48,48 +48,48 @@ The specification's rows and the project's own rows (marked own), as the sign-of
 | ring_bank_q (own), smallest Q of a band bit's capacitors at 700 MHz | at least 10 | 18.6 | 12.3 | 24.2 | ring bench, schematic |
 | ring_drift (own), largest band drift from -40 to 125 C at the trim taps and the window's ends | at most 4% | 3.18 | | | ring bench, schematic |
 | ring_top_band (own), band 0 at the top of the window, at -40 and 125 C | at least 705 MHz | 895.5, 919.6 | 664.5 (missed), 710.2 | 1172.7, 1154.1 | top band deck, schematic |
-| bias_vref (own), vref referred to vreg | 0.833 to 0.867 V | 0.8507 | 0.8382 | 0.8585 | bias bench, schematic |
+| bias_vref (own), vref referred to vreg | 0.833 to 0.867 V | 0.8507 | 0.8368 | 0.8585 | bias bench, schematic |
 | bias_iref_headroom (own), smallest margin of the iref outputs above saturation | at least 0.1 V | 0.306 | 0.250 | 0.362 | bias bench, schematic |
-| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8383 | 0.8563 | reg bench, schematic |
-| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.511 | 0.678 | 0.418 | reg bench, schematic |
-| regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.9, 30.6, 31.0 | 39.7, 29.2, 33.1 | 38.8, 31.3, 28.4 | rejection bench, schematic |
-| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.5 | 30.2 | 28.4 | reg bench, schematic |
-| regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 35.9 | 45.5 | 26.6 | reg bench, schematic |
-| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.987 | 0.962 | 0.997 | tunestep bench, schematic |
+| regulator_output (own), vreg with the running ring as load | 0.833 to 0.867 V | 0.8492 | 0.8383 | 0.8562 | reg bench, schematic |
+| regulator_impedance (own), worst Zout over a tenth of the ring's resistance | at most 1 | 0.510 | 0.669 | 0.416 | reg bench, schematic |
+| regulator_rejection_5mhz, _20mhz, _50mhz (own), worst of -40 and 125 C | at least 26 dB | 39.5, 30.6, 31.1 | 40.1, 29.1, 33.2 | 38.8, 31.4, 28.2 | rejection bench, schematic |
+| regulator_rejection_corner_temp (own), smallest of the three at the corner's own temperature | at least 26 dB | 30.5 | 30.2 | 28.2 | reg bench, schematic |
+| regulator_step_settle (own), vreg within 0.2 mV after a 50 mV supply step | at most 200 ns | 36.0 | 45.5 | 26.6 | reg bench, schematic |
+| tune_step_share (own), share of the settled change 50 ns after a tune step | at least 0.9 | 0.986 | 0.969 | 0.967 | tunestep bench, schematic |
 | preset_count_share (own), share of the tap span that the trim counts see | at least 0.97 | 1.0000 | 0.9996 | 1.0000 | preset bench, schematic |
 | pump_mismatch (own), over trims 10 to 58 and the tune window | at most 10% | 4.66 | 5.95 | 8.47 | pump bench, schematic |
 | detector_reset (own) | 150 to 300 ps | 211.7 | 290.1 | 160.1 | pump bench, schematic |
-| pump_disable (own), charge after en falls | at most 2 ns | 1.47 | 1.50 | 1.36 | pump bench, schematic |
+| pump_disable (own), charge after en falls | at most 2 ns | 1.47 | 1.50 | 1.35 | pump bench, schematic |
 | divider_speed (own), highest input frequency | at least 1183 MHz | 1500 | 1200 | 1500 | div bench, schematic |
 | tune_copy_error (own) | at most 5 mV | 2.90 | 4.29 | 3.58 | tune bench, schematic |
 | tune_mirror_margin (own), smallest margin of the tunebuf outputs above saturation | at least 0.1 V | 0.079 (missed) | -0.013 (missed) | 0.159 | tune bench, schematic |
-| tile_ground_offset (own), tile ring shift for 10 mV of ground offset at three tunes | at most 0.2% | 0.142 | 0.165 | 0.141 | tune bench, schematic |
-| tile_agreement (own), two identical tiles in the same run | at most 0.02% | 0.006 | 0.010 | 0.008 | tune bench, schematic |
-| tile_clock_supply (own), ring to tile clock delay against tile supply | at most 0.3 ps/mV | 0.062 | 0.133 | 0.042 | tile bench, schematic |
-| tile_clock_duty (own), tile clock high time at 500 MHz | 45 to 55% | 50.8 | 52.5 | 50.1 | tile bench, schematic |
+| tile_ground_offset (own), tile ring shift for 10 mV of ground offset at three tunes | at most 0.2% | 0.125 | 0.162 | 0.127 | tune bench, schematic |
+| tile_agreement (own), two identical tiles in the same run | at most 0.02% | 0.007 | 0.010 | 0.007 | tune bench, schematic |
+| tile_clock_supply (own), ring to tile clock delay against tile supply | at most 0.3 ps/mV | 0.054 | 0.134 | 0.033 | tile bench, schematic |
+| tile_clock_duty (own), tile clock high time at 500 MHz | 45 to 55% | 50.8 | 52.4 | 50.0 | tile bench, schematic |
 | clock_gate_glitch, clock_gate_pass and clock_gate_stop (own), short pulses and edges counted while clk_en toggles | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | tile bench, schematic |
 | lock_edge_count and lock_correction_sign (own) | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, schematic |
 | jitter, reference spur, supply ripple, slave error | | not built | | | |
 | flow, frequency monitor, drawn slave | | not built | | | |
 
-The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1079, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 16 to 26 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 664.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts, as do model_settling and model_overshoot at slow and model_overshoot_low, where the model settles faster and swings back less than the transistors. At fast the loop's last ten cycles still lie on the swing-back, about 130 ps below the pump's static error, which it reaches only over several microseconds, so the stretch row static_phase_error reads the swing-back there.
+The divider row's 1183 MHz is 1.2 times the first cut's fastest ring. The repaired ring's fastest band asks for 1079, 838 and 1397 MHz at typ, slow and fast, which the divider meets at every corner. The model rows hold with KTRIM 2200, which calibration turns into trims 17 to 27 over every band and N at the three corners (model bench). The pump bench holds its rows over trims 10 to 58. Band 0 misses 705 MHz at slow and -40 C (ring_top_band, 664.5 MHz), and the tunebuf's outputs keep less than 0.1 V above saturation at typ and slow (tune_mirror_margin), because they drive the ring's lifted tune. Both rows stand in `signoff/pending` with their causes and attempts, as do model_settling and model_overshoot at slow and model_overshoot_low, where the model settles faster and swings back less than the transistors. At fast the loop's last ten cycles still lie on the swing-back, about 110 ps below the pump's static error, which it reaches only over several microseconds, so the stretch row static_phase_error reads the swing-back there (137.6 ps against its 150).
 
 Figures of the block benches from the same run, schematic:
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| vbg (the bandgap's ladder top), V | 0.7987 | 0.7839 | 0.8092 | bias bench |
+| vbg (the bandgap's ladder top), V | 0.7978 | 0.7709 | 0.8091 | bias bench |
 | iref slope, ppm/K | -327 | -342 | -327 | bias bench |
-| regulator output impedance at 1 and 10 MHz, Ohm | 3.7, 4.3 | 6.3, 7.2 | 2.4, 2.8 | reg bench |
+| regulator output impedance at 1 and 10 MHz, Ohm | 3.6, 4.3 | 6.3, 7.1 | 2.4, 2.7 | reg bench |
 | tunebuf bandwidth at 0.30 V, MHz, and power at 0.55 V, uW | 17.1, 1025 | 11.2, 935 | 58.1, 1148 | tune bench |
-| tune lag from a 10 mV step to the master's ring and to a tile's ring, ns | 12.8, 14.9 | 16.8, 19.4 | 11.0, 12.7 | tunestep bench |
-| fitted tune-path lag to the master ring and to a tile, ns | 13.8, 16.0 | 19.8, 22.6 | 12.2, 14.0 | model bench |
-| fitted R1, C1, C2 | 23.35 kOhm, 100.1 pF, 0.77 pF | 26.18 kOhm, 110.1 pF, 0.84 pF | 20.84 kOhm, 90.1 pF, 0.69 pF | model bench |
-| lock point: band, tune, Kvco, trim | 2, 0.661 V, 377 MHz/V, 23 | 1, 0.638 V, 394 MHz/V, 24 | 3, 0.481 V, 438 MHz/V, 18 | loop bench |
-| settling to 100 ps after a 2 ns step, transistors and model, ns | 320, 340 | 380, 300 | 360, 360 | loop bench, schematic and model |
-| overshoot past the pump's static error, transistors and model, ps | 118.6, 102.0 | 144.6, 88.6 | 135.6, 135.6 | loop bench, schematic and model |
-| CPU of the transistor run and of the whole bench, s | 565, 701 | 451, 723 | 613, 931 | loop bench, CPU varies with the machine's load |
-| tile against master over the last ten cycles, % | -0.0009 | -0.0078 | -0.0036 | loop bench |
+| tune lag from a 10 mV step to the master's ring and to a tile's ring, ns | 13.0, 15.1 | 17.0, 19.6 | 11.2, 12.9 | tunestep bench |
+| fitted tune-path lag to the master ring and to a tile, ns | 13.7, 16.0 | 19.8, 22.6 | 12.1, 13.9 | model bench |
+| fitted R1, C1, C2 | 23.35 kOhm, 100.1 pF, 0.77 pF | 26.18 kOhm, 110.2 pF, 0.84 pF | 20.84 kOhm, 90.1 pF, 0.69 pF | model bench |
+| lock point: band, tune, Kvco, trim | 2, 0.657 V, 384 MHz/V, 23 | 1, 0.639 V, 394 MHz/V, 25 | 3, 0.479 V, 432 MHz/V, 19 | loop bench |
+| settling to 100 ps after a 2 ns step, transistors and model, ns | 320, 340 | 360, 280 | 300, 340 | loop bench, schematic and model |
+| overshoot past the pump's static error, transistors and model, ps | 116.3, 106.7 | 145.3, 92.9 | 122.3, 118.4 | loop bench, schematic and model |
+| CPU of the transistor run and of the whole bench, s | 605, 745 | 454, 730 | 592, 938 | loop bench, CPU varies with the machine's load |
+| tile against master over the last ten cycles, % | -0.0006 | -0.0071 | -0.0059 | loop bench |
 | power of the master loop with bias and one tile, mW | 8.21 | 6.48 | 10.32 | loop bench |
 
 The crossings of the corner ranges (slow and cold, fast and hot at low supply, passives against transistors) are recorded in Crossings, in `doc/`, from one run of each block's shortest bench outside CI. The tune step and the preset meet every row there, and the bandgap starts at slow and cold. The pump, rerun there with its 0.39 uA unit, holds every row but its mismatch at fast and hot with a low supply (15.4% at trim 10 against 10%). At slow and cold band 0 tops at 664.5 MHz, the divider's level shifter stops toggling above 900 MHz, the tunebuf's amplifier makes a copy error of 9.1 mV at 0.30 V, and the tile clock path moves 0.35 ps a mV. At fast and hot with a low supply the gate's PMOS half carries 9.92% of a rising edge against 10. With fast transistors and slow passives the largest gain inside 250 to 500 MHz reads 458.1 MHz/V against 450. With the passives crossed vref leaves its window both ways, and band 0 tops at 639.7 MHz with slow transistors and fast passives. Each miss stands in `signoff/pending`.
@@ -193,7 +193,7 @@ The loop filter's zero sits about 22 times below crossover, so a 2 ns phase step
 
 ### CI time
 
-The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running, commit da0b6f6) took 1492 s (24.9 minutes) against the 30 minutes that CI aims at. Its spec group took 1114 s and the planted faults' reruns 370 s, and `.ci/run` printed a CPU total of 10,092 s (user and system) for every process that it waited for. Of that, the whole transistor loop's settling runs took 565, 451 and 613 s at typ, slow and fast, and 553 s at N = 5 at slow, and their benches 701 to 931 s each. The regulator's rejection now runs in a bench of its own, at -40 and 125 C only, so the regulator bench no longer repeats its load and supply steps at those temperatures. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
+The latest CI run on a clean clone (`bash .ci/run` with an empty HOME, 8 cores, no other simulation running, commit bb43596) took 1465 s (24.4 minutes) against the 30 minutes that CI aims at. Its spec group took 1090 s and the planted faults' reruns 367 s, and `.ci/run` printed a CPU total of 10,196 s (user and system) for every process that it waited for. Of that, the whole transistor loop's settling runs took 605, 454 and 592 s at typ, slow and fast, and 517 s at N = 5 at slow, and their benches 730 to 938 s each. The regulator's rejection now runs in a bench of its own, at -40 and 125 C only, so the regulator bench no longer repeats its load and supply steps at those temperatures. The finished specification's benches will not fit a 2-core machine within CI's time, so the CPU total is stated here beside the wall time.
 
 ## Measurement scripts
 
