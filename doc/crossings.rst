@@ -304,7 +304,7 @@ These pump figures come from a later run of the pump bench alone at each crossin
      - not measured
      - not measured
 
-Every band runs at every crossing, and 250 to 500 MHz is covered. This table comes from a later run of the ring bench alone at each crossing, on the bank with its larger drift shares (Design failures, Band 7 above 250 MHz at fast and hot). At slow_cold the smallest gain inside 250 to 500 MHz is 129.3 MHz/V against the stretch row's 150, since the gate's NMOS half sits near its threshold at the bottom of the window. Band 0 tops at 657.7 MHz there, which meets range_high but not the 705 MHz that the top band deck asks for. At fast_hot_low the gate's PMOS half carries 9.92% of a rising edge at one end of the window against 10%, and band 7 starts at 235.8 MHz, inside range_low by 5.7%. At fast_slow_passives the largest gain reads 458.1 MHz/V against 450, between 0.55 and 0.675 V in band 3; it read 449.6 MHz/V on the bank before its drift shares grew. Every other ring row holds at every crossing.
+Every band runs at every crossing, and 250 to 500 MHz is covered. This table comes from a later run of the ring bench alone at each crossing, on the schematic with the bank's larger drift shares (Design failures, Band 7 at fast and hot). At slow_cold the smallest gain inside 250 to 500 MHz is 129.3 MHz/V against the stretch row's 150, since the gate's NMOS half sits near its threshold at the bottom of the window. Band 0 tops at 657.7 MHz there, which meets range_high but not the 705 MHz that the top band deck asks for. At fast_hot_low the gate's PMOS half carries 9.92% of a rising edge at one end of the window against 10%, and band 7 starts at 235.8 MHz, inside range_low by 5.7%. At fast_slow_passives the largest gain reads 458.1 MHz/V against 450, between 0.55 and 0.675 V in band 3; it read 449.6 MHz/V on the bank before its drift shares grew. The rise is not above the bench's error, since each of its frequencies is timed over two cycles and can sit up to 0.6% off a ten-cycle run (ring bench), which near 500 MHz and over the 0.125 V between tune points allows up to about 50 MHz/V in a local gain. Every other ring row holds at every crossing.
 
 The row ring_drift is taken at typ only, so the bench prints it as not measured at every crossing, and ``signoff sim`` reports the bench as failed at each crossing for that reason. At slow_fast_passives and fast_slow_passives it is the only reason.
 

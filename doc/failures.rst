@@ -856,13 +856,13 @@ Banks tried
 
    Bank 6 also takes band 0 at the top of the window at ss and -40 C from 665.5 to 664.5 MHz (top band deck), since its larger drift shares load the ring a little through their off switches; ring_top_band stays missed.
 
-   Bank 6 is kept: band 7 starts at 241.4 MHz at fast and 125 C, 3.4% inside the row, as the bank before had 3.2% at fast and -40 C, and at fast and -40 C it starts at 232.3 MHz. The smallest overlap at slow and ring_drift at typical both improve, and every ring row at typ, slow and fast holds. At fast_hot_low band 7 starts at 235.8 MHz.
+   Bank 6 is kept: band 7 starts at 241.4 MHz at fast and 125 C, 3.4% inside the row, as the bank before had 3.2% at fast and -40 C, and at fast and -40 C it starts at 232.3 MHz. ring_drift at typical reads 3.18% and the smallest overlap at slow 6.90%, against 3.82 and 6.66% before, and every ring row at typ, slow and fast holds. At fast_hot_low band 7 starts at 235.8 MHz.
 
 Regulator start met a singular matrix at typ
    On bank 6 the regulator bench's start run at typ met ngspice's singular-matrix warning in the regulator's snubber resistor on its first Newton step. The run went on from the operating point that gmin stepping found, but the bench stopped on the warning, so four regulator rows gave no value in CI. A nodeset of 0.85 V on vreg and the ring's supply in every regulated deck removed the warning there and gave the same vref, vreg and pass gate, but the next CI run met the same warning in the rejection bench's ripple run at slow and -40 C, at the regulator's tap. Every bench now takes a singular-matrix warning that gmin stepping gets past as a warning, as the fits already did, and prints it; an error, a time step too small or the warning behind other text on its line still stops the bench. The nodeset is gone, and the regulator bench at typ reads the same figures as with it (vreg 0.8492 V).
 
 model_settling at slow on bank 6
-   The CI run on the buffered preset taps with the bank before met model_settling at every corner. On bank 6 the loop bench at slow reads 22.2%, the transistors settling in 360 ns against the model's 280 ns, four reference cycles apart; the same bank with C4 at its earlier size, which leaves band 1's own capacitors as they were, gave the same 22.2% (loop bench at slow, run alone). The row stays pending with the cause recorded there, the model settling faster than the transistors at slow.
+   The CI run on the buffered preset taps with the bank before met model_settling at every corner. On bank 6 the loop bench at slow reads 22.2%, the transistors settling in 360 ns against the model's 280 ns, four reference cycles apart; the same bank with C4 at its earlier size, which leaves band 1's own capacitors as they were, gave the same 22.2% (loop bench at slow, run alone, schematic against model). The row stays pending with the cause recorded there, the model settling faster than the transistors at slow.
 
 ring_kvco at fast_slow_passives
-   The largest gain inside 250 to 500 MHz with fast transistors and slow passives lies in band 3 between 0.55 and 0.675 V, whose curve starts there just under 500 MHz, and read 449.6 MHz/V with the bank before, on the row's 450. A larger drift share of weight 1 or 2 loads band 3 more at the middle of the window than at its top, and raised that gain to 458.1 MHz/V with bank 6. Banks 7 to 10 grew C5 less or not at all and still read 451.1 to 454.0 MHz/V, while 9 and 10 cost the band 3 to 4 overlap at slow. The row is missed there, outside CI, and stands in ``signoff/pending`` (``crossing_ring_fast_slow_passives``). Not mended.
+   The largest gain inside 250 to 500 MHz with fast transistors and slow passives lies in band 3 between 0.55 and 0.675 V, whose curve starts there just under 500 MHz, and read 449.6 MHz/V with the bank before, on the row's 450. With bank 6 it reads 458.1 MHz/V, and banks 7 to 10, which grew C5 less or not at all, read 451.1 to 454.0 MHz/V, while 9 and 10 cost the band 3 to 4 overlap at slow. The rise of 1.9% is not shown above the bench's own error: each of its frequencies is timed over two cycles and can sit up to 0.6% off a ten-cycle run (ring bench), which near 500 MHz and over the 0.125 V between tune points allows up to about 50 MHz/V in a local gain. So the bench does not show whether the bank changed that gain or the figure moved within its error, and the row sat on its limit before. The row is missed there, outside CI, and stands in ``signoff/pending`` (``crossing_ring_fast_slow_passives``). Not mended.
